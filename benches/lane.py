@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import sources  # noqa: E402
+from surotor import eyescan, measure, rotator, sampling  # noqa: E402
+
+UI = 500e-12
+REF_PERIOD = 4 * UI
+BIT_RATE = 1 / UI
+
+# transmitter and reference timing
+TX_START = 1e-9
+REF_START = 0.4e-9
+
+# the simulator's largest step; 5 ps gave the same ring frequency within 0.01 % at four times the cost
+TRAN_STEP = "20p"
+
+# lane run, in segments simulated side by side; segment s sends the PRBS from bit s x COMPARED_BITS,
+# a multiple of 8, so every segment samples each bit on the slicer and word lane of the whole stream
+SEGMENTS = 3
+SETTLE_BITS = 64
+COMPARED_BITS = 176
+TAIL_BITS = 48
+MAX_LATENCY = 100
+
+# the StrongARM samples slightly after its clock crosses mid-rail
+APERTURE = 20e-12
+
+# estimated loads of the logic that takes the lane's outputs
+OUTPUT_LOAD = "5f"
+CLOCK_LOAD = "40f"
+
+
+class LaneError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError(f"not set: {', '.join(missing)}")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(env, name, body, vectors):
+    """Run one deck, write the vectors at the simulator's own time points and read them back.
+
+    Decks of one stage run side by side, each in its own process and on one thread.
+    """
+    saved = sorted(set(re.findall(r"[vi]\([^()]*\)", " ".join(vectors.values()))))
+    data = env["dir"] / f"{name}.txt"
+    deck = env["dir"] / f"{name}.sp"
+    if data.exists():
+        data.unlink()
+    lines = [
+        f"surotor lane bench: {name}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'frontend.sp'}",
+        f".include {ROOT / 'spice' / 'clockpath.sp'}",
+        f".include {ROOT / 'spice' / 'lane.sp'}",
+        f".include {ROOT / 'channel' / 'channel.sp'}",
+        *body["netlist"],
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"save {' '.join(saved)}",
+        body["analysis"],
+        *[f"let {alias} = {expression}" for alias, expression in vectors.items()],
+        f"wrdata {data} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+
+    log = env["dir"] / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["dir"], stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower() and "no error" not in text.lower():
+        raise LaneError(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
+    return measure.read_wrdata(data, ["time", *vectors])
+
+
+def logic_level(env, bit):
+    return f"{env['vdd'] if bit else 0}"
+
+
+def control_sources(env, band, code, trims, cal):
+    lines = [f"vcal cal 0 {logic_level(env, cal)}"]
+    lines += [f"vband{index} band{index} 0 {logic_level(env, (band >> index) & 1)}" for index in range(2)]
+    lines += [f"vinj{index} inj{index} 0 {logic_level(env, bit)}" for index, bit in enumerate(rotator.inj_bits(code))]
+    for slicer, trim in enumerate(trims):
+        if not -31 <= trim <= 31:
+            raise LaneError(f"trim {trim} of slicer {slicer} is outside -31..31")
+        field = (abs(trim) & 31) | (32 if trim < 0 else 0)
+        lines += [f"vtrim{6 * slicer + bit} trim{6 * slicer + bit} 0 {logic_level(env, (field >> bit) & 1)}" for bit in range(6)]
+    return lines
+
+
+def supply_sources(env):
+    return [
+        f"vdd vdd 0 {env['vdd']}",
+        "vss vss 0 0",
+        "iiref vdd iref 50u",
+    ]
+
+
+def reference_source(env, stop):
+    positive, negative = sources.clock_pwl(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
+    return [
+        f"vrefp refsp 0 {positive}",
+        f"vrefn refsn 0 {negative}",
+        "rrefp refsp refp 50",
+        "rrefn refsn refn 50",
+    ]
+
+
+def transmitter_sources(bit_count, offset=0):
+    """Victim PRBS7 at the far end, near- and far-end aggressors with their own PRBS31 seeds.
+
+    Every pattern starts offset bits into its sequence.
+    """
+    victim = sources.prbs7(offset + bit_count)[offset:]
+    near = sources.aggressor_bits(offset + bit_count, "near")[offset:]
+    far = sources.aggressor_bits(offset + bit_count, "far")[offset:]
+    lines = []
+    for name, bits in (("vtx", victim), ("ntx", near), ("ftx", far)):
+        positive, negative = sources.transmitter_pwl(bits, delay=TX_START, quiet=True)
+        lines += [
+            f"v{name}p {name}sp 0 {positive}",
+            f"v{name}n {name}sn 0 {negative}",
+            f"r{name}p {name}sp {name}p 50",
+            f"r{name}n {name}sn {name}n 50",
+        ]
+    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
+    return victim, lines
+
+
+def clock_ports():
+    return " ".join(f"ck{index}" for index in range(8))
+
+
+def clockpath_deck(env, band, code, stop):
+    netlist = supply_sources(env) + reference_source(env, stop)
+    netlist += control_sources(env, band, code, [0] * 8, 0)
+    netlist += [
+        "xbias iref ictle1 ictle2 irep idac vdd vss bias",
+        "rctle1 ictle1 vss 10k",
+        "rctle2 ictle2 vss 10k",
+        f"xclock refp refn irep idac band0 band1 {' '.join(f'inj{i}' for i in range(32))} {clock_ports()} ckref vdd vss clockpath",
+    ]
+    netlist += [f"cload{index} ck{index} 0 {CLOCK_LOAD}" for index in range(8)]
+    return {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
+
+
+def free_running_frequency(env, band):
+    stop = 30e-9
+    data = run_ngspice(env, f"band{band}", clockpath_deck(env, band, 0, stop), {"ck0": "v(ck0)"})
+    edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
+    edges = edges[edges > stop / 2]
+    if edges.size < 5:
+        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges in the second half of the run")
+    return 1 / np.mean(np.diff(edges))
+
+
+def pick_band(frequencies):
+    """Slowest band first; the first band at or above the reference, or the nearer of it and the one before."""
+    reference = 1 / REF_PERIOD
+    for band, frequency in enumerate(frequencies):
+        if frequency >= reference:
+            if band and reference - frequencies[band - 1] < frequency - reference:
+                return band - 1
+            return band
+    return len(frequencies) - 1
+
+
+def clock_phase(env, band, code):
+    """Mean time of ck0's rising edges after the reference's rising crossings, modulo its period."""
+    stop = 50e-9
+    data = run_ngspice(
+        env, f"phase{code}", clockpath_deck(env, band, code, stop),
+        {"ck0": "v(ck0)"},
+    )
+    edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
+    edges = edges[edges > stop / 2]
+    period = np.mean(np.diff(edges))
+    if abs(period - REF_PERIOD) > 1e-3 * REF_PERIOD:
+        raise LaneError(f"code {code}: the ring runs at a period of {period * 1e12:.1f} ps and has not locked")
+    offsets = np.angle(np.mean(np.exp(2j * np.pi * (edges - REF_START) / REF_PERIOD)))
+    return (offsets / (2 * np.pi) * REF_PERIOD) % REF_PERIOD
+
+
+def frontend_eye(env):
+    """Sampling phase, against the transmitter's bit grid, at which the slicers' input eye is widest."""
+    bit_count = 160
+    stop = TX_START + bit_count * UI
+    victim, lines = transmitter_sources(bit_count)
+    netlist = supply_sources(env) + lines + [
+        "vcal cal 0 0",
+        "xbias iref ictle1 ictle2 irep idac vdd vss bias",
+        "rrep irep vss 10k",
+        "rdac idac vss 10k",
+        "xfront rxp rxn sinp sinn cal ictle1 ictle2 vdd vss frontend",
+        # the eight slicers' inputs as estimated capacitance
+        "cslicep sinp 0 40f",
+        "cslicen sinn 0 40f",
+    ]
+    data = run_ngspice(env, "frontend", {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"},
+                          {"slicer": "v(sinp)-v(sinn)"})
+    keep = data["time"] > TX_START + 39 * UI
+    found = eyescan.scan(data["time"][keep], data["slicer"][keep], victim[40:], TX_START + 40 * UI, UI,
+                         np.arange(0, UI, 10e-12), MAX_LATENCY)
+    return eyescan.centre(found, UI), found
+
+
+def lane_deck(env, band, code, segment):
+    bit_count = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
+    stop = TX_START + bit_count * UI
+    victim, lines = transmitter_sources(bit_count, segment * COMPARED_BITS)
+    outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
+    netlist = supply_sources(env) + reference_source(env, stop) + lines
+    netlist += control_sources(env, band, code, [0] * 8, 0)
+    netlist += [
+        "xlane rxp rxn refp refn iref vdd vss cal band0 band1 "
+        + " ".join(f"inj{i}" for i in range(32)) + " "
+        + " ".join(f"trim{i}" for i in range(48)) + " "
+        + " ".join(outputs) + " lane",
+    ]
+    netlist += [f"cout_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs]
+    return victim, {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
+
+
+def lane_segment(env, band, code, segment):
+    """Received and sent bits, and the slicer input at the data clocks' sampling instants, of one segment."""
+    victim, deck = lane_deck(env, band, code, segment)
+    vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
+    vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
+    vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
+    data = run_ngspice(env, f"lane{segment}", deck, vectors)
+    times = data["time"]
+    vdd = env["vdd"]
+    start = TX_START + SETTLE_BITS * UI
+    sent = victim[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
+
+    # words on clk250, read half a cycle after each rising edge
+    edges = measure.clock_edges(times, data["clk250"], vdd / 2)
+    edges = edges[(edges > start) & (edges + REF_PERIOD < times[-1])]
+    words = np.array([measure.sample_logic(times, data[f"data{i}"], edges + REF_PERIOD / 2, vdd) for i in range(8)])
+    latency, errors, compared = measure.align_and_count(sent, words.T.reshape(-1), MAX_LATENCY)
+
+    # slicer input where the data slicers sample
+    instants = np.sort(np.concatenate([
+        measure.clock_edges(times, data[f"ck{i}"], vdd / 2) for i in (0, 2, 4, 6)
+    ])) + APERTURE
+    instants = instants[(instants > start) & (instants < times[-1])]
+    samples = np.interp(instants, times, data["slicer"])
+    sample_latency, _, sample_count = measure.align_and_count(sent, (samples > 0).astype(int), MAX_LATENCY)
+
+    stop = instants[sample_latency + sample_count - 1]
+    energy = measure.energy_pj_per_bit(times, data["supply"], vdd, start, stop, BIT_RATE)
+    return {
+        "errors": errors,
+        "compared": compared,
+        "samples": samples[sample_latency:sample_latency + sample_count],
+        "bits": np.asarray(sent)[:sample_count],
+        "energy": energy,
+        "duration": stop - start,
+    }
+
+
+def side_by_side(calls):
+    """Results of (function, arguments) pairs, run in threads that each wait on their own ngspice."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
+
+
+def main():
+    env = environment()
+    started = children_cpu()
+
+    # band, and the eye centre against the transmitter's bit grid
+    runs = side_by_side([(free_running_frequency, (env, band)) for band in range(4)] + [(frontend_eye, (env,))])
+    frequencies, (sample_phase, _) = runs[:4], runs[4]
+    band = pick_band(frequencies)
+    for index, frequency in enumerate(frequencies):
+        print(f"free_running_band{index}_mhz = {frequency / 1e6:.2f}")
+    print(f"band = {band}")
+
+    # rotator code from the data clock at codes 0 and 8
+    phases = side_by_side([(clock_phase, (env, band, code)) for code in (0, 8)])
+    instants = [REF_START + phase + APERTURE for phase in phases]
+    code = sampling.rotator_code(TX_START + sample_phase, *instants, UI, REF_PERIOD)
+    print(f"code = {code}")
+
+    segments = side_by_side([(lane_segment, (env, band, code, segment)) for segment in range(SEGMENTS)])
+    print(f"bit_errors = {sum(segment['errors'] for segment in segments)}")
+    print(f"bits_checked = {sum(segment['compared'] for segment in segments)}")
+    simulated = SEGMENTS * (SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
+    print(f"bits_simulated = {simulated}")
+
+    eye, cursor = measure.eye_at_samples(np.concatenate([segment["samples"] for segment in segments]),
+                                         np.concatenate([segment["bits"] for segment in segments]))
+    print(f"veye_mv = {eye * 1e3:.2f}")
+    print(f"main_cursor_mv = {cursor * 1e3:.2f}")
+
+    durations = np.array([segment["duration"] for segment in segments])
+    energies = np.array([segment["energy"] for segment in segments])
+    print(f"energy_pj_per_bit = {np.sum(energies * durations) / np.sum(durations):.3f}")
+    print(f"cpu_s_per_bit = {(children_cpu() - started) / simulated:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, ValueError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

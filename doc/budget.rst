@@ -1,0 +1,109 @@
+Rotator lock-phase budget
+=========================
+
+The rotator sets the sampling phase by moving eight units of injection from ring node s to node (s + 1) mod 8, one unit a code, while every stage carries N1 + 30 units. The budget in ``model/budget.py`` predicts the phase of each of the 64 codes from the time-domain lock-phase model of B. Zhou and B. Nikolić, "Design Techniques for a Multi-Phase Injection-Based Eight-Phase 17-GHz Clock Generator for Multi-Phase Wireline Receivers", IEEE TCAS-I, 2025, Section II. It chooses N1, and so Kmax = 8 / (N1 + 30), against the INL that the model predicts and the lock range that the injection gives. All figures on this page come from the model. No circuit was simulated for them.
+
+Lock phase
+----------
+
+For code c with s = c div 8 and n = c mod 8, the share of the node that the code leaves is K_from = (8 - n) / (N1 + 30), and the share of the node that it moves towards is K_to = n / (N1 + 30). The lock phase is
+
+.. math::
+
+   \phi_{lock}(c) = s\,t_p + \frac{K_{to}}{K_{from} + K_{to} - K_{from} K_{to}}\,t_p
+
+with t_p = 250 ps, the stage delay at 500 MHz. This is equation (10) of the paper, whose derivation puts the moved-to share in the numerator, so the phase runs from s t_p at n = 0 towards (s + 1) t_p as n approaches 8.
+
+Node s itself crosses late by equation (16), t_1 - t_p = K_from K_to / (K_from + K_to - K_from K_to) t_p, which is 16.7 ps at mid-code for Kmax = 0.25. The rotation phase of a node is the lock phase less its own crossing delay. Because each stage is differential, node s + 4 carries the same delay. INL is the peak-to-peak deviation of the rotation phase from c x LSB (LSB = 31.25 ps), with the offset removed and the slope fixed by the 64-code period, so no gain is fitted. The worst of the eight nodes is reported. Without residual all eight give the same figure.
+
+Band residual
+-------------
+
+The band code leaves a free-running frequency offset r of up to half a band step. The paper gives no closed form for it, so its constant-loop-delay postulate for stage mismatch (Section II-D) is applied. The uninjected stages run at t_f = t_p / (1 + r), the half period stays at 4 t_p because each reference edge injects once, and the injected pair makes up the difference D = 4 (t_p - t_f). The pair then locks at
+
+.. math::
+
+   t_d = \frac{K_{to}\,t_f + D}{K_{from} + K_{to} - K_{from} K_{to}}, \qquad t_1 = t_f + K_{from}\,t_d
+
+A fast ring can let node s cross before the injection edge arrives. That is the first case of equation (9), t_1 = t_f / (1 - K_from), which the paper rules out for a ring without residual. Where neither case has a solution inside the injection's half period, the model has no lock. The residual also moves every node that lies between the injection and the observed node by about r t_p per stage, so the observed phase gains a sawtooth as the injection travels round the ring. Both signs of r are evaluated and the worse is taken.
+
+The fast ring sets the figure. At Kmax = 0.2 and 3.2 % the slow ring gives 0.90 LSB, which is the estimate of finding DR7 in the design review of the lane plan, and the fast ring gives 2.07 LSB.
+
+Lock range
+----------
+
+The lock range is Adler's estimate for a ring,
+
+.. math::
+
+   r_{lock} = \frac{K}{2Q\sqrt{1 - K^2}}, \qquad Q = \frac{N}{2}\sin\frac{\pi}{N} = \sqrt{2}
+
+for N = 4 single-pole stages, with K = Kmax cos(pi/8), the injection of the weakest code (equal halves on two nodes 45 degrees apart). The budget requires r_lock of at least twice the worst residual, which leaves the band's residual inside half the lock range. The time-domain model loses lock near the same place (at 3.2 % it fails from N1 = 37, where Adler gives 3.9 %).
+
+Results
+-------
+
+The table below is the output of ``python3 model/budget.py`` (model). INL is in LSB peak to peak, against residual in percent.
+
+::
+
+   peak-to-peak INL (LSB) against residual, worse of a fast and a slow ring
+   a dash marks no lock in the model, a star a phase that is not monotonic
+     n1   kmax  lock %     0.0%     1.0%     2.0%     3.2%     5.0%
+      2  0.250     8.4    0.62     0.76     0.96     1.59     3.24
+      3  0.242     8.1    0.60     0.74     0.97     1.61     3.43*
+      4  0.235     7.9    0.58     0.72     0.98     1.68     3.62*
+      5  0.229     7.6    0.57     0.70     0.99     1.74     3.81*
+      6  0.222     7.4    0.55     0.69     1.00     1.81     4.00*
+      7  0.216     7.2    0.53     0.67     1.02     1.87     4.19*
+      8  0.211     7.0    0.52     0.66     1.03     1.94     4.38*
+      9  0.205     6.8    0.51     0.64     1.04     2.01     4.70*
+     10  0.200     6.6    0.49     0.63     1.06     2.07     5.04*
+     11  0.195     6.5    0.48     0.62     1.07     2.14     5.37*
+     12  0.190     6.3    0.47     0.60     1.09     2.21     5.71*
+     13  0.186     6.2    0.46     0.59     1.10     2.28     6.05*
+     14  0.182     6.0    0.45     0.58     1.12     2.35         -
+     15  0.178     5.9    0.43     0.57     1.14     2.42         -
+     16  0.174     5.8    0.42     0.56     1.15     2.48         -
+     17  0.170     5.6    0.42     0.55     1.17     2.57         -
+     18  0.167     5.5    0.41     0.55     1.19     2.70         -
+     19  0.163     5.4    0.40     0.54     1.21     2.82         -
+     20  0.160     5.3    0.39     0.53     1.23     2.95         -
+     21  0.157     5.2    0.38     0.52     1.25     3.07         -
+     22  0.154     5.1    0.37     0.52     1.27     3.19         -
+     23  0.151     5.0    0.37     0.52     1.29     3.32         -
+     24  0.148     4.9    0.36     0.52     1.33     3.44         -
+     25  0.145     4.8    0.35     0.52     1.38     3.57         -
+     26  0.143     4.7    0.35     0.52     1.42     3.69*        -
+     27  0.140     4.6    0.34     0.52     1.46     3.86*        -
+     28  0.138     4.5    0.33     0.52     1.51     4.08*        -
+     29  0.136     4.5    0.33     0.53     1.55     4.29*        -
+     30  0.133     4.4    0.32     0.53     1.60     4.51*        -
+     31  0.131     4.3    0.32     0.54     1.64     4.72*        -
+     32  0.129     4.2    0.31     0.55     1.69     4.94*        -
+     33  0.127     4.2    0.31     0.56     1.73     5.15*        -
+     34  0.125     4.1    0.30     0.57     1.77     5.45*        -
+     35  0.123     4.0    0.30     0.58     1.82     5.85*        -
+     36  0.121     4.0    0.29     0.59     1.86     6.25*        -
+     37  0.119     3.9    0.29     0.60     1.91         -        -
+     38  0.118     3.9    0.28     0.61     1.95         -        -
+     39  0.116     3.8    0.28     0.61     2.00         -        -
+     40  0.114     3.8    0.28     0.62     2.04         -        -
+
+
+The choice rule takes the largest injection (smallest N1) whose INL is at most 1 LSB at zero residual and at most 2 LSB at the worst residual (3.2 % by default, ``--residual`` sets it), with a monotonic phase at both and a lock range of at least twice that residual.
+
+=================================  ============
+Figure                             Value
+=================================  ============
+N1                                 2
+Kmax                               0.25
+lock range (Adler)                 8.4 %
+INL at zero residual               0.62 LSB
+INL at 3.2 % residual              1.59 LSB
+node s late at mid-code, eq. (16)  16.7 ps
+=================================  ============
+
+Every N1 from 2 to 8 meets both INL limits. The 1 LSB limit at zero residual binds nowhere in the sweep, because INL there grows with Kmax only to 0.62 LSB. The residual term shrinks as the injection grows, so the residual limit bounds N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). The choice therefore sits at the lower end of the sweep, where the lock range and the ring's noise filtering are also widest. At 5 % residual N1 = 2 still locks, with 3.24 LSB.
+
+The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring, and its 1.5 LSB stretch is below the 1.59 LSB that the model predicts at 3.2 % residual.

@@ -1,0 +1,165 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from channel import sources  # noqa: E402
+
+UI = 500e-12
+
+
+def parse_pwl(text):
+    match = re.fullmatch(r"pwl\((.*)\)", text)
+    assert match, text
+    fields = match.group(1).split()
+    times = np.array([float(t.rstrip("p")) * 1e-12 for t in fields[0::2]])
+    values = np.array([float(v) for v in fields[1::2]])
+    assert np.all(np.diff(times) > 0)
+    return times, values
+
+
+def differential(bits, **options):
+    positive, negative = sources.transmitter_pwl(bits, **options)
+    times, p = parse_pwl(positive)
+    times_n, n = parse_pwl(negative)
+    assert np.array_equal(times, times_n)
+    return times, p, n
+
+
+def crossings(times, values, level=0.0):
+    """Times where values pass through level, with the direction (+1 rising)."""
+    found = []
+    for i in range(len(values) - 1):
+        a, b = values[i] - level, values[i + 1] - level
+        if a * b < 0:
+            found.append((times[i] + (times[i + 1] - times[i]) * a / (a - b), 1 if b > a else -1))
+    return found
+
+
+def edge_time(times, values, low, high):
+    """10-90% time of the first rising edge from low to high."""
+    fine = np.linspace(times[0], times[-1], 200001)
+    wave = np.interp(fine, times, values)
+    ten = fine[np.argmax(wave > low + 0.1 * (high - low))]
+    ninety = fine[np.argmax(wave > low + 0.9 * (high - low))]
+    return ninety - ten
+
+
+def words(bits, width=32):
+    return [sum(bit << i for i, bit in enumerate(bits[k:k + width])) for k in range(0, len(bits), width)]
+
+
+def test_prbs7_period_and_balance():
+    bits = sources.prbs7(3 * 127, seed=0x55)
+    assert bits[:127] == bits[127:254] == bits[254:]
+    assert sum(bits[:127]) == 64
+    assert len(set(bits[:127])) == 2
+
+
+def test_prbs7_first_bits_by_hand():
+    # seed 1: b[-1] = 1, so b[n] = b[n - 6] ^ b[n - 7] first fires at n = 5 and 6
+    assert sources.prbs7(14, seed=1) == [0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1]
+
+
+def test_prbs31_first_words_by_hand():
+    # seed 1 sets b[-1], so b[27] and b[30] follow it, then b[55] and b[61] follow those
+    # and b[58] = b[30] ^ b[27] stays 0. The earliest bit is bit 0 of each word.
+    assert words(sources.prbs31(64, seed=1)) == [0x4800_0000, 0x2080_0000]
+
+
+def test_prbs31_follows_its_polynomial():
+    bits = sources.prbs31(400, seed=0x1234_5678)
+    assert all(bits[n] == bits[n - 28] ^ bits[n - 31] for n in range(31, 400))
+
+
+def test_bad_seeds_raise():
+    for seed in (0, 1 << 7, -1, 1.5):
+        with pytest.raises(ValueError):
+            sources.prbs7(10, seed=seed)
+    with pytest.raises(ValueError):
+        sources.prbs31(10, seed=0)
+    with pytest.raises(ValueError):
+        sources.prbs(9, 10, 1)
+
+
+def test_aggressors_are_seeded_and_distinct():
+    near = sources.aggressor_bits(700, "near")
+    far = sources.aggressor_bits(700, "far")
+    victim = sources.prbs7(700)
+    assert near == sources.aggressor_bits(700, "near")
+    assert near != far and near != victim and far != victim
+    assert near != sources.aggressor_bits(700, "near", seed=12345)
+
+    # nearly uncorrelated over a lane run
+    signs = [np.array(bits) * 2 - 1 for bits in (victim, near, far)]
+    for i in range(3):
+        for j in range(i + 1, 3):
+            assert abs(np.mean(signs[i] * signs[j])) < 0.15
+    with pytest.raises(ValueError):
+        sources.aggressor_bits(10, "middle")
+
+
+def test_pwl_crosses_at_bit_boundaries_with_polarity():
+    bits = [1, 0, 0, 1, 1, 0, 1]
+    times, p, n = differential(bits, delay=200e-12)
+    found = crossings(times, p - n)
+    assert [direction for _, direction in found] == [-1, 1, -1, 1]
+    assert [t for t, _ in found] == pytest.approx([200e-12 + k * UI for k in (1, 3, 5, 6)], abs=0.01e-12)
+
+    # bit 1 puts p above n
+    middle = [200e-12 + (k + 0.5) * UI for k in range(len(bits))]
+    levels = np.interp(middle, times, p - n)
+    assert np.sign(levels).tolist() == [1 if bit else -1 for bit in bits]
+
+
+def test_pwl_levels():
+    times, p, n = differential([0, 1, 1, 0])
+    assert (p + n) / 2 == pytest.approx(np.full(len(times), 0.6))
+
+    # open-circuit swing is twice what a matched 50 ohm a side receives
+    matched = (p - n) / 2
+    assert matched.max() - matched.min() == pytest.approx(0.8)
+    assert p.max() - p.min() == pytest.approx(0.8)
+
+
+def test_pwl_edge_time():
+    times, p, n = differential([0, 0, 1, 1])
+    assert edge_time(times, p - n, -0.8, 0.8) == pytest.approx(60e-12, abs=0.5e-12)
+    times, p, n = differential([0, 0, 1, 1], edge=30e-12)
+    assert edge_time(times, p - n, -0.8, 0.8) == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_pwl_rejects_bad_bits():
+    for bits in ([], [0, 2, 1], [0, 1, None]):
+        with pytest.raises(ValueError):
+            sources.transmitter_pwl(bits)
+    with pytest.raises(ValueError):
+        sources.transmitter_pwl([0, 1], edge=500e-12)
+
+
+def test_clock():
+    positive, negative = sources.clock_pwl(4)
+    times, p = parse_pwl(positive)
+    _, n = parse_pwl(negative)
+    found = crossings(times, p - n)
+    assert [direction for _, direction in found] == [1, -1] * 4
+    assert [t for t, _ in found] == pytest.approx([0.5e-9 + k * 1e-9 for k in range(8)], abs=0.01e-12)
+    assert (p - n).max() / 2 - (p - n).min() / 2 == pytest.approx(0.6)
+    assert edge_time(times, p - n, -0.6, 0.6) == pytest.approx(100e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        sources.clock_pwl(0)
+
+
+def test_quiet_start_holds_the_common_mode_until_the_first_bit():
+    times, positive, negative = sources.data_waveform([1, 0, 1], delay=1e-9, quiet=True)
+    before = np.interp(0.9e-9, times, positive - negative)
+    first = np.interp(1.2e-9, times, positive - negative)
+    assert before == 0
+    assert first == pytest.approx(0.8)
+    assert np.interp(0.5e-9, times, positive) == pytest.approx(sources.COMMON_MODE)
+    with pytest.raises(ValueError):
+        sources.data_waveform([1, 0], delay=10e-12, quiet=True)
