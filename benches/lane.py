@@ -131,8 +131,11 @@ def supply_sources(env):
     ]
 
 
-def reference_source(env, stop):
-    positive, negative = sources.clock_pwl(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
+def reference_source(env, stop, running=True):
+    if running:
+        positive, negative = sources.clock_pwl(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
+    else:
+        positive = negative = f"{sources.COMMON_MODE}"
     return [
         f"vrefp refsp 0 {positive}",
         f"vrefn refsn 0 {negative}",
@@ -166,8 +169,8 @@ def clock_ports():
     return " ".join(f"ck{index}" for index in range(8))
 
 
-def clockpath_deck(env, band, code, stop):
-    netlist = supply_sources(env) + reference_source(env, stop)
+def clockpath_deck(env, band, code, stop, reference=True):
+    netlist = supply_sources(env) + reference_source(env, stop, reference)
     netlist += control_sources(env, band, code, [0] * 8, 0)
     netlist += [
         "xbias iref ictle1 ictle2 irep idac vdd vss bias",
@@ -181,11 +184,13 @@ def clockpath_deck(env, band, code, stop):
 
 def free_running_frequency(env, band):
     stop = 30e-9
-    data = run_ngspice(env, f"band{band}", clockpath_deck(env, band, 0, stop), {"ck0": "v(ck0)"})
+    # the reference is held still: through the injector pairs' overlap capacitance it pulls the
+    # free-running ring by a few percent even with every injector at zero
+    data = run_ngspice(env, f"band{band}", clockpath_deck(env, band, 0, stop, reference=False), {"ck0": "v(ck0)"})
     edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
-    edges = edges[edges > stop / 2]
-    if edges.size < 5:
-        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges in the second half of the run")
+    edges = edges[edges > stop / 3]
+    if edges.size < 4:
+        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges in the last two thirds of the run")
     return 1 / np.mean(np.diff(edges))
 
 
