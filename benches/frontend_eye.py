@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import eyescan, measure  # noqa: E402
+from surotor import bench, eyescan, measure  # noqa: E402
 
 UI = 500e-12
 BITS = 300
@@ -57,19 +56,6 @@ alter cslicersn = $&others
 
 class BenchError(Exception):
     pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
 
 
 def transmitters():
@@ -145,7 +131,7 @@ def best_phase(found):
 
 
 def main():
-    env = environment()
+    env = bench.environment()
     victim, lines = transmitters()
     data = run(env, lines)
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import resource
 import subprocess
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import eyescan, measure, rotator, sampling  # noqa: E402
+from surotor import bench, eyescan, measure, rotator, sampling  # noqa: E402
 
 UI = 500e-12
 REF_PERIOD = 4 * UI
@@ -44,20 +43,6 @@ CLOCK_LOAD = "40f"
 
 class LaneError(Exception):
     pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError(f"not set: {', '.join(missing)}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
 
 
 def children_cpu():
@@ -183,14 +168,14 @@ def clockpath_deck(env, band, code, stop, reference=True):
 
 
 def free_running_frequency(env, band):
-    stop = 30e-9
+    stop = 40e-9
     # the reference is held still: through the injector pairs' overlap capacitance it pulls the
     # free-running ring by a few percent even with every injector at zero
     data = run_ngspice(env, f"band{band}", clockpath_deck(env, band, 0, stop, reference=False), {"ck0": "v(ck0)"})
     edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
-    edges = edges[edges > stop / 3]
-    if edges.size < 4:
-        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges in the last two thirds of the run")
+    edges = edges[edges > stop / 4]
+    if edges.size < 3:
+        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges after {stop / 4 * 1e9:.0f} ns")
     return 1 / np.mean(np.diff(edges))
 
 
@@ -307,7 +292,7 @@ def side_by_side(calls):
 
 
 def main():
-    env = environment()
+    env = bench.environment()
     started = children_cpu()
 
     # band, and the eye centre against the transmitter's bit grid

@@ -7,9 +7,12 @@ eight slicers, offset before and after the calibration search
 vslicer vslicer 0 {vdd}
 vlogic vlogic 0 {vdd}
 
-* clock source, each slicer with its own two-inverter buffer
+* clock source
 vclock clocksource 0 pulse(0 {vdd} 0.5n 60p 60p 0.94n 2n)
 rclock clocksource clockin 50
+
+* Each slicer has its own two-inverter clock buffer, inputs through 50 ohm a side,
+* and its retimer on q. The 10 fF on each input and 5 fF on q and qb are wire estimates.
 
 * slicer 0
 xclockbuf0a clockb0 clockin vlogic 0 sg13g2_inv_4
@@ -204,6 +207,8 @@ let window = 0
 * 32 clock periods is above half supply when most of the 32 decisions were 1, that is when
 * the threshold sits below zero and the trim must move it up. The sign comes from the vote
 * at code 0, and each magnitude bit from 16 down is kept while the vote still agrees.
+* The step is held to 25 ps because at 50 ps and above the integration error turned votes
+* with half a millivolt of overdrive.
 let bit = 5
 while bit ge 0
   if bit eq 5
@@ -233,7 +238,7 @@ while bit ge 0
     let k = k + 1
   end
 
-  tran 100p 66n
+  tran 25p 66n
   let inwindow = (time ge 1.8e-9)*(time le 65.8e-9)
   let last = length(time) - 1
   let k = 0

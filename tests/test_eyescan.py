@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from channel.sources import prbs7
 from surotor import eyescan
 
 UI = 500e-12
@@ -25,15 +26,6 @@ def pulse_train(bits, delay, rise, step=5e-12):
         else:
             values[index] = levels[bit]
     return times, values
-
-
-def prbs7(count):
-    state, bits = 0x7F, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def test_eye_opens_after_the_edge_and_centres_mid_bit():

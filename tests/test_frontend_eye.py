@@ -37,13 +37,6 @@ def test_best_phase_of_nothing_raises():
         frontend_eye.best_phase({})
 
 
-def test_environment_missing_raises(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(frontend_eye.BenchError, match="not set"):
-        frontend_eye.environment()
-
-
 def test_transmitters_start_quiet_and_name_the_channel():
     victim, lines = frontend_eye.transmitters()
     assert len(victim) == frontend_eye.BITS

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from channel.sources import prbs7
 from surotor.measure import (
     align_and_count,
     clock_edges,
@@ -14,15 +15,6 @@ from surotor.measure import (
 
 CASES = Path(__file__).parent / "cases"
 NS = 1e-9
-
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 # sample_logic

@@ -1,0 +1,17 @@
+import os
+from pathlib import Path
+
+
+def environment():
+    """The run's header, cell netlist, folder, supply and corner, as signoff sets them for a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ValueError(f"not set: {', '.join(missing)}")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+    }

@@ -1,0 +1,22 @@
+import pytest
+
+from surotor import bench
+
+
+def test_environment_reads_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_1v14_125c")
+    env = bench.environment()
+    assert env["vdd"] == pytest.approx(1.14)
+    assert env["corner"] == "ss_1v14_125c"
+    assert env["dir"] == tmp_path
+
+
+def test_environment_missing_raises(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ValueError, match="not set"):
+        bench.environment()
