@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps channel lane test pytest signoff plots clean
+.PHONY: all deps channel lane ring_sweep test pytest signoff plots clean
 
 all: channel
 
@@ -15,6 +15,9 @@ channel:
 
 lane: deps all
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+ring_sweep: deps
+	$(PYTHON) scripts/ring_sweep.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +33,7 @@ test: pytest signoff
 
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/plots/channel.png
+	$(PYTHON) scripts/plot_eye.py --run build/signoff/lane.sim.lane/spec/lane/tt_1v20_27c --out doc/plots/eye_tt.png
 
 clean:
 	rm -rf build

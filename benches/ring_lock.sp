@@ -20,11 +20,11 @@ ring locked to the reference through the replica
 .csparam lockcycles={lockcycles}
 
 * rotator code to inj
-.func rs(c) {floor(c/8)}
-.func rn(c) {c-8*floor(c/8)}
-.func rt(c) {rs(c)+1-8*floor((rs(c)+1)/8)}
-.func units(c,m) {(m == rs(c)) * (8 - rn(c)) + (m == rt(c)) * rn(c)}
-.func bitv(c,j) {floor(units(c,floor(j/4))/pow(2,j-4*floor(j/4))) - 2*floor(units(c,floor(j/4))/pow(2,j-4*floor(j/4)+1))}
+.func leaving(c) {floor(c/8)}
+.func moved(c) {c-8*floor(c/8)}
+.func entering(c) {leaving(c)+1-8*floor((leaving(c)+1)/8)}
+.func units(c,m) {(m == leaving(c)) * (8 - moved(c)) + (m == entering(c)) * moved(c)}
+.func injbit(c,j) {floor(units(c,floor(j/4))/pow(2,j-4*floor(j/4))) - 2*floor(units(c,floor(j/4))/pow(2,j-4*floor(j/4)+1))}
 .param previous={code+63-64*floor((code+63)/64)}
 
 vdd vdd 0 {vdd}
@@ -55,38 +55,38 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*floor(band/2)}
 
 * inj bits step from the previous code to code at tstep
-vinj0 inj0 0 pwl(0 {vdd*bitv(previous,0)} {tstep} {vdd*bitv(previous,0)} {tstep+50p} {vdd*bitv(code,0)})
-vinj1 inj1 0 pwl(0 {vdd*bitv(previous,1)} {tstep} {vdd*bitv(previous,1)} {tstep+50p} {vdd*bitv(code,1)})
-vinj2 inj2 0 pwl(0 {vdd*bitv(previous,2)} {tstep} {vdd*bitv(previous,2)} {tstep+50p} {vdd*bitv(code,2)})
-vinj3 inj3 0 pwl(0 {vdd*bitv(previous,3)} {tstep} {vdd*bitv(previous,3)} {tstep+50p} {vdd*bitv(code,3)})
-vinj4 inj4 0 pwl(0 {vdd*bitv(previous,4)} {tstep} {vdd*bitv(previous,4)} {tstep+50p} {vdd*bitv(code,4)})
-vinj5 inj5 0 pwl(0 {vdd*bitv(previous,5)} {tstep} {vdd*bitv(previous,5)} {tstep+50p} {vdd*bitv(code,5)})
-vinj6 inj6 0 pwl(0 {vdd*bitv(previous,6)} {tstep} {vdd*bitv(previous,6)} {tstep+50p} {vdd*bitv(code,6)})
-vinj7 inj7 0 pwl(0 {vdd*bitv(previous,7)} {tstep} {vdd*bitv(previous,7)} {tstep+50p} {vdd*bitv(code,7)})
-vinj8 inj8 0 pwl(0 {vdd*bitv(previous,8)} {tstep} {vdd*bitv(previous,8)} {tstep+50p} {vdd*bitv(code,8)})
-vinj9 inj9 0 pwl(0 {vdd*bitv(previous,9)} {tstep} {vdd*bitv(previous,9)} {tstep+50p} {vdd*bitv(code,9)})
-vinj10 inj10 0 pwl(0 {vdd*bitv(previous,10)} {tstep} {vdd*bitv(previous,10)} {tstep+50p} {vdd*bitv(code,10)})
-vinj11 inj11 0 pwl(0 {vdd*bitv(previous,11)} {tstep} {vdd*bitv(previous,11)} {tstep+50p} {vdd*bitv(code,11)})
-vinj12 inj12 0 pwl(0 {vdd*bitv(previous,12)} {tstep} {vdd*bitv(previous,12)} {tstep+50p} {vdd*bitv(code,12)})
-vinj13 inj13 0 pwl(0 {vdd*bitv(previous,13)} {tstep} {vdd*bitv(previous,13)} {tstep+50p} {vdd*bitv(code,13)})
-vinj14 inj14 0 pwl(0 {vdd*bitv(previous,14)} {tstep} {vdd*bitv(previous,14)} {tstep+50p} {vdd*bitv(code,14)})
-vinj15 inj15 0 pwl(0 {vdd*bitv(previous,15)} {tstep} {vdd*bitv(previous,15)} {tstep+50p} {vdd*bitv(code,15)})
-vinj16 inj16 0 pwl(0 {vdd*bitv(previous,16)} {tstep} {vdd*bitv(previous,16)} {tstep+50p} {vdd*bitv(code,16)})
-vinj17 inj17 0 pwl(0 {vdd*bitv(previous,17)} {tstep} {vdd*bitv(previous,17)} {tstep+50p} {vdd*bitv(code,17)})
-vinj18 inj18 0 pwl(0 {vdd*bitv(previous,18)} {tstep} {vdd*bitv(previous,18)} {tstep+50p} {vdd*bitv(code,18)})
-vinj19 inj19 0 pwl(0 {vdd*bitv(previous,19)} {tstep} {vdd*bitv(previous,19)} {tstep+50p} {vdd*bitv(code,19)})
-vinj20 inj20 0 pwl(0 {vdd*bitv(previous,20)} {tstep} {vdd*bitv(previous,20)} {tstep+50p} {vdd*bitv(code,20)})
-vinj21 inj21 0 pwl(0 {vdd*bitv(previous,21)} {tstep} {vdd*bitv(previous,21)} {tstep+50p} {vdd*bitv(code,21)})
-vinj22 inj22 0 pwl(0 {vdd*bitv(previous,22)} {tstep} {vdd*bitv(previous,22)} {tstep+50p} {vdd*bitv(code,22)})
-vinj23 inj23 0 pwl(0 {vdd*bitv(previous,23)} {tstep} {vdd*bitv(previous,23)} {tstep+50p} {vdd*bitv(code,23)})
-vinj24 inj24 0 pwl(0 {vdd*bitv(previous,24)} {tstep} {vdd*bitv(previous,24)} {tstep+50p} {vdd*bitv(code,24)})
-vinj25 inj25 0 pwl(0 {vdd*bitv(previous,25)} {tstep} {vdd*bitv(previous,25)} {tstep+50p} {vdd*bitv(code,25)})
-vinj26 inj26 0 pwl(0 {vdd*bitv(previous,26)} {tstep} {vdd*bitv(previous,26)} {tstep+50p} {vdd*bitv(code,26)})
-vinj27 inj27 0 pwl(0 {vdd*bitv(previous,27)} {tstep} {vdd*bitv(previous,27)} {tstep+50p} {vdd*bitv(code,27)})
-vinj28 inj28 0 pwl(0 {vdd*bitv(previous,28)} {tstep} {vdd*bitv(previous,28)} {tstep+50p} {vdd*bitv(code,28)})
-vinj29 inj29 0 pwl(0 {vdd*bitv(previous,29)} {tstep} {vdd*bitv(previous,29)} {tstep+50p} {vdd*bitv(code,29)})
-vinj30 inj30 0 pwl(0 {vdd*bitv(previous,30)} {tstep} {vdd*bitv(previous,30)} {tstep+50p} {vdd*bitv(code,30)})
-vinj31 inj31 0 pwl(0 {vdd*bitv(previous,31)} {tstep} {vdd*bitv(previous,31)} {tstep+50p} {vdd*bitv(code,31)})
+vinj0 inj0 0 pwl(0 {vdd*injbit(previous,0)} {tstep} {vdd*injbit(previous,0)} {tstep+50p} {vdd*injbit(code,0)})
+vinj1 inj1 0 pwl(0 {vdd*injbit(previous,1)} {tstep} {vdd*injbit(previous,1)} {tstep+50p} {vdd*injbit(code,1)})
+vinj2 inj2 0 pwl(0 {vdd*injbit(previous,2)} {tstep} {vdd*injbit(previous,2)} {tstep+50p} {vdd*injbit(code,2)})
+vinj3 inj3 0 pwl(0 {vdd*injbit(previous,3)} {tstep} {vdd*injbit(previous,3)} {tstep+50p} {vdd*injbit(code,3)})
+vinj4 inj4 0 pwl(0 {vdd*injbit(previous,4)} {tstep} {vdd*injbit(previous,4)} {tstep+50p} {vdd*injbit(code,4)})
+vinj5 inj5 0 pwl(0 {vdd*injbit(previous,5)} {tstep} {vdd*injbit(previous,5)} {tstep+50p} {vdd*injbit(code,5)})
+vinj6 inj6 0 pwl(0 {vdd*injbit(previous,6)} {tstep} {vdd*injbit(previous,6)} {tstep+50p} {vdd*injbit(code,6)})
+vinj7 inj7 0 pwl(0 {vdd*injbit(previous,7)} {tstep} {vdd*injbit(previous,7)} {tstep+50p} {vdd*injbit(code,7)})
+vinj8 inj8 0 pwl(0 {vdd*injbit(previous,8)} {tstep} {vdd*injbit(previous,8)} {tstep+50p} {vdd*injbit(code,8)})
+vinj9 inj9 0 pwl(0 {vdd*injbit(previous,9)} {tstep} {vdd*injbit(previous,9)} {tstep+50p} {vdd*injbit(code,9)})
+vinj10 inj10 0 pwl(0 {vdd*injbit(previous,10)} {tstep} {vdd*injbit(previous,10)} {tstep+50p} {vdd*injbit(code,10)})
+vinj11 inj11 0 pwl(0 {vdd*injbit(previous,11)} {tstep} {vdd*injbit(previous,11)} {tstep+50p} {vdd*injbit(code,11)})
+vinj12 inj12 0 pwl(0 {vdd*injbit(previous,12)} {tstep} {vdd*injbit(previous,12)} {tstep+50p} {vdd*injbit(code,12)})
+vinj13 inj13 0 pwl(0 {vdd*injbit(previous,13)} {tstep} {vdd*injbit(previous,13)} {tstep+50p} {vdd*injbit(code,13)})
+vinj14 inj14 0 pwl(0 {vdd*injbit(previous,14)} {tstep} {vdd*injbit(previous,14)} {tstep+50p} {vdd*injbit(code,14)})
+vinj15 inj15 0 pwl(0 {vdd*injbit(previous,15)} {tstep} {vdd*injbit(previous,15)} {tstep+50p} {vdd*injbit(code,15)})
+vinj16 inj16 0 pwl(0 {vdd*injbit(previous,16)} {tstep} {vdd*injbit(previous,16)} {tstep+50p} {vdd*injbit(code,16)})
+vinj17 inj17 0 pwl(0 {vdd*injbit(previous,17)} {tstep} {vdd*injbit(previous,17)} {tstep+50p} {vdd*injbit(code,17)})
+vinj18 inj18 0 pwl(0 {vdd*injbit(previous,18)} {tstep} {vdd*injbit(previous,18)} {tstep+50p} {vdd*injbit(code,18)})
+vinj19 inj19 0 pwl(0 {vdd*injbit(previous,19)} {tstep} {vdd*injbit(previous,19)} {tstep+50p} {vdd*injbit(code,19)})
+vinj20 inj20 0 pwl(0 {vdd*injbit(previous,20)} {tstep} {vdd*injbit(previous,20)} {tstep+50p} {vdd*injbit(code,20)})
+vinj21 inj21 0 pwl(0 {vdd*injbit(previous,21)} {tstep} {vdd*injbit(previous,21)} {tstep+50p} {vdd*injbit(code,21)})
+vinj22 inj22 0 pwl(0 {vdd*injbit(previous,22)} {tstep} {vdd*injbit(previous,22)} {tstep+50p} {vdd*injbit(code,22)})
+vinj23 inj23 0 pwl(0 {vdd*injbit(previous,23)} {tstep} {vdd*injbit(previous,23)} {tstep+50p} {vdd*injbit(code,23)})
+vinj24 inj24 0 pwl(0 {vdd*injbit(previous,24)} {tstep} {vdd*injbit(previous,24)} {tstep+50p} {vdd*injbit(code,24)})
+vinj25 inj25 0 pwl(0 {vdd*injbit(previous,25)} {tstep} {vdd*injbit(previous,25)} {tstep+50p} {vdd*injbit(code,25)})
+vinj26 inj26 0 pwl(0 {vdd*injbit(previous,26)} {tstep} {vdd*injbit(previous,26)} {tstep+50p} {vdd*injbit(code,26)})
+vinj27 inj27 0 pwl(0 {vdd*injbit(previous,27)} {tstep} {vdd*injbit(previous,27)} {tstep+50p} {vdd*injbit(code,27)})
+vinj28 inj28 0 pwl(0 {vdd*injbit(previous,28)} {tstep} {vdd*injbit(previous,28)} {tstep+50p} {vdd*injbit(code,28)})
+vinj29 inj29 0 pwl(0 {vdd*injbit(previous,29)} {tstep} {vdd*injbit(previous,29)} {tstep+50p} {vdd*injbit(code,29)})
+vinj30 inj30 0 pwl(0 {vdd*injbit(previous,30)} {tstep} {vdd*injbit(previous,30)} {tstep+50p} {vdd*injbit(code,30)})
+vinj31 inj31 0 pwl(0 {vdd*injbit(previous,31)} {tstep} {vdd*injbit(previous,31)} {tstep+50p} {vdd*injbit(code,31)})
 
 * loads: one cml2cmos a phase as in the lane, so each ring node feeds two buffer inputs,
 * plus one on the replica for the reference divider

@@ -176,6 +176,8 @@ cwireqb7 qb7 0 5f
 
 .control
 set num_threads=1
+save v(retimed0) v(retimed1) v(retimed2) v(retimed3) v(retimed4) v(retimed5) v(retimed6) v(retimed7)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 setplot const
 let count = 8
 let half = vddc/2

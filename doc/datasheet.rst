@@ -98,4 +98,104 @@ Within a field, bit 5 is the sign and bits 4 to 0 the magnitude M. The signed va
 Performance
 -----------
 
-PERFORMANCE
+Figures below are from the schematic in ngspice, with estimated wire loads and the kit's junction areas. None comes from an extracted layout, since no block is drawn yet, and none comes from a model. The lane figures are from the lane bench, ``signoff sim signoff/lane.toml lane`` at each corner, which carries 528 compared PRBS7 bits (three segments of 176 after 64 bits of settling each) through the channel, the pads and every block, with both aggressors sending. A run of that length proves no low error rate, and ngspice's devices are silent in transient, so no noise is in these figures.
+
+.. list-table:: Lane, bench lane (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 2
+     - 3
+     - 1
+   * - rotator code
+     - 11
+     - 14
+     - 8
+   * - bit errors in 528 compared
+     - 0
+     - 0
+     - 0
+   * - vertical eye at the data slicers (mV)
+     - 268.4
+     - 305.6
+     - 229.2
+   * - main cursor at the data slicers (mV)
+     - 220.9
+     - 233.5
+     - 199.4
+   * - energy (pJ/bit)
+     - 5.81
+     - 5.17
+     - 6.69
+   * - CPU seconds a simulated bit
+     - 7.2
+     - 7.0
+     - 8.4
+
+Block figures come from each block's own bench, named in the block pages (``doc/channel.rst``, ``doc/retiming.rst``, ``doc/budget.rst``) and in the bench files, run with ``signoff sim`` at each corner.
+
+.. list-table:: Front end, benches ctle_ac and frontend_eye (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dc gain, pad to slicers (dB)
+     - -2.05
+     - -2.73
+     - -1.62
+   * - peak gain (dB) at frequency (GHz)
+     - 10.48 at 1.82
+     - 9.61 at 1.59
+     - 10.78 at 2.09
+   * - gain at 1 GHz over dc (dB)
+     - 11.10
+     - 11.57
+     - 10.18
+   * - CTLE2 output common mode (V)
+     - 0.957
+     - 0.889
+     - 1.020
+   * - vertical eye at CTLE2's output, 300 bits, best phase (mV)
+     - 312.7
+     - 335.5
+     - 269.0
+   * - main cursor (mV)
+     - 212.1
+     - 224.2
+     - 195.6
+   * - term, CTLE and bias current (mA)
+     - 4.55
+     - 4.32
+     - 4.86
+
+With ``cal`` asserted while PRBS7 arrives at 800 mVppd, 0.71, 0.97 and 0.45 mVpp of data reach the slicer inputs at the typical, slow and fast corners (bench ``calsteer``). CTLE1's input common mode does not move between transmitter common modes of 0 and 1.2 V (bench ``frontend_cm``).
+
+.. list-table:: Clock buffers and retiming, benches cml2cmos and retime (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cml2cmos duty cycle at 0.45 V swing (%)
+     - 49.84
+     - 50.24
+     - 49.86
+   * - cml2cmos delay, rising (ps)
+     - 217
+     - 296
+     - 153
+   * - retime and demultiplexers, wrong bits in 66 words
+     - 0
+     - 0
+     - 0
+   * - worst setup or hold gap at a retiming flop (ps)
+     - 507
+     - 473
+     - 509

@@ -38,7 +38,7 @@ def main():
     if not files:
         raise SystemExit(f"no lane segment data in {arguments.run}")
 
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.4), dpi=80)
     for path in files:
         offsets, waves = traces(path)
         for wave in waves:

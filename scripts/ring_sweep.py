@@ -15,7 +15,7 @@ CONFIG = "signoff/lane.toml"
 BENCH = "ring_lock"
 
 # a run locks from start-up, so the step in ring_lock is put at 1 ns and out of the way
-SWEEP_TIMES = [("tstep", "1e-09"), ("tstop", "3.6e-08")]
+SWEEP_TIMES = [("tstep", "1e-09"), ("tstop", "4.8e-08")]
 LOCK_TIMES = [("tstep", "1e-09"), ("tstop", "1e-07"), ("lockcycles", "30")]
 
 
