@@ -6,9 +6,9 @@ In the second mismatch run of the slicer bench (``signoff sim signoff/lane.toml 
 Cause
 -----
 
-The search's 66 ns runs used ``tran 100p`` to save time. Rerunning that sample's netlist with slicer 0 at t = +4 and zero input, 32 ns of cycling gave q = 1 at steps of 10 ps and 25 ps and q = 0 at 50 ps and 100 ps, while the offset search found the threshold at -0.54 mV. The larger steps let the integration error outweigh half a millivolt of overdrive.
+The search's 66 ns runs used ``tran 100p`` to save time. Rerunning that sample's netlist with slicer 0 at t = +4 and zero input, 16 ns of cycling gave q = 1 at steps of 10 ps and 25 ps and q = 0 at 50 ps and 100 ps, while the offset search found the threshold at -0.54 mV. The larger steps let the integration error outweigh half a millivolt of overdrive.
 
 Fix
 ---
 
-The search runs at ``tran 25p``. A run of eight slicers then takes about 3.4 minutes for each of the six votes on the shared machine, so one sample costs about 25 CPU minutes.
+The search runs at ``tran 25p``. The two samples were run again directly in ngspice with signoff's netlists: slicer 0 of sample 70002 now ends at t = +4 with -0.55 mV, and the worst trimmed offsets are 1.95 and 2.46 mV. Each residual now lies on the side where its slicer started, within one step. A sample costs about 23 CPU minutes on the shared machine, about 3.4 minutes for each of the six votes.
