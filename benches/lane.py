@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-import re
-import resource
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import bench, eyescan, measure, rotator, sampling  # noqa: E402
+from surotor import bench, eyescan, measure, rotator, sampling, spice  # noqa: E402
+from surotor.spice import children_cpu, side_by_side  # noqa: E402
 
 UI = 500e-12
 REF_PERIOD = 4 * UI
@@ -45,51 +42,12 @@ class LaneError(Exception):
     pass
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", ROOT / "spice" / "lane.sp",
+              ROOT / "channel" / "channel.sp"]
 
 
 def run_ngspice(env, name, body, vectors):
-    """Run one deck, write the vectors at the simulator's own time points and read them back.
-
-    Decks of one stage run side by side, each in its own process and on one thread.
-    """
-    saved = sorted(set(re.findall(r"[vi]\([^()]*\)", " ".join(vectors.values()))))
-    data = env["dir"] / f"{name}.txt"
-    deck = env["dir"] / f"{name}.sp"
-    if data.exists():
-        data.unlink()
-    lines = [
-        f"surotor lane bench: {name}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'spice' / 'frontend.sp'}",
-        f".include {ROOT / 'spice' / 'clockpath.sp'}",
-        f".include {ROOT / 'spice' / 'lane.sp'}",
-        f".include {ROOT / 'channel' / 'channel.sp'}",
-        *body["netlist"],
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"save {' '.join(saved)}",
-        body["analysis"],
-        *[f"let {alias} = {expression}" for alias, expression in vectors.items()],
-        f"wrdata {data} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
-    deck.write_text("\n".join(lines) + "\n")
-
-    log = env["dir"] / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["dir"], stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower() and "no error" not in text.lower():
-        raise LaneError(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
-    return measure.read_wrdata(data, ["time", *vectors])
+    return spice.run(env, name, body["netlist"], body["analysis"], vectors, LANE_FILES)
 
 
 def logic_level(env, bit):
@@ -284,13 +242,6 @@ def lane_segment(env, band, code, segment):
     }
 
 
-def side_by_side(calls):
-    """Results of (function, arguments) pairs, run in threads that each wait on their own ngspice."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in calls]
-        return [future.result() for future in futures]
-
-
 def main():
     env = bench.environment()
     started = children_cpu()
@@ -329,6 +280,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ValueError, OSError) as error:
+    except (LaneError, spice.SpiceError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)
