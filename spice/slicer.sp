@@ -57,39 +57,66 @@ xassistq q reseth vss vss sg13_lv_nmos w=1u l=0.13u
 xassistqb qb seth vss vss sg13_lv_nmos w=1u l=0.13u
 
 * trim decode
-xsign signb trim5 vdd vss sg13g2_inv_1
-xbit0 trimb0 trim0 vdd vss sg13g2_inv_1
-xbit1 trimb1 trim1 vdd vss sg13g2_inv_1
-xbit2 trimb2 trim2 vdd vss sg13g2_inv_1
-xbit3 trimb3 trim3 vdd vss sg13g2_inv_1
-xbit4 trimb4 trim4 vdd vss sg13g2_inv_1
+* sign and its complement from matched small inverters, so both feet see the same gate drive
+xsigninvn signb trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xsigninvp signb trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xsignbufn sign signb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xsignbufp sign signb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* Positive t (trim5 low) puts the caps on intp, which slows the inp side and raises the
-* threshold. Each select comes from an or gate's output inverter, so an unused select
-* looks the same from both integrating nodes whatever the sign. Nand selects left
-* 0.5 mV of offset at code 0.
-xselp0 cp0 trimb0 trim5 vdd vss sg13g2_or2_1
-xselp1 cp1 trimb1 trim5 vdd vss sg13g2_or2_1
-xselp2 cp2 trimb2 trim5 vdd vss sg13g2_or2_1
-xselp3 cp3 trimb3 trim5 vdd vss sg13g2_or2_1
-xselp4 cp4 trimb4 trim5 vdd vss sg13g2_or2_1
-xseln0 cn0 trimb0 signb vdd vss sg13g2_or2_1
-xseln1 cn1 trimb1 signb vdd vss sg13g2_or2_1
-xseln2 cn2 trimb2 signb vdd vss sg13g2_or2_1
-xseln3 cn3 trimb3 signb vdd vss sg13g2_or2_1
-xseln4 cn4 trimb4 signb vdd vss sg13g2_or2_1
+* Positive t (trim5 low) selects the caps on intp, which slows the inp side and raises the
+* threshold. A select is pulled high by the pmos on its magnitude bit and low through its
+* side's foot. The hold pmos of one side is driven by the other side's select of the same
+* bit, so it conducts only while that select is in use, and at code 0 every select on both
+* sides is held by the magnitude pmos alone whatever the sign.
+* source resistance of every unused select
+xselpa0 cp0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselpa1 cp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselpa2 cp2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselpa3 cp3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselpa4 cp4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselna0 cn0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselna1 cn1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselna2 cn2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselna3 cn3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xselna4 cn4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* half the strength of the pull-down path, so a sign change always flips the pair
+xselpb0 cp0 cn0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselpb1 cp1 cn1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselpb2 cp2 cn2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselpb3 cp3 cn3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselpb4 cp4 cn4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselnb0 cn0 cp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselnb1 cn1 cp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselnb2 cn2 cp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselnb3 cn3 cp3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xselnb4 cn4 cp4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* holds a selected gate near ground while the channel charge comes back through it
+xselpn0 cp0 trim0 footp vss sg13_lv_nmos w=1u l=0.13u
+xselpn1 cp1 trim1 footp vss sg13_lv_nmos w=1u l=0.13u
+xselpn2 cp2 trim2 footp vss sg13_lv_nmos w=1u l=0.13u
+xselpn3 cp3 trim3 footp vss sg13_lv_nmos w=1u l=0.13u
+xselpn4 cp4 trim4 footp vss sg13_lv_nmos w=1u l=0.13u
+xselnn0 cn0 trim0 footn vss sg13_lv_nmos w=1u l=0.13u
+xselnn1 cn1 trim1 footn vss sg13_lv_nmos w=1u l=0.13u
+xselnn2 cn2 trim2 footn vss sg13_lv_nmos w=1u l=0.13u
+xselnn3 cn3 trim3 footn vss sg13_lv_nmos w=1u l=0.13u
+xselnn4 cn4 trim4 footn vss sg13_lv_nmos w=1u l=0.13u
+* carries the five selects of its side
+xfootp footp signb vss vss sg13_lv_nmos w=4u l=0.13u
+xfootn footn sign vss vss sg13_lv_nmos w=4u l=0.13u
 
 * trim caps
 * pmos channel and floating source make one unit, binary weights by m
-xcapp0 intp cp0 fp0 vdd sg13_lv_pmos w=0.21u l=0.13u m=1
-xcapp1 intp cp1 fp1 vdd sg13_lv_pmos w=0.21u l=0.13u m=2
-xcapp2 intp cp2 fp2 vdd sg13_lv_pmos w=0.21u l=0.13u m=4
-xcapp3 intp cp3 fp3 vdd sg13_lv_pmos w=0.21u l=0.13u m=8
-xcapp4 intp cp4 fp4 vdd sg13_lv_pmos w=0.21u l=0.13u m=16
-xcapn0 intn cn0 fn0 vdd sg13_lv_pmos w=0.21u l=0.13u m=1
-xcapn1 intn cn1 fn1 vdd sg13_lv_pmos w=0.21u l=0.13u m=2
-xcapn2 intn cn2 fn2 vdd sg13_lv_pmos w=0.21u l=0.13u m=4
-xcapn3 intn cn3 fn3 vdd sg13_lv_pmos w=0.21u l=0.13u m=8
-xcapn4 intn cn4 fn4 vdd sg13_lv_pmos w=0.21u l=0.13u m=16
+* 0.23 um, the narrowest unit that keeps +-50 mV at ss and -40 C
+xcapp0 intp cp0 fp0 vdd sg13_lv_pmos w=0.23u l=0.13u m=1
+xcapp1 intp cp1 fp1 vdd sg13_lv_pmos w=0.23u l=0.13u m=2
+xcapp2 intp cp2 fp2 vdd sg13_lv_pmos w=0.23u l=0.13u m=4
+xcapp3 intp cp3 fp3 vdd sg13_lv_pmos w=0.23u l=0.13u m=8
+xcapp4 intp cp4 fp4 vdd sg13_lv_pmos w=0.23u l=0.13u m=16
+xcapn0 intn cn0 fn0 vdd sg13_lv_pmos w=0.23u l=0.13u m=1
+xcapn1 intn cn1 fn1 vdd sg13_lv_pmos w=0.23u l=0.13u m=2
+xcapn2 intn cn2 fn2 vdd sg13_lv_pmos w=0.23u l=0.13u m=4
+xcapn3 intn cn3 fn3 vdd sg13_lv_pmos w=0.23u l=0.13u m=8
+xcapn4 intn cn4 fn4 vdd sg13_lv_pmos w=0.23u l=0.13u m=16
 
 .ends slicer
