@@ -1,0 +1,108 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+GOOD = """\
+some model chatter
+check prbs7 locked pass state 11
+check prbs7 within_limit FAIL 230.00 us
+check prbs7 pick_inj_zero pass 7 windows
+train_us = 87.500
+verdict prbs7 checks=3 failed=1
+"""
+
+
+def test_case_output_counts_checks_and_failures():
+    assert logic.parse_case("prbs7", GOOD) == (3, 1, True)
+
+
+def test_case_without_verdict_is_unfinished():
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("verdict"))
+    assert logic.parse_case("prbs7", text) == (3, 1, False)
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD.replace("failed=1", "failed=0"),
+    GOOD.replace("checks=3", "checks=4"),
+    GOOD.replace("check prbs7 locked", "check silent locked"),
+    GOOD.replace("pass state 11", "maybe state 11"),
+    GOOD.replace("verdict prbs7", "verdict prbs31"),
+    GOOD + "verdict prbs7 checks=3 failed=1\n",
+    "verdict prbs7 checks=0 failed=0\n",
+])
+def test_garbled_case_output_is_an_error(bad):
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("prbs7", bad)
+
+
+def test_figure_takes_the_last_value():
+    assert logic.figure(GOOD, "train_us") == pytest.approx(87.5)
+    assert logic.figure(GOOD + "train_us = 1.5e2\n", "train_us") == pytest.approx(150.0)
+    assert logic.figure(GOOD, "missing_us") is None
+
+
+def params_text(step=2.5, frontend=-3.0, top=620.0):
+    frequencies = " ".join(f"{380 + (top - 380) * code / 63:.3f}" for code in range(64))
+    return (f"# test parameters\nslicer_trim_step_mv = {step}\nfrontend_offset_mv = {frontend}  # at the slicers\n"
+            f"ring_free_mhz = {frequencies}\nring_lock_range_pct = 3\n")
+
+
+def test_cases_derive_offsets_and_a_slow_ring(tmp_path):
+    params = tmp_path / "lane.params"
+    params.write_text(params_text())
+    table = {name: (path, plusargs) for name, path, plusargs in logic.cases(params, tmp_path)}
+    assert len(table) >= 6
+
+    # a trim of t steps cancels frontend - t x step
+    sending = table["cal_sending"][1]
+    assert "+slicer_offset0=-34.0000" in sending
+    assert "+slicer_offset7=70.5000" in sending
+    bad = [arg for arg in table["cal_fail"][1] if arg.startswith(f"+slicer_offset{logic.BAD_SLICER}=")]
+    assert bad == [f"+slicer_offset{logic.BAD_SLICER}=-103.0000"]
+
+    slow_path = table["ring_out"][0]
+    slow = logic.read_params(slow_path)
+    assert max(slow["ring_free_mhz"]) == pytest.approx(400.0)
+    assert slow["ring_free_mhz"][0] == pytest.approx(380 * 400 / 620)
+    assert slow["slicer_trim_step_mv"] == [2.5]
+    assert table["prbs7"][0] == params
+
+
+@pytest.mark.parametrize("text", [
+    "slicer_trim_step_mv 2.5\n",
+    "slicer_trim_step_mv = two\n",
+    "slicer_trim_step_mv =\n",
+])
+def test_garbled_parameter_file_is_an_error(tmp_path, text):
+    params = tmp_path / "bad.params"
+    params.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.read_params(params)
+
+
+def test_missing_parameters_are_an_error(tmp_path):
+    params = tmp_path / "short.params"
+    params.write_text("slicer_trim_step_mv = 2.5\n")
+    with pytest.raises(logic.BenchError, match="frontend_offset_mv"):
+        logic.cases(params, tmp_path)
+    params.write_text(params_text().replace("ring_free_mhz = 380.000 ", "ring_free_mhz = "))
+    with pytest.raises(logic.BenchError, match="64 values"):
+        logic.cases(params, tmp_path)
+
+
+def test_missing_tool_fails_the_bench(tmp_path, monkeypatch, capsys):
+    params = tmp_path / "lane.params"
+    params.write_text(params_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None)
+    assert logic.main(["--params", str(params)]) != 0
+    output = capsys.readouterr()
+    assert "failures =" not in output.out
+    assert "unknown_outputs =" not in output.out
+    assert "not on PATH" in output.err
