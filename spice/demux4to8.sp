@@ -2,20 +2,19 @@
 + out0 out1 out2 out3 out4 out5 out6 out7 vdd vss
 
 * earlier word, held for one clk500 period
-* smallest kit flops, reset held at vdd
-xhold0 held0 clk500 in0 vdd vdd vss sg13g2_dfrbpq_1
-xhold1 held1 clk500 in1 vdd vdd vss sg13g2_dfrbpq_1
-xhold2 held2 clk500 in2 vdd vdd vss sg13g2_dfrbpq_1
-xhold3 held3 clk500 in3 vdd vdd vss sg13g2_dfrbpq_1
+xhold0 in0 clk500 held0 vdd vss flop
+xhold1 in1 clk500 held1 vdd vss flop
+xhold2 in2 clk500 held2 vdd vss flop
+xhold3 in3 clk500 held3 vdd vss flop
 
 * eight bits on clk250
-xout0 out0 clk250 held0 vdd vdd vss sg13g2_dfrbpq_1
-xout1 out1 clk250 held1 vdd vdd vss sg13g2_dfrbpq_1
-xout2 out2 clk250 held2 vdd vdd vss sg13g2_dfrbpq_1
-xout3 out3 clk250 held3 vdd vdd vss sg13g2_dfrbpq_1
-xout4 out4 clk250 in0 vdd vdd vss sg13g2_dfrbpq_1
-xout5 out5 clk250 in1 vdd vdd vss sg13g2_dfrbpq_1
-xout6 out6 clk250 in2 vdd vdd vss sg13g2_dfrbpq_1
-xout7 out7 clk250 in3 vdd vdd vss sg13g2_dfrbpq_1
+xout0 held0 clk250 out0 vdd vss flop
+xout1 held1 clk250 out1 vdd vss flop
+xout2 held2 clk250 out2 vdd vss flop
+xout3 held3 clk250 out3 vdd vss flop
+xout4 in0 clk250 out4 vdd vss flop
+xout5 in1 clk250 out5 vdd vss flop
+xout6 in2 clk250 out6 vdd vss flop
+xout7 in3 clk250 out7 vdd vss flop
 
 .ends demux4to8

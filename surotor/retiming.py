@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from surotor.measure import align_and_count, clock_edges, sample_logic
@@ -8,8 +11,9 @@ DATA_TAPS = (7, 6)
 EDGE_TAPS = (7, 3)
 START = 2e-9
 EDGE = 60e-12
+# the slicer_trim bench gives 338 ps with 5 mV of input at ss, and about 125 ps with 200 mV at ff
 TCQ_FAST = 100e-12
-TCQ_SLOW = 300e-12
+TCQ_SLOW = 400e-12
 SLICERS = ("d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3")
 
 
@@ -80,6 +84,35 @@ def pwl_text(points, high="{vdd}"):
     return [f"{round(time * 1e12)}p {high if level else 0}" for time, level in points]
 
 
+def stimulus_lines(cycles):
+    """PWL sources of the eight slicer outputs, eight corners a continuation line."""
+    lines = []
+    for name in SLICERS:
+        fields = pwl_text(slicer_pwl(name, cycles))
+        lines.append(f"vs{name} s{name} 0 pwl(")
+        for first in range(0, len(fields), 8):
+            lines.append("+ " + " ".join(fields[first:first + 8]))
+        lines[-1] += ")"
+    return lines
+
+
+def write_stimulus(path, cycles):
+    """Replace the slicer sources of a deck, in place, by those for the given number of cycles."""
+    path = Path(path)
+    deck = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(deck) if line.startswith("vsd0 sd0 0 pwl(")]
+    if len(starts) != 1:
+        raise ValueError(f"{path}: expected one source vsd0, found {len(starts)}")
+    end = starts[0]
+    while end < len(deck) and (deck[end].startswith("+") or deck[end].split()[:1] in ([f"vs{name}"] for name in SLICERS)):
+        end += 1
+    named = {line.split()[0] for line in deck[starts[0]:end] if not line.startswith("+")}
+    if named != {f"vs{name}" for name in SLICERS}:
+        raise ValueError(f"{path}: the slicer sources are not one block of {len(SLICERS)}")
+    deck[starts[0]:end] = stimulus_lines(cycles)
+    path.write_text("\n".join(deck) + "\n")
+
+
 def flop_margins(times, data, clock, vdd, start):
     """Worst setup and hold (seconds) of one flop: data crossings of vdd/2 against rising clock edges.
 
@@ -127,3 +160,9 @@ def check_stream(words, expected, max_offset):
     """Offset into expected, wrong bits and bits compared for words read earliest column first."""
     received = np.asarray(words).reshape(-1)
     return align_and_count(received, expected, max_offset)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m surotor.retiming DECK CYCLES")
+    write_stimulus(sys.argv[1], int(sys.argv[2]))

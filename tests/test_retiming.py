@@ -19,6 +19,8 @@ from surotor.retiming import (
     serial_streams,
     slicer_patterns,
     slicer_pwl,
+    stimulus_lines,
+    write_stimulus,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,3 +233,109 @@ def test_delay_after_reference():
     wandering = square(times, [2.1 * NS, 4.1 * NS, 6.3 * NS, 8.1 * NS, 10.1 * NS])
     with pytest.raises(ValueError, match="wanders"):
         retime_check.delay_after(times, wandering, reference, VDD, 1 * NS)
+
+
+# clocks, latency and output delay
+
+def clock_columns(times, names_and_rises):
+    """Square clocks by name, each rising at the given instants and falling halfway to the next rise."""
+    columns = {"time": times}
+    for name, rises in names_and_rises.items():
+        rises = np.asarray(rises)
+        half = np.diff(rises).mean() / 2
+        columns[name] = square(times, sorted(np.concatenate([rises, rises + half])))
+    return columns
+
+
+def test_check_ratios_catches_a_wrong_divide():
+    times = np.linspace(0, 60 * NS, 60001)
+    columns = clock_columns(times, {
+        "v(ck5)": np.arange(1.25, 58, 2) * NS,
+        "v(clk250)": np.arange(1.6, 58, 4) * NS,
+        "v(clk125)": np.arange(1.9, 58, 8) * NS,
+        "v(ckref)": np.arange(0.4, 58, 2) * NS,
+        "v(ref125)": np.arange(0.7, 58, 8) * NS,
+    })
+    retime_check.check_ratios(columns, VDD, start=5 * NS)
+    columns.update(clock_columns(times, {"v(ref125)": np.arange(0.7, 58, 4) * NS}))
+    with pytest.raises(ValueError, match="period"):
+        retime_check.check_ratios(columns, VDD, start=5 * NS)
+    del columns["v(ckref)"]
+    with pytest.raises(KeyError):
+        retime_check.check_ratios(columns, VDD, start=5 * NS)
+
+
+def test_toggle_delay_averages_both_edges():
+    times = np.linspace(0, 40 * NS, 40001)
+    reference = square(times, sorted(list(np.arange(1, 39, 2) * NS) + list(np.arange(2, 39, 2) * NS)))
+    rises = np.arange(1.3, 39, 4) * NS
+    falls = np.arange(3.5, 39, 4) * NS
+    clock = square(times, sorted(np.concatenate([rises, falls])))
+    assert retime_check.toggle_delay(times, clock, reference, VDD, 2 * NS) == pytest.approx(0.4 * NS, abs=2 * PS)
+    flat = np.zeros_like(times)
+    with pytest.raises(ValueError):
+        retime_check.toggle_delay(times, flat, reference, VDD, 2 * NS)
+
+
+def test_word_latency_known_answer_and_offset():
+    times = np.linspace(0, 40 * NS, 40001)
+    columns = clock_columns(times, {
+        "v(ck0)": np.arange(2, 39, 2) * NS,
+        "v(clk250)": np.arange(1.6, 39, 4) * NS,
+    })
+    latency, spread = retime_check.word_latency(columns, VDD, 4, start=10 * NS)
+    assert latency == pytest.approx(5.6 * NS, abs=2 * PS)
+    assert spread == pytest.approx(0, abs=2 * PS)
+
+    # a word that starts later in the stream was decided later
+    latency, _ = retime_check.word_latency(columns, VDD, 8, start=10 * NS)
+    assert latency == pytest.approx(3.6 * NS, abs=2 * PS)
+
+    with pytest.raises(ValueError, match="D0"):
+        retime_check.word_latency(columns, VDD, 6, start=10 * NS)
+    del columns["v(ck0)"]
+    with pytest.raises(KeyError):
+        retime_check.word_latency(columns, VDD, 4, start=10 * NS)
+
+
+def test_output_delays_mean_and_largest():
+    times = np.linspace(0, 40 * NS, 40001)
+    columns = clock_columns(times, {"v(clk250)": np.arange(1, 39, 4) * NS})
+    names = retime_check.DATA + retime_check.EDGE
+    for name in names:
+        columns[name] = square(times, list(np.arange(1.2, 39, 4) * NS))
+    columns[names[-1]] = square(times, list(np.arange(1.25, 39, 4) * NS))
+    mean, largest = retime_check.output_delays(columns, VDD, start=2 * NS)
+    assert mean == pytest.approx((15 * 0.2 + 0.25) / 16 * NS, abs=1 * PS)
+    assert largest == pytest.approx(0.25 * NS, abs=1 * PS)
+
+    columns[names[0]], columns[names[-1]] = columns[names[-1]], columns[names[0]]
+    assert retime_check.output_delays(columns, VDD, start=2 * NS)[1] == pytest.approx(0.25 * NS, abs=1 * PS)
+
+    columns[names[3]] = np.zeros_like(times)
+    with pytest.raises(ValueError, match="never changes"):
+        retime_check.output_delays(columns, VDD, start=2 * NS)
+
+
+# stimulus writer
+
+def test_write_stimulus_replaces_the_sources(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text((ROOT / "benches" / "retime.sp").read_text())
+    write_stimulus(deck, 20)
+    text = deck.read_text()
+    assert "\n".join(stimulus_lines(20)) in text
+    assert "\n".join(stimulus_lines(retime_check.CYCLES)) not in text
+    assert text.count(" pwl(") == 8
+    assert text.splitlines()[0] == (ROOT / "benches" / "retime.sp").read_text().splitlines()[0]
+
+
+def test_write_stimulus_needs_the_source_block(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nvck0 ck0 0 0\n.end\n")
+    with pytest.raises(ValueError, match="vsd0"):
+        write_stimulus(deck, 20)
+    lines = stimulus_lines(20)
+    deck.write_text("title\n" + "\n".join(lines[:len(lines) // 2]) + "\n.end\n")
+    with pytest.raises(ValueError, match="one block"):
+        write_stimulus(deck, 20)
