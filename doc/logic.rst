@@ -118,7 +118,7 @@ Register map
    * - 0x00
      - CTRL
      - rw
-     - [0] restart (write 1 to retrain, reads 0), [1] prbs31 (0 checks PRBS7), [2] cdr_slow (update every second clk125 cycle, 1 at reset), [3] pattern (``rx_data`` from the generator), [4] single_step (1 LSB steps only). The reset value is 0x4.
+     - [0] restart (write 1 to retrain, reads 0), [1] prbs31 (0 checks PRBS7), [2] cdr_slow (CDR update every second clk125 cycle), [3] pattern (``rx_data`` from the generator). The reset value is 0x0.
    * - 0x04
      - OVERRIDE
      - rw
@@ -155,8 +155,12 @@ Register map
      - TRAIN_TIME
      - ro
      - [15:0] ref125 cycles from the start of training to LOCKED or FAIL, saturating
+   * - 0x28
+     - CDR_GAIN
+     - rw
+     - [5:0] proportional (step in 1/32 LSB), [14:8] slew_step (in 1/32 LSB), [19:16] slew_run (agreeing votes before the slew step, 0 for never). The reset value is 0x2009.
 
-The control fields reach their domains a few cycles after the write. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped.
+The control fields reach their domains a few cycles after the write, and the three fields of CDR_GAIN reach the filter together. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped.
 
 Training sequence
 -----------------
@@ -274,59 +278,41 @@ CDR filter
 
 The phase detector takes 16 pairs from each word. Pair j holds data bits j - 1 and j and the edge sample between them, the previous word giving bit -1 and its edge. A pair with a transition votes late when the edge sample equals the later bit and early when it equals the earlier one. A late clock moves the rotator code up, which moves every phase earlier.
 
+Each update adds the proportional step in the direction of the vote, and the integral, to a 16-bit phase whose top six bits are the rotator code. The proportional step is a fraction of an LSB, so the code moves only on the sum of several votes, and no single vote moves it by more than one code.
+
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
    * - update
-     - every second clk125 cycle (16 ns) with both words voting together, or every cycle (8 ns) with CTRL.cdr_slow cleared
+     - every clk125 cycle (8 ns), or every second cycle with both words voting together while CTRL.cdr_slow is set
    * - vote
-     - sign of late minus early pairs
+     - sign of late minus early pairs, none on a tie
    * - proportional step
-     - 1 LSB, 2 LSB when every pair with a transition agrees (1 LSB always with CTRL.single_step)
+     - CDR_GAIN.proportional / 32 LSB a vote, 9/32 LSB at reset
+   * - slew step
+     - CDR_GAIN.slew_step / 32 LSB in place of the proportional step from the CDR_GAIN.slew_run-th agreeing vote of a run on, off at reset
    * - integral
      - plus or minus 1 a vote, held at +-511
    * - integral to phase
      - integral / 1024 LSB an update
    * - phase
-     - 16 bits, the code its top six, modulo 64
+     - 16 bits with ten fraction bits, the code its top six, modulo 64
+   * - proportional slew at reset
+     - 2.2e6 UI/s
    * - frequency range of the integral
      - +-0.5 LSB an update, 1950 ppm at one update a cycle
    * - integral at 200 ppm
-     - 105 at one update every second cycle, 52 at one a cycle
+     - 52 at one update a cycle, 105 at one every second cycle
    * - lock detector
      - windows of 256 updates, locked when both directions vote at least 32 times
 
 The decoder register is loaded with the code that the filter computes in the same cycle, so a gearbox word reaches ``inj`` through one register. The filter holds its code while training is not in CDR and starts at code 0, the code that the override left, so the rotator does not jump at the hand-over.
 
-Updates every second cycle are the reset setting. In the model at tt a code change reaches the words that the filter reads about two updates later at that rate and three at one update a cycle, because the demultiplexer's latency (5.6 ns), the 8 ns that a word spans and the ring's settling (2.3 ns time constant) come on top of the register. A bang-bang loop with that latency dithers by several steps, and at one update a cycle with 2 LSB steps the dither reached 13 LSB peak to peak and made bit errors after lock. One LSB every 16 ns is 3.9e6 UI/s of slew, which covers the 2.0e6 UI/s that jitter tolerance at 1 MHz needs. The 2 LSB step is kept for the 10 MHz stretch, and CTRL.single_step removes it.
+A code change reaches the words that the filter reads about three updates later at one update a cycle, because the demultiplexer's latency (5.6 ns), the 8 ns that a word spans and the ring's settling (2.3 ns time constant) come on top of the decoder register. After the phase has crossed the optimum it therefore runs on for about three steps before the votes turn, and the code spans that overshoot plus the one LSB by which it rounds the phase down. With whole-LSB steps the dither is (2L - 1) LSB or more, 5 LSB at L = 3 against the 3 LSB that the horizontal-eye budget allows. The reset step is the smallest that gives the 2.0e6 UI/s that jitter tolerance at 1 MHz needs with the integral carrying 200 ppm, and its overshoot of 0.84 LSB keeps the code within 3 LSB. One step less gives 1.95e6 UI/s. Updating every cycle shortens the time that the loop runs on, so the same slew costs less overshoot than at every second cycle.
 
-.. list-table:: CDR dither after lock, model at tt (tests/cases/model_tt.params), 0 ppm, seed 1, code peak to peak over 1 us windows from 2 us to 22 us after LOCKED
-   :header-rows: 1
-
-   * - Update
-     - Steps
-     - Dither (LSB)
-     - PRBS7 bit errors from the first PRBS lock to 22 us after LOCKED
-   * - every second cycle (reset setting)
-     - 1 or 2 LSB
-     - 8
-     - 0
-   * - every second cycle
-     - 1 LSB
-     - 5
-     - 0
-   * - every cycle
-     - 1 or 2 LSB
-     - 13
-     - 36 (103 at 200 ppm)
-   * - every cycle
-     - 1 LSB
-     - 8
-     - 0
-
-These figures come from the logic bench's trace of the rotator code (``+trace``) in single runs of the prbs7 case at 0 ppm. They are larger than the (2L - 1) LSB of the horizontal-eye budget with L = 2, and the model bench's dither and eye figures are the ones that judge them.
+The slew step adds slew only where a run of votes agrees, and it is off at reset. A run in slew also overshoots by about three slew steps, which the proportional steps then have to work back. With a 2 LSB slew step that return takes longer than the run length, so the next run slews again and the loop stays in a limit cycle. A 1 LSB slew step after 12 agreeing votes stayed stable but added only one staircase step of tolerance at 1 MHz and nothing at 10 MHz, where half a period of the jitter is about six updates.
 
 PRBS checker
 ------------
@@ -338,7 +324,7 @@ Verification
 
 ``make -C tests/logic`` runs Verilator's lint with ``-Wall`` (one waiver, for the unused bits of the APB write bus, in ``tests/logic/lint.vlt``), a Yosys synthesis of ``lane_ctrl`` through ``read_slang`` that must finish with no latch, and the Icarus reset test. The reset test drives every input to a known value, runs the four clocks with unrelated periods, and counts the output bits that are x or z in reset and for 2 us after it. The small Icarus benches in ``tests/logic`` check the decoder against ``surotor/rotator.py``, the generator against ``channel/sources.py``, the checker, the pick, the trim search and the filter, and run under pytest.
 
-The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases`` and the reset test's ``unknown_outputs``.
+The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases`` and the reset test's ``unknown_outputs``. A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -346,7 +332,7 @@ The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number
    * - Case
      - What it holds
    * - prbs7
-     - LOCKED within 200 us with cause none, ``inj`` 0 in every pick count and nonzero in both lock-check counts, lock counts within 1024 +- 2, no ``cal_fail``, no PRBS error for 20 us after lock
+     - LOCKED within 200 us with cause none, ``inj`` 0 in every pick count and nonzero in both lock-check counts, lock counts within 1024 +- 2, no ``cal_fail``, CDR_GAIN at its reset value, no PRBS error for 20 us after lock
    * - prbs31
      - as prbs7 with PRBS31 sent and checked
    * - cal_fail
@@ -363,7 +349,7 @@ The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number
 Results
 -------
 
-Every figure below is from the model with the real logic, run by ``python3 benches/logic.py`` with ``tests/cases/model_tt.params`` (tt_1v20_27c), seed 1, the transmitter 200 ppm fast, and the model's noise and jitter on. No transistor or gate-level run is involved.
+Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from ``python3 benches/logic.py`` at seed 1 with the transmitter 200 ppm fast.
 
 .. list-table:: Logic bench
    :header-rows: 1
@@ -373,19 +359,19 @@ Every figure below is from the model with the real logic, run by ``python3 bench
      - Failed
      - Ends in
    * - prbs7
-     - 11
+     - 12
      - 0
-     - LOCKED at 56.8 us
+     - LOCKED at 54.8 us
    * - prbs31
-     - 11
+     - 12
      - 0
-     - LOCKED at 56.8 us
+     - LOCKED at 54.8 us
    * - cal_fail
      - 7
      - 0
      - FAIL, cause offset, ``cal_fail`` 0x40, at 52.7 us
    * - cal_sending
-     - 13
+     - 14
      - 0
      - LOCKED, every trim within 0.7 steps of its target
    * - ring_out
@@ -395,7 +381,7 @@ Every figure below is from the model with the real logic, run by ``python3 bench
    * - override_sweep
      - 11
      - 0
-     - 65 codes each way as mapped, LOCKED again 56.8 us after restart
+     - 65 codes each way as mapped, LOCKED again 54.8 us after restart
    * - silent
      - 6
      - 0
@@ -417,10 +403,135 @@ The reset test reads ``unknown_outputs = 0``.
    * - offset calibration with its settling
      - 1.4
    * - CDR to lock
-     - 4.1
+     - 2.1
    * - PRBS lock
      - 0.01
    * - total, reset released to LOCKED
-     - 56.8
+     - 54.8
 
-The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The fastest clk125 seen in training was 126.5 MHz (7.9 ns).
+The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The fastest clk125 seen in training was 126.8 MHz (7.9 ns).
+
+CDR settings
+~~~~~~~~~~~~
+
+The reset gains at both update rates, and the first version of the logic at both, were run by ``python3 -m surotor.lanemodel tests/cases/model_tt.params`` (with ``--cdr-slow`` where the update is every second cycle). The other settings were run with the train, eye and jtol runs of ``surotor/lanemodel.py`` from a copy of the closed-loop bench with one APB write of CDR_GAIN added before ``rst_n`` is released. That write moves the noise's realisation, so the reset setting read 2 LSB of dither there at seed 1 against 3 in its own run. Dither is the rotator code's peak-to-peak span at 0 ppm from 4000 UI after LOCKED over the next 16000 UI. Jitter tolerance is at 200 ppm. Errors are the PRBS7 errors counted by the logic over the same 16000 UI.
+
+.. list-table:: CDR settings in the model at tt, seed 1 unless stated
+   :header-rows: 1
+
+   * - Update
+     - Proportional step (LSB)
+     - Slew step
+     - Dither (LSB)
+     - Horizontal eye (UI)
+     - Jitter tolerance at 1 MHz (UIpp)
+     - Jitter tolerance at 10 MHz (UIpp)
+     - Errors
+   * - every second cycle
+     - 1, 2 on a unanimous vote (first version)
+     - none
+     - 8
+     - 0.11
+     - 0.5
+     - 0.1
+     - 0
+   * - every cycle
+     - 1, 2 on a unanimous vote (first version)
+     - none
+     - 14
+     - 0
+     - 0
+     - 0
+     - 18
+   * - every second cycle
+     - 1
+     - none
+     - 4
+     - 0.35
+     - 0.7
+     - 0.2
+     - 3
+   * - every cycle
+     - 1
+     - none
+     - 8
+     - 0.11
+     - 0
+     - 0
+     - 3
+   * - every second cycle
+     - 17/32
+     - none
+     - 4
+     - 0.35
+     - 0.9
+     - 0.25
+     - 0
+   * - every second cycle
+     - 9/32
+     - none
+     - 3
+     - 0.41
+     - 0.5
+     - 0.4
+     - 0
+   * - every cycle
+     - 12/32
+     - none
+     - 4
+     - 0.35
+     - 1.1
+     - 0.25
+     - 0
+   * - every cycle
+     - 10/32
+     - none
+     - 4
+     - 0.36
+     - 1.0
+     - 0.25
+     - 0
+   * - every cycle (reset setting)
+     - 9/32
+     - none
+     - 3 at seeds 1 to 3
+     - 0.41 at seeds 1 to 3
+     - 0.9 at seeds 1 to 3
+     - 0.3 at seeds 1 to 3
+     - 0
+   * - every cycle
+     - 8/32
+     - none
+     - 2, 3, 2 at seeds 1 to 3
+     - 0.47, 0.41, 0.47
+     - 0.8 at seeds 1 to 3
+     - 0.3 at seeds 1 to 3
+     - 0
+   * - every cycle
+     - 9/32
+     - 1 LSB after 12 votes
+     - 2, 3 at seeds 1 and 2
+     - 0.47, 0.41
+     - 1.0
+     - 0.3
+     - 0
+   * - every cycle
+     - 9/32
+     - 2 LSB after 15 votes
+     - 2, 3 at seeds 1 and 2, then a limit cycle after the phase jumps
+     - 0.47, 0.41
+     - 0.3
+     - 0.3
+     - 0, then 596 and 421 with the jumps
+   * - every cycle
+     - 9/32
+     - 2 LSB after 10 votes
+     - 14, 17 at seeds 1 and 2
+     - 0
+     - 0.2
+     - 0.3
+     - 155, 430
+
+The 8/32 step gives the least dither but falls short of the 2.0e6 UI/s of proportional slew. Updating every second cycle tolerated more jitter at 10 MHz at the same step, because the loop then follows less of a jitter that it can only follow late, but 9/32 LSB every 16 ns tolerates no more than 0.5 UIpp at 1 MHz. The CDR locked 2.1 us after entering CDR at one update a cycle and 4.1 us at one every second cycle, in both cases the lock detector's two windows, and training took 54.8 us and 56.8 us at those rates, at 0 and at 200 ppm alike. The only exception was the 2 LSB slew step after 10 votes, which locked up to 1.1 us later. The model's latency figures at the reset setting are 4.3 to 5.0 updates from the answer to the 4 LSB phase jumps (``loop_latency_updates``), which includes the votes that the fractional step needs to move the code, and 3.1 to 3.5 updates from the limit cycle's period (``limit_cycle_updates``).
+
+The logic bench's trace of the prbs7 case (``+trace``, seed 1) gives the same picture at the reset setting. At 0 ppm the code spans 2 LSB in 19 of the 1 us windows from 2 us to 22 us after LOCKED and 3 LSB in one, and 3 LSB over the whole 20 us. At 200 ppm the code follows the ramp of 6.4 LSB/us and stays within 3.3 LSB peak to peak of it in every window, a figure that includes the 1 LSB by which a staircase departs from a straight line. Neither run made a PRBS error.

@@ -22,7 +22,9 @@ module apb_regs (
     output logic         prbs31,
     output logic         cdr_slow,
     output logic         pattern,
-    output logic         single_step,
+    output logic [5:0]   cdr_proportional,
+    output logic [6:0]   cdr_slew_step,
+    output logic [3:0]   cdr_slew_run,
     input  logic [105:0] data_status
 );
 
@@ -36,14 +38,16 @@ module apb_regs (
     localparam logic [7:0] TRIM_EDGE = 8'h1C;
     localparam logic [7:0] ERRORS = 8'h20;
     localparam logic [7:0] TRAIN_TIME = 8'h24;
+    localparam logic [7:0] CDR_GAIN = 8'h28;
 
     logic         restart_toggle;
     logic         restart_seen;
     logic         restart_last;
-    // control[1] is cdr_slow, set at reset because the loop's latency needs updates every second cycle
-    localparam logic [3:0] CONTROL_RESET = 4'b0010;
+    // cdr gains: slew run, slew step, proportional step (9/32 LSB, no slew)
+    localparam logic [16:0] GAIN_RESET = {4'd0, 7'd32, 6'd9};
 
-    logic [3:0]   control;
+    logic [2:0]   control;
+    logic [16:0]  gain;
     logic [6:0]   override_field;
     logic [66:0]  ref_view;
     logic [105:0] data_view;
@@ -78,16 +82,19 @@ module apb_regs (
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
             restart_toggle <= 1'b0;
-            control <= CONTROL_RESET;
+            control <= '0;
+            gain <= GAIN_RESET;
             override_field <= '0;
         end else if (write) begin
             if (paddr == CTRL) begin
-                control <= pwdata[4:1];
+                control <= pwdata[3:1];
                 if (pwdata[0])
                     restart_toggle <= ~restart_toggle;
             end
             if (paddr == OVERRIDE)
                 override_field <= {pwdata[13:8], pwdata[0]};
+            if (paddr == CDR_GAIN)
+                gain <= {pwdata[19:16], pwdata[14:8], pwdata[5:0]};
         end
     end
 
@@ -95,7 +102,7 @@ module apb_regs (
     always_comb begin
         known = 1'b1;
         case (paddr)
-            CTRL: prdata = {27'd0, control, 1'b0};
+            CTRL: prdata = {28'd0, control, 1'b0};
             OVERRIDE: prdata = {18'd0, override_field[6:1], 7'd0, override_field[0]};
             STATUS: prdata = {8'd0, cal_fail, 4'd0, prbs_lock, cdr_locked, failed, locked, 1'b0, cause, state};
             FREQ: prdata = {4'd0, pick_count, 10'd0, freq_code};
@@ -105,6 +112,7 @@ module apb_regs (
             TRIM_EDGE: prdata = {8'd0, trim[47:24]};
             ERRORS: prdata = errors;
             TRAIN_TIME: prdata = {16'd0, train_time};
+            CDR_GAIN: prdata = {12'd0, gain[16:13], 1'b0, gain[12:6], 2'd0, gain[5:0]};
             default: begin
                 prdata = '0;
                 known = 1'b0;
@@ -136,9 +144,13 @@ module apb_regs (
 
     // quasi-static data-side controls
     sync_bit prbs31_sync (.clk(clk125), .rst_n(clk125_rst_n), .d(control[0]), .q(prbs31));
-    sync_bit #(.RESET_VALUE(1'b1)) cdr_slow_sync (.clk(clk125), .rst_n(clk125_rst_n), .d(control[1]), .q(cdr_slow));
+    sync_bit cdr_slow_sync (.clk(clk125), .rst_n(clk125_rst_n), .d(control[1]), .q(cdr_slow));
     sync_bit pattern_sync (.clk(clk125), .rst_n(clk125_rst_n), .d(control[2]), .q(pattern));
-    sync_bit single_step_sync (.clk(clk125), .rst_n(clk125_rst_n), .d(control[3]), .q(single_step));
+
+    sync_bundle #(.WIDTH(17)) gain_crossing (
+        .src_clk(pclk), .src_rst_n(presetn), .src_data(gain),
+        .dst_clk(clk125), .dst_rst_n(clk125_rst_n), .dst_data({cdr_slew_run, cdr_slew_step, cdr_proportional})
+    );
 
     // status back to pclk
     sync_bundle #(.WIDTH(67)) ref_crossing (

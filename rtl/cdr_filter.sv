@@ -3,7 +3,9 @@ module cdr_filter (
     input  logic              rst_n,
     input  logic              run,
     input  logic              slow,
-    input  logic              single_step,
+    input  logic [5:0]        proportional,
+    input  logic [6:0]        slew_step,
+    input  logic [3:0]        slew_run,
     input  logic [15:0]       data,
     input  logic [15:0]       edges,
     output logic [5:0]        code_next,
@@ -12,8 +14,9 @@ module cdr_filter (
     output logic              locked
 );
 
-    // phase in LSB with ten fraction bits, so the integral adds integral / 1024 LSB an update
+    // phase in LSB with ten fraction bits: steps come in 1/32 LSB, the integral in 1/1024 LSB an update
     localparam int FRACTION = 10;
+    localparam int STEP_SHIFT = FRACTION - 5;
     localparam logic signed [9:0] INTEGRAL_LIMIT = 10'sd511;
     localparam int LOCK_WINDOW = 256;
     localparam int LOCK_VOTES = 32;
@@ -34,7 +37,12 @@ module cdr_filter (
     logic              skip;
     logic              vote_up;
     logic              vote_down;
-    logic              unanimous;
+    logic              last_up;
+    logic              last_down;
+    logic [3:0]        streak;
+    logic [3:0]        streak_next;
+    logic              slewing;
+    logic [15:0]       magnitude;
     logic [15:0]       phase;
     logic [15:0]       phase_next;
     logic [15:0]       step;
@@ -67,15 +75,26 @@ module cdr_filter (
         late_total = late_count + late_held;
         vote_up = update && late_total > early_total;
         vote_down = update && early_total > late_total;
-        unanimous = !single_step && (early_total == 0 || late_total == 0);
+    end
+
+    // the run of agreeing votes, this one included, saturating at 15
+    always_comb begin
+        if ((vote_up && last_up) || (vote_down && last_down))
+            streak_next = streak == 4'd15 ? streak : streak + 4'd1;
+        else if (vote_up || vote_down)
+            streak_next = 4'd1;
+        else
+            streak_next = '0;
+        slewing = slew_run != '0 && streak_next >= slew_run;
     end
 
     // a late clock moves the code up, which moves every phase earlier
     always_comb begin
+        magnitude = slewing ? 16'(slew_step) << STEP_SHIFT : 16'(proportional) << STEP_SHIFT;
         if (vote_up)
-            step = unanimous ? 16'(2 << FRACTION) : 16'(1 << FRACTION);
+            step = magnitude;
         else if (vote_down)
-            step = unanimous ? -16'(2 << FRACTION) : -16'(1 << FRACTION);
+            step = -magnitude;
         else
             step = '0;
 
@@ -98,6 +117,9 @@ module cdr_filter (
             early_held <= '0;
             late_held <= '0;
             skip <= 1'b0;
+            last_up <= 1'b0;
+            last_down <= 1'b0;
+            streak <= '0;
             phase <= '0;
             integral <= '0;
         end else begin
@@ -110,6 +132,11 @@ module cdr_filter (
             end else begin
                 early_held <= '0;
                 late_held <= '0;
+            end
+            if (update) begin
+                last_up <= vote_up;
+                last_down <= vote_down;
+                streak <= streak_next;
             end
             phase <= phase_next;
             integral <= integral_next;

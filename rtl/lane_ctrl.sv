@@ -41,7 +41,9 @@ module lane_ctrl (
     logic              prbs31;
     logic              cdr_slow;
     logic              pattern;
-    logic              single_step;
+    logic [5:0]        cdr_proportional;
+    logic [6:0]        cdr_slew_step;
+    logic [3:0]        cdr_slew_run;
 
     logic              pick_start;
     logic              check_start;
@@ -93,7 +95,8 @@ module lane_ctrl (
         .override_enable(override_enable), .override_code(override_code),
         .ref_status({train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state}),
         .clk125(clk125), .clk125_rst_n(clk125_rst_n),
-        .prbs31(prbs31), .cdr_slow(cdr_slow), .pattern(pattern), .single_step(single_step),
+        .prbs31(prbs31), .cdr_slow(cdr_slow), .pattern(pattern),
+        .cdr_proportional(cdr_proportional), .cdr_slew_step(cdr_slew_step), .cdr_slew_run(cdr_slew_run),
         .data_status({errors, trim, integral, rotator_code, cal_fail, cdr_locked, prbs_lock})
     );
 
@@ -131,7 +134,8 @@ module lane_ctrl (
     );
 
     cdr_filter loop_filter (
-        .clk(clk125), .rst_n(data_rst_n), .run(cdr_run), .slow(cdr_slow), .single_step(single_step),
+        .clk(clk125), .rst_n(data_rst_n), .run(cdr_run), .slow(cdr_slow),
+        .proportional(cdr_proportional), .slew_step(cdr_slew_step), .slew_run(cdr_slew_run),
         .data(data), .edges(edges),
         .code_next(code_next), .code(rotator_code), .integral(integral), .locked(cdr_locked)
     );

@@ -6,7 +6,9 @@ module cdr_tb;
     logic              rst_n = 1'b0;
     logic              run = 1'b0;
     logic              slow = 1'b0;
-    logic              single_step = 1'b0;
+    logic [5:0]        proportional = 6'd8;
+    logic [6:0]        slew_step = 7'd64;
+    logic [3:0]        slew_run = 4'd0;
     logic [15:0]       data = '0;
     logic [15:0]       edges = '0;
     logic [5:0]        code_next;
@@ -23,8 +25,13 @@ module cdr_tb;
     localparam logic [15:0] LATE_BEFORE_EARLY = 16'hD555;
     localparam logic [15:0] EARLY_BEFORE_LATE = 16'h2AAA;
 
+    // phase units of 1/1024 LSB, and steps of 1/32 LSB
+    localparam int STEP_UNIT = 32;
+
     cdr_filter dut (
-        .clk(clk), .rst_n(rst_n), .run(run), .slow(slow), .single_step(single_step), .data(data), .edges(edges),
+        .clk(clk), .rst_n(rst_n), .run(run), .slow(slow),
+        .proportional(proportional), .slew_step(slew_step), .slew_run(slew_run),
+        .data(data), .edges(edges),
         .code_next(code_next), .code(code), .integral(integral), .locked(locked)
     );
 
@@ -33,7 +40,9 @@ module cdr_tb;
     int failed = 0;
     int start_code;
     int start_integral;
+    int start_phase;
     int wrapped = 0;
+    int long_steps = 0;
 
     task automatic check(string name, bit ok, int value);
         if (!ok) failed++;
@@ -53,9 +62,29 @@ module cdr_tb;
         return ((int'(code) - from + 96) % 64) - 32;
     endfunction
 
+    function automatic int phase_moved(int from);
+        return ((int'(dut.phase) - from + 98304) % 65536) - 32768;
+    endfunction
+
+    // the integral seen by n updates that each move it by direction, starting from start_integral
+    function automatic int integral_sum(int updates, int direction);
+        return updates * start_integral + direction * updates * (updates - 1) / 2;
+    endfunction
+
+    task automatic mark();
+        start_code = code;
+        start_integral = integral;
+        start_phase = dut.phase;
+    endtask
+
+    // code steps of more than one LSB, counted while the steps are all below one LSB
     always @(posedge clk)
-        if (run && code == 6'd62 && code_next == 6'd0)
-            wrapped++;
+        if (run && !slow) begin
+            if (code == 6'd63 && code_next == 6'd0)
+                wrapped++;
+            if (code_next != code && code_next != code + 6'd1 && code_next != code - 6'd1 && slew_run == '0)
+                long_steps++;
+        end
 
     initial begin
         #20;
@@ -65,46 +94,52 @@ module cdr_tb;
         check("reset_code", code == 0 && integral == 0, code);
 
         send(ALTERNATING, ALL_LATE, 4);
-        check("held_without_run", code == 0 && integral == 0, code);
+        check("held_without_run", code == 0 && integral == 0 && dut.phase == 0, code);
 
-        // one word of late pairs sets the boundary pair for the next
+        // a quarter LSB a vote, with no slew while the run length is 0, however long the run
         run = 1'b1;
-        send(ALTERNATING, ALL_LATE, 1);
-        start_code = code;
-        start_integral = integral;
-        send(ALTERNATING, ALL_LATE, 8);
-        check("unanimous_late_two_lsb", moved(start_code) == 16, moved(start_code));
-        check("integral_counts_votes", integral == start_integral + 8, integral);
+        mark();
+        send(ALTERNATING, ALL_LATE, 20);
+        check("proportional_late", phase_moved(start_phase) == 20 * 8 * STEP_UNIT + integral_sum(20, 1),
+              phase_moved(start_phase));
+        check("integral_counts_votes", integral == start_integral + 20, integral);
 
-        start_code = code;
-        send(ALTERNATING, ALL_EARLY, 5);
-        start_code = code;
-        send(ALTERNATING, ALL_EARLY, 4);
-        check("unanimous_early_two_lsb", moved(start_code) == -8, moved(start_code));
+        mark();
+        send(ALTERNATING, ALL_EARLY, 8);
+        check("proportional_early", phase_moved(start_phase) == -8 * 8 * STEP_UNIT + integral_sum(8, -1),
+              phase_moved(start_phase));
 
-        single_step = 1'b1;
-        start_code = code;
-        send(ALTERNATING, ALL_EARLY, 4);
-        check("single_step_one_lsb", moved(start_code) == -4, moved(start_code));
-        single_step = 1'b0;
-
+        // a majority takes the same step as a unanimous vote
         send(ALTERNATING, MOSTLY_LATE, 1);
-        start_code = code;
-        send(ALTERNATING, MOSTLY_LATE, 4);
-        check("majority_late_one_lsb", moved(start_code) == 4, moved(start_code));
+        mark();
+        send(ALTERNATING, MOSTLY_LATE, 1);
+        check("majority_same_step", phase_moved(start_phase) == 8 * STEP_UNIT + start_integral,
+              phase_moved(start_phase));
+
+        // from the fourth agreeing vote on, the slew step
+        slew_run = 4'd4;
+        mark();
+        send(ALTERNATING, ALL_EARLY, 6);
+        check("slew_after_run", phase_moved(start_phase) == -(3 * 8 + 3 * 64) * STEP_UNIT + integral_sum(6, -1),
+              phase_moved(start_phase));
+        mark();
+        send(ALTERNATING, ALL_LATE, 1);
+        check("slew_ends_on_reversal", phase_moved(start_phase) == 8 * STEP_UNIT + start_integral,
+              phase_moved(start_phase));
+        slew_run = 4'd0;
+
+        // the code follows the phase modulo 64 and wraps by one step
+        send(ALTERNATING, ALL_LATE, 300);
+        check("code_steps_one_lsb", wrapped > 0 && long_steps == 0, long_steps);
 
         // with no transitions only the integral moves the phase, integral / 1024 LSB an update
-        send(ALTERNATING, ALL_LATE, 120);
-        check("wraps_by_one_step", wrapped > 0, wrapped);
         send(16'h0000, 16'h0000, 1);
-        start_code = code;
-        start_integral = integral;
-        send(16'h0000, 16'h0000, 128);
-        check("integral_held_without_votes", integral == start_integral, integral);
-        check("integral_moves_phase", moved(start_code) >= start_integral / 8 - 1 && moved(start_code) <= start_integral / 8 + 1,
-              moved(start_code));
+        mark();
+        send(16'h0000, 16'h0000, 64);
+        check("integral_moves_phase", integral == start_integral && phase_moved(start_phase) == 64 * start_integral,
+              phase_moved(start_phase));
 
-        send(ALTERNATING, ALL_LATE, 600);
+        send(ALTERNATING, ALL_LATE, 400);
         check("integral_saturates", integral == 511, integral);
         check("unlocked_one_way", !locked, locked);
 

@@ -3,7 +3,7 @@
 module lane_tb;
 
     localparam logic [7:0] CTRL = 8'h00;
-    localparam logic [31:0] CTRL_RESET = 32'h4;
+    localparam logic [31:0] CTRL_RESET = 32'h0;
     localparam logic [7:0] OVERRIDE = 8'h04;
     localparam logic [7:0] STATUS = 8'h08;
     localparam logic [7:0] FREQ = 8'h0C;
@@ -12,6 +12,8 @@ module lane_tb;
     localparam logic [7:0] TRIM_EDGE = 8'h1C;
     localparam logic [7:0] ERRORS = 8'h20;
     localparam logic [7:0] TRAIN_TIME = 8'h24;
+    localparam logic [7:0] CDR_GAIN = 8'h28;
+    localparam logic [31:0] CDR_GAIN_RESET = 32'h2009;
 
     localparam logic [3:0] PICK = 4'd1;
     localparam logic [3:0] CHECK_ZERO = 4'd3;
@@ -193,13 +195,13 @@ module lane_tb;
     task automatic train(logic [31:0] control, real limit_us);
         int setting;
         if ($value$plusargs("cdr_slow=%d", setting)) control[2] = setting != 0;
-        if ($value$plusargs("cdr_single=%d", setting)) control[4] = setting != 0;
         rst_n = 1'b0;
         presetn = 1'b0;
         #100000;
         presetn = 1'b1;
         repeat (4) @(posedge pclk);
         apb_write(CTRL, control);
+        if ($value$plusargs("cdr_gain=%h", setting)) apb_write(CDR_GAIN, 32'(setting));
         repeat (4) @(posedge pclk);
         rst_n = 1'b1;
         start_us = now_us();
@@ -254,8 +256,13 @@ module lane_tb;
 
     // cases
     task automatic normal_case(logic [31:0] control);
+        logic [31:0] gain;
+        int setting;
         train(control, 250.0);
         expect_locked(TRAINING_LIMIT_US);
+        apb_read(CDR_GAIN, gain);
+        if (!$value$plusargs("cdr_gain=%h", setting)) setting = CDR_GAIN_RESET;
+        check("cdr_gain", gain == 32'(setting), $sformatf("%h", gain));
         expect_counts_clean(2);
         expect_error_free(20.0);
     endtask
