@@ -1,5 +1,5 @@
-cml2cmos from a ring-like source, at three input swings
-.param period=2n edge=100p cm=0.9
+cml2cmos driven like the ring, at three input swings
+.param period=2n cm={vdd - 0.23}
 
 * supplies, one a copy and one for the loads, vdd as the reference level
 vlow vlow 0 {vdd}
@@ -8,15 +8,16 @@ vhigh vhigh 0 {vdd}
 vload vload 0 {vdd}
 vdd vdd 0 {vdd}
 
-* ring nodes at 0.40, 0.45 and 0.50 V of single-ended swing, and the replica's at 0.45 V
-vlowp slowp 0 pulse({cm - 0.200} {cm + 0.200} 0 {edge} {edge} {period/2 - edge} {period})
-vlown slown 0 pulse({cm + 0.200} {cm - 0.200} 0 {edge} {edge} {period/2 - edge} {period})
-vmidp smidp 0 pulse({cm - 0.225} {cm + 0.225} 0 {edge} {edge} {period/2 - edge} {period})
-vmidn smidn 0 pulse({cm + 0.225} {cm - 0.225} 0 {edge} {edge} {period/2 - edge} {period})
-vhighp shighp 0 pulse({cm - 0.250} {cm + 0.250} 0 {edge} {edge} {period/2 - edge} {period})
-vhighn shighn 0 pulse({cm + 0.250} {cm - 0.250} 0 {edge} {edge} {period/2 - edge} {period})
-vrefp srefp 0 pulse({cm - 0.225} {cm + 0.225} 0 {edge} {edge} {period/2 - edge} {period})
-vrefn srefn 0 pulse({cm + 0.225} {cm - 0.225} 0 {edge} {edge} {period/2 - edge} {period})
+* ring nodes at 0.28, 0.33 and 0.38 V of single-ended swing, and the replica's at 0.48 V
+* the ring and replica outputs are near sine waves (10 to 90 % in 690 and 500 ps at tt)
+vlowp slowp 0 sin({cm} 0.140 {1/period} 0 0 0)
+vlown slown 0 sin({cm} 0.140 {1/period} 0 0 180)
+vmidp smidp 0 sin({cm} 0.165 {1/period} 0 0 0)
+vmidn smidn 0 sin({cm} 0.165 {1/period} 0 0 180)
+vhighp shighp 0 sin({cm} 0.190 {1/period} 0 0 0)
+vhighn shighn 0 sin({cm} 0.190 {1/period} 0 0 180)
+vrefp srefp 0 sin({cm} 0.240 {1/period} 0 0 0)
+vrefn srefn 0 sin({cm} 0.240 {1/period} 0 0 180)
 
 * ring loads as source impedance, about 1 kohm
 xrlowp slowp lowp 0 rppd w=1u l=3.6u

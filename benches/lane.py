@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import bench, eyescan, measure, rotator, sampling, spice  # noqa: E402
+from surotor import bench, eyescan, freqpick, measure, ringchar, rotator, sampling, spice  # noqa: E402
 from surotor.spice import children_cpu, side_by_side  # noqa: E402
 
 UI = 500e-12
@@ -54,9 +54,9 @@ def logic_level(env, bit):
     return f"{env['vdd'] if bit else 0}"
 
 
-def control_sources(env, band, code, trims, cal):
+def control_sources(env, frequency, code, trims, cal):
     lines = [f"vcal cal 0 {logic_level(env, cal)}"]
-    lines += [f"vband{index} band{index} 0 {logic_level(env, (band >> index) & 1)}" for index in range(2)]
+    lines += [f"v{name} {name} 0 {logic_level(env, (frequency >> index) & 1)}" for index, name in enumerate(ringchar.FREQUENCY_BITS)]
     lines += [f"vinj{index} inj{index} 0 {logic_level(env, bit)}" for index, bit in enumerate(rotator.inj_bits(code))]
     for slicer, trim in enumerate(trims):
         if not -31 <= trim <= 31:
@@ -112,47 +112,24 @@ def clock_ports():
     return " ".join(f"ck{index}" for index in range(8))
 
 
-def clockpath_deck(env, band, code, stop, reference=True):
+def clockpath_deck(env, frequency, code, stop, reference=True):
     netlist = supply_sources(env) + reference_source(env, stop, reference)
-    netlist += control_sources(env, band, code, [0] * 8, 0)
+    netlist += control_sources(env, frequency, code, [0] * 8, 0)
     netlist += [
         "xbias iref ictle1 ictle2 irep idac vdd vss bias",
         "rctle1 ictle1 vss 10k",
         "rctle2 ictle2 vss 10k",
-        f"xclock refp refn irep idac band0 band1 {' '.join(f'inj{i}' for i in range(32))} {clock_ports()} ckref vdd vss clockpath",
+        f"xclock refp refn irep idac band0 band1 fine0 fine1 fine2 fine3 {' '.join(f'inj{i}' for i in range(32))} {clock_ports()} ckref vdd vss clockpath",
     ]
     netlist += [f"cload{index} ck{index} 0 {CLOCK_LOAD}" for index in range(8)]
     return {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
 
 
-def free_running_frequency(env, band):
-    stop = 40e-9
-    # the reference is held still: through the injector pairs' overlap capacitance it pulls the
-    # free-running ring by a few percent even with every injector at zero
-    data = run_ngspice(env, f"band{band}", clockpath_deck(env, band, 0, stop, reference=False), {"ck0": "v(ck0)"})
-    edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
-    edges = edges[edges > stop / 4]
-    if edges.size < 3:
-        raise LaneError(f"band {band}: the ring gives {edges.size} clock edges after {stop / 4 * 1e9:.0f} ns")
-    return 1 / np.mean(np.diff(edges))
-
-
-def pick_band(frequencies):
-    """Slowest band first; the first band at or above the reference, or the nearer of it and the one before."""
-    reference = 1 / REF_PERIOD
-    for band, frequency in enumerate(frequencies):
-        if frequency >= reference:
-            if band and reference - frequencies[band - 1] < frequency - reference:
-                return band - 1
-            return band
-    return len(frequencies) - 1
-
-
-def clock_phase(env, band, code):
+def clock_phase(env, frequency, code):
     """Mean time of ck0's rising edges after the reference's rising crossings, modulo its period."""
     stop = 50e-9
     data = run_ngspice(
-        env, f"phase{code}", clockpath_deck(env, band, code, stop),
+        env, f"phase{code}", clockpath_deck(env, frequency, code, stop),
         {"ck0": "v(ck0)"},
     )
     edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
@@ -187,15 +164,15 @@ def frontend_eye(env):
     return eyescan.centre(found, UI), found
 
 
-def lane_deck(env, band, code, segment):
+def lane_deck(env, frequency, code, segment):
     bit_count = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
     stop = TX_START + bit_count * UI
     victim, lines = transmitter_sources(bit_count, segment * COMPARED_BITS)
     outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
     netlist = supply_sources(env) + reference_source(env, stop) + lines
-    netlist += control_sources(env, band, code, [0] * 8, 0)
+    netlist += control_sources(env, frequency, code, [0] * 8, 0)
     netlist += [
-        "xlane rxp rxn refp refn iref vdd vss cal band0 band1 "
+        "xlane rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3 "
         + " ".join(f"inj{i}" for i in range(32)) + " "
         + " ".join(f"trim{i}" for i in range(48)) + " "
         + " ".join(outputs) + " lane",
@@ -204,9 +181,9 @@ def lane_deck(env, band, code, segment):
     return victim, {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
 
 
-def lane_segment(env, band, code, segment):
+def lane_segment(env, frequency, code, segment):
     """Received and sent bits, and the slicer input at the data clocks' sampling instants, of one segment."""
-    victim, deck = lane_deck(env, band, code, segment)
+    victim, deck = lane_deck(env, frequency, code, segment)
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
     vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
@@ -246,21 +223,19 @@ def main():
     env = bench.environment()
     started = children_cpu()
 
-    # band, and the eye centre against the transmitter's bit grid
-    runs = side_by_side([(free_running_frequency, (env, band)) for band in range(4)] + [(frontend_eye, (env,))])
-    frequencies, (sample_phase, _) = runs[:4], runs[4]
-    band = pick_band(frequencies)
-    for index, frequency in enumerate(frequencies):
-        print(f"free_running_band{index}_mhz = {frequency / 1e6:.2f}")
-    print(f"band = {band}")
+    # frequency code, and the eye centre against the transmitter's bit grid
+    (frequency, counts), (sample_phase, _) = side_by_side([(freqpick.pick, (ringchar.Counter(env),)),
+                                                           (frontend_eye, (env,))])
+    print(f"freq_code = {frequency}")
+    print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[frequency]):.3f}")
 
     # rotator code from the data clock at codes 0 and 8
-    phases = side_by_side([(clock_phase, (env, band, code)) for code in (0, 8)])
+    phases = side_by_side([(clock_phase, (env, frequency, code)) for code in (0, 8)])
     instants = [REF_START + phase + APERTURE for phase in phases]
     code = sampling.rotator_code(TX_START + sample_phase, *instants, UI, REF_PERIOD)
     print(f"code = {code}")
 
-    segments = side_by_side([(lane_segment, (env, band, code, segment)) for segment in range(SEGMENTS)])
+    segments = side_by_side([(lane_segment, (env, frequency, code, segment)) for segment in range(SEGMENTS)])
     print(f"bit_errors = {sum(segment['errors'] for segment in segments)}")
     print(f"bits_checked = {sum(segment['compared'] for segment in segments)}")
     simulated = SEGMENTS * (SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
@@ -280,6 +255,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, spice.SpiceError, ValueError, OSError) as error:
+    except (LaneError, ringchar.RingError, spice.SpiceError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,10 +16,10 @@ with t_p = 250 ps, the stage delay at 500 MHz. This is equation (10) of the pape
 
 Node s itself crosses late by equation (16), t_1 - t_p = K_from K_to / (K_from + K_to - K_from K_to) t_p, which is 16.7 ps at mid-code for Kmax = 0.25. The rotation phase of a node is the lock phase less its own crossing delay. Because each stage is differential, node s + 4 carries the same delay. INL is the peak-to-peak deviation of the rotation phase from c x LSB (LSB = 31.25 ps), with the offset removed and the slope fixed by the 64-code period, so no gain is fitted. The worst of the eight nodes is reported. Without residual all eight give the same figure.
 
-Band residual
--------------
+Frequency residual
+------------------
 
-The band code leaves a free-running frequency offset r of up to half a band step. The paper gives no closed form for it, so its constant-loop-delay postulate for stage mismatch (Section II-D) is applied. The uninjected stages run at t_f = t_p / (1 + r), the half period stays at 4 t_p because each reference edge injects once, and the injected pair makes up the difference D = 4 (t_p - t_f). The pair then locks at
+The frequency code leaves a free-running frequency offset r. The pick leaves at most half a step (0.63 % with steps of 1.25 %), and the tracker steps the code when its estimate leaves 0.94 %. The budget takes 1.25 %, the residual in the phase-spacing line of the horizontal eye budget (architecture, section Budgets). The paper gives no closed form for it, so its constant-loop-delay postulate for stage mismatch (Section II-D) is applied. The uninjected stages run at t_f = t_p / (1 + r), the half period stays at 4 t_p because each reference edge injects once, and the injected pair makes up the difference D = 4 (t_p - t_f). The pair then locks at
 
 .. math::
 
@@ -38,7 +38,7 @@ The lock range is Adler's estimate for a ring,
 
    r_{lock} = \frac{K}{2Q\sqrt{1 - K^2}}, \qquad Q = \frac{N}{2}\sin\frac{\pi}{N} = \sqrt{2}
 
-for N = 4 single-pole stages, with K = Kmax cos(pi/8), the injection of the weakest code (equal halves on two nodes 45 degrees apart). The budget requires r_lock of at least twice the worst residual, which leaves the band's residual inside half the lock range. The time-domain model loses lock near the same place (at 3.2 % it fails from N1 = 37, where Adler gives 3.9 %).
+for N = 4 single-pole stages, with K = Kmax cos(pi/8), the injection of the weakest code (equal halves on two nodes 45 degrees apart). The budget requires r_lock of at least twice the worst residual, which leaves the residual inside half the lock range. The time-domain model loses lock near the same place (at 3.2 % it fails from N1 = 37, where Adler gives 3.9 %).
 
 Results
 -------
@@ -49,49 +49,49 @@ The table below is the output of ``python3 model/budget.py`` (model). INL is in 
 
    peak-to-peak INL (LSB) against residual, worse of a fast and a slow ring
    a dash marks no lock in the model, a star a phase that is not monotonic
-     n1   kmax  lock %     0.0%     1.0%     2.0%     3.2%     5.0%
-      2  0.250     8.4    0.62     0.76     0.96     1.59     3.24
-      3  0.242     8.1    0.60     0.74     0.97     1.61     3.43*
-      4  0.235     7.9    0.58     0.72     0.98     1.68     3.62*
-      5  0.229     7.6    0.57     0.70     0.99     1.74     3.81*
-      6  0.222     7.4    0.55     0.69     1.00     1.81     4.00*
-      7  0.216     7.2    0.53     0.67     1.02     1.87     4.19*
-      8  0.211     7.0    0.52     0.66     1.03     1.94     4.38*
-      9  0.205     6.8    0.51     0.64     1.04     2.01     4.70*
-     10  0.200     6.6    0.49     0.63     1.06     2.07     5.04*
-     11  0.195     6.5    0.48     0.62     1.07     2.14     5.37*
-     12  0.190     6.3    0.47     0.60     1.09     2.21     5.71*
-     13  0.186     6.2    0.46     0.59     1.10     2.28     6.05*
-     14  0.182     6.0    0.45     0.58     1.12     2.35         -
-     15  0.178     5.9    0.43     0.57     1.14     2.42         -
-     16  0.174     5.8    0.42     0.56     1.15     2.48         -
-     17  0.170     5.6    0.42     0.55     1.17     2.57         -
-     18  0.167     5.5    0.41     0.55     1.19     2.70         -
-     19  0.163     5.4    0.40     0.54     1.21     2.82         -
-     20  0.160     5.3    0.39     0.53     1.23     2.95         -
-     21  0.157     5.2    0.38     0.52     1.25     3.07         -
-     22  0.154     5.1    0.37     0.52     1.27     3.19         -
-     23  0.151     5.0    0.37     0.52     1.29     3.32         -
-     24  0.148     4.9    0.36     0.52     1.33     3.44         -
-     25  0.145     4.8    0.35     0.52     1.38     3.57         -
-     26  0.143     4.7    0.35     0.52     1.42     3.69*        -
-     27  0.140     4.6    0.34     0.52     1.46     3.86*        -
-     28  0.138     4.5    0.33     0.52     1.51     4.08*        -
-     29  0.136     4.5    0.33     0.53     1.55     4.29*        -
-     30  0.133     4.4    0.32     0.53     1.60     4.51*        -
-     31  0.131     4.3    0.32     0.54     1.64     4.72*        -
-     32  0.129     4.2    0.31     0.55     1.69     4.94*        -
-     33  0.127     4.2    0.31     0.56     1.73     5.15*        -
-     34  0.125     4.1    0.30     0.57     1.77     5.45*        -
-     35  0.123     4.0    0.30     0.58     1.82     5.85*        -
-     36  0.121     4.0    0.29     0.59     1.86     6.25*        -
-     37  0.119     3.9    0.29     0.60     1.91         -        -
-     38  0.118     3.9    0.28     0.61     1.95         -        -
-     39  0.116     3.8    0.28     0.61     2.00         -        -
-     40  0.114     3.8    0.28     0.62     2.04         -        -
+     n1   kmax  lock %    0.00%    1.00%    1.25%    2.00%    3.20%    5.00%
+      2  0.250     8.4    0.62     0.76     0.79     0.96     1.59     3.24
+      3  0.242     8.1    0.60     0.74     0.77     0.97     1.61     3.43*
+      4  0.235     7.9    0.58     0.72     0.76     0.98     1.68     3.62*
+      5  0.229     7.6    0.57     0.70     0.74     0.99     1.74     3.81*
+      6  0.222     7.4    0.55     0.69     0.72     1.00     1.81     4.00*
+      7  0.216     7.2    0.53     0.67     0.71     1.02     1.87     4.19*
+      8  0.211     7.0    0.52     0.66     0.69     1.03     1.94     4.38*
+      9  0.205     6.8    0.51     0.64     0.68     1.04     2.01     4.70*
+     10  0.200     6.6    0.49     0.63     0.67     1.06     2.07     5.04*
+     11  0.195     6.5    0.48     0.62     0.65     1.07     2.14     5.37*
+     12  0.190     6.3    0.47     0.60     0.64     1.09     2.21     5.71*
+     13  0.186     6.2    0.46     0.59     0.63     1.10     2.28     6.05*
+     14  0.182     6.0    0.45     0.58     0.62     1.12     2.35         -
+     15  0.178     5.9    0.43     0.57     0.61     1.14     2.42         -
+     16  0.174     5.8    0.42     0.56     0.62     1.15     2.48         -
+     17  0.170     5.6    0.42     0.55     0.63     1.17     2.57         -
+     18  0.167     5.5    0.41     0.55     0.64     1.19     2.70         -
+     19  0.163     5.4    0.40     0.54     0.65     1.21     2.82         -
+     20  0.160     5.3    0.39     0.53     0.65     1.23     2.95         -
+     21  0.157     5.2    0.38     0.52     0.66     1.25     3.07         -
+     22  0.154     5.1    0.37     0.52     0.67     1.27     3.19         -
+     23  0.151     5.0    0.37     0.52     0.68     1.29     3.32         -
+     24  0.148     4.9    0.36     0.52     0.69     1.33     3.44         -
+     25  0.145     4.8    0.35     0.52     0.70     1.38     3.57         -
+     26  0.143     4.7    0.35     0.52     0.71     1.42     3.69*        -
+     27  0.140     4.6    0.34     0.52     0.73     1.46     3.86*        -
+     28  0.138     4.5    0.33     0.52     0.74     1.51     4.08*        -
+     29  0.136     4.5    0.33     0.53     0.75     1.55     4.29*        -
+     30  0.133     4.4    0.32     0.53     0.76     1.60     4.51*        -
+     31  0.131     4.3    0.32     0.54     0.77     1.64     4.72*        -
+     32  0.129     4.2    0.31     0.55     0.78     1.69     4.94*        -
+     33  0.127     4.2    0.31     0.56     0.79     1.73     5.15*        -
+     34  0.125     4.1    0.30     0.57     0.81     1.77     5.45*        -
+     35  0.123     4.0    0.30     0.58     0.82     1.82     5.85*        -
+     36  0.121     4.0    0.29     0.59     0.83     1.86     6.25*        -
+     37  0.119     3.9    0.29     0.60     0.84     1.91         -        -
+     38  0.118     3.9    0.28     0.61     0.86     1.95         -        -
+     39  0.116     3.8    0.28     0.61     0.87     2.00         -        -
+     40  0.114     3.8    0.28     0.62     0.88     2.04         -        -
 
 
-The choice rule takes the largest injection (smallest N1) whose INL is at most 1 LSB at zero residual and at most 2 LSB at the worst residual (3.2 % by default, ``--residual`` sets it), with a monotonic phase at both and a lock range of at least twice that residual.
+The choice rule takes the largest injection (smallest N1) whose INL is at most 1 LSB at zero residual and at most 2 LSB at the worst residual (1.25 % by default, ``--residual`` sets it), with a monotonic phase at both and a lock range of at least twice that residual.
 
 =================================  ============
 Figure                             Value
@@ -100,10 +100,10 @@ N1                                 2
 Kmax                               0.25
 lock range (Adler)                 8.4 %
 INL at zero residual               0.62 LSB
-INL at 3.2 % residual              1.59 LSB
+INL at 1.25 % residual             0.79 LSB
 node s late at mid-code, eq. (16)  16.7 ps
 =================================  ============
 
-Every N1 from 2 to 8 meets both INL limits. The 1 LSB limit at zero residual binds nowhere in the sweep, because INL there grows with Kmax only to 0.62 LSB. The residual term shrinks as the injection grows, so the residual limit bounds N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). The choice therefore sits at the lower end of the sweep, where the lock range and the ring's noise filtering are also widest. At 5 % residual N1 = 2 still locks, with 3.24 LSB.
+At 1.25 % every N1 in the sweep meets both INL limits, with 0.61 to 0.88 LSB, so the choice at the lower end of the sweep follows from the lock range and the ring's noise filtering, both widest there. The 1 LSB limit at zero residual binds nowhere, because INL there grows with Kmax only to 0.62 LSB. At 3.2 %, the residual that four bands left, the residual term bounded N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). At 5 % residual N1 = 2 still locks, with 3.24 LSB.
 
-The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring, and its 1.5 LSB stretch is below the 1.59 LSB that the model predicts at 3.2 % residual.
+The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring. At 1.25 % residual the model predicts 0.79 LSB, below the row's 1.5 LSB stretch.

@@ -16,7 +16,7 @@ COMPLEMENT_UNITS = 30
 
 N1_SWEEP = range(2, 41)
 RESIDUALS = (0.0, 0.01, 0.02, 0.032, 0.05)
-WORST_RESIDUAL = 0.032
+WORST_RESIDUAL = 0.0125
 LOCK_MARGIN = 2.0
 INL_LIMIT_LSB = 1.0
 INL_RESIDUAL_LIMIT_LSB = 2.0
@@ -156,7 +156,7 @@ def choose_n1(worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN):
 
 
 def table(residuals):
-    heading = "  n1   kmax  lock %" + "".join(f"{100 * r:>8.1f}%" for r in residuals)
+    heading = "  n1   kmax  lock %" + "".join(f"{100 * r:>8.2f}%" for r in residuals)
     lines = [heading]
     for n1 in N1_SWEEP:
         cells = []

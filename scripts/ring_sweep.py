@@ -12,16 +12,11 @@ sys.path.insert(0, str(ROOT))
 from surotor import ring_phase  # noqa: E402
 
 CONFIG = "signoff/lane.toml"
-BENCH = "ring_lock"
-
-# a run locks from start-up, so the step in ring_lock is put at 1 ns and out of the way
-SWEEP_TIMES = [("tstep", "1e-09"), ("tstop", "4.8e-08")]
-LOCK_TIMES = [("tstep", "1e-09"), ("tstop", "1e-07"), ("lockcycles", "30")]
 
 
-def simulate(out, corner, jobs, settings):
-    """Run ring_lock once for every combination of settings and read every run."""
-    command = ["signoff", "sim", "-j", str(jobs), "--out", str(out), CONFIG, BENCH, "--corner", corner]
+def simulate(out, bench, corner, jobs, settings=()):
+    """Run one bench for every combination of settings and return the folders of its runs."""
+    command = ["signoff", "sim", "-j", str(jobs), "--out", str(out), CONFIG, bench, "--corner", corner]
     for name, values in settings:
         command += ["--at", f"{name}={values}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -29,26 +24,27 @@ def simulate(out, corner, jobs, settings):
     (out / "signoff.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"signoff sim failed ({done.returncode}), see {out / 'signoff.log'}")
-    logs = sorted(out.rglob("run.log"))
+    folders = sorted(log.parent for log in out.rglob("command.log"))
     expected = 1
     for _, values in settings:
-        expected *= len(values.split(","))
-    if len(logs) != expected:
-        raise RuntimeError(f"{len(logs)} runs in {out}, expected {expected}")
-    return [ring_phase.lock_result(ring_phase.read_run(log.parent)) for log in logs]
+        expected *= len(str(values).split(","))
+    if len(folders) != expected:
+        raise RuntimeError(f"{len(folders)} runs in {out}, expected {expected}")
+    return folders
 
 
-def sweep_codes(out, corner, jobs, band):
-    settings = [("code", ",".join(str(code) for code in range(ring_phase.CODES)))] + SWEEP_TIMES
-    if band is not None:
-        settings.append(("band", str(band)))
-    results = simulate(out, corner, jobs, settings)
-    unlocked = sorted(code for code, _, locked, _ in results if not locked)
-    phases = {code: node_phases for code, _, _, node_phases in results}
-    return phases, unlocked
+def code_table(out, corner):
+    """Phases of every node at every rotator code from one ring_char run, by node and code."""
+    folder = simulate(out, "ring_char", corner, 1)[0]
+    with open(folder / "phases.csv", newline="") as table:
+        rows = list(csv.DictReader(table))
+    if len(rows) != ring_phase.CODES:
+        raise RuntimeError(f"{folder / 'phases.csv'} holds {len(rows)} codes")
+    return {node: {int(row["code"]): float(row[f"ck{index}_ps"]) for row in rows}
+            for index, node in enumerate(ring_phase.NODES)}, ring_phase.read_run(folder)
 
 
-def search_lock_range(out, corner, jobs, band, first, step, limit, resolution, locked_to=0.0):
+def search_lock_range(out, corner, jobs, code, first, step, limit, resolution, locked_to=0.0):
     """Walk both offsets out from `first` in `step` until lock is lost, then halve the gap.
 
     Offsets up to +-locked_to are taken as locked, from an earlier search.
@@ -56,10 +52,9 @@ def search_lock_range(out, corner, jobs, band, first, step, limit, resolution, l
     found = {1: {0.0: True, locked_to: True}, -1: {0.0: True, -locked_to: True}}
 
     def run(offsets, label):
-        settings = [("code", "0"), ("offset", ",".join(f"{offset:g}" for offset in offsets))] + LOCK_TIMES
-        if band is not None:
-            settings.append(("band", str(band)))
-        for _, offset, locked, _ in simulate(out / label, corner, jobs, settings):
+        settings = [("freq_code", str(code)), ("offset", ",".join(f"{offset:g}" for offset in offsets))]
+        for folder in simulate(out / label, "ring_lock", corner, jobs, settings):
+            _, offset, locked, _ = ring_phase.lock_result(ring_phase.read_run(folder))
             found[1 if offset > 0 else -1][offset] = locked
 
     level = 0
@@ -76,7 +71,7 @@ def search_lock_range(out, corner, jobs, band, first, step, limit, resolution, l
         for sign, results in found.items():
             held, lost = ring_phase.lock_edge(results)
             if held is None:
-                raise RuntimeError("code 0 did not lock at the reference frequency")
+                raise RuntimeError("the ring did not lock at the reference frequency")
             if lost is not None and abs(lost - held) > resolution:
                 offsets.append((held + lost) / 2)
         if not offsets:
@@ -89,8 +84,7 @@ def search_lock_range(out, corner, jobs, band, first, step, limit, resolution, l
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_1v20_27c")
-    parser.add_argument("--band", type=int, choices=range(4), help="default: the bench's choice for the corner")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1, help="ring_lock runs side by side, two ngspice each")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "ring_sweep")
     parser.add_argument("--first", type=float, default=2.0, help="first offset tried, percent")
     parser.add_argument("--step", type=float, default=2.0, help="offset step before the gap is halved, percent")
@@ -104,20 +98,13 @@ def main():
     out = args.out / args.corner
 
     print(f"corner = {args.corner}")
-    unlocked = []
+    unlocked = False
     if not args.skip_codes:
-        phases, unlocked = sweep_codes(out / "codes", args.corner, args.jobs, args.band)
-        inl = {node: ring_phase.inl_lsb({code: phases[code][node] for code in phases}) for node in ring_phase.NODES}
-        dnl = {node: ring_phase.dnl_lsb({code: phases[code][node] for code in phases}) for node in ring_phase.NODES}
+        phases, figures = code_table(out / "codes", args.corner)
+        unlocked = not ring_phase.last(figures, "locked")
+        inl = {node: ring_phase.inl_lsb(phases[node]) for node in ring_phase.NODES}
+        dnl = {node: ring_phase.dnl_lsb(phases[node]) for node in ring_phase.NODES}
         worst, worst_inl = ring_phase.worst_node(inl)
-
-        with open(out / "phases.csv", "w", newline="") as table:
-            writer = csv.writer(table)
-            writer.writerow(["code"] + [f"{node}_ps" for node in ring_phase.NODES])
-            for code in sorted(phases):
-                writer.writerow([code] + [f"{phases[code][node]:.2f}" for node in ring_phase.NODES])
-
-        print(f"codes_unlocked = {len(unlocked)}")
         for node in ring_phase.NODES:
             print(f"inl_{node}_lsb = {inl[node]:.3f}")
         print(f"inl_lsb = {worst_inl:.3f}")
@@ -125,7 +112,10 @@ def main():
         print(f"dnl_lsb = {max(abs(step) for node in dnl for step in dnl[node]):.3f}")
 
     if not args.skip_lock_range:
-        edges = search_lock_range(out / "lock", args.corner, args.jobs, args.band,
+        pick = simulate(out / "pick", "ring_lock", args.corner, 1)[0]
+        code, _, _, _ = ring_phase.lock_result(ring_phase.read_run(pick))
+        print(f"freq_code = {code}")
+        edges = search_lock_range(out / "lock", args.corner, args.jobs, code,
                                   args.first, args.step, args.limit, args.resolution, args.locked_to)
         if args.locked_to:
             print(f"lock at offsets up to +-{args.locked_to:g}% is taken from an earlier search")

@@ -1,4 +1,4 @@
-.subckt clockpath refp refn irep idac band0 band1
+.subckt clockpath refp refn irep idac band0 band1 fine0 fine1 fine2 fine3
 + inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inj8 inj9 inj10 inj11 inj12 inj13 inj14 inj15 inj16 inj17 inj18 inj19 inj20 inj21 inj22 inj23 inj24 inj25 inj26 inj27 inj28 inj29 inj30 inj31
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ckref vdd vss
 
@@ -8,20 +8,43 @@ cwireinjn injn vss 20f
 
 xring o0p o0n o1p o1n o2p o2n o3p o3n injp injn
 + t0i t0pa t0pc t0na t0nc t1i t1pa t1pc t1na t1nc t2i t2pa t2pc t2na t2nc t3i t3pa t3pc t3na t3nc
-+ band0 band1 vdd vss ring_core
++ band0 band1 fine0 fine1 fine2 fine3 vdd vss ring_core
 xdac t0i t0pa t0pc t0na t0nc t1i t1pa t1pc t1na t1nc t2i t2pa t2pc t2na t2nc t3i t3pa t3pc t3na t3nc
 + inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inj8 inj9 inj10 inj11 inj12 inj13 inj14 inj15 inj16 inj17 inj18 inj19 inj20 inj21 inj22 inj23 inj24 inj25 inj26 inj27 inj28 inj29 inj30 inj31
 + idac vdd vss ring_dac
 
-* ring nodes
-cwireo0p o0p vss 10f
-cwireo0n o0n vss 10f
-cwireo1p o1p vss 10f
-cwireo1n o1n vss 10f
-cwireo2p o2p vss 10f
-cwireo2n o2n vss 10f
-cwireo3p o3p vss 10f
-cwireo3n o3n vss 10f
+* tails between ring_core and ring_dac
+* about 50 um of route from each pair to its dac cells at 0.2 fF/um
+cwiret0i t0i vss 10f
+cwiret0pa t0pa vss 10f
+cwiret0pc t0pc vss 10f
+cwiret0na t0na vss 10f
+cwiret0nc t0nc vss 10f
+cwiret1i t1i vss 10f
+cwiret1pa t1pa vss 10f
+cwiret1pc t1pc vss 10f
+cwiret1na t1na vss 10f
+cwiret1nc t1nc vss 10f
+cwiret2i t2i vss 10f
+cwiret2pa t2pa vss 10f
+cwiret2pc t2pc vss 10f
+cwiret2na t2na vss 10f
+cwiret2nc t2nc vss 10f
+cwiret3i t3i vss 10f
+cwiret3pa t3pa vss 10f
+cwiret3pc t3pc vss 10f
+cwiret3na t3na vss 10f
+cwiret3nc t3nc vss 10f
+
+* ring nodes, with about 5 fF of the bank's own routing
+cwireo0p o0p vss 15f
+cwireo0n o0n vss 15f
+cwireo1p o1p vss 15f
+cwireo1n o1n vss 15f
+cwireo2p o2p vss 15f
+cwireo2n o2n vss 15f
+cwireo3p o3p vss 15f
+cwireo3n o3n vss 15f
 
 * one buffer a phase, each ring node loaded by two
 xbuffer0 o0p o0n ck0 vdd vss cml2cmos

@@ -1,9 +1,17 @@
 .subckt ring_core o0p o0n o1p o1n o2p o2n o3p o3n injp injn
 + t0i t0pa t0pc t0na t0nc t1i t1pa t1pc t1na t1nc t2i t2pa t2pc t2na t2nc t3i t3pa t3pc t3na t3nc
-+ band0 band1 vdd vss
++ band0 band1 fine0 fine1 fine2 fine3 vdd vss
 
-* band inverters
-* minimum size, static gates of the band switches
+* code inverters
+* minimum size, static gates of the bank switches
+xfine0p fine0b fine0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfine0n fine0b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfine1p fine1b fine1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfine1n fine1b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfine2p fine2b fine2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfine2n fine2b fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfine3p fine3b fine3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfine3n fine3b fine3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xband0p band0b band0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xband0n band0b band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xband1p band1b band1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -35,22 +43,39 @@ xnc0p o0n o3n t0nc vss sg13_lv_nmos w=28u l=0.3u ng=4
 xnc0n o0p o3p t0nc vss sg13_lv_nmos w=28u l=0.3u ng=4
 
 * fixed load
-* 162 fF, with the pairs and buffers it puts band 3 at 500 MHz at ss
-xfix0p o0p vss cap_cmim w=10.35u l=10.35u
-xfix0n o0n vss cap_cmim w=10.35u l=10.35u
+* 148 fF, with the bank's switches and wiring it puts code 63 near 505 MHz at ss and 125 C
+xfix0p o0p vss cap_cmim w=9.89u l=9.89u
+xfix0n o0n vss cap_cmim w=9.89u l=9.89u
 
-* band capacitors
-* each is switched in while its band bit is low: band1 170 fF, band0 81 fF
-* the steps put ss on band 3, tt on band 2 and ff on band 1
-* switches of about 1 um for each 12 fF keep their rc under 10 ps
-xcap1o0p o0p sw1o0p cap_cmim w=10.6u l=10.6u
-xsw1o0p sw1o0p band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o0p o0p sw0o0p cap_cmim w=7.3u l=7.3u
-xsw0o0p sw0o0p band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
-xcap1o0n o0n sw1o0n cap_cmim w=10.6u l=10.6u
-xsw1o0n sw1o0n band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o0n o0n sw0o0n cap_cmim w=7.3u l=7.3u
-xsw0o0n sw0o0n band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
+* frequency bank
+* bit k switches 2^k units in while it is low: fine0..fine3 are bits 0..3, band0 and band1 bits 4 and 5
+* a unit of 4.8 fF spans the code at least 1.6 to 1 at ff and 125 C with steps under 1.25 % at ss and -40 C
+* switches of 0.42 um a unit, about 1 um for each 11 fF, keep their rc under 10 ps
+* m scales each capacitor with its switch, so the weights stay binary
+xcap0o0p o0p sw0o0p cap_cmim w=1.73u l=1.73u m=1
+xsw0o0p sw0o0p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o0p o0p sw1o0p cap_cmim w=1.73u l=1.73u m=2
+xsw1o0p sw1o0p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o0p o0p sw2o0p cap_cmim w=1.73u l=1.73u m=4
+xsw2o0p sw2o0p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o0p o0p sw3o0p cap_cmim w=1.73u l=1.73u m=8
+xsw3o0p sw3o0p fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o0p o0p sw4o0p cap_cmim w=1.73u l=1.73u m=16
+xsw4o0p sw4o0p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o0p o0p sw5o0p cap_cmim w=1.73u l=1.73u m=32
+xsw5o0p sw5o0p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
+xcap0o0n o0n sw0o0n cap_cmim w=1.73u l=1.73u m=1
+xsw0o0n sw0o0n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o0n o0n sw1o0n cap_cmim w=1.73u l=1.73u m=2
+xsw1o0n sw1o0n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o0n o0n sw2o0n cap_cmim w=1.73u l=1.73u m=4
+xsw2o0n sw2o0n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o0n o0n sw3o0n cap_cmim w=1.73u l=1.73u m=8
+xsw3o0n sw3o0n fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o0n o0n sw4o0n cap_cmim w=1.73u l=1.73u m=16
+xsw4o0n sw4o0n band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o0n o0n sw5o0n cap_cmim w=1.73u l=1.73u m=32
+xsw5o0n sw5o0n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 
 * stage 1, sized as stage 0
 xload1p vdd o1p vss rppd w=1u l=3.3u
@@ -65,16 +90,32 @@ xna1p o1n injn t1na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xna1n o1p injp t1na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xnc1p o1n o0p t1nc vss sg13_lv_nmos w=28u l=0.3u ng=4
 xnc1n o1p o0n t1nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix1p o1p vss cap_cmim w=10.35u l=10.35u
-xfix1n o1n vss cap_cmim w=10.35u l=10.35u
-xcap1o1p o1p sw1o1p cap_cmim w=10.6u l=10.6u
-xsw1o1p sw1o1p band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o1p o1p sw0o1p cap_cmim w=7.3u l=7.3u
-xsw0o1p sw0o1p band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
-xcap1o1n o1n sw1o1n cap_cmim w=10.6u l=10.6u
-xsw1o1n sw1o1n band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o1n o1n sw0o1n cap_cmim w=7.3u l=7.3u
-xsw0o1n sw0o1n band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
+xfix1p o1p vss cap_cmim w=9.89u l=9.89u
+xfix1n o1n vss cap_cmim w=9.89u l=9.89u
+xcap0o1p o1p sw0o1p cap_cmim w=1.73u l=1.73u m=1
+xsw0o1p sw0o1p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o1p o1p sw1o1p cap_cmim w=1.73u l=1.73u m=2
+xsw1o1p sw1o1p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o1p o1p sw2o1p cap_cmim w=1.73u l=1.73u m=4
+xsw2o1p sw2o1p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o1p o1p sw3o1p cap_cmim w=1.73u l=1.73u m=8
+xsw3o1p sw3o1p fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o1p o1p sw4o1p cap_cmim w=1.73u l=1.73u m=16
+xsw4o1p sw4o1p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o1p o1p sw5o1p cap_cmim w=1.73u l=1.73u m=32
+xsw5o1p sw5o1p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
+xcap0o1n o1n sw0o1n cap_cmim w=1.73u l=1.73u m=1
+xsw0o1n sw0o1n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o1n o1n sw1o1n cap_cmim w=1.73u l=1.73u m=2
+xsw1o1n sw1o1n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o1n o1n sw2o1n cap_cmim w=1.73u l=1.73u m=4
+xsw2o1n sw2o1n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o1n o1n sw3o1n cap_cmim w=1.73u l=1.73u m=8
+xsw3o1n sw3o1n fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o1n o1n sw4o1n cap_cmim w=1.73u l=1.73u m=16
+xsw4o1n sw4o1n band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o1n o1n sw5o1n cap_cmim w=1.73u l=1.73u m=32
+xsw5o1n sw5o1n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 
 * stage 2, sized as stage 0
 xload2p vdd o2p vss rppd w=1u l=3.3u
@@ -89,16 +130,32 @@ xna2p o2n injn t2na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xna2n o2p injp t2na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xnc2p o2n o1p t2nc vss sg13_lv_nmos w=28u l=0.3u ng=4
 xnc2n o2p o1n t2nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix2p o2p vss cap_cmim w=10.35u l=10.35u
-xfix2n o2n vss cap_cmim w=10.35u l=10.35u
-xcap1o2p o2p sw1o2p cap_cmim w=10.6u l=10.6u
-xsw1o2p sw1o2p band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o2p o2p sw0o2p cap_cmim w=7.3u l=7.3u
-xsw0o2p sw0o2p band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
-xcap1o2n o2n sw1o2n cap_cmim w=10.6u l=10.6u
-xsw1o2n sw1o2n band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o2n o2n sw0o2n cap_cmim w=7.3u l=7.3u
-xsw0o2n sw0o2n band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
+xfix2p o2p vss cap_cmim w=9.89u l=9.89u
+xfix2n o2n vss cap_cmim w=9.89u l=9.89u
+xcap0o2p o2p sw0o2p cap_cmim w=1.73u l=1.73u m=1
+xsw0o2p sw0o2p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o2p o2p sw1o2p cap_cmim w=1.73u l=1.73u m=2
+xsw1o2p sw1o2p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o2p o2p sw2o2p cap_cmim w=1.73u l=1.73u m=4
+xsw2o2p sw2o2p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o2p o2p sw3o2p cap_cmim w=1.73u l=1.73u m=8
+xsw3o2p sw3o2p fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o2p o2p sw4o2p cap_cmim w=1.73u l=1.73u m=16
+xsw4o2p sw4o2p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o2p o2p sw5o2p cap_cmim w=1.73u l=1.73u m=32
+xsw5o2p sw5o2p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
+xcap0o2n o2n sw0o2n cap_cmim w=1.73u l=1.73u m=1
+xsw0o2n sw0o2n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o2n o2n sw1o2n cap_cmim w=1.73u l=1.73u m=2
+xsw1o2n sw1o2n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o2n o2n sw2o2n cap_cmim w=1.73u l=1.73u m=4
+xsw2o2n sw2o2n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o2n o2n sw3o2n cap_cmim w=1.73u l=1.73u m=8
+xsw3o2n sw3o2n fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o2n o2n sw4o2n cap_cmim w=1.73u l=1.73u m=16
+xsw4o2n sw4o2n band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o2n o2n sw5o2n cap_cmim w=1.73u l=1.73u m=32
+xsw5o2n sw5o2n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 
 * stage 3, sized as stage 0
 xload3p vdd o3p vss rppd w=1u l=3.3u
@@ -113,15 +170,31 @@ xna3p o3n injn t3na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xna3n o3p injp t3na vss sg13_lv_nmos w=15u l=0.3u ng=4
 xnc3p o3n o2p t3nc vss sg13_lv_nmos w=28u l=0.3u ng=4
 xnc3n o3p o2n t3nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix3p o3p vss cap_cmim w=10.35u l=10.35u
-xfix3n o3n vss cap_cmim w=10.35u l=10.35u
-xcap1o3p o3p sw1o3p cap_cmim w=10.6u l=10.6u
-xsw1o3p sw1o3p band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o3p o3p sw0o3p cap_cmim w=7.3u l=7.3u
-xsw0o3p sw0o3p band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
-xcap1o3n o3n sw1o3n cap_cmim w=10.6u l=10.6u
-xsw1o3n sw1o3n band1b vss vss sg13_lv_nmos w=14u l=0.13u ng=2
-xcap0o3n o3n sw0o3n cap_cmim w=7.3u l=7.3u
-xsw0o3n sw0o3n band0b vss vss sg13_lv_nmos w=6.5u l=0.13u
+xfix3p o3p vss cap_cmim w=9.89u l=9.89u
+xfix3n o3n vss cap_cmim w=9.89u l=9.89u
+xcap0o3p o3p sw0o3p cap_cmim w=1.73u l=1.73u m=1
+xsw0o3p sw0o3p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o3p o3p sw1o3p cap_cmim w=1.73u l=1.73u m=2
+xsw1o3p sw1o3p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o3p o3p sw2o3p cap_cmim w=1.73u l=1.73u m=4
+xsw2o3p sw2o3p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o3p o3p sw3o3p cap_cmim w=1.73u l=1.73u m=8
+xsw3o3p sw3o3p fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o3p o3p sw4o3p cap_cmim w=1.73u l=1.73u m=16
+xsw4o3p sw4o3p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o3p o3p sw5o3p cap_cmim w=1.73u l=1.73u m=32
+xsw5o3p sw5o3p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
+xcap0o3n o3n sw0o3n cap_cmim w=1.73u l=1.73u m=1
+xsw0o3n sw0o3n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
+xcap1o3n o3n sw1o3n cap_cmim w=1.73u l=1.73u m=2
+xsw1o3n sw1o3n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
+xcap2o3n o3n sw2o3n cap_cmim w=1.73u l=1.73u m=4
+xsw2o3n sw2o3n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
+xcap3o3n o3n sw3o3n cap_cmim w=1.73u l=1.73u m=8
+xsw3o3n sw3o3n fine3b vss vss sg13_lv_nmos w=0.42u l=0.13u m=8
+xcap4o3n o3n sw4o3n cap_cmim w=1.73u l=1.73u m=16
+xsw4o3n sw4o3n band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
+xcap5o3n o3n sw5o3n cap_cmim w=1.73u l=1.73u m=32
+xsw5o3n sw5o3n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 
 .ends ring_core

@@ -22,8 +22,8 @@ def read_figures(text):
     return figures
 
 
-def read_run(folder):
-    log = pathlib.Path(folder) / "run.log"
+def read_run(folder, name="command.log"):
+    log = pathlib.Path(folder) / name
     if not log.is_file():
         raise FileNotFoundError(f"{log} is missing")
     return read_figures(log.read_text(errors="replace"))
@@ -40,11 +40,11 @@ def last(figures, name):
 
 
 def lock_result(figures):
-    """(code, offset in percent, locked, {node: phase in ps}) of one ring_lock run."""
-    code = last(figures, "rotator_code")
+    """(frequency code, offset in percent, locked, {node: phase in ps at rotator code 0}) of one ring_lock run."""
+    code = last(figures, "freq_code")
     if code != int(code) or not 0 <= code < CODES:
-        raise ValueError(f"rotator code {code} is not one of 0..{CODES - 1}")
-    phases = {node: last(figures, f"phase_{node}_ps") for node in NODES}
+        raise ValueError(f"frequency code {code} is not one of 0..{CODES - 1}")
+    phases = {node: last(figures, f"phase_ck{index}_code0_ps") for index, node in enumerate(NODES)}
     locked = last(figures, "locked")
     if locked not in (0.0, 1.0):
         raise ValueError(f"locked reads {locked}, not 0 or 1")

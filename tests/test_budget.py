@@ -111,11 +111,18 @@ def test_adler_lock_range():
 
 def test_choice_meets_limits():
     n1 = choose_n1()
-    assert lock_range(n1) >= 2 * 0.032
+    assert lock_range(n1) >= 2 * budget.WORST_RESIDUAL
     assert budget_point(n1, 0.0)[0] <= 1.0
+    assert budget_point(n1, budget.WORST_RESIDUAL)[0] <= 2.0
+    assert budget_point(n1, budget.WORST_RESIDUAL)[1]
+
+
+def test_larger_residual_bounds_n1():
+    n1 = choose_n1(worst_residual=0.032)
+    assert n1 == 2
     assert budget_point(n1, 0.032)[0] <= 2.0
-    assert budget_point(n1, 0.032)[1]
-    assert not budget.meets(n1 + 10)
+    assert not budget.meets(n1 + 10, worst_residual=0.032)
+    assert budget.meets(n1 + 10, worst_residual=0.0125)
 
 
 def test_choice_fails_when_no_lock_range_suffices():

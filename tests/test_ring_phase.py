@@ -6,22 +6,21 @@ from surotor import ring_phase
 from surotor.ring_phase import CODES, LSB_PS, PERIOD_PS
 
 LOG = """\
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-rotator_code = 5.000000e+00
-band_code = 2.000000e+00
-offset_pct = -1.500000e+00
-x0p                 =  4.097200e-08
-phase_o0p_ps = 4.160900e+02
-phase_o1p_ps = 6.652300e+02
-phase_o2p_ps = 9.143000e+02
-phase_o3p_ps = 1.160900e+03
-phase_o0n_ps = 1.415900e+03
-phase_o1n_ps = 1.665200e+03
-phase_o2n_ps = 1.914500e+03
-phase_o3n_ps = 1.612700e+02
-locked = 1.000000e+00
-xk                  =  3.497524e-08
-xk                  =  3.298133e-08
+pick_residual_signed_pct = 0.152
+freq_code = 43
+offset_pct = -1.5
+phase_ck0_code0_ps = 416.09
+phase_ck1_code0_ps = 665.23
+phase_ck2_code0_ps = 914.30
+phase_ck3_code0_ps = 1160.90
+phase_ck4_code0_ps = 1415.90
+phase_ck5_code0_ps = 1665.20
+phase_ck6_code0_ps = 1914.50
+phase_ck7_code0_ps = 161.27
+phase_ck0_code4_ps = 300.5
+locked = 1
+step_shift_ps = -24.10
+step_shift_ps = -24.30
 """
 
 
@@ -29,17 +28,17 @@ def rotation(start=400.0, error=lambda code: 0.0):
     return {code: (start - code * LSB_PS + error(code)) % PERIOD_PS for code in range(CODES)}
 
 
-def test_reads_print_and_meas_lines():
+def test_reads_printed_figures():
     figures = ring_phase.read_figures(LOG)
-    assert figures["phase_o0p_ps"] == [416.09]
-    assert figures["x0p"] == [4.0972e-08]
-    assert figures["xk"] == [3.497524e-08, 3.298133e-08]
-    assert ring_phase.last(figures, "xk") == 3.298133e-08
+    assert figures["phase_ck0_code0_ps"] == [416.09]
+    assert figures["step_shift_ps"] == [-24.1, -24.3]
+    assert ring_phase.last(figures, "step_shift_ps") == -24.3
 
 
-def test_lock_result_of_a_run():
-    code, offset, locked, phases = ring_phase.lock_result(ring_phase.read_figures(LOG))
-    assert (code, offset, locked) == (5, -1.5, True)
+def test_lock_result_of_a_run(tmp_path):
+    (tmp_path / "command.log").write_text(LOG)
+    code, offset, locked, phases = ring_phase.lock_result(ring_phase.read_run(tmp_path))
+    assert (code, offset, locked) == (43, -1.5, True)
     assert phases["o3n"] == 161.27
     assert phases["o0n"] - phases["o0p"] == pytest.approx(999.81)
 
@@ -48,11 +47,11 @@ def test_garbled_or_missing_log_fails(tmp_path):
     with pytest.raises(ValueError):
         ring_phase.read_figures("Error: measure x0p failed\nno figures here\n")
     with pytest.raises(KeyError):
-        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("phase_o2n_ps", "phase_o2n")))
+        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("phase_ck6_code0_ps", "phase_ck6_ps")))
     with pytest.raises(ValueError):
-        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("locked = 1.0", "locked = 0.5")))
+        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("locked = 1", "locked = 0.5")))
     with pytest.raises(ValueError):
-        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("rotator_code = 5.0", "rotator_code = 5.5")))
+        ring_phase.lock_result(ring_phase.read_figures(LOG.replace("freq_code = 43", "freq_code = 43.5")))
     with pytest.raises(FileNotFoundError):
         ring_phase.read_run(tmp_path)
 

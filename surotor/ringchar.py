@@ -1,0 +1,557 @@
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from channel import sources
+from surotor import freqpick, measure, ring_phase, rotator, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCKPATH = ROOT / "spice" / "clockpath.sp"
+
+REF_PERIOD = 2e-9
+REF_START = 0.4e-9
+PERIOD_PS = ring_phase.PERIOD_PS
+PHASES = len(ring_phase.NODES)
+CODES = freqpick.CODES
+FREQUENCY_BITS = ("fine0", "fine1", "fine2", "fine3", "band0", "band1")
+
+# the simulator's largest step, as in the lane bench
+TRAN_STEP = "20p"
+CONTROL_EDGE = 50e-12
+
+# 30 fF of wire to the slicers and retiming, and about 20 fF of slicer clock and phase buffer gates
+CLOCK_LOAD = "50f"
+
+# free-running counts
+# the ring reaches its frequency within about 0.1 % 8 ns after the operating point, and within
+# two cycles of a code step
+START_SETTLE = 8e-9
+CODE_SETTLE = 6e-9
+COUNT_WINDOW = 8e-9
+SURVEY_WINDOW = 7e-9
+
+# codes that show every binary carry at its fastest place and both ends of the range
+SURVEY = ((63, 62, 61, 60, 59, 56, 55), (48, 47, 32, 31, 1, 0))
+
+# codes that fix the period's quadratic in the bank's units, with one to spare
+SPREAD = (63, 48, 32, 16, 0)
+
+# locked runs, in reference cycles, with every code step just after a reference edge
+ACQUIRE_CYCLES = 12
+DWELL_CYCLES = 3
+LONG_CYCLES = 6
+STEP_DELAY = 0.1e-9
+STABLE_PS = 5.0
+SPACING_LIMIT_PS = 18.0
+PERIOD_TOLERANCE = 1e-3
+LOCK_CODES = (0, 4)
+
+
+class RingError(Exception):
+    pass
+
+
+def logic_level(env, bit):
+    return env["vdd"] if bit else 0.0
+
+
+def bit_source(env, name, node, levels):
+    """Source of one control bit; levels is a list of (time, bit), the first at time 0."""
+    points = [(0.0, levels[0][1])]
+    for time, bit in levels[1:]:
+        if bit != points[-1][1]:
+            points += [(time, points[-1][1]), (time + CONTROL_EDGE, bit)]
+    if len(points) == 1:
+        return f"{name} {node} 0 {logic_level(env, points[0][1])}"
+    text = " ".join(f"{time * 1e12:.1f}p {logic_level(env, bit)}" for time, bit in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def control_lines(env, schedule):
+    """Frequency and inj bits from (time, frequency code, rotator code or None for every injector off)."""
+    lines = []
+    for index, node in enumerate(FREQUENCY_BITS):
+        levels = [(time, (freqpick.check_code(code) >> index) & 1) for time, code, _ in schedule]
+        lines.append(bit_source(env, f"v{node}", node, levels))
+    words = [(time, [0] * 32 if rotation is None else rotator.inj_bits(rotation)) for time, _, rotation in schedule]
+    for index in range(32):
+        lines.append(bit_source(env, f"vinj{index}", f"inj{index}", [(time, bits[index]) for time, bits in words]))
+    return lines
+
+
+def reference_lines(stop, running=True, period=REF_PERIOD, delay=REF_START):
+    if running:
+        positive, negative = sources.clock_pwl(int(np.ceil(stop / period)) + 1, delay=delay, frequency=1 / period)
+    else:
+        positive = negative = f"{sources.COMMON_MODE}"
+    return [
+        f"vrefp refsp 0 {positive}",
+        f"vrefn refsn 0 {negative}",
+        "rrefp refsp refp 50",
+        "rrefn refsn refn 50",
+    ]
+
+
+def clockpath_netlist(env, schedule, stop, reference=True, period=REF_PERIOD, delay=REF_START):
+    ports = " ".join(FREQUENCY_BITS[4:] + FREQUENCY_BITS[:4])
+    netlist = [f"vdd vdd 0 {env['vdd']}", "vss vss 0 0", "iiref vdd iref 50u"]
+    netlist += reference_lines(stop, reference, period, delay)
+    netlist += control_lines(env, schedule)
+    netlist += [
+        "xbias iref ictle1 ictle2 irep idac vdd vss bias",
+        "rctle1 ictle1 vss 10k",
+        "rctle2 ictle2 vss 10k",
+        f"xclock refp refn irep idac {ports} {' '.join(f'inj{i}' for i in range(32))} "
+        f"{' '.join(f'ck{i}' for i in range(PHASES))} ckref vdd vss clockpath",
+    ]
+    netlist += [f"cload{index} ck{index} 0 {CLOCK_LOAD}" for index in range(PHASES)]
+    netlist.append(start_condition(env))
+    return netlist
+
+
+def start_condition(env, amplitude=0.03):
+    """Initial condition that starts the ring from a small snapshot of its own oscillation.
+
+    A large kick on one stage drives the others to the rails in the operating point, and the
+    cml2cmos input capacitors then take some 30 ns at ss to recover their bias. The snapshot sits
+    on the ring's common mode, 0.5 mA into half a load below vdd.
+    """
+    middle = env["vdd"] - 0.23
+    values = []
+    for stage, share in enumerate((0.5, 0.35, 0.0, -0.35)):
+        values += [f"v(xclock.o{stage}p)={middle + share * amplitude:.4f}", f"v(xclock.o{stage}n)={middle - share * amplitude:.4f}"]
+    return ".ic " + " ".join(values)
+
+
+def simulate(env, name, schedule, stop, reference=True, clocks=False, extra=None, period=REF_PERIOD, delay=REF_START):
+    netlist = clockpath_netlist(env, schedule, stop, reference, period, delay)
+    if clocks:
+        vectors = {f"ck{index}": f"v(ck{index})" for index in range(PHASES)}
+    else:
+        vectors = {"ring": "v(xclock.o0p)-v(xclock.o0n)"}
+    vectors.update(extra or {})
+    return spice.run(env, name, netlist, f"tran {TRAN_STEP} {stop}", vectors, [CLOCKPATH])
+
+
+def frequency_between(edges, start, stop, least=2):
+    """Mean frequency of the rising edges that lie in [start, stop]."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise RingError(f"{inside.size} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def free_frequencies(env, name, codes, reference=True, window=COUNT_WINDOW, delay=REF_START):
+    """Free-running frequency of each code, stepped through in one transient with every injector off.
+
+    The frequency is read from the ring's own o0 crossings, which the clk125 count follows on average,
+    because the cml2cmos bias is still settling when the ring already has.
+    """
+    codes = [freqpick.check_code(code) for code in codes]
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError(f"codes {codes} must be given once each")
+    schedule = [(0.0, codes[0], None)]
+    windows = [(START_SETTLE, START_SETTLE + window)]
+    time = START_SETTLE + window
+    for code in codes[1:]:
+        schedule.append((time, code, None))
+        windows.append((time + CODE_SETTLE, time + CODE_SETTLE + window))
+        time += CODE_SETTLE + window
+    data = simulate(env, name, schedule, time, reference, delay=delay)
+    edges = measure.clock_edges(data["time"], data["ring"], 0.0)
+    return {code: frequency_between(edges, start, stop) for code, (start, stop) in zip(codes, windows)}
+
+
+class Counter:
+    """clk125 counts of the free-running ring, every injector off and the reference running.
+
+    A code not yet known is simulated alone from the operating point. Threads may share a counter.
+    """
+
+    def __init__(self, env, known=None):
+        self.env = env
+        self.frequencies = dict(known or {})
+        self.alone = set()
+        self.guard = threading.Lock()
+        self.locks = {}
+
+    def lock(self, code):
+        with self.guard:
+            return self.locks.setdefault(freqpick.check_code(code), threading.Lock())
+
+    def frequency(self, code):
+        with self.lock(code):
+            if code not in self.frequencies:
+                self.frequencies[code] = free_frequencies(self.env, f"count{code}", [code])[code]
+                self.alone.add(code)
+        return self.frequencies[code]
+
+    def measure(self, name, codes):
+        """Counts the codes in one stepped run, holding them so that no other thread runs them too."""
+        locks = [self.lock(code) for code in codes]
+        for lock in locks:
+            lock.acquire()
+        try:
+            missing = [code for code in codes if code not in self.frequencies]
+            if missing:
+                self.frequencies.update(free_frequencies(self.env, name, missing))
+        finally:
+            for lock in locks:
+                lock.release()
+
+    def __call__(self, code):
+        return freqpick.count_of(self.frequency(code))
+
+
+def survey(env, workers=2):
+    """Free-running frequencies of the SURVEY codes with every injector off and the reference held still, by code.
+
+    The running reference moves the ring's period by up to about 0.1 % from cycle to cycle at the
+    beat between them, which a window of a few cycles does not average and which would swamp the
+    steps between codes. Held still, it leaves the injector pairs about 0.15 % slower at 125 C,
+    nearly alike at every code, so steps and span keep their values.
+    """
+    runs = spice.side_by_side([(free_frequencies, (env, f"survey{index}", codes, False, SURVEY_WINDOW))
+                               for index, codes in enumerate(SURVEY)], workers)
+    return {code: frequency for run in runs for code, frequency in run.items()}
+
+
+def code_steps(frequencies):
+    """Relative step from code c to c + 1, for every c where both were measured."""
+    return {code: frequencies[code + 1] / frequencies[code] - 1
+            for code in sorted(frequencies) if code + 1 in frequencies}
+
+
+def pull(env, counter, code, workers=2):
+    """Free-running frequency with the reference running against it held still, less one.
+
+    Both are measured alone from the operating point over the same window, so the settling of
+    the bias and buffers cancels.
+    """
+    calls = [(free_frequencies, (env, f"still{code}", [code], False))]
+    if code not in counter.alone:
+        calls.append((counter.frequency, (code,)))
+        counter.frequencies.pop(code, None)
+    results = spice.side_by_side(calls, workers)
+    return counter.frequency(code) / results[0][code] - 1
+
+
+def pull_swing(env, counter, code, workers=2):
+    """Half the spread of the running free-running frequency over three reference phases a third of a period apart.
+
+    This is the part of the pull that depends on the ring's phase against the reference, the part
+    that can draw a count towards 512.
+    """
+    delays = [REF_START + share * REF_PERIOD for share in (1 / 3, 2 / 3)]
+    runs = spice.side_by_side([(free_frequencies, (env, f"phase{index}_{code}", [code], True, COUNT_WINDOW, delay))
+                               for index, delay in enumerate(delays, start=1)], workers)
+    return half_spread([counter.frequency(code)] + [run[code] for run in runs])
+
+
+def half_spread(values):
+    """Half the peak-to-peak spread of values against their mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.mean(values) <= 0:
+        raise ValueError(f"need two or more positive finite values, got {values}")
+    return float(np.ptp(values) / 2 / np.mean(values))
+
+
+def units_in(codes):
+    """Bank units switched in at each code: a low bit k switches in 2^k equal units."""
+    return np.array([CODES - 1 - freqpick.check_code(code) for code in codes], dtype=float)
+
+
+def fit_periods(frequencies, degree=2):
+    """Polynomial of the ring's period (seconds) in the number of bank units switched in, fitted to measured codes.
+
+    Every unit is a copy of one capacitor and switch, so a code's load is its count of units. The
+    period is not quite linear in it, because the ring's swing grows as it slows, and a quadratic
+    follows the surveyed codes within about 0.1 %.
+    """
+    codes = sorted(frequencies)
+    if len(set(units_in(codes))) <= degree + 1:
+        raise RingError(f"codes {codes} are too few to fit a polynomial of degree {degree} and check it")
+    periods = np.array([1 / frequencies[code] for code in codes])
+    return np.polyfit(units_in(codes), periods, degree)
+
+
+def predicted_frequencies(coefficients):
+    return [float(1 / period) for period in np.polyval(coefficients, units_in(range(CODES)))]
+
+
+def prediction_errors(frequencies, degree=2):
+    """Error of each measured code's frequency predicted from a fit to the others, by code."""
+    errors = {}
+    for code in sorted(frequencies):
+        others = {other: value for other, value in frequencies.items() if other != code}
+        errors[code] = predicted_frequencies(fit_periods(others, degree))[code] / frequencies[code] - 1
+    return errors
+
+
+def reference_edge(index, period=REF_PERIOD):
+    return REF_START + index * period
+
+
+def locked_run(env, name, segments, extra=None, period=REF_PERIOD):
+    """Rising crossings of ck0..ck7 through (frequency code, rotator code, reference cycles) segments.
+
+    The first segment starts at the operating point, every later one STEP_DELAY after a reference
+    edge. For each segment the run keeps its start and the reference edges whose whole following
+    cycle lies inside it, at most the last LONG_CYCLES - 1 of them.
+    """
+    starts, readings = [0.0], []
+    total = 0
+    for _, _, cycles in segments:
+        readings.append(list(range(max(total + 1, total + cycles - LONG_CYCLES + 1), total + cycles)))
+        total += cycles
+        starts.append(reference_edge(total, period) + STEP_DELAY)
+    schedule = [(start, frequency, rotation) for start, (frequency, rotation, _) in zip(starts, segments)]
+    data = simulate(env, name, schedule, starts[-1], clocks=True, extra=extra, period=period)
+    edges = [measure.clock_edges(data["time"], data[f"ck{index}"], env["vdd"] / 2) for index in range(PHASES)]
+    return {"edges": edges, "starts": starts, "readings": readings, "data": data, "period": period}
+
+
+def phases_at(edges, indices, period=REF_PERIOD):
+    """Crossing of each clock after each reference edge, ps, as array [edge, clock], with the crossing times."""
+    phases = np.empty((len(indices), PHASES))
+    times = np.empty((len(indices), PHASES))
+    for row, index in enumerate(indices):
+        instant = reference_edge(index, period)
+        for clock, crossings in enumerate(edges):
+            later = crossings[crossings >= instant]
+            # a clock that crosses right at the edge may land just beyond a period of it
+            if not later.size or later[0] - instant >= 1.5 * period:
+                raise RingError(f"ck{clock} does not cross within a period of the reference edge at {instant * 1e9:.2f} ns")
+            times[row, clock] = later[0]
+            phases[row, clock] = ((later[0] - instant) % period) * 1e12
+    return phases, times
+
+
+def segment(run, index):
+    """Phases and crossing times at a segment's readings, its reference edge indices and its start."""
+    phases, times = phases_at(run["edges"], run["readings"][index], run["period"])
+    return phases, times, run["readings"][index], run["starts"][index]
+
+
+def wrapped(delta):
+    return (np.asarray(delta, dtype=float) + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+
+
+def spacing_error(phases, period=REF_PERIOD):
+    """Largest deviation of the gap between adjacent clocks from an eighth of the period, ps."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (PHASES,) or not np.all(np.isfinite(phases)):
+        raise ValueError(f"need {PHASES} finite phases, got {phases}")
+    gaps = (np.roll(phases, -1) - phases) % (period * 1e12)
+    return float(np.max(np.abs(gaps - period * 1e12 / PHASES)))
+
+
+def lock_check(phases, reference=REF_PERIOD):
+    """Lock judged over the readings of one segment at consecutive reference edges, the last one final.
+
+    Locked means that ck0 runs at the reference period within PERIOD_TOLERANCE over the last two
+    cycles, that every clock stays within STABLE_PS of its final phase over the last three readings,
+    and that the final spacing error is within SPACING_LIMIT_PS.
+    """
+    if len(phases) < 3:
+        raise RingError("a lock check needs three readings")
+    last = phases[-3:]
+    drift = float(np.max(np.abs(wrapped(last - last[-1]))))
+    period = reference + float(wrapped(last[-1, 0] - last[0, 0])) * 1e-12 / 2
+    spacing = spacing_error(phases[-1], reference)
+    locked = (abs(period / reference - 1) <= PERIOD_TOLERANCE and drift <= STABLE_PS
+              and spacing <= SPACING_LIMIT_PS)
+    return {"locked": bool(locked), "period_s": period, "drift_ps": drift, "spacing_error_ps": spacing}
+
+
+def settling(phases, indices, start, period=REF_PERIOD):
+    """Time from a step to the reference edge after which every clock stays within STABLE_PS of its final phase."""
+    away = np.any(np.abs(wrapped(phases - phases[-1])) >= STABLE_PS, axis=1)
+    if away[-2]:
+        raise RingError("the phase is still moving at the end of the segment")
+    first = int(np.flatnonzero(away)[-1]) + 1 if np.any(away) else 0
+    return reference_edge(indices[first], period) - start
+
+
+def settle_constant(phases):
+    """Time constant of the clocks' approach to their final phases over one segment's readings, seconds.
+
+    A straight line is fitted to the log of the mean deviation at every reading 0.3 ps or more away.
+    """
+    deviation = np.mean(np.abs(wrapped(phases[:-1] - phases[-1])), axis=1)
+    keep = deviation >= 0.3
+    if np.count_nonzero(keep) < 2:
+        raise RingError("fewer than two readings to fit the settling to")
+    slope = np.polyfit(np.flatnonzero(keep) * REF_PERIOD, np.log(deviation[keep]), 1)[0]
+    if slope >= 0:
+        raise RingError("the phase does not settle over the segment")
+    return float(-1 / slope)
+
+
+def step_shift(at_frequency, at_other, frequency, other):
+    """Mean phase change of the eight clocks for one frequency code up, ps, from their phases at two adjacent codes."""
+    if abs(other - frequency) != 1:
+        raise ValueError(f"codes {frequency} and {other} are not adjacent")
+    higher, lower = (at_other, at_frequency) if other > frequency else (at_frequency, at_other)
+    return float(np.mean(wrapped(np.asarray(higher) - np.asarray(lower))))
+
+
+def neighbour(frequency):
+    return frequency + 1 if frequency < CODES - 1 else frequency - 1
+
+
+def table_runs(frequency):
+    """Segments of the two table runs: every code entered by a one-code step and held DWELL_CYCLES.
+
+    The first run acquires at code 31 and ends on code 0 held long (lock at n = 0, settling from 63).
+    The second acquires one frequency code away at code 63, steps the frequency code while locked,
+    and holds code 4 long (lock at n = 4, settling from 3).
+    """
+    other = neighbour(frequency)
+    first = [(frequency, 31, ACQUIRE_CYCLES)]
+    first += [(frequency, code, DWELL_CYCLES) for code in range(32, CODES)]
+    first.append((frequency, LOCK_CODES[0], LONG_CYCLES))
+    second = [(other, CODES - 1, ACQUIRE_CYCLES), (frequency, CODES - 1, LONG_CYCLES)]
+    second += [(frequency, code, LONG_CYCLES if code == LOCK_CODES[1] else DWELL_CYCLES) for code in range(32)]
+    return first, second
+
+
+def phase_table(env, frequency, workers=2):
+    """Phases of ck0..ck7 at every rotator code, lock at n = 0 and n = 4, settling and the frequency-step shift.
+
+    A code's phase is read at the second reference edge after the one-code step into it, 3.9 ns
+    after the step, which leaves it a few ps short of its settled value (about 5 ps at tt against
+    a run held five cycles a code).
+    """
+    first, second = table_runs(frequency)
+    runs = spice.side_by_side([(locked_run, (env, "table0", first)), (locked_run, (env, "table1", second))], workers)
+
+    table = {}
+    for run, segments in zip(runs, (first, second)):
+        for index, (code_frequency, code, _) in enumerate(segments):
+            if index and code_frequency == frequency and code not in table:
+                table[code] = segment(run, index)[0][DWELL_CYCLES - 2]
+    missing = sorted(set(range(CODES)) - set(table))
+    if missing:
+        raise RingError(f"codes {missing} have no phase")
+
+    checks, settle, constants = {}, [], []
+    for code, run, index in ((LOCK_CODES[0], runs[0], len(first) - 1), (LOCK_CODES[1], runs[1], 2 + LOCK_CODES[1])):
+        phases, _, indices, start = segment(run, index)
+        checks[code] = lock_check(phases)
+        settle.append(settling(phases, indices, start))
+        constants.append(settle_constant(phases))
+
+    at_other = segment(runs[1], 0)[0][-1]
+    at_frequency = segment(runs[1], 1)[0][-1]
+    return {
+        "phases": [[float(value) for value in table[code]] for code in range(CODES)],
+        "checks": checks,
+        "settle_s": max(settle),
+        "settle_constant_s": max(constants),
+        "step_shift_ps": step_shift(at_frequency, at_other, frequency, neighbour(frequency)),
+    }
+
+
+def table_figures(phases):
+    """INL and DNL (LSB, worst node, as surotor.ring_phase defines them) and the worst spacing error (ps) over codes."""
+    if len(phases) != CODES:
+        raise ValueError(f"need {CODES} codes, got {len(phases)}")
+    by_node = {node: {code: phases[code][index] for code in range(CODES)} for index, node in enumerate(ring_phase.NODES)}
+    inl = max(ring_phase.inl_lsb(table) for table in by_node.values())
+    dnl = max(abs(step) for table in by_node.values() for step in ring_phase.dnl_lsb(table))
+    spacing = max(spacing_error(phases[code]) for code in range(CODES))
+    return inl, dnl, spacing
+
+
+def swing(data, name, start):
+    """Peak-to-peak and middle of a node's voltage after start, volts."""
+    values = data[name][data["time"] >= start]
+    if values.size < 2:
+        raise RingError(f"no samples of {name} after {start * 1e9:.2f} ns")
+    return float(values.max() - values.min()), float((values.max() + values.min()) / 2)
+
+
+def lock_runs(env, frequency, workers=2, offset=0.0):
+    """Lock at n = 0 and at n = 4, each acquired from the operating point, and the frequency-step shift at n = 0.
+
+    offset moves the reference's frequency, in percent, for a search of the lock range.
+    """
+    period = REF_PERIOD / (1 + offset / 100)
+    other = neighbour(frequency)
+    first = [(frequency, LOCK_CODES[0], ACQUIRE_CYCLES), (other, LOCK_CODES[0], LONG_CYCLES)]
+    second = [(frequency, LOCK_CODES[1], ACQUIRE_CYCLES)]
+    levels = {"o0p": "v(xclock.o0p)", "injp": "v(xclock.injp)"}
+    runs = spice.side_by_side([(locked_run, (env, "lock0", first, levels, period)),
+                               (locked_run, (env, "lock4", second, levels, period))], workers)
+
+    result = {"checks": {}, "phases": {}}
+    for code, run in zip(LOCK_CODES, runs):
+        phases, _, _, _ = segment(run, 0)
+        result["checks"][code] = lock_check(phases, period)
+        result["phases"][code] = [float(value) for value in phases[-1]]
+    at_frequency = segment(runs[0], 0)[0][-1]
+    after, _, indices, start = segment(runs[0], 1)
+    result["step_shift_ps"] = step_shift(at_frequency, after[-1], frequency, other)
+    result["step_settle_s"] = settling(after, indices, start, period)
+
+    # levels over the last four cycles at n = 4
+    since = runs[1]["starts"][-1] - 4 * period
+    result["ring_swing_v"], result["ring_middle_v"] = swing(runs[1]["data"], "o0p", since)
+    result["inj_swing_v"], result["inj_middle_v"] = swing(runs[1]["data"], "injp", since)
+    return result
+
+
+def characterise(env, workers=2):
+    """The clock path at env's corner, for the lane and model benches.
+
+    The frequency code is picked by surotor.freqpick from free-running counts with every injector
+    off and the reference running. frequencies_hz holds all 64 codes predicted by fit_periods from
+    the SPREAD codes, measured with the reference held still, and scaled by the pull at the picked
+    code to what the counts see. Each of those codes is also predicted from a fit to the other
+    four, and prediction_error_pct is the worst of those errors (the 13 survey codes of ring_free
+    fall within 0.06 % of such a fit at tt). largest_step_pct comes from the predicted frequencies. residual_pct and pull_pct are signed, in percent.
+    phase_ps[c][k] is ck k's rising mid-rail crossing after the reference's rising crossing at
+    rotator code c, ps modulo 2000. locked holds the lock check at n = 0 and n = 4 (lock_check),
+    settle_ns the slower of the one-code steps into those two codes and settle_constant_ps the
+    longer time constant of the two (settle_constant). step_shift_ps is the phase change of the
+    eight clocks for one frequency code up while locked, and shift_ps_per_pct the later phase for
+    a ring one percent slower, from that step and the two codes' counts.
+    """
+    started = spice.children_cpu()
+    counter = Counter(env)
+    still, (code, counts) = spice.side_by_side([(free_frequencies, (env, "spread", SPREAD, False, SURVEY_WINDOW)),
+                                                (freqpick.pick, (counter,))], workers)
+    errors = prediction_errors(still)
+    pulled = pull(env, counter, code, workers)
+    frequencies = [frequency * (1 + pulled) for frequency in predicted_frequencies(fit_periods(still))]
+    steps = [frequencies[index + 1] / frequencies[index] - 1 for index in range(CODES - 1)]
+
+    table = phase_table(env, code, workers)
+    inl, dnl, spacing = table_figures(table["phases"])
+    lower, higher = sorted((code, neighbour(code)))
+    step_pct = 100 * (counter.frequency(higher) / counter.frequency(lower) - 1)
+    return {
+        "freq_code": code,
+        "counts": counts,
+        "measured_hz": dict(sorted(counter.frequencies.items())),
+        "still_hz": dict(sorted(still.items())),
+        "frequencies_hz": frequencies,
+        "prediction_error_pct": 100 * max(abs(error) for error in errors.values()),
+        "residual_pct": freqpick.residual_pct(counts[code]),
+        "largest_step_pct": 100 * max(abs(step) for step in steps),
+        "monotonic": all(step > 0 for step in steps),
+        "pull_pct": 100 * pulled,
+        "phase_ps": table["phases"],
+        "inl_lsb": inl,
+        "dnl_lsb": dnl,
+        "spacing_error_ps": spacing,
+        "settle_ns": table["settle_s"] * 1e9,
+        "settle_constant_ps": table["settle_constant_s"] * 1e12,
+        "step_shift_ps": table["step_shift_ps"],
+        "shift_ps_per_pct": -table["step_shift_ps"] / step_pct,
+        "locked": all(check["locked"] for check in table["checks"].values()),
+        "lock_checks": table["checks"],
+        "cpu_s": spice.children_cpu() - started,
+    }
