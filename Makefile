@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps channel lane ring_sweep test pytest signoff plots clean
+.PHONY: all deps channel lane model_params logic logic_checks ring_sweep ring_mismatch test pytest signoff plots clean
 
 all: channel
 
@@ -16,8 +16,22 @@ channel:
 lane: deps all
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
+# the typical-corner parameter file that the logic bench runs the model on
+model_params: deps
+	signoff sim signoff/lane.toml model --corner tt_1v20_27c --out build/model_params
+	cp build/model_params/spec/model/tt_1v20_27c/model.params tests/cases/model_tt.params
+
+logic:
+	$(MAKE) -C tests/logic
+	$(PYTHON) benches/logic.py
+
 ring_sweep: deps
 	$(PYTHON) scripts/ring_sweep.py
+
+# 30 mismatch samples of the clock path at tt, about an hour of CPU, so not part of CI
+ring_mismatch: deps
+	signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
+	$(PYTHON) scripts/ring_mismatch.py build/ring_mismatch/samples
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -29,7 +43,10 @@ signoff: deps all
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: pytest logic_checks signoff
+
+logic_checks:
+	$(MAKE) -C tests/logic lint synth
 
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/plots/channel.png

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import bench, eyescan, freqpick, measure, ringchar, rotator, sampling, spice  # noqa: E402
+from surotor import bench, lanemodel, laneparams, measure, ringchar, rotator, spice  # noqa: E402
 from surotor.spice import children_cpu, side_by_side  # noqa: E402
+from model import stateye  # noqa: E402
 
 UI = 500e-12
 REF_PERIOD = 4 * UI
@@ -33,9 +35,15 @@ MAX_LATENCY = 100
 # the StrongARM samples slightly after its clock crosses mid-rail
 APERTURE = 20e-12
 
-# estimated loads of the logic that takes the lane's outputs
+# edge words: a shorter run with the rotator code moved by eight, so each edge slicer samples an eye centre
+EDGE_SHIFT = 8
+EDGE_COMPARED_BITS = 96
+
+# the model's noise and jitter draws
+MODEL_SEED = 1
+
+# input gate of the logic on each data and edge output; its wire and clock tree are in the lane netlist
 OUTPUT_LOAD = "5f"
-CLOCK_LOAD = "40f"
 
 
 class LaneError(Exception):
@@ -108,69 +116,13 @@ def transmitter_sources(bit_count, offset=0):
     return victim, lines
 
 
-def clock_ports():
-    return " ".join(f"ck{index}" for index in range(8))
-
-
-def clockpath_deck(env, frequency, code, stop, reference=True):
-    netlist = supply_sources(env) + reference_source(env, stop, reference)
-    netlist += control_sources(env, frequency, code, [0] * 8, 0)
-    netlist += [
-        "xbias iref ictle1 ictle2 irep idac vdd vss bias",
-        "rctle1 ictle1 vss 10k",
-        "rctle2 ictle2 vss 10k",
-        f"xclock refp refn irep idac band0 band1 fine0 fine1 fine2 fine3 {' '.join(f'inj{i}' for i in range(32))} {clock_ports()} ckref vdd vss clockpath",
-    ]
-    netlist += [f"cload{index} ck{index} 0 {CLOCK_LOAD}" for index in range(8)]
-    return {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
-
-
-def clock_phase(env, frequency, code):
-    """Mean time of ck0's rising edges after the reference's rising crossings, modulo its period."""
-    stop = 50e-9
-    data = run_ngspice(
-        env, f"phase{code}", clockpath_deck(env, frequency, code, stop),
-        {"ck0": "v(ck0)"},
-    )
-    edges = measure.clock_edges(data["time"], data["ck0"], env["vdd"] / 2)
-    edges = edges[edges > stop / 2]
-    period = np.mean(np.diff(edges))
-    if abs(period - REF_PERIOD) > 1e-3 * REF_PERIOD:
-        raise LaneError(f"code {code}: the ring runs at a period of {period * 1e12:.1f} ps and has not locked")
-    offsets = np.angle(np.mean(np.exp(2j * np.pi * (edges - REF_START) / REF_PERIOD)))
-    return (offsets / (2 * np.pi) * REF_PERIOD) % REF_PERIOD
-
-
-def frontend_eye(env):
-    """Sampling phase, against the transmitter's bit grid, at which the slicers' input eye is widest."""
-    bit_count = 160
+def lane_deck(env, frequency, code, trims, compared, offset):
+    bit_count = SETTLE_BITS + compared + TAIL_BITS
     stop = TX_START + bit_count * UI
-    victim, lines = transmitter_sources(bit_count)
-    netlist = supply_sources(env) + lines + [
-        "vcal cal 0 0",
-        "xbias iref ictle1 ictle2 irep idac vdd vss bias",
-        "rrep irep vss 10k",
-        "rdac idac vss 10k",
-        "xfront rxp rxn sinp sinn cal ictle1 ictle2 vdd vss frontend",
-        # the eight slicers' inputs as estimated capacitance
-        "cslicep sinp 0 40f",
-        "cslicen sinn 0 40f",
-    ]
-    data = run_ngspice(env, "frontend", {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"},
-                          {"slicer": "v(sinp)-v(sinn)"})
-    keep = data["time"] > TX_START + 39 * UI
-    found = eyescan.scan(data["time"][keep], data["slicer"][keep], victim[40:], TX_START + 40 * UI, UI,
-                         np.arange(0, UI, 10e-12), MAX_LATENCY)
-    return eyescan.centre(found, UI), found
-
-
-def lane_deck(env, frequency, code, segment):
-    bit_count = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
-    stop = TX_START + bit_count * UI
-    victim, lines = transmitter_sources(bit_count, segment * COMPARED_BITS)
+    victim, lines = transmitter_sources(bit_count, offset)
     outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
     netlist = supply_sources(env) + reference_source(env, stop) + lines
-    netlist += control_sources(env, frequency, code, [0] * 8, 0)
+    netlist += control_sources(env, frequency, code, trims, 0)
     netlist += [
         "xlane rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3 "
         + " ".join(f"inj{i}" for i in range(32)) + " "
@@ -181,9 +133,17 @@ def lane_deck(env, frequency, code, segment):
     return victim, {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
 
 
-def lane_segment(env, frequency, code, segment):
+def read_words(times, data, prefix, start, vdd):
+    """Bits of the 8-bit words on clk250, each read half a cycle after its rising edge, earliest bit first."""
+    edges = measure.clock_edges(times, data["clk250"], vdd / 2)
+    edges = edges[(edges > start) & (edges + REF_PERIOD < times[-1])]
+    words = np.array([measure.sample_logic(times, data[f"{prefix}{i}"], edges + REF_PERIOD / 2, vdd) for i in range(8)])
+    return words.T.reshape(-1)
+
+
+def lane_segment(env, frequency, code, trims, segment):
     """Received and sent bits, and the slicer input at the data clocks' sampling instants, of one segment."""
-    victim, deck = lane_deck(env, frequency, code, segment)
+    victim, deck = lane_deck(env, frequency, code, trims, COMPARED_BITS, segment * COMPARED_BITS)
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
     vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
@@ -192,12 +152,7 @@ def lane_segment(env, frequency, code, segment):
     vdd = env["vdd"]
     start = TX_START + SETTLE_BITS * UI
     sent = victim[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
-
-    # words on clk250, read half a cycle after each rising edge
-    edges = measure.clock_edges(times, data["clk250"], vdd / 2)
-    edges = edges[(edges > start) & (edges + REF_PERIOD < times[-1])]
-    words = np.array([measure.sample_logic(times, data[f"data{i}"], edges + REF_PERIOD / 2, vdd) for i in range(8)])
-    latency, errors, compared = measure.align_and_count(sent, words.T.reshape(-1), MAX_LATENCY)
+    _, errors, compared = measure.align_and_count(sent, read_words(times, data, "data", start, vdd), MAX_LATENCY)
 
     # slicer input where the data slicers sample
     instants = np.sort(np.concatenate([
@@ -216,45 +171,135 @@ def lane_segment(env, frequency, code, segment):
         "bits": np.asarray(sent)[:sample_count],
         "energy": energy,
         "duration": stop - start,
+        "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
     }
 
 
-def main():
-    env = bench.environment()
+def edge_segment(env, frequency, code, trims):
+    """Edge words against the sent bits, with every clock moved earlier by a quarter period of the data."""
+    shifted = (code + EDGE_SHIFT) % rotator.CODES
+    victim, deck = lane_deck(env, frequency, shifted, trims, EDGE_COMPARED_BITS, 0)
+    vectors = {f"edge{i}": f"v(edge{i})" for i in range(8)}
+    vectors["clk250"] = "v(clk250)"
+    data = run_ngspice(env, "edges", deck, vectors)
+    start = TX_START + SETTLE_BITS * UI
+    sent = victim[SETTLE_BITS:SETTLE_BITS + EDGE_COMPARED_BITS]
+    _, errors, compared = measure.align_and_count(sent, read_words(data["time"], data, "edge", start, env["vdd"]),
+                                                  MAX_LATENCY)
+    return {"errors": errors, "compared": compared, "code": shifted,
+            "simulated": SETTLE_BITS + EDGE_COMPARED_BITS + TAIL_BITS}
+
+
+def block_figures(found):
+    """Figures of the corner's block runs that the model takes, as the bench prints them."""
+    front, ring, slicer, dividers = found["front"], found["ring"], found["slicer"], found["dividers"]
+    figures = {
+        "pick_code": ring["freq_code"],
+        "pick_residual_pct": abs(ring["residual_pct"]),
+        "largest_step_pct": ring["largest_step_pct"],
+        "pull_pct": abs(ring["pull_pct"]),
+        "ring_locked": int(ring["locked"]),
+        "ring_spacing_error_ps": ring["spacing_error_ps"],
+        "ring_settle_ns": ring["settle_ns"],
+        "step_shift_ps": ring["step_shift_ps"],
+        "front_cursor_mv": front["main_cursor_mv"],
+        "front_fit_rms_mv": front["fit_rms_mv"],
+        "front_common_v": front["common_v"],
+        "cal_gain": front["cal_gain"],
+        "slicer_trim_step_mv": slicer["trim_step_mv"],
+        "slicer_offset_abs_mv": abs(slicer["offset_mv"]),
+        "slicer_clk_to_q_ps": slicer["clk_to_q_ps"],
+        "clk250_after_ck0_ps": dividers["clk250_after_ck0_ps"],
+        "ref125_delay_ps": dividers["ref125_delay_ps"],
+    }
+    return figures
+
+
+def model_eye_on_lane_bits(run, segments):
+    """The model's vertical eye over the bits that the transistor lane compares, at the lane's codes."""
+    length = SETTLE_BITS + segments * COMPARED_BITS + TAIL_BITS
+    trained = run["trained"]
+    folder = run["folder"] / "agreement"
+    folder.mkdir(parents=True, exist_ok=True)
+    eye = lanemodel.eye(run["binaries"], run["params"], folder, int(trained["freq_code"]), trained["settled_code"],
+                        trained["trims"], length_ui=length, settle_ui=SETTLE_BITS)
+    samples = stateye.data_samples(stateye.read_record(eye["record"]))
+    keep = (samples["bit"] >= SETTLE_BITS) & (samples["bit"] < SETTLE_BITS + segments * COMPARED_BITS)
+    if np.count_nonzero(keep) < segments * COMPARED_BITS * 0.9:
+        raise LaneError(f"the model's eye run holds {np.count_nonzero(keep)} samples of the lane's compared bits")
+    inner, _ = measure.eye_at_samples(samples["input_mv"][keep] / 1e3, samples["sent"][keep].astype(int))
+    return inner
+
+
+def model_run(env):
+    """Block runs at the corner, the model's parameter file, and every model figure with the real logic."""
     started = children_cpu()
+    found = laneparams.characterise(env)
+    for name, value in block_figures(found).items():
+        print(f"{name} = {value:.4g}")
+    print(f"characterisation_cpu_s = {children_cpu() - started:.1f}")
 
-    # frequency code, and the eye centre against the transmitter's bit grid
-    (frequency, counts), (sample_phase, _) = side_by_side([(freqpick.pick, (ringchar.Counter(env),)),
-                                                           (frontend_eye, (env,))])
-    print(f"freq_code = {frequency}")
-    print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[frequency]):.3f}")
+    params = env["dir"] / "model.params"
+    laneparams.write(params, found, env["corner"])
+    folder = env["dir"] / "model"
+    run = lanemodel.evaluate(params, folder, seed=MODEL_SEED)
+    if run is not None:
+        run.update({"params": params, "folder": folder})
+    return run
 
-    # rotator code from the data clock at codes 0 and 8
-    phases = side_by_side([(clock_phase, (env, frequency, code)) for code in (0, 8)])
-    instants = [REF_START + phase + APERTURE for phase in phases]
-    code = sampling.rotator_code(TX_START + sample_phase, *instants, UI, REF_PERIOD)
-    print(f"code = {code}")
 
-    segments = side_by_side([(lane_segment, (env, frequency, code, segment)) for segment in range(SEGMENTS)])
+def lane_run(env, run):
+    """The whole transistor lane at the codes that the logic found on the model, and its comparison."""
+    trained = run["trained"]
+    frequency, code, trims = int(trained["freq_code"]), int(trained["settled_code"]), list(trained["trims"])
+    started = children_cpu()
+    calls = [(lane_segment, (env, frequency, code, trims, segment)) for segment in range(SEGMENTS)]
+    calls.append((edge_segment, (env, frequency, code, trims)))
+    *segments, edges = side_by_side(calls)
+    simulated = sum(segment["simulated"] for segment in segments) + edges["simulated"]
+    cpu = children_cpu() - started
+
+    print(f"lane_freq_code = {frequency}")
+    print(f"lane_rotator_code = {code}")
     print(f"bit_errors = {sum(segment['errors'] for segment in segments)}")
     print(f"bits_checked = {sum(segment['compared'] for segment in segments)}")
-    simulated = SEGMENTS * (SETTLE_BITS + COMPARED_BITS + TAIL_BITS)
     print(f"bits_simulated = {simulated}")
+    print(f"edge_code = {edges['code']}")
+    print(f"edge_bit_errors = {edges['errors']}")
+    print(f"edge_bits_checked = {edges['compared']}")
 
     eye, cursor = measure.eye_at_samples(np.concatenate([segment["samples"] for segment in segments]),
                                          np.concatenate([segment["bits"] for segment in segments]))
     print(f"veye_mv = {eye * 1e3:.2f}")
     print(f"main_cursor_mv = {cursor * 1e3:.2f}")
+    model = model_eye_on_lane_bits(run, SEGMENTS)
+    print(f"veye_model_same_bits_mv = {model * 1e3:.2f}")
+    if not eye > 0:
+        raise LaneError(f"the transistor eye is closed ({eye * 1e3:.2f} mV), so the model's error against it is undefined")
+    print(f"veye_error_pct = {abs(model - eye) / eye * 100:.2f}")
 
     durations = np.array([segment["duration"] for segment in segments])
     energies = np.array([segment["energy"] for segment in segments])
     print(f"energy_pj_per_bit = {np.sum(energies * durations) / np.sum(durations):.3f}")
-    print(f"cpu_s_per_bit = {(children_cpu() - started) / simulated:.3f}")
+    print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model and transistor lane at one corner, as signoff runs them")
+    parser.add_argument("mode", choices=("model", "lane"))
+    args = parser.parse_args()
+    env = bench.environment()
+    run = model_run(env)
+    if args.mode == "lane":
+        if run is None:
+            raise LaneError("the logic found no codes on the model, so the transistor lane has none to run with")
+        lane_run(env, run)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ringchar.RingError, spice.SpiceError, ValueError, OSError) as error:
+    except (LaneError, laneparams.ParamsError, lanemodel.ModelError, ringchar.RingError, spice.SpiceError,
+            ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

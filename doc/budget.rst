@@ -1,7 +1,7 @@
 Rotator lock-phase budget
 =========================
 
-The rotator sets the sampling phase by moving eight units of injection from ring node s to node (s + 1) mod 8, one unit a code, while every stage carries N1 + 30 units. The budget in ``model/budget.py`` predicts the phase of each of the 64 codes from the time-domain lock-phase model of B. Zhou and B. Nikolić, "Design Techniques for a Multi-Phase Injection-Based Eight-Phase 17-GHz Clock Generator for Multi-Phase Wireline Receivers", IEEE TCAS-I, 2025, Section II. It chooses N1, and so Kmax = 8 / (N1 + 30), against the INL that the model predicts and the lock range that the injection gives. All figures on this page come from the model. No circuit was simulated for them.
+The rotator sets the sampling phase by moving eight units of injection from ring node s to node (s + 1) mod 8, one unit a code, while every stage carries N1 + 30 units. The budget in ``model/budget.py`` predicts the phase of each of the 64 codes from the time-domain lock-phase model of B. Zhou and B. Nikolić, "Design Techniques for a Multi-Phase Injection-Based Eight-Phase 17-GHz Clock Generator for Multi-Phase Wireline Receivers", IEEE TCAS-I, 2025, Section II. It chooses N1, and so Kmax = 8 / (N1 + 30), against the INL that the model predicts and the lock range that the injection gives. Every figure on this page comes from the model, and no circuit was simulated for it, except in the section on phase spacing under mismatch, whose figures come from the schematic.
 
 Lock phase
 ----------
@@ -107,3 +107,70 @@ node s late at mid-code, eq. (16)  16.7 ps
 At 1.25 % every N1 in the sweep meets both INL limits, with 0.61 to 0.88 LSB, so the choice at the lower end of the sweep follows from the lock range and the ring's noise filtering, both widest there. The 1 LSB limit at zero residual binds nowhere, because INL there grows with Kmax only to 0.62 LSB. At 3.2 %, the residual that four bands left, the residual term bounded N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). At 5 % residual N1 = 2 still locks, with 3.24 LSB.
 
 The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring. At 1.25 % residual the model predicts 0.79 LSB, below the row's 1.5 LSB stretch.
+
+Phase spacing under mismatch
+----------------------------
+
+The phase-spacing line of the horizontal eye budget (architecture, section Budgets) allows 18 ps either way for equation (16), the frequency residual and mismatch together. Mismatch is measured by bench ``ring_mismatch`` on the schematic clock path: bias, replica, ring_core, ring_dac and the eight cml2cmos buffers as the clock path netlist instantiates them, each clock loaded by 50 fF (the lane's 30 fF of clock wire and an estimate of the slicer and retime gates). A sample is one draw of the kit's mismatch models at tt_1v20_27c under signoff's fixed seed, and every deck of a sample sees the same draw. In each sample the frequency code is picked as ``freq_pick`` does, with every injector off, and the ring then locks from the operating point for 12 reference cycles at rotator code 0 and at code 4. The lock check of the clock-path characterisation judges the last readings: period within 0.1 %, every clock within 5 ps over three readings, and spacing error within 18 ps.
+
+The 30 samples are run by ``make ring_mismatch``, which calls::
+
+   signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
+   python3 scripts/ring_mismatch.py build/ring_mismatch/samples
+
+The run takes about 52 CPU minutes and is not part of CI. Before it, seeds 1 and 2 gave different figures, and a second run of both repeated every printed figure. The nominal column is the same bench without samples.
+
+A clock's deviation is its phase less its place in an even set of eight clocks that shares their mean, so the common phase, which the CDR takes up, drops out. The mean deviation over the samples is the design's own pattern (equation (16) and the pick's residual), which the model's phase table already holds. Its sigma is taken about that mean for each clock at each of the two codes, and the sixteen variances are averaged. The buffer delay is a clock's phase less that of the ring node that drives it.
+
+.. list-table:: Clock path at tt_1v20_27c, schematic, bench ring_mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 30 samples
+   * - worst spacing error of ck0..ck7 at codes 0 and 4 (ps)
+     - 14.51
+     - mean 64.3, sigma 14.5, worst 92.3
+   * - worst spacing error of the ring nodes (ps)
+     - 21.63
+     - worst 28.3
+   * - samples that failed the lock check
+     - 0
+     - 30
+   * - of those, by the period or a moving phase
+     - 0
+     - 0
+   * - frequency code picked
+     - 44
+     - 44 or 45
+   * - sigma of a clock's deviation (ps)
+     -
+     - 23.8
+   * - sigma of a ring node's deviation (ps)
+     -
+     - 3.1
+   * - sigma of a buffer's delay (ps)
+     -
+     - 25.6
+   * - 3 sigma of a clock's deviation (ps)
+     -
+     - 71.5
+   * - CPU a sample (s)
+     - 100
+     - mean 104, highest 117
+
+Every sample fails the lock check by its spacing limit alone, with the period and every phase steady. The ring nodes stay within 28.3 ps, so nearly all of the spread comes from the cml2cmos buffers, and the spacing line of the budget is not met.
+
+The model takes the 3 sigma deviation as ``ring_spacing_mismatch_ps``, a static error of each data clock in the worse direction (lane model manual, section Estimates). ``python3 -m surotor.lanemodel`` was run at seed 1 on a parameter file that the model bench generated at tt_1v20_27c (frequency code 44), with the key added:
+
+.. list-table:: Horizontal eye at 1e-12, model estimate, tt
+   :header-rows: 1
+
+   * - ring_spacing_mismatch_ps
+     - Horizontal eye (UI)
+   * - 0
+     - 0.415
+   * - 71.5
+     - 0.131
+
+The term costs twice its value, 0.286 UI, against 0.07 UI for the whole spacing line, and the eye falls below the specification's 0.2 UI. The run covers tt only. The slicer and retime gates on each clock are a capacitor here, so their own mismatch is left out, and the jitter-tolerance estimate does not use the term.

@@ -58,26 +58,32 @@ First review
      - A CDR loop latency of about four updates dithers 7 LSB and leaves 0.05 UI of horizontal eye.
      - Phase detector, vote, filter and decoder form one registered stage; dither is budgeted as
        (2L - 1) LSB with L = 2.
-     - Model bench rows horizontal_eye and jitter_tolerance.
-     - not built (model and logic)
+     - The model bench prints ``loop_latency_updates``, ``limit_cycle_updates`` and
+       ``dither_lsb_pp`` with the real logic: 3.4 updates and 3 LSB peak to peak at tt (model). The
+       CDR filter takes a 9/32 LSB step every clk125 cycle; rows horizontal_eye and jitter_tolerance.
+     - covered (model)
    * - DR6
      - minor
      - Phase spacing ignored equation (16) and the band residual.
      - Spacing budgeted at +-18 ps; the model takes the phases measured on the transistor ring.
-     - Model bench prints the worst spacing error.
-     - not built (model)
+     - The model bench prints ``spacing_error_ps`` from the phase table measured on the schematic
+       ring at every corner and the bathtub takes the measured phases.
+     - covered (model, schematic ring)
    * - DR7
      - minor
      - INL rises with band residual, which the budget ignored.
      - The budget includes the residual when it picks N1.
-     - ``python3 model/budget.py`` prints INL against residual; row rotator_inl.
-     - budget covered; row not built
+     - ``python3 model/budget.py`` prints INL against residual; the model bench prints ``inl_lsb``
+       on the schematic ring at every corner; row rotator_inl waits for the extracted ring.
+     - budget and schematic covered; row pending
    * - DR8
      - minor
      - One LSB per 8 ns tracks at most 0.24 UIpp at 10 MHz.
      - The filter takes a 2 LSB step on a unanimous vote.
-     - Stretch row jitter_tolerance_10mhz.
-     - not built (logic and model)
+     - Stretch row jitter_tolerance_10mhz. The fractional step of the CDR filter reaches 0.3 UIpp at
+       tt (model), because the dither is small rather than because it slews faster; a 2 LSB step on a
+       run of agreeing votes was tried and held the loop in a limit cycle.
+     - covered (model)
    * - DR9
      - minor
      - Crosstalk boosted by the CTLE takes 45 to 83 mV of eye, not 40.
@@ -88,8 +94,8 @@ First review
      - minor
      - A corner outside the bands' coverage ends in a CDR time-out with the wrong cause.
      - A lock check counts clk125 again after injection is on.
-     - Logic-bench case with a ring outside the bands.
-     - not built (logic)
+     - Logic-bench case ``ring_out``: FAIL with cause lock 8.6 us after the lock check begins.
+     - covered
    * - DR11
      - minor
      - 100 settling bits plus 508 compared leave out channel delay and pipeline.
@@ -101,15 +107,16 @@ First review
      - minor
      - On the fastest band at the fast corner clk125 runs near 5.7 ns during band pick.
      - Band search from the slowest band; the logic closes at 6.4 ns.
-     - Rows logic_period and setup_slack.
-     - not built (logic)
+     - The model bench prints ``clk125_max_mhz`` during training (134.3 MHz at tt, model); rows
+       logic_period and setup_slack wait for the flow.
+     - model covered; flow pending
    * - DR13
      - minor
      - 240 draws of an 11 mV sigma reach about 41 mV, beyond a +-40 mV trim.
      - Trim of at least +-50 mV in steps of at most 2.5 mV.
-     - Bench ``slicer_trim`` prints the trim step and range at each corner; row slicer_offset
-       waits for a mismatch bench that fits in CI.
-     - range covered; row pending
+     - Bench ``slicer_trim`` prints the trim step and range at each corner; row slicer_offset runs
+       the one-slicer mismatch bench ``slicer`` over 30 samples.
+     - range covered; step pending (``slicer_trim_step``)
 
 Second review
 -------------
@@ -132,33 +139,128 @@ that answers it. Where the part is not built yet, the case stands in ``signoff/p
        training ends in LOCKED with no signal.
      - The count of error-free words clears whenever the last 7 (PRBS7) or 31 (PRBS31) received bits
        are all zero.
-     - Logic-bench case with a silent input that must end in FAIL with cause prbs.
-     - not built (logic); pending ``silent_input``
+     - Logic-bench case ``silent``: FAIL with cause prbs.
+     - covered
    * - R2
      - The lane bench compares data words only, so an edge path that is late by a word, reversed or
        inverted passes every row while the CDR could never lock.
      - edge[i] is the sample between data[i] and data[i+1] (datasheet, Ports).
-     - A lane run with the code moved by 8, where the edge slicers sample eye centres, comparing the
-       edge words with the sent bits.
-     - not built; pending ``edge_words``
+     - The lane bench's fourth segment runs with the code moved by 8 and compares the edge words
+       with the sent bits; row edge_words.
+     - covered
    * - R3
      - The order of the eight trim fields was undefined, so the logic and the lane could disagree and
        every search would trim the wrong slicer.
      - Field k of trim[47:0] is D0 to D3 for k = 0 to 3 and E0 to E3 for k = 4 to 7 (datasheet,
        Slicer trims).
-     - A transistor run with ``cal`` asserted that drives one field at a time to both limits and
-       checks that only its slicer follows.
-     - table done; run pending ``trim_field_order``
+     - Bench ``trim_order``: with ``cal`` asserted each field is driven to both limits; rows
+       trim_field_order and trim_field_isolation.
+     - covered
    * - R4
      - The band is fixed at training. A part trained cold that warms to 125 °C drifts by a further
        part of the lock range, and its phase spacing error grows with the offset.
      - The residual that sizes Kmax and the bands includes fixed-band drift over temperature and
        supply.
      - A bench that picks the band at one end of the range and checks lock and spacing at the other.
-     - not built; pending ``band_drift``
+     - not built; pending ``band_drift`` (with the tracking ring)
    * - R5
      - Mismatch among ring stages, injector DACs and the eight CML-to-CMOS buffers moves the phases
        apart, and the CDR can't correct spacing. The horizontal eye budget leaves 25 ps of margin.
      - Mismatch gets its own line in the horizontal eye budget, from a fixed-seed mismatch run.
      - Mismatch run of ring_core, ring_dac and cml2cmos feeding the model's rows.
      - not built; pending ``phase_mismatch``
+
+Third review: the first lane and the change to the clocking
+-----------------------------------------------------------
+
+The first lane was read from its netlists with short runs of its ring benches at the corners and
+between them, and the change to the clocking that followed was read again by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR14
+     - serious
+     - Four bands stepped the ring by 14 to 20 % and left up to 10 % of residual inside the
+       temperature range, where the weakest code lost lock.
+     - A 6-bit binary-weighted frequency code, monotonic, steps of at most 1.25 %, span of at least
+       1.6 to 1.
+     - Bench ``ring_free`` at every corner and at -40 and 125 C: rows ring_pick_residual,
+       ring_code_step, ring_code_monotonic and ring_code_span.
+     - covered
+   * - DR15
+     - serious
+     - A part trained at one end of the temperature range loses lock or spacing at the other.
+     - A tracking ring follows the drift and the logic steps the code in traffic.
+     - Bench ``band_drift`` and a model case with a temperature ramp.
+     - not built; pending ``band_drift``, ``tracking_ring``
+   * - DR16
+     - serious
+     - The lock test passed a ring with 79 ps of spacing error.
+     - Locked means equal period, every phase stable and spacing within 18 ps, at n = 0 and n = 4.
+     - Bench ``ring_lock``: rows ring_locked and ring_lock_spacing; the lane and model benches print
+       the worst spacing over all 64 codes.
+     - covered
+   * - DR17
+     - serious
+     - Benches picked the band from the supply, and a count at code 0 injected eight units.
+     - One pick routine, as freq_pick does it, with every injector off.
+     - ``surotor/freqpick.py`` in every bench; row ring_pull holds the pull of the running reference
+       below 0.1 %.
+     - pick covered; ring_pull pending at 125 C
+   * - DR18
+     - minor
+     - The nets between ring_core and ring_dac, the retiming and divider nets and the logic's clocks
+       carried no wire load.
+     - Estimated wire loads in the levels above the leaves, and an estimate of the logic's clock tree
+       on clk250, clk125 and ref125.
+     - The lane netlists (``clockpath.sp``, ``lane.sp``).
+     - covered
+   * - DR19
+     - minor
+     - cml2cmos was sized for 0.40 to 0.50 V of input, while the ring gives 0.30 to 0.37 V.
+     - Characterise it at the ring's own swing and resize where its delay or duty moves.
+     - Bench ``cml2cmos`` at 0.28, 0.33 and 0.38 V: duty within 0.33 % of 50 % at the three corners.
+     - covered; the crossed case ss at -40 C is pending
+   * - DR20
+     - serious
+     - A count taken with any injection on reads the reference, so the search is blind.
+     - Every count runs with inj all 0.
+     - Logic bench checks inj at every count in every case; ``surotor/freqpick.py`` counts with every
+       injector off.
+     - covered
+   * - DR21
+     - serious
+     - A frequency step while locked moves every phase by tens of picoseconds faster than the CDR
+       follows.
+     - Steps of at most 1.25 %, and the tracker moves the rotator code by the measured shift.
+     - ``ring_lock`` and the characterisation print the shift per step (-27.2 ps at tt, schematic).
+     - measured; tracker pending (``tracking_ring``)
+   * - DR22
+     - serious
+     - A tracker window of 1.5 steps lets the residual reach two steps.
+     - The tracker holds the residual within 0.75 of a step.
+     - Bench ``band_drift`` prints the largest residual.
+     - not built; pending ``band_drift``
+   * - DR23
+     - serious
+     - inj came from a decoder held in reset until lock, so injection never turned on.
+     - The sequencer owns an injection enable and a code override after the decoder's register.
+     - Logic bench: inj is 0 at every count and nonzero during the lock check, and training reaches
+       LOCKED.
+     - covered
+   * - DR24
+     - serious
+     - The lane and the mismatch deck did not fit the CPU budget of CI.
+     - Hand-written flip-flops and trim selects, a one-slicer mismatch deck, the tracking ring in its
+       own bench.
+     - The lane bench prints ``cpu_s_per_bit`` (2.4 at tt, schematic); the mismatch bench takes
+       about 10 CPU seconds a sample.
+     - covered

@@ -163,7 +163,7 @@ Assertions
 Parameter file
 --------------
 
-The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/lanemodel.py`` writes and reads it (``write_params``, ``read_params``), and ``tests/cases/model_params.py`` generates it from simulations at one corner, naming its sources on its first line. ``tests/cases/model_tt.params`` is that file at tt.
+The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/lanemodel.py`` writes and reads it (``write_params``, ``read_params``), and the model bench (``benches/lane.py model``, through ``surotor/laneparams.py``) generates it from simulations at the corner, naming its sources on its first line. ``tests/cases/model_tt.params`` is that file at tt, copied by ``make model_params``, and the logic bench runs on it.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +240,10 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
      - 1
      - random jitter of every clock edge
      - stated, 1.5 ps
+   * - ring_spacing_mismatch_ps
+     - 1
+     - static phase error of each data clock from mismatch, of either sign, used by the horizontal eye only
+     - stated, 71.5 ps, the 3 sigma deviation of a clock in the 30-sample run of bench ring_mismatch at tt (rotator lock-phase budget, section Phase spacing under mismatch)
    * - clk250_delay_ps, clk125_delay_ps, ref125_delay_ps
      - 1 each
      - divider delays
@@ -355,7 +359,7 @@ Estimates
 
    P = \sum_c p(c)\, Q\!\left(\frac{m + c}{\sigma}\right), \qquad \sigma^2 = \sigma_n^2 + (v'\,\sigma_j)^2
 
-where p(c) is the distribution of the crosstalk c at the decision's phase, v' the slope of the victim's voltage and sigma_j the ring's random jitter. The horizontal eye is taken from the eye run's scan of every data decision over plus and minus one UI: the mean P of all four data slicers at each common offset, averaged over the dither's distribution, gives the bathtub, and the width where it stays at or below 1e-12 is the eye. Jitter tolerance is the largest step of the staircase below the first step whose mean P exceeds 1e-12, where each decision keeps the phase at which the closed loop placed it. A step in which a data clock slips by a bit counts as failed.
+where p(c) is the distribution of the crosstalk c at the decision's phase, v' the slope of the victim's voltage and sigma_j the ring's random jitter. The horizontal eye is taken from the eye run's scan of every data decision over plus and minus one UI: the mean P of all four data slicers at each common offset, averaged over the dither's distribution, gives the bathtub, and the width where it stays at or below 1e-12 is the eye. Before the dither is applied, each data clock's mean P at every offset is replaced by the larger of its values at that offset plus and minus ``ring_spacing_mismatch_ps``, interpolated in its logarithm. This treats mismatch as a static error of either sign on each clock, so the eye loses up to twice that value. Jitter tolerance is the largest step of the staircase below the first step whose mean P exceeds 1e-12, where each decision keeps the phase at which the closed loop placed it. A step in which a data clock slips by a bit counts as failed.
 
 Every estimate assumes:
 
@@ -365,6 +369,7 @@ Every estimate assumes:
 - the victim's ISI as the PRBS7 pattern gives it in the run;
 - the CDR's dither as measured in the training at 0 ppm, 4000 UI after lock, over 16000 UI;
 - the eight clocks' spacing from the measured phase table;
+- for the horizontal eye, a static mismatch error of ``ring_spacing_mismatch_ps`` on each data clock in the worse direction;
 - the front end as linear, with the rms fit error of its characterisation (2 to 3 mV at tt) left out;
 - for jitter tolerance, the CDR's phase error as observed over the staircase step (4 periods at 1 MHz, 20 at 10 MHz).
 
@@ -425,4 +430,4 @@ A run costs about 15 CPU seconds (both trainings, the eye run and both staircase
 Limits of what was run
 ----------------------
 
-The tt parameter file was generated from the clock path, front end, slicer and dividers as last committed, whose ring has only the two band bits, by ``signoff sim`` of the generator as a command bench at tt_1v20_27c, after a run of bench slicer_trim at the same corner. Its 64 free-running frequencies are the four measured band codes with the fine codes interpolated in period, the phase table was measured on the band nearest 500 MHz, and the lock range and lock-phase shift come from the budget's models rather than from ring runs. The slicer's noise and the ring's jitter are stated, not simulated. No mismatch is in any parameter. For a clock path with a fine bank the generator measures all 64 free-running codes in one run. That sweep has been run once on a clock path with the 6-bit bank at tt, but the rotator sweep and a whole parameter file have not been made for such a ring. Only tt was characterised, and no parameter file exists yet for ss or ff.
+The tt parameter file was generated from the clock path, front end, slicer and dividers as last committed, whose ring has only the two band bits, by ``signoff sim`` of the generator as a command bench at tt_1v20_27c, after a run of bench slicer_trim at the same corner. Its 64 free-running frequencies are the four measured band codes with the fine codes interpolated in period, the phase table was measured on the band nearest 500 MHz, and the lock range and lock-phase shift come from the budget's models rather than from ring runs. The slicer's noise and the ring's jitter are stated, not simulated. No parameter was simulated with mismatch. Only ``ring_spacing_mismatch_ps`` carries it, stated from a separate mismatch run of the clock path. For a clock path with a fine bank the generator measures all 64 free-running codes in one run. That sweep has been run once on a clock path with the 6-bit bank at tt, but the rotator sweep and a whole parameter file have not been made for such a ring. Only tt was characterised, and no parameter file exists yet for ss or ff.

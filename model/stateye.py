@@ -189,9 +189,22 @@ def dither_pmf(codes, start_ps, stop_ps):
     return {offset: weight / total for offset, weight in sorted(found.items())}
 
 
+def moved(offsets, rates, shift_ps):
+    """Rates of a clock that samples shift_ps later than the offsets say, on the same offsets.
+
+    The rates are interpolated in their logarithm, because near 1e-12 they change by decades
+    within one step of the scan.
+    """
+    log = np.log(np.maximum(rates, 1e-300))
+    return np.exp(np.interp(offsets + shift_ps, offsets, log, left=math.log(0.5), right=math.log(0.5)))
+
+
 def bathtub(record, params, dither, table=None):
     """Error rate against a common offset of every data clock (ps), from the model's scan."""
     table = table or ErrorTable(params)
+    mismatch = float(params["ring_spacing_mismatch_ps"][0])
+    if mismatch < 0:
+        raise EyeError(f"ring_spacing_mismatch_ps is {mismatch:g}, a magnitude cannot be negative")
     samples = data_samples(record)
     if record["scan"] is None or samples["scan_mv"].shape[1] < 3:
         raise EyeError("the record holds no scan of the victim around each sample")
@@ -201,15 +214,26 @@ def bathtub(record, params, dither, table=None):
         raise EyeError(f"scan of {samples['scan_mv'].shape[1]} points against {offsets.size} offsets")
 
     # a periodic victim pattern repeats each decision many times, so equal rows are taken once with their count
-    rows = np.column_stack([signs(samples["sent"]), samples["threshold_mv"], samples["phase_ps"], samples["scan_mv"]])
+    rows = np.column_stack([samples["clock"], signs(samples["sent"]), samples["threshold_mv"], samples["phase_ps"],
+                            samples["scan_mv"]])
     rows, counts = np.unique(np.round(rows, 3), axis=0, return_counts=True)
-    sign, threshold, phase, scan = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3:]
+    clock, sign, threshold, phase, scan = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4:]
+    clocks, which = np.unique(clock, return_inverse=True)
+    shares = np.bincount(which, counts) / counts.sum()
     weights = counts / counts.sum()
     slopes = np.gradient(scan, step, axis=1)
-    rates = np.empty(offsets.size)
+    by_clock = np.empty((clocks.size, offsets.size))
     for index, offset in enumerate(offsets):
         margin = sign * (scan[:, index] - threshold)
-        rates[index] = weights @ table.probability(margin, phase + offset, slopes[:, index])
+        chances = weights * table.probability(margin, phase + offset, slopes[:, index])
+        by_clock[:, index] = np.bincount(which, chances, minlength=clocks.size) / shares
+
+    # mismatch leaves each data clock off its place by a static error of either sign, so each clock's
+    # bathtub is taken at the worse sign at every offset and the eye can lose twice the stated error
+    if mismatch:
+        for row, alone in enumerate(by_clock):
+            by_clock[row] = np.maximum(moved(offsets, alone, mismatch), moved(offsets, alone, -mismatch))
+    rates = shares @ by_clock
 
     # the loop's dither moves every clock together
     total = np.zeros_like(rates)

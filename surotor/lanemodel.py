@@ -47,6 +47,7 @@ KEYS = {
     "ring_settle_ps": 1,
     "ring_shift_ps_per_pct": 1,
     "ring_jitter_ps_rms": 1,
+    "ring_spacing_mismatch_ps": 1,
     "clk250_delay_ps": 1,
     "clk125_delay_ps": 1,
     "ref125_delay_ps": 1,
@@ -249,6 +250,8 @@ def dither_lsb_pp(codes, start_ps, stop_ps):
     return float(np.ptp(np.append(inside, held)))
 
 
+CAUSES = {0: "none", 1: "band", 2: "lock", 3: "offset", 4: "cdr", 5: "prbs"}
+
 TRAIN_FIGURES = ("state", "cause", "locked", "train_us", "freq_code", "rotator_code", "clk125_max_mhz",
                  *[f"trim{field}" for field in range(8)])
 
@@ -413,6 +416,74 @@ def table_figures(params):
     return float(np.max(np.abs(gaps))), float(inl)
 
 
+def evaluate(params, folder, seed=1, rate=None, say=print):
+    """Every model figure of one parameter file: training, codes, DR5 and DR12 figures, eye, INL, bathtub, jitter tolerance.
+
+    Figures go to say() as `name = number` lines; the trained run and the eye run are returned, or None
+    when a training ends without PRBS lock.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    read_params(params)
+
+    from model import stateye
+
+    started = cpu_seconds()
+    binaries = build(folder)
+    built = cpu_seconds()
+
+    rate = rate or {}
+    trained = train(binaries, params, folder, ppm=0.0, seed=seed, extra=rate)
+    offset = train(binaries, params, folder, ppm=200.0, seed=seed, latency=False, extra=rate)
+    failed = [result for result in (trained, offset) if result["locked"] != 1]
+    if failed:
+        # a lane that never reaches PRBS lock has no training time, eye or tolerance: the run's length is
+        # printed as a lower bound of the training time, and the other figures are left out, so their rows fail
+        for result in failed:
+            say(f"# training ended in state {result['state']:g} with cause {CAUSES.get(int(result['cause']), '?')} "
+                f"at {result['train_us']:.3f} us without PRBS lock")
+        say(f"train_us = {TRAIN_LIMIT_UI * UI_PS / 1e6:.3f}")
+        say(f"train_failed = {len(failed)}")
+        return None
+    say(f"train_us = {max(trained['train_us'], offset['train_us']):.3f}")
+    say(f"train_0ppm_us = {trained['train_us']:.3f}")
+    say(f"train_200ppm_us = {offset['train_us']:.3f}")
+    say(f"freq_code = {trained['freq_code']:g}")
+    say(f"rotator_code = {trained['settled_code']}")
+    for field, trim in enumerate(trained["trims"]):
+        say(f"trim{field} = {trim}")
+    say(f"clk125_max_mhz = {max(trained['clk125_max_mhz'], offset['clk125_max_mhz']):.3f}")
+    if math.isfinite(trained["loop_latency_updates"]):
+        say(f"loop_latency_updates = {trained['loop_latency_updates']:.2f}")
+    else:
+        say(f"# loop_latency_updates not measured: {trained['loop_latency_problem']}")
+    say(f"limit_cycle_updates = {trained['limit_cycle_updates']:.2f}")
+    say(f"update_period_ns = {trained['update_period_ns']:.2f}")
+    say(f"dither_lsb_pp = {trained['dither_lsb_pp']:g}")
+    say(f"errors_before_jump = {trained['errors_before_jump']:g}")
+
+    found = eye(binaries, params, folder, int(trained["freq_code"]), trained["settled_code"], trained["trims"])
+    say(f"veye_model_mv = {found['veye_mv']:.2f}")
+    say(f"main_cursor_model_mv = {found['main_cursor_mv']:.2f}")
+    say(f"eye_bit_errors = {found['bit_errors']}")
+
+    spacing, inl = table_figures(read_params(params))
+    say(f"spacing_error_ps = {spacing:.2f}")
+    say(f"inl_lsb = {inl:.3f}")
+    say(f"# heye_ui: {stateye.CAVEAT}")
+    say(f"heye_ui = {horizontal_eye(params, trained, found):.4f}")
+
+    for mhz, stairs in JTOL_STAIRS.items():
+        result = jtol(binaries, params, folder, mhz, stairs, JTOL_PERIODS[mhz], seed=seed, extra=rate)
+        name = f"jtol_{mhz:g}mhz_uipp"
+        say(f"# {name}: {stateye.CAVEAT}; 200 ppm, staircase to {stairs[-1]:g} UIpp"
+            + ("" if not result["whole_staircase"] else ", every step met the target"))
+        say(f"{name} = {result['uipp']:.3f}")
+    say(f"model_build_cpu_s = {built - started:.1f}")
+    say(f"model_run_cpu_s = {cpu_seconds() - built:.1f}")
+    return {"binaries": binaries, "trained": trained, "found": found}
+
+
 def main():
     parser = argparse.ArgumentParser(description="model runs from a parameter file, with the real logic")
     parser.add_argument("params", type=Path)
@@ -420,58 +491,7 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--cdr-slow", action="store_true", help="CDR update every second clk125 cycle")
     args = parser.parse_args()
-    args.folder.mkdir(parents=True, exist_ok=True)
-    read_params(args.params)
-
-    from model import stateye
-
-    started = cpu_seconds()
-    binaries = build(args.folder)
-    built = cpu_seconds()
-
-    rate = {"cdr_slow": 1} if args.cdr_slow else {}
-    trained = train(binaries, args.params, args.folder, ppm=0.0, seed=args.seed, extra=rate)
-    offset = train(binaries, args.params, args.folder, ppm=200.0, seed=args.seed, latency=False, extra=rate)
-    for result in (trained, offset):
-        if result["locked"] != 1:
-            raise ModelError(f"training ended in state {result['state']:g} with cause {result['cause']:g}")
-    print(f"train_us = {max(trained['train_us'], offset['train_us']):.3f}")
-    print(f"train_0ppm_us = {trained['train_us']:.3f}")
-    print(f"train_200ppm_us = {offset['train_us']:.3f}")
-    print(f"freq_code = {trained['freq_code']:g}")
-    print(f"rotator_code = {trained['settled_code']}")
-    for field, trim in enumerate(trained["trims"]):
-        print(f"trim{field} = {trim}")
-    print(f"clk125_max_mhz = {max(trained['clk125_max_mhz'], offset['clk125_max_mhz']):.3f}")
-    if math.isfinite(trained["loop_latency_updates"]):
-        print(f"loop_latency_updates = {trained['loop_latency_updates']:.2f}")
-    else:
-        print(f"# loop_latency_updates not measured: {trained['loop_latency_problem']}")
-    print(f"limit_cycle_updates = {trained['limit_cycle_updates']:.2f}")
-    print(f"update_period_ns = {trained['update_period_ns']:.2f}")
-    print(f"dither_lsb_pp = {trained['dither_lsb_pp']:g}")
-    print(f"errors_before_jump = {trained['errors_before_jump']:g}")
-
-    found = eye(binaries, args.params, args.folder, int(trained["freq_code"]), trained["settled_code"],
-                trained["trims"])
-    print(f"veye_model_mv = {found['veye_mv']:.2f}")
-    print(f"main_cursor_model_mv = {found['main_cursor_mv']:.2f}")
-    print(f"eye_bit_errors = {found['bit_errors']}")
-
-    spacing, inl = table_figures(read_params(args.params))
-    print(f"spacing_error_ps = {spacing:.2f}")
-    print(f"inl_lsb = {inl:.3f}")
-    print(f"# heye_ui: {stateye.CAVEAT}")
-    print(f"heye_ui = {horizontal_eye(args.params, trained, found):.4f}")
-
-    for mhz, stairs in JTOL_STAIRS.items():
-        result = jtol(binaries, args.params, args.folder, mhz, stairs, JTOL_PERIODS[mhz], seed=args.seed, extra=rate)
-        name = f"jtol_{mhz:g}mhz_uipp"
-        print(f"# {name}: {stateye.CAVEAT}; 200 ppm, staircase to {stairs[-1]:g} UIpp"
-              + ("" if not result["whole_staircase"] else ", every step met the target"))
-        print(f"{name} = {result['uipp']:.3f}")
-    print(f"build_cpu_s = {built - started:.1f}")
-    print(f"run_cpu_s = {cpu_seconds() - built:.1f}")
+    evaluate(args.params, args.folder, args.seed, {"cdr_slow": 1} if args.cdr_slow else None)
 
 
 if __name__ == "__main__":
