@@ -51,6 +51,7 @@ logic_checks:
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/plots/channel.png
 	$(PYTHON) scripts/plot_eye.py --run build/signoff/lane.sim.lane/spec/lane/tt_1v20_27c --out doc/plots/eye_tt.png
+	$(PYTHON) scripts/plot_bathtub.py --run build/signoff/lane.sim.lane/spec/lane/tt_1v20_27c --out doc/plots/bathtub_tt.png
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 Surotor receiver lane
 =====================
 
-Surotor receives 2.0 Gb/s NRZ data from a line-card channel and delivers it as 8-bit data and edge words at 250 MHz. It is built in IHP SG13G2 1.2 V CMOS with sg13_lv devices, rppd resistors and cap_cmim capacitors, for a supply of 1.14 to 1.26 V and -40 to 125 °C.
+Surotor receives 2.0 Gb/s NRZ data from a line-card channel and delivers it as 8-bit data and edge words at 250 MHz, which its logic widens to 16-bit words at 125 MHz. It is built in IHP SG13G2 1.2 V CMOS with sg13_lv devices, rppd resistors and cap_cmim capacitors, for a supply of 1.14 to 1.26 V and -40 to 125 °C.
 
 The pads are terminated in 100 ohm behind 200 fF of pad and ESD capacitance a side. Two source-degenerated CTLE stages restore the channel's high-frequency loss and drive eight StrongARM slicers, four sampling the data at 0, 90, 180 and 270 degrees of a 500 MHz clock and four sampling the edges between them. Each slicer has a 6-bit sign-magnitude offset trim. The slicers' decisions are retimed into one 500 MHz domain and paired into 8-bit words by two 4:8 demultiplexers.
 
-The eight clock phases come from a four-stage differential CML ring that is injection-locked to a 500 MHz reference. Every ring stage carries injector pairs of both polarities, each with a complementary internal pair, so the stage current never changes with the rotator code. Binary current DACs move the injection from one ring node to the next in eight steps, 64 codes a period, so one code moves all eight phases by 31.25 ps (1/16 UI) together. A 2-bit band code centres the ring's free-running frequency on the reference at each corner.
+The eight clock phases come from a four-stage differential CML ring that is injection-locked to a 500 MHz reference. Every ring stage carries injector pairs of both polarities, each with a complementary internal pair, so the stage current never changes with the rotator code. Binary current DACs move the injection from one ring node to the next in eight steps, 64 codes a period, so one code moves all eight phases by 31.25 ps (1/16 UI) together. A 6-bit frequency code of switched capacitors on every ring node centres the ring's free-running frequency on the reference at every corner and temperature. The logic picks the code, calibrates the slicer offsets, and closes a bang-bang CDR on the rotator code (``doc/logic.rst``).
 
 Ports
 -----
@@ -29,9 +29,9 @@ Ports
    * - cal
      - in
      - high during offset calibration: CTLE1's tails move to a dummy pair and the slicers see no data
-   * - band[1:0]
+   * - band[1:0], fine[3:0]
      - in
-     - ring band, 0 slowest to 3 fastest
+     - ring frequency code 16 band + fine, 0 slowest to 63 fastest (see below)
    * - inj[31:0]
      - in
      - injector counts, 4 bits a ring node (see below)
@@ -53,6 +53,11 @@ Ports
    * - vdd, vss
      - supply
      - 1.2 V and ground
+
+Frequency code
+--------------
+
+The frequency code f = 16 band + fine selects a binary-weighted bank of switched cap_cmim on every ring node. A low bit switches its capacitors in, so code 0 is the slowest ring and code 63 the fastest. The code is monotonic at every corner with steps of at most 1.25 %, and spans at least 1.6 to 1 (bench ``ring_free``). Every code is picked with every injector off: the logic counts clk125 over 512 cycles of ref125 and searches the code from the most significant bit, keeping the code whose count lies nearest 512.
 
 Rotator code
 ------------

@@ -441,7 +441,7 @@ def evaluate(params, folder, seed=1, rate=None, say=print):
         # printed as a lower bound of the training time, and the other figures are left out, so their rows fail
         for result in failed:
             say(f"# training ended in state {result['state']:g} with cause {CAUSES.get(int(result['cause']), '?')} "
-                f"at {result['train_us']:.3f} us without PRBS lock")
+                f"without PRBS lock")
         say(f"train_us = {TRAIN_LIMIT_UI * UI_PS / 1e6:.3f}")
         say(f"train_failed = {len(failed)}")
         return None
