@@ -60,21 +60,8 @@ class BenchError(Exception):
 
 def transmitters():
     """Victim PRBS7 and both aggressors with their own PRBS31 patterns, 50 ohm a side."""
-    victim = sources.prbs7(BITS)
-    patterns = (("victim", "vtx", victim), ("near", "ntx", sources.aggressor_bits(BITS, "near")),
-                ("far", "ftx", sources.aggressor_bits(BITS, "far")))
-    lines = []
-    for name, port, bits in patterns:
-        times, positive, negative = sources.data_waveform(bits, delay=TX_START, quiet=True)
-        excitation = " ac 0.5" if name == "victim" else ""
-        lines += [
-            f"v{name}p {name}sp 0 {sources.pwl_text(times, positive)}{excitation}",
-            f"v{name}n {name}sn 0 {sources.pwl_text(times, negative)}{excitation}{' 180' if excitation else ''}",
-            f"r{name}p {name}sp {port}p 50",
-            f"r{name}n {name}sn {port}n 50",
-        ]
-    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
-    return victim, lines
+    patterns, lines = sources.channel_sources(BITS, TX_START, victim_ac=(" ac 0.5", " ac 0.5 180"))
+    return patterns["victim"], lines
 
 
 def run(env, lines):

@@ -95,31 +95,11 @@ def reference_source(env, stop, running=True):
     ]
 
 
-def transmitter_sources(bit_count, offset=0):
-    """Victim PRBS7 at the far end, near- and far-end aggressors with their own PRBS31 seeds.
-
-    Every pattern starts offset bits into its sequence.
-    """
-    victim = sources.prbs7(offset + bit_count)[offset:]
-    near = sources.aggressor_bits(offset + bit_count, "near")[offset:]
-    far = sources.aggressor_bits(offset + bit_count, "far")[offset:]
-    lines = []
-    for name, bits in (("vtx", victim), ("ntx", near), ("ftx", far)):
-        positive, negative = sources.transmitter_pwl(bits, delay=TX_START, quiet=True)
-        lines += [
-            f"v{name}p {name}sp 0 {positive}",
-            f"v{name}n {name}sn 0 {negative}",
-            f"r{name}p {name}sp {name}p 50",
-            f"r{name}n {name}sn {name}n 50",
-        ]
-    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
-    return victim, lines
-
-
 def lane_deck(env, frequency, code, trims, compared, offset):
     bit_count = SETTLE_BITS + compared + TAIL_BITS
     stop = TX_START + bit_count * UI
-    victim, lines = transmitter_sources(bit_count, offset)
+    patterns, lines = sources.channel_sources(bit_count, TX_START, offset)
+    victim = patterns["victim"]
     outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
     netlist = supply_sources(env) + reference_source(env, stop) + lines
     netlist += control_sources(env, frequency, code, trims, 0)

@@ -212,23 +212,6 @@ def clock_sources(clocks, vdd):
     return lines
 
 
-def transmitter_sources(bit_count):
-    """Victim PRBS7 and both aggressors through the channel, so calibration runs with the far end sending."""
-    patterns = (("vtx", sources.prbs7(bit_count)), ("ntx", sources.aggressor_bits(bit_count, "near")),
-                ("ftx", sources.aggressor_bits(bit_count, "far")))
-    lines = []
-    for name, bits in patterns:
-        positive, negative = sources.transmitter_pwl(bits, delay=TX_START, quiet=True)
-        lines += [
-            f"v{name}p {name}sp 0 {positive}",
-            f"v{name}n {name}sn 0 {negative}",
-            f"r{name}p {name}sp {name}p 50",
-            f"r{name}n {name}sn {name}n 50",
-        ]
-    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
-    return lines
-
-
 def decisions(times, clock, q, vdd, starts, last):
     """Slicer decision in each state: q just before the edge that follows the first edge after the trims settle.
 
@@ -298,7 +281,7 @@ def main():
         "vss vss 0 0",
         "iiref vdd iref 50u",
         f"vcal cal 0 {vdd}",
-        *transmitter_sources(bit_count),
+        *sources.channel_sources(bit_count, TX_START)[1],
         *trim_sources(states, vdd),
         *clock_sources(clocks, vdd),
         *lane,

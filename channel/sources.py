@@ -143,3 +143,28 @@ def clock_pwl(cycles, **options):
     """(p, n) PWL texts of the differential reference clock."""
     times, positive, negative = clock_waveform(cycles, **options)
     return pwl_text(times, positive), pwl_text(times, negative)
+
+
+def channel_sources(bit_count, delay, offset=0, victim_ac=("", "")):
+    """Victim PRBS7 and both aggressors, 50 ohm a side, into the channel, each from offset bits into its sequence.
+
+    Returns the three patterns by name and the netlist lines; victim_ac is appended to the victim's
+    p and n sources for an ac analysis.
+    """
+    patterns = {
+        "victim": prbs7(offset + bit_count)[offset:],
+        "near": aggressor_bits(offset + bit_count, "near")[offset:],
+        "far": aggressor_bits(offset + bit_count, "far")[offset:],
+    }
+    lines = []
+    for name, port in (("victim", "vtx"), ("near", "ntx"), ("far", "ftx")):
+        positive, negative = transmitter_pwl(patterns[name], delay=delay, quiet=True)
+        suffixes = victim_ac if name == "victim" else ("", "")
+        lines += [
+            f"v{name}p {name}sp 0 {positive}{suffixes[0]}",
+            f"v{name}n {name}sn 0 {negative}{suffixes[1]}",
+            f"r{name}p {name}sp {port}p 50",
+            f"r{name}n {name}sn {port}n 50",
+        ]
+    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
+    return patterns, lines

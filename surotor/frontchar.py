@@ -49,22 +49,7 @@ class FitError(Exception):
 
 def transmitters(bit_count):
     """Source lines and the symbols (+1 or -1) of the victim and both aggressors."""
-    patterns = {
-        "victim": sources.prbs7(bit_count),
-        "near": sources.aggressor_bits(bit_count, "near"),
-        "far": sources.aggressor_bits(bit_count, "far"),
-    }
-    lines = []
-    for name, port in (("victim", "vtx"), ("near", "ntx"), ("far", "ftx")):
-        positive, negative = sources.transmitter_pwl(patterns[name], delay=TX_START, quiet=True)
-        excitation = " ac 1" if name == "victim" else ""
-        lines += [
-            f"v{name}p {name}sp 0 {positive}{excitation}",
-            f"v{name}n {name}sn 0 {negative}",
-            f"r{name}p {name}sp {port}p 50",
-            f"r{name}n {name}sn {port}n 50",
-        ]
-    lines.append("xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel")
+    patterns, lines = sources.channel_sources(bit_count, TX_START, victim_ac=(" ac 1", ""))
     symbols = {name: 2 * np.asarray(bits) - 1 for name, bits in patterns.items()}
     return lines, symbols
 

@@ -133,7 +133,7 @@ def build(folder, jobs=2):
         # a fresh folder, so a stale object of an edited source can never be linked
         shutil.rmtree(work, ignore_errors=True)
         command = ["verilator", "--binary", "--timing", "-O2", "-j", str(jobs), "-Wno-fatal", "-Wno-lint",
-                   "-Wno-style", "--top-module", top, "-Mdir", str(work), "-o", top,
+                   "-Wno-style", f"-I{ROOT / 'model'}", "--top-module", top, "-Mdir", str(work), "-o", top,
                    *[str(path) for path in _sources(top)]]
         done = subprocess.run(command, capture_output=True, text=True)
         (folder / f"{top}.build.log").write_text(done.stdout + done.stderr)

@@ -163,3 +163,19 @@ def test_quiet_start_holds_the_common_mode_until_the_first_bit():
     assert np.interp(0.5e-9, times, positive) == pytest.approx(sources.COMMON_MODE)
     with pytest.raises(ValueError):
         sources.data_waveform([1, 0], delay=10e-12, quiet=True)
+
+
+def test_channel_sources_continue_the_stream_at_an_offset():
+    whole, _ = sources.channel_sources(40, 1e-9)
+    later, lines = sources.channel_sources(24, 1e-9, offset=16)
+    for name in ("victim", "near", "far"):
+        assert later[name] == whole[name][16:]
+    assert lines[-1] == "xchannel vtxp vtxn rxp rxn ntxp ntxn ftxp ftxn channel"
+    assert len(lines) == 13
+
+
+def test_channel_sources_excite_only_the_victim():
+    _, lines = sources.channel_sources(8, 1e-9, victim_ac=(" ac 1", " ac 1 180"))
+    assert lines[0].startswith("vvictimp ") and lines[0].endswith(" ac 1")
+    assert lines[1].startswith("vvictimn ") and lines[1].endswith(" ac 1 180")
+    assert not any(line.endswith(" ac 1") for line in lines[4:])

@@ -83,32 +83,7 @@ module lane_tb;
     endtask
 
     // apb
-    task automatic apb_write(logic [7:0] address, logic [31:0] value);
-        @(posedge pclk);
-        psel <= 1'b1;
-        pwrite <= 1'b1;
-        paddr <= address;
-        pwdata <= value;
-        @(posedge pclk);
-        penable <= 1'b1;
-        @(posedge pclk);
-        psel <= 1'b0;
-        penable <= 1'b0;
-        pwrite <= 1'b0;
-    endtask
-
-    task automatic apb_read(logic [7:0] address, output logic [31:0] value);
-        @(posedge pclk);
-        psel <= 1'b1;
-        pwrite <= 1'b0;
-        paddr <= address;
-        @(posedge pclk);
-        penable <= 1'b1;
-        @(posedge pclk);
-        value = prdata;
-        psel <= 1'b0;
-        penable <= 1'b0;
-    endtask
+    `include "apb_tasks.svh"
 
     // monitors of the counts (DR20, DR23) and of the sequence
     int  pick_windows = 0;
