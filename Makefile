@@ -1,13 +1,21 @@
-PYTHON ?= python3
+# matplotlib and pytest go into a virtual environment that sees the system's numpy, which the benches use
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+RUN ?= build/signoff/lane
+RUN_LABEL ?= signoff run signoff/lane.toml
 CORNER ?= tt_1v20_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps channel lane model_params logic logic_checks ring_sweep ring_mismatch test pytest signoff plots clean
+.PHONY: all deps channel lane model_params logic logic_checks ring_sweep ring_mismatch crossed test pytest signoff results plots clean
 
 all: channel
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest
+	touch $@
 
 channel:
 	$(PYTHON) channel/rlgc.py --out build/channel/channel.sp
@@ -48,10 +56,20 @@ test: pytest logic_checks signoff
 logic_checks:
 	$(MAKE) -C tests/logic lint synth
 
-plots:
+# each block's shortest bench at the crossings of the ranges, once, outside CI; the printed results are committed
+JOBS ?= 4
+crossed: deps
+	python3 scripts/crossed.py --out doc/crossed.txt --jobs $(JOBS)
+
+# datasheet and README result tables from a sign-off run's values and logs
+results: deps
+	$(PYTHON) scripts/results_tables.py --run $(RUN) --label "$(RUN_LABEL)" --rst doc/results.rst --readme README.md
+
+plots: deps
 	$(PYTHON) scripts/plot_channel.py --out doc/plots/channel.png
-	$(PYTHON) scripts/plot_eye.py --run build/signoff/lane.sim.lane/spec/lane/tt_1v20_27c --out doc/plots/eye_tt.png
-	$(PYTHON) scripts/plot_bathtub.py --run build/signoff/lane.sim.lane/spec/lane/tt_1v20_27c --out doc/plots/bathtub_tt.png
+	$(PYTHON) scripts/plot_eye.py --run $(RUN)/spec/lane/tt_1v20_27c --out doc/plots/eye_tt.png
+	$(PYTHON) scripts/plot_bathtub.py --run $(RUN)/spec/lane/tt_1v20_27c --out doc/plots/bathtub_tt.png
+	$(PYTHON) scripts/plot_training.py --run $(RUN)/spec/model/tt_1v20_27c --out doc/plots/training_tt.png
 
 clean:
 	rm -rf build

@@ -26,18 +26,15 @@ TRAN_STEP = "20p"
 
 # lane run, in segments simulated side by side; segment s sends the PRBS from bit s x COMPARED_BITS,
 # a multiple of 8, so every segment samples each bit on the slicer and word lane of the whole stream
-SEGMENTS = 3
-SETTLE_BITS = 64
-COMPARED_BITS = 176
-TAIL_BITS = 48
+# at tt the words are right from 32 bits in, and a word leaves 14 bits after its slicer decisions
+SEGMENTS = 2
+SETTLE_BITS = 48
+COMPARED_BITS = 256
+TAIL_BITS = 40
 MAX_LATENCY = 100
 
 # the StrongARM samples slightly after its clock crosses mid-rail
 APERTURE = 20e-12
-
-# edge words: a shorter run with the rotator code moved by eight, so each edge slicer samples an eye centre
-EDGE_SHIFT = 8
-EDGE_COMPARED_BITS = 96
 
 # the model's noise and jitter draws
 MODEL_SEED = 1
@@ -125,6 +122,7 @@ def lane_segment(env, frequency, code, trims, segment):
     """Received and sent bits, and the slicer input at the data clocks' sampling instants, of one segment."""
     victim, deck = lane_deck(env, frequency, code, trims, COMPARED_BITS, segment * COMPARED_BITS)
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
+    vectors.update({f"edge{i}": f"v(edge{i})" for i in range(8)})
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
     vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
     data = run_ngspice(env, f"lane{segment}", deck, vectors)
@@ -132,7 +130,10 @@ def lane_segment(env, frequency, code, trims, segment):
     vdd = env["vdd"]
     start = TX_START + SETTLE_BITS * UI
     sent = victim[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
-    _, errors, compared = measure.align_and_count(sent, read_words(times, data, "data", start, vdd), MAX_LATENCY)
+    latency, errors, compared = measure.align_and_count(sent, read_words(times, data, "data", start, vdd), MAX_LATENCY)
+
+    # edge words share the data words' latency, edge[i] lying between data[i] and data[i + 1]
+    edge_errors, edge_compared = measure.edge_errors(sent, read_words(times, data, "edge", start, vdd), latency)
 
     # slicer input where the data slicers sample
     instants = np.sort(np.concatenate([
@@ -147,27 +148,14 @@ def lane_segment(env, frequency, code, trims, segment):
     return {
         "errors": errors,
         "compared": compared,
+        "edge_errors": edge_errors,
+        "edge_compared": edge_compared,
         "samples": samples[sample_latency:sample_latency + sample_count],
         "bits": np.asarray(sent)[:sample_count],
         "energy": energy,
         "duration": stop - start,
         "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
     }
-
-
-def edge_segment(env, frequency, code, trims):
-    """Edge words against the sent bits, with every clock moved earlier by a quarter period of the data."""
-    shifted = (code + EDGE_SHIFT) % rotator.CODES
-    victim, deck = lane_deck(env, frequency, shifted, trims, EDGE_COMPARED_BITS, 0)
-    vectors = {f"edge{i}": f"v(edge{i})" for i in range(8)}
-    vectors["clk250"] = "v(clk250)"
-    data = run_ngspice(env, "edges", deck, vectors)
-    start = TX_START + SETTLE_BITS * UI
-    sent = victim[SETTLE_BITS:SETTLE_BITS + EDGE_COMPARED_BITS]
-    _, errors, compared = measure.align_and_count(sent, read_words(data["time"], data, "edge", start, env["vdd"]),
-                                                  MAX_LATENCY)
-    return {"errors": errors, "compared": compared, "code": shifted,
-            "simulated": SETTLE_BITS + EDGE_COMPARED_BITS + TAIL_BITS}
 
 
 def block_figures(found):
@@ -213,16 +201,17 @@ def model_eye_on_lane_bits(run, segments):
 
 def model_run(env):
     """Block runs at the corner, the model's parameter file, and every model figure with the real logic."""
+    # the model is built while the blocks run
     started = children_cpu()
-    found = laneparams.characterise(env)
+    folder = env["dir"] / "model"
+    found, binaries = side_by_side([(laneparams.characterise, (env,)), (lanemodel.build, (folder,))])
     for name, value in block_figures(found).items():
         print(f"{name} = {value:.4g}")
-    print(f"characterisation_cpu_s = {children_cpu() - started:.1f}")
+    print(f"characterisation_and_build_cpu_s = {children_cpu() - started:.1f}")
 
     params = env["dir"] / "model.params"
     laneparams.write(params, found, env["corner"])
-    folder = env["dir"] / "model"
-    run = lanemodel.evaluate(params, folder, seed=MODEL_SEED)
+    run = lanemodel.evaluate(params, folder, seed=MODEL_SEED, binaries=binaries)
     if run is not None:
         run.update({"params": params, "folder": folder})
     return run
@@ -233,10 +222,8 @@ def lane_run(env, run):
     trained = run["trained"]
     frequency, code, trims = int(trained["freq_code"]), int(trained["settled_code"]), list(trained["trims"])
     started = children_cpu()
-    calls = [(lane_segment, (env, frequency, code, trims, segment)) for segment in range(SEGMENTS)]
-    calls.append((edge_segment, (env, frequency, code, trims)))
-    *segments, edges = side_by_side(calls)
-    simulated = sum(segment["simulated"] for segment in segments) + edges["simulated"]
+    segments = side_by_side([(lane_segment, (env, frequency, code, trims, segment)) for segment in range(SEGMENTS)])
+    simulated = sum(segment["simulated"] for segment in segments)
     cpu = children_cpu() - started
 
     print(f"lane_freq_code = {frequency}")
@@ -244,9 +231,8 @@ def lane_run(env, run):
     print(f"bit_errors = {sum(segment['errors'] for segment in segments)}")
     print(f"bits_checked = {sum(segment['compared'] for segment in segments)}")
     print(f"bits_simulated = {simulated}")
-    print(f"edge_code = {edges['code']}")
-    print(f"edge_bit_errors = {edges['errors']}")
-    print(f"edge_bits_checked = {edges['compared']}")
+    print(f"edge_bit_errors = {sum(segment['edge_errors'] for segment in segments)}")
+    print(f"edge_bits_checked = {sum(segment['edge_compared'] for segment in segments)}")
 
     eye, cursor = measure.eye_at_samples(np.concatenate([segment["samples"] for segment in segments]),
                                          np.concatenate([segment["bits"] for segment in segments]))

@@ -100,8 +100,8 @@ First review
      - minor
      - 100 settling bits plus 508 compared leave out channel delay and pipeline.
      - The lane runs about 650 bits.
-     - Row prbs7_bits: the lane bench compares 528 bits after 64 bits of settling in each of
-       three segments.
+     - Row prbs7_bits: the lane bench compares 512 bits after 48 bits of settling in each of
+       two segments.
      - covered
    * - DR12
      - minor
@@ -145,8 +145,8 @@ that answers it. Where the part is not built yet, the case stands in ``signoff/p
      - The lane bench compares data words only, so an edge path that is late by a word, reversed or
        inverted passes every row while the CDR could never lock.
      - edge[i] is the sample between data[i] and data[i+1] (datasheet, Ports).
-     - The lane bench's fourth segment runs with the code moved by 8 and compares the edge words
-       with the sent bits; row edge_words.
+     - The lane bench compares the edge words of its data segments with the sent bits wherever the
+       two bits around an edge are equal, at the data words' latency; row edge_words.
      - covered
    * - R3
      - The order of the eight trim fields was undefined, so the logic and the lane could disagree and

@@ -17,6 +17,7 @@ module lane_closed;
     localparam logic [3:0] FAIL = 4'd12;
     localparam real PCLK_PS = 10000.0;
     localparam real POLL_PS = 200000.0;
+    localparam real TRACE_AFTER_LOCK_PS = 5.0e6;
 
     logic [1:0]  band;
     logic [3:0]  fine;
@@ -65,6 +66,8 @@ module lane_closed;
         longint sj_after, jump_after, record_after, now_bit;
         bit done;
         bit jump_seen;
+        int trace;
+        string trace_name;
 
         psel = 1'b0;
         penable = 1'b0;
@@ -87,11 +90,24 @@ module lane_closed;
         released_ps = $realtime;
         locked_ps = -1.0;
 
+        // training trace, polled like the status
+        trace = 0;
+        if ($value$plusargs("trace=%s", trace_name)) begin
+            trace = $fopen(trace_name, "w");
+            if (trace == 0) $fatal(1, "cannot open the trace %s", trace_name);
+            $fwrite(trace, "# time_us state freq_code rotator_code\n");
+        end
+
         done = 0;
         jump_seen = 0;
         while (!done) begin
             #(POLL_PS);
             apb_read(STATUS, status);
+            if (trace != 0 && (locked_ps < 0.0 || $realtime < locked_ps + TRACE_AFTER_LOCK_PS)) begin
+                apb_read(CDR, rotation);
+                $fwrite(trace, "%.3f %0d %0d %0d\n", ($realtime - released_ps) / 1.0e6, status[3:0], {band, fine},
+                        rotation[5:0]);
+            end
             if (locked_ps < 0.0 && status[3:0] == LOCKED) begin
                 now_bit = bits_sent;
                 locked_ps = $realtime;
@@ -146,6 +162,7 @@ module lane_closed;
         if (sj_after >= 0) $display("sj_from_bit = %0d", sj_from_bit);
         if (jump_after >= 0) $display("jump_from_bit = %0d", jump_from_bit);
         if (jump_seen) $display("errors_before_jump = %0d", longint'(errors_at_jump - errors_at_lock));
+        if (trace != 0) $fclose(trace);
         $finish;
     end
 

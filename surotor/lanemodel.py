@@ -126,6 +126,7 @@ def _sources(top):
 def build(folder, jobs=2):
     """Verilate the open-loop bench and the bench around lane_ctrl once; returns {top: binary}."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     binaries = {}
     for top in (OPEN_TOP, CLOSED_TOP):
         work = folder / top
@@ -274,7 +275,7 @@ def train(binaries, params, folder, ppm=0.0, seed=1, prbs=7, latency=True, extra
     name = f"train_{ppm:g}ppm"
     record = folder / f"{name}.rec"
     plusargs = {"ui": TRAIN_LIMIT_UI, "after_lock_ui": AFTER_LOCK_UI, "tx_ppm": ppm, "seed": seed, "prbs": prbs,
-                "record": record, "record_after_lock_ui": 0, "record_samples": 0}
+                "record": record, "record_after_lock_ui": 0, "record_samples": 0, "trace": folder / f"{name}.trace"}
     if latency:
         plusargs.update({"tx_jump_ps": JUMP_LSB * LSB_PS, "jump_after_lock_ui": JUMP_AFTER_UI,
                          "tx_jump_half_ui": JUMP_HALF_UI})
@@ -416,11 +417,11 @@ def table_figures(params):
     return float(np.max(np.abs(gaps))), float(inl)
 
 
-def evaluate(params, folder, seed=1, rate=None, say=print):
+def evaluate(params, folder, seed=1, rate=None, say=print, binaries=None):
     """Every model figure of one parameter file: training, codes, DR5 and DR12 figures, eye, INL, bathtub, jitter tolerance.
 
     Figures go to say() as `name = number` lines; the trained run and the eye run are returned, or None
-    when a training ends without PRBS lock.
+    when a training ends without PRBS lock. binaries, from build(), saves the build here.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -429,7 +430,9 @@ def evaluate(params, folder, seed=1, rate=None, say=print):
     from model import stateye
 
     started = cpu_seconds()
-    binaries = build(folder)
+    if binaries is None:
+        binaries = build(folder)
+        say(f"model_build_cpu_s = {cpu_seconds() - started:.1f}")
     built = cpu_seconds()
 
     rate = rate or {}
@@ -479,7 +482,6 @@ def evaluate(params, folder, seed=1, rate=None, say=print):
         say(f"# {name}: {stateye.CAVEAT}; 200 ppm, staircase to {stairs[-1]:g} UIpp"
             + ("" if not result["whole_staircase"] else ", every step met the target"))
         say(f"{name} = {result['uipp']:.3f}")
-    say(f"model_build_cpu_s = {built - started:.1f}")
     say(f"model_run_cpu_s = {cpu_seconds() - built:.1f}")
     return {"binaries": binaries, "trained": trained, "found": found}
 

@@ -85,13 +85,13 @@ def divider_delays(env, frequency_code):
 
 
 def characterise(env, workers=4):
-    """Front end, clock path and slicer at env's corner, side by side, then the dividers on the picked code."""
+    """Front end, clock path and slicer at env's corner, side by side, and the dividers on the picked code beside the phase table."""
     front, ring, slicer = spice.side_by_side([
         (frontchar.characterise, (env,)),
-        (ringchar.characterise, (env, max(1, workers - 2))),
+        (ringchar.characterise, (env, max(1, workers - 2), divider_delays)),
         (slicerchar.characterise, (env,)),
     ])
-    dividers = divider_delays(env, ring["freq_code"])
+    dividers = ring.pop("beside")
     return {"front": front, "ring": ring, "slicer": slicer, "dividers": dividers}
 
 

@@ -103,6 +103,23 @@ def align_and_count(sent, received, max_latency, min_compared=16):
     return best[1], best[2], best[3]
 
 
+def edge_errors(sent, edges, latency):
+    """Errors and bits compared of an edge stream, where edges[i + latency] lies between sent[i] and sent[i + 1].
+
+    Only edges between two equal bits are compared, since the edge slicer must then agree with both.
+    """
+    sent = _bits(sent, "sent")
+    edges = _bits(edges, "edges")
+    if isinstance(latency, bool) or not isinstance(latency, numbers.Integral) or latency < 0:
+        raise ValueError(f"latency must be a non-negative integer, got {latency!r}")
+    count = min(sent.size - 1, edges.size - latency)
+    if count < 1:
+        raise ValueError("no edge lies between two sent bits")
+    equal = sent[:count] == sent[1:count + 1]
+    wrong = edges[latency:latency + count] != sent[:count]
+    return int(np.count_nonzero(equal & wrong)), int(np.count_nonzero(equal))
+
+
 def eye_at_samples(values, bits):
     """Inner eye (signed, min of ones minus max of zeros) and main cursor, in the values' unit."""
     values = np.asarray(values, dtype=float)

@@ -503,7 +503,7 @@ def lock_runs(env, frequency, workers=2, offset=0.0):
     return result
 
 
-def characterise(env, workers=2):
+def characterise(env, workers=2, beside=None):
     """The clock path at env's corner, for the lane and model benches.
 
     The frequency code is picked by surotor.freqpick from free-running counts with every injector
@@ -517,7 +517,8 @@ def characterise(env, workers=2):
     settle_ns the slower of the one-code steps into those two codes and settle_constant_ps the
     longer time constant of the two (settle_constant). step_shift_ps is the phase change of the
     eight clocks for one frequency code up while locked, and shift_ps_per_pct the later phase for
-    a ring one percent slower, from that step and the two codes' counts.
+    a ring one percent slower, from that step and the two codes' counts. beside(env, code), when
+    given, runs on the picked code side by side with the phase table, and its result is under beside.
     """
     started = spice.children_cpu()
     counter = Counter(env)
@@ -528,7 +529,10 @@ def characterise(env, workers=2):
     frequencies = [frequency * (1 + pulled) for frequency in predicted_frequencies(fit_periods(still))]
     steps = [frequencies[index + 1] / frequencies[index] - 1 for index in range(CODES - 1)]
 
-    table = phase_table(env, code, workers)
+    if beside is None:
+        table, alongside = phase_table(env, code, workers), None
+    else:
+        table, alongside = spice.side_by_side([(phase_table, (env, code, workers)), (beside, (env, code))])
     inl, dnl, spacing = table_figures(table["phases"])
     lower, higher = sorted((code, neighbour(code)))
     step_pct = 100 * (counter.frequency(higher) / counter.frequency(lower) - 1)
@@ -553,5 +557,6 @@ def characterise(env, workers=2):
         "shift_ps_per_pct": -table["step_shift_ps"] / step_pct,
         "locked": all(check["locked"] for check in table["checks"].values()),
         "lock_checks": table["checks"],
+        "beside": alongside,
         "cpu_s": spice.children_cpu() - started,
     }

@@ -37,6 +37,9 @@ def run(env, name, netlist, analysis, vectors, includes=()):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        # klu cuts a lane run by a fifth against the default solver; at its default pivot threshold
+        # it stopped on a too-small step at an esd diode's inner node, which 0.1 cures
+        "option klu pivrel=0.1",
         f"save {' '.join(saved)}",
         analysis,
         *[f"let {alias} = {expression}" for alias, expression in vectors.items()],

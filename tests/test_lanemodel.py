@@ -111,7 +111,7 @@ def test_dither_across_the_wrap():
 
 @pytest.fixture(scope="module")
 def binaries(tmp_path_factory):
-    return lanemodel.build(tmp_path_factory.mktemp("model"))
+    return lanemodel.build(tmp_path_factory.mktemp("model"), jobs=4)
 
 
 def victim_at(params, instants_ps, count):

@@ -7,6 +7,7 @@ from channel.sources import prbs7
 from surotor.measure import (
     align_and_count,
     clock_edges,
+    edge_errors,
     energy_pj_per_bit,
     eye_at_samples,
     read_wrdata,
@@ -208,8 +209,9 @@ def test_energy_bad_input_raises():
 
 def test_read_wrdata_case():
     data = read_wrdata(CASES / "wrdata_rc.txt", ["time", "v(in)", "v(out)", "i(v1)"])
-    assert len(data["time"]) == 10
-    assert data["time"][0] == pytest.approx(8.56e-11)
+    assert len(data["time"]) == 11
+    assert data["time"][0] == 0.0
+    assert data["time"][1] == pytest.approx(20e-12)
     assert data["v(in)"][-1] == pytest.approx(1.2)
     assert data["i(v1)"] == pytest.approx(-(data["v(in)"] - data["v(out)"]) / 1e3, abs=1e-12)
     assert clock_edges(data["time"], data["v(in)"], 0.6) == pytest.approx([150e-12])
@@ -228,7 +230,7 @@ def test_read_wrdata_missing_file_or_vector_raises(tmp_path):
     "edit",
     [
         lambda lines: lines[:5] + [lines[5][:30]] + lines[6:],
-        lambda lines: lines[:5] + [lines[5].replace("e-10", "e-1O", 1)] + lines[6:],
+        lambda lines: lines[:7] + [lines[7].replace("e-10", "e-1O", 1)] + lines[8:],
         lambda lines: lines[:2] + [lines[2].replace("0.00000000e+00", "nan", 1)] + lines[3:],
         lambda lines: lines[1:],
         lambda lines: [" time v(in) time v(out)"] + lines[1:],
@@ -242,3 +244,55 @@ def test_read_wrdata_garbled_raises(tmp_path, edit):
     garbled.write_text("\n".join(edit(lines)) + "\n")
     with pytest.raises(ValueError):
         read_wrdata(garbled, ["time", "v(in)"])
+
+
+# edge_errors
+
+EDGE_SENT = [0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1]
+
+
+def edges_of(sent):
+    """Edge samples of a locked lane: the bit on both sides where they agree, and at transitions the
+    earlier and the later bit in turn, as a bang-bang loop balances them."""
+    edges, turn = [], 0
+    for i in range(len(sent) - 1):
+        if sent[i] == sent[i + 1]:
+            edges.append(sent[i])
+        else:
+            edges.append(sent[i + turn])
+            turn ^= 1
+    return edges
+
+
+def test_edge_errors_ideal_edges():
+    edges = [1, 0] + edges_of(EDGE_SENT)
+    equal = sum(EDGE_SENT[i] == EDGE_SENT[i + 1] for i in range(len(EDGE_SENT) - 1))
+    assert edge_errors(EDGE_SENT, edges, 2) == (0, equal)
+    assert equal == 8
+
+
+def test_edge_errors_inverted_path():
+    edges = [1 - bit for bit in edges_of(EDGE_SENT)]
+    assert edge_errors(EDGE_SENT, edges, 0) == (8, 8)
+
+
+def test_edge_errors_late_path():
+    edges = [0] + edges_of(EDGE_SENT)
+    errors, compared = edge_errors(EDGE_SENT, edges, 0)
+    assert compared == 8 and errors >= 2
+
+
+def test_edge_errors_swapped_lanes():
+    edges = edges_of(EDGE_SENT)
+    swapped = [edges[i ^ 1] for i in range(len(edges) - len(edges) % 2)]
+    errors, _ = edge_errors(EDGE_SENT, swapped, 0)
+    assert errors >= 2
+
+
+def test_edge_errors_garbled_input_raises():
+    with pytest.raises(ValueError):
+        edge_errors(EDGE_SENT, [0, 2, 1], 0)
+    with pytest.raises(ValueError):
+        edge_errors(EDGE_SENT, edges_of(EDGE_SENT), -1)
+    with pytest.raises(ValueError):
+        edge_errors(EDGE_SENT, [0, 1], 5)
