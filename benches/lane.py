@@ -26,11 +26,11 @@ TRAN_STEP = "20p"
 
 # lane run, in segments simulated side by side; segment s sends the PRBS from bit s x COMPARED_BITS,
 # a multiple of 8, so every segment samples each bit on the slicer and word lane of the whole stream
-# at tt the words are right from 32 bits in, and a word leaves 14 bits after its slicer decisions
+# at every corner the words are right from 28 bits in, and a word leaves 14 to 15 bits after its slicer decisions
 SEGMENTS = 2
-SETTLE_BITS = 48
+SETTLE_BITS = 40
 COMPARED_BITS = 256
-TAIL_BITS = 40
+TAIL_BITS = 32
 MAX_LATENCY = 100
 
 # the StrongARM samples slightly after its clock crosses mid-rail
@@ -52,7 +52,7 @@ LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", R
 
 
 def run_ngspice(env, name, body, vectors):
-    return spice.run(env, name, body["netlist"], body["analysis"], vectors, LANE_FILES)
+    return spice.run(env, name, body["netlist"], body["analysis"], vectors, LANE_FILES, klu=True)
 
 
 def logic_level(env, bit):
@@ -255,6 +255,7 @@ def main():
     parser.add_argument("mode", choices=("model", "lane"))
     args = parser.parse_args()
     env = bench.environment()
+    bench.yield_to_lane(args.mode)
     run = model_run(env)
     if args.mode == "lane":
         if run is None:

@@ -10,6 +10,7 @@ from surotor import bench, freqpick, ringchar, spice  # noqa: E402
 
 def main():
     env = bench.environment()
+    bench.yield_to_lane("ring_free")
     started = spice.children_cpu()
 
     # carries and both ends with the reference held still, beside the pick's counts

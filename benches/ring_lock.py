@@ -11,6 +11,7 @@ from surotor import bench, freqpick, ringchar, spice  # noqa: E402
 
 def main():
     env = bench.environment()
+    bench.yield_to_lane("ring_lock")
     started = spice.children_cpu()
 
     # a lock-range search gives the code that a pick at the corner found, and offsets the reference

@@ -265,6 +265,7 @@ def score(states, table):
 
 def main():
     env = bench.environment()
+    bench.yield_to_lane("trim_order")
     started = spice.children_cpu()
     vdd = env["vdd"]
 

@@ -118,50 +118,43 @@ The 30 samples are run by ``make ring_mismatch``, which calls::
    signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
    python3 scripts/ring_mismatch.py build/ring_mismatch/samples
 
-The run takes about 52 CPU minutes and is not part of CI. Before it, seeds 1 and 2 gave different figures, and a second run of both repeated every printed figure. The nominal column is the same bench without samples.
+The run takes about 52 CPU minutes and is not part of CI. Before it, seeds 1 and 2 gave different figures, and a second run of both repeated every printed figure.
 
 A clock's deviation is its phase less its place in an even set of eight clocks that shares their mean, so the common phase, which the CDR takes up, drops out. The mean deviation over the samples is the design's own pattern (equation (16) and the pick's residual), which the model's phase table already holds. Its sigma is taken about that mean for each clock at each of the two codes, and the sixteen variances are averaged. The buffer delay is a clock's phase less that of the ring node that drives it.
 
-.. list-table:: Clock path at tt_1v20_27c, schematic, bench ring_mismatch
+The first cml2cmos biased its input inverters from a separate replica, so the mismatch between replica and inverter moved each buffer's switching point. The present buffer switches on the ring's own differential crossing through a two-stage PMOS preamplifier, and its back end's replica mismatch is divided by the preamplifier's gain. The table holds one 30-sample run of each.
+
+.. list-table:: Clock path at tt_1v20_27c, schematic, bench ring_mismatch, 30 samples
    :header-rows: 1
 
    * - Figure
-     - Nominal
-     - 30 samples
+     - Replica-biased buffer
+     - Preamplifier buffer
    * - worst spacing error of ck0..ck7 at codes 0 and 4 (ps)
-     - 14.51
-     - mean 64.3, sigma 14.5, worst 92.3
-   * - worst spacing error of the ring nodes (ps)
-     - 21.63
-     - worst 28.3
+     - mean 64.3, worst 92.3
+     - mean 26.75, worst 39.05
    * - samples that failed the lock check
-     - 0
      - 30
-   * - of those, by the period or a moving phase
-     - 0
-     - 0
-   * - frequency code picked
-     - 44
-     - 44 or 45
+     - 27
    * - sigma of a clock's deviation (ps)
-     -
      - 23.8
+     - 5.20
    * - sigma of a ring node's deviation (ps)
-     -
      - 3.1
+     - 3.12
    * - sigma of a buffer's delay (ps)
-     -
      - 25.6
+     - 6.58
    * - 3 sigma of a clock's deviation (ps)
-     -
      - 71.5
+     - 15.61
    * - CPU a sample (s)
-     - 100
-     - mean 104, highest 117
+     - mean 104
+     - about 110
 
-Every sample fails the lock check by its spacing limit alone, with the period and every phase steady. The ring nodes stay within 28.3 ps, so nearly all of the spread comes from the cml2cmos buffers, and the spacing line of the budget is not met.
+Without mismatch the clocks of the preamplifier buffer are 16.83 ps from an even spacing at code 4 (bench ring_lock, tt), most of it from the ring nodes themselves. With mismatch most samples still fail the lock check on spacing alone, with the period and every phase steady, so the spacing line of the budget is not met under mismatch.
 
-The model takes the 3 sigma deviation as ``ring_spacing_mismatch_ps``, a static error of each data clock in the worse direction (lane model manual, section Estimates). ``python3 -m surotor.lanemodel`` was run at seed 1 on a parameter file that the model bench generated at tt_1v20_27c (frequency code 44), with the key added:
+The model takes the 3 sigma deviation as ``ring_spacing_mismatch_ps``, 15.6 ps, a static error of each data clock in the worse direction (lane model manual, section Estimates). The model's bathtub on the CI run's tt parameter file of the replica-biased buffer gives:
 
 .. list-table:: Horizontal eye at 1e-12, model estimate, tt
    :header-rows: 1
@@ -170,7 +163,9 @@ The model takes the 3 sigma deviation as ``ring_spacing_mismatch_ps``, a static 
      - Horizontal eye (UI)
    * - 0
      - 0.415
+   * - 15.6
+     - 0.354
    * - 71.5
      - 0.131
 
-The term costs twice its value, 0.286 UI, against 0.07 UI for the whole spacing line, and the eye falls below the specification's 0.2 UI. The run covers tt only. The slicer and retime gates on each clock are a capacitor here, so their own mismatch is left out, and the jitter-tolerance estimate does not use the term.
+The term costs about twice its value in eye width. The slicer and retime gates on each clock are a capacitor here, so their own mismatch is left out, and the jitter-tolerance estimate does not use the term.

@@ -167,8 +167,10 @@ that answers it. Where the part is not built yet, the case stands in ``signoff/p
      - Mismatch among ring stages, injector DACs and the eight CML-to-CMOS buffers moves the phases
        apart, and the CDR can't correct spacing. The horizontal eye budget leaves 25 ps of margin.
      - Mismatch gets its own line in the horizontal eye budget, from a fixed-seed mismatch run.
-     - Mismatch run of ring_core, ring_dac and cml2cmos feeding the model's rows.
-     - not built; pending ``phase_mismatch``
+     - Bench ``ring_mismatch`` (``make ring_mismatch``, 30 samples at tt, run once, not in CI): 3 sigma
+       of a clock's deviation 15.6 ps with the preamp cml2cmos, which the model takes into
+       horizontal_eye; spacing 39.05 ps at worst against 18 ps.
+     - open; pending ``phase_mismatch``
 
 Third review: the first lane and the change to the clocking
 -----------------------------------------------------------
@@ -227,8 +229,9 @@ between them, and the change to the clocking that followed was read again by ari
      - minor
      - cml2cmos was sized for 0.40 to 0.50 V of input, while the ring gives 0.30 to 0.37 V.
      - Characterise it at the ring's own swing and resize where its delay or duty moves.
-     - Bench ``cml2cmos`` at 0.28, 0.33 and 0.38 V: duty within 0.33 % of 50 % at the three corners.
-     - covered; the crossed case ss at -40 C is pending
+     - Bench ``cml2cmos`` at 0.28, 0.33 and 0.38 V at the three corners (run once, not in CI): the
+       preamp buffer's duty within 0.9 % of 50 %, and it switches at 0.28 V at ss and -40 C too.
+     - covered
    * - DR20
      - serious
      - A count taken with any injection on reads the reference, so the search is blind.

@@ -243,7 +243,7 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - ring_spacing_mismatch_ps
      - 1
      - static phase error of each data clock from mismatch, of either sign, used by the horizontal eye only
-     - stated, 71.5 ps, the 3 sigma deviation of a clock in the 30-sample run of bench ring_mismatch at tt (rotator lock-phase budget, section Phase spacing under mismatch)
+     - stated, 15.6 ps, the 3 sigma deviation of a clock in the 30-sample run of bench ring_mismatch at tt (rotator lock-phase budget, section Phase spacing under mismatch)
    * - clk250_delay_ps, clk125_delay_ps, ref125_delay_ps
      - 1 each
      - divider delays
@@ -336,6 +336,9 @@ Plusargs
    * - +sj_after_lock_ui=N, +jump_after_lock_ui=N, +record_after_lock_ui=N
      - off
      - lane_closed: start the jitter, the jumps or the record N bits after LOCKED
+   * - +trace=FILE
+     - off
+     - lane_closed: state, frequency code and rotator code at every status poll, from reset to 5 us after LOCKED
 
 A record holds one ``S`` line a sample (clock, jitter-free instant, phase from the victim's main cursor, victim bit, bit sent, victim voltage, its slope, crosstalk, threshold less the front-end offset, slicer input, decision, scan) and one ``C`` line a rotator code change.
 

@@ -15,3 +15,13 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
     }
+
+
+# scheduling niceness of each command bench's simulations: the transistor lane is the longest run of a
+# sign-off, so the others yield to it and fill the cores that it leaves
+PRIORITY = {"lane": 0, "model": 3, "ring_free": 6, "ring_lock": 6, "trim_order": 6}
+
+
+def yield_to_lane(name):
+    """Lower this process's and its simulations' priority by the bench's PRIORITY entry."""
+    os.nice(PRIORITY[name])

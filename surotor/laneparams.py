@@ -18,11 +18,11 @@ APERTURE_PS = 20.0
 SLICER_NOISE_MV = 1.0
 RING_JITTER_PS = 1.5
 # 3 sigma of a clock's static deviation in the 30-sample ring_mismatch run at tt (make ring_mismatch)
-RING_SPACING_MISMATCH_PS = 71.5
+RING_SPACING_MISMATCH_PS = 15.6
 
 # divider run: locked at rotator code 0, delays read over the last DIVIDER_SPAN
-DIVIDER_STOP = 48e-9
-DIVIDER_SPAN = 24e-9
+DIVIDER_STOP = 36e-9
+DIVIDER_SPAN = 20e-9
 
 # wire and logic loads as in the lane
 DIVIDER_LOADS = [

@@ -529,10 +529,12 @@ def characterise(env, workers=2, beside=None):
     frequencies = [frequency * (1 + pulled) for frequency in predicted_frequencies(fit_periods(still))]
     steps = [frequencies[index + 1] / frequencies[index] - 1 for index in range(CODES - 1)]
 
-    if beside is None:
-        table, alongside = phase_table(env, code, workers), None
-    else:
-        table, alongside = spice.side_by_side([(phase_table, (env, code, workers)), (beside, (env, code))])
+    # the neighbour's count, for the frequency step, and the caller's run on the picked code go beside the table
+    calls = [(phase_table, (env, code, workers)), (counter.frequency, (neighbour(code),))]
+    if beside is not None:
+        calls.append((beside, (env, code)))
+    table, _, *alongside = spice.side_by_side(calls)
+    alongside = alongside[0] if alongside else None
     inl, dnl, spacing = table_figures(table["phases"])
     lower, higher = sorted((code, neighbour(code)))
     step_pct = 100 * (counter.frequency(higher) / counter.frequency(lower) - 1)

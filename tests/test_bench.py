@@ -20,3 +20,10 @@ def test_environment_missing_raises(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(ValueError, match="not set"):
         bench.environment()
+
+
+def test_every_command_bench_has_a_priority_and_the_lane_the_highest():
+    from surotor import bench
+
+    assert bench.PRIORITY["lane"] == min(bench.PRIORITY.values()) == 0
+    assert all(bench.PRIORITY[name] > 0 for name in ("model", "ring_free", "ring_lock", "trim_order"))

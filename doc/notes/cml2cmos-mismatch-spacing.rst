@@ -11,4 +11,19 @@ The ring nodes themselves hold within 28.3 ps, and a node's deviation from its p
 Fix
 ---
 
-None in the circuit so far. At tt the nominal clocks already take 14.5 ps of the 18 ps line, which leaves 3.5 ps at 3 sigma for the gap between two clocks, or about 0.8 ps of sigma for each clock. The spread falls only as the square root of the input inverters' and the replica's gate area, so area alone would need several hundred times the present one, far more than the ring nodes can drive (cml2cmos stops switching at 0.28 V and -40 C at ss). A delay trim for each clock, or a buffer whose switching point does not rest on a separate replica, has not been tried. The model states the error as ``ring_spacing_mismatch_ps``, 71.5 ps, which closes the estimated horizontal eye at tt from 0.415 to 0.131 UI.
+The buffer now switches on the ring's own differential crossing. A PMOS pair (2.5 by 0.25 um) is AC coupled from the ring nodes through 96 fF and biased from a scaled half of its own stage. A second PMOS pair (6 by 0.13 um) clips near 0.3 V a side, and both stages have rppd tails and loads. The second stage is AC coupled into the replica-biased back end, whose input inverters are 1.6 and 3.2 by 0.26 um, so the replica's mismatch to the inverters is divided by the preamp's gain. The buffer has 27 MOS devices and draws 461 uA at tt against 112 uA. Both buffers were run with the cml2cmos bench in fixed-seed mismatch runs at tt (schematic, three buffers a sample), and the preamp buffer also with ring_mismatch (30 samples at tt, schematic):
+
+=========================================  ================  =============
+Figure                                     replica buffer    preamp buffer
+=========================================  ================  =============
+rising delay sigma, cml2cmos bench (ps)    25.3, 21.6, 13.8  3.7, 5.7, 3.7
+samples of the cml2cmos bench              12                16
+mean spacing error, ring_mismatch (ps)     64.3              26.75
+worst spacing error, ring_mismatch (ps)    92.3              39.05
+3 sigma of a clock's deviation (ps)        71.5              15.61
+buffer delay sigma in the clock path (ps)  25.6              6.58
+ring node sigma (ps)                       3.1               3.12
+samples locked                             0 of 30           3 of 30
+=========================================  ================  =============
+
+The buffer's own mismatch falls four times, and the clock path's spread is then set as much by the ring nodes as by the buffers. The model's ``ring_spacing_mismatch_ps`` falls from 71.5 to 15.6 ps. The costs are about 3.1 mA more for the lane's nine buffers, the span at ff and 125 C falling from 1.6159 to 1.6077 against the 1.6 row, more delay at 0.33 V at ss (601 against 550 ps) and at ff, 125 C and 1.14 V (440 against 340 ps), and a nominal spacing at rotator code 4 that is left to the ring's own nodes (16.83 ps at tt against 14.51 ps, see the note "Locked spacing at n = 4 leans on the buffer's swing sensitivity"). Most mismatch samples still fail the 18 ps lock line, which stays open as phase_mismatch.
