@@ -57,7 +57,7 @@ logic_checks:
 	$(MAKE) -C tests/logic lint synth
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI; the printed results are committed
-JOBS ?= 4
+JOBS ?= 1
 crossed: deps
 	python3 scripts/crossed.py --out doc/crossed.txt --jobs $(JOBS)
 

@@ -2,12 +2,14 @@
 """Result tables of a sign-off run, for the datasheet (reST) and the README (Markdown)."""
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from surotor import bench  # noqa: E402
+
 CONFIGS = [ROOT / "signoff" / "lane.limits.toml", ROOT / "signoff" / "lane.toml"]
 PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt_1v20_27c", "ss_1v14_125c", "ff_1v26_m40c"]
@@ -45,8 +47,6 @@ MODEL_FIGURES = [
     ("dither_lsb_pp", "locked dither (LSB pp)", "{:.0f}"),
     ("characterisation_and_build_cpu_s", "block runs and model build (CPU s)", "{:.0f}"),
 ]
-
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 class ResultsError(Exception):
@@ -129,15 +129,10 @@ def read_figures(log):
     """The `name = number` lines of a bench's command log."""
     if not log.is_file():
         raise ResultsError(f"{log} is missing")
-    figures = {}
-    for text in log.read_text(errors="replace").splitlines():
-        found = FIGURE.match(text.strip())
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise ResultsError(f"{log}: {text.strip()!r} does not hold a number") from None
-    return figures
+    try:
+        return bench.printed_figures(log.read_text(errors="replace").splitlines())
+    except ValueError as error:
+        raise ResultsError(f"{log}: {error}") from None
 
 
 def bench_table(run, bench, chosen):

@@ -1,5 +1,8 @@
 import os
+import re
 from pathlib import Path
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 def environment():
@@ -25,3 +28,16 @@ PRIORITY = {"lane": 0, "model": 3, "ring_free": 6, "ring_lock": 6, "trim_order":
 def yield_to_lane(name):
     """Lower this process's and its simulations' priority by the bench's PRIORITY entry."""
     os.nice(PRIORITY[name])
+
+
+def printed_figures(lines):
+    """The `name = number` lines among lines, as {name: value}; such a line without a number raises ValueError."""
+    figures = {}
+    for line in lines:
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise ValueError(f"{line.strip()!r} is not a number") from None
+    return figures

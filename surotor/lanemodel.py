@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import resource
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from surotor import measure  # noqa: E402
+from surotor import bench, measure  # noqa: E402
 
 MODEL_FILES = ["lane_model_pkg.sv", "ring.sv", "channel.sv", "ctle.sv", "slicer.sv", "demux.sv", "dividers.sv",
                "lane_model.sv"]
@@ -54,8 +53,6 @@ KEYS = {
     "word_latency_ps": 1,
     "word_delay_ps": 1,
 }
-
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 class ModelError(Exception):
@@ -157,15 +154,10 @@ def run(binary, params, plusargs, log):
     Path(log).write_text(" ".join(arguments) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0 or "%Error" in done.stdout + done.stderr or "%Fatal" in done.stdout + done.stderr:
         raise ModelError(f"{Path(binary).name} failed (exit {done.returncode}); see {log}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{log}: {line.strip()!r} is not a number") from None
-    return figures
+    try:
+        return bench.printed_figures(done.stdout.splitlines())
+    except ValueError as error:
+        raise ModelError(f"{log}: {error}") from None
 
 
 def _require(figures, names, log):

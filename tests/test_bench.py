@@ -27,3 +27,19 @@ def test_every_command_bench_has_a_priority_and_the_lane_the_highest():
 
     assert bench.PRIORITY["lane"] == min(bench.PRIORITY.values()) == 0
     assert all(bench.PRIORITY[name] > 0 for name in ("model", "ring_free", "ring_lock", "trim_order"))
+
+
+def test_printed_figures():
+    from surotor import bench
+
+    lines = ["# a comment", "train_us = 54.776", "  heye_ui = 0.3574  ", "state: 11", "locked = 1"]
+    assert bench.printed_figures(lines) == {"train_us": 54.776, "heye_ui": 0.3574, "locked": 1.0}
+
+
+def test_printed_figure_without_a_number_fails():
+    import pytest
+
+    from surotor import bench
+
+    with pytest.raises(ValueError):
+        bench.printed_figures(["train_us = fast"])

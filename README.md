@@ -42,9 +42,11 @@ Other targets:
 | `make ring_sweep` | the ring's phase table and lock range at the typical corner |
 | `make ring_mismatch` | 30 fixed-seed mismatch samples of the clock path (about 52 CPU minutes, not in CI) |
 | `make channel` | regenerates the channel netlist and checks that it equals the committed one |
-| `make plots` | redraws `doc/plots/channel.png`, and `doc/plots/eye_tt.png` and `doc/plots/bathtub_tt.png` from the run folder of `make lane` |
+| `make crossed` | each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), once, not in CI; its printed results are committed as `doc/crossed.txt`, failures too |
+| `make results` | regenerates the result tables of this README and of the datasheet (`doc/results.rst`) from a sign-off run (`RUN=build/signoff/lane`) |
+| `make plots` | redraws `doc/plots/channel.png`, and the eye, bathtub and training trace at tt from a sign-off or `make lane` run (`RUN=build/signoff/lane`) |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, Matplotlib and pytest (installed by `make deps`), and `signoff`, the sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at the typical, slow and fast corners; its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification not yet built, are listed with their reasons in `signoff/pending`, which `make test` prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy (the benches run on the system's `python3`), Matplotlib and pytest (installed by `make deps` into a virtual environment under `build/venv`), and `signoff`, the sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at the typical, slow and fast corners; its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification not yet built, are listed with their reasons in `signoff/pending`, which `make test` prints.
 
 ## Layout of the tree
 
