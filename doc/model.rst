@@ -158,7 +158,7 @@ Assertions
    * - demux
      - every 2 ns word holds all eight decisions
    * - dividers
-     - each delay under half its input clock's period
+     - each delay non-negative and shorter than its input clock's period
 
 Parameter file
 --------------

@@ -26,9 +26,10 @@ module dividers
         clk250_delay_ps = number_of("clk250_delay_ps");
         clk125_delay_ps = number_of("clk125_delay_ps");
         ref125_delay_ps = number_of("ref125_delay_ps");
-        assert (clk250_delay_ps >= 0.0 && clk250_delay_ps < 1000.0 && clk125_delay_ps >= 0.0
-                && clk125_delay_ps < 2000.0 && ref125_delay_ps >= 0.0 && ref125_delay_ps < 1000.0)
-        else $fatal(1, "dividers: a delay lies outside half of its input clock's period");
+        // each delay waits inside its always block, so it must end before the next input edge
+        assert (clk250_delay_ps >= 0.0 && clk250_delay_ps < 2000.0 && clk125_delay_ps >= 0.0
+                && clk125_delay_ps < 4000.0 && ref125_delay_ps >= 0.0 && ref125_delay_ps < 2000.0)
+        else $fatal(1, "dividers: a delay is negative or not shorter than its input clock's period");
 
         // neither divider has a reset, so each powers up in a state of its own
         // the seed goes through a variable: Verilator 5.046 passed a constant to new() for the expression
