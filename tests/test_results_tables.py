@@ -9,8 +9,8 @@ spec = importlib.util.spec_from_file_location("results_tables", ROOT / "scripts"
 tables = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tables)
 
-CEILING = {"name": "offset", "max": 12, "unit": "mV"}
-FLOOR = {"name": "span", "min": 1.6, "unit": "ratio"}
+CEILING = {"name": "offset", "figure": "slicer.offset_mv", "max": 12, "unit": "mV"}
+FLOOR = {"name": "span", "figure": "model.span_ratio", "min": 1.6, "unit": "ratio"}
 
 
 def write_values(path, lines):
@@ -45,8 +45,8 @@ def test_samples_and_crossings_reduce_to_each_corner(tmp_path):
         "span,ss_1v14_125c temp=125,1.9,ratio,schematic",
     ])
     lines = tables.row_table([CEILING, FLOOR], tables.read_values(path))
-    assert lines[0] == ["offset", "at most 12", "mV", "7.25", "", "", "schematic"]
-    assert lines[1] == ["span", "at least 1.6", "ratio", "", "1.65", "", "schematic"]
+    assert lines[0] == ["offset", "at most 12", "mV", "7.25", "", "", "transistors", "schematic"]
+    assert lines[1] == ["span", "at least 1.6", "ratio", "", "1.65", "", "model", "schematic"]
 
 
 def test_a_row_without_values_reads_not_measured(tmp_path):
