@@ -208,8 +208,9 @@ between them, and the change to the clocking that followed was read again by ari
      - The lock test passed a ring with 79 ps of spacing error.
      - Locked means equal period, every phase stable and spacing within 18 ps, at n = 0 and n = 4.
      - Bench ``ring_lock``: rows ring_locked and ring_lock_spacing; the lane and model benches print
-       the worst spacing over all 64 codes.
-     - covered
+       the worst spacing over all 64 codes. With the preamp cml2cmos the ring reads 16.83, 17.15 and
+       18.21 ps at tt, ss and ff, so ff misses by 0.21 ps on the ring's own nodes.
+     - open at ff; pending ``ring_lock_spacing`` and ``ring_locked``
    * - DR17
      - serious
      - Benches picked the band from the supply, and a count at code 0 injected eight units.
