@@ -59,7 +59,7 @@ First review
      - Phase detector, vote, filter and decoder form one registered stage; dither is budgeted as
        (2L - 1) LSB with L = 2.
      - The model bench prints ``loop_latency_updates``, ``limit_cycle_updates`` and
-       ``dither_lsb_pp`` with the real logic: 3.4 updates and 3 LSB peak to peak at tt (model). The
+       ``dither_lsb_pp`` with the real logic: 4.7 updates and 3 LSB peak to peak at tt in the clean-clone CI run (model). The
        CDR filter takes a 9/32 LSB step every clk125 cycle; rows horizontal_eye and jitter_tolerance.
      - covered (model)
    * - DR6
@@ -67,8 +67,9 @@ First review
      - Phase spacing ignored equation (16) and the band residual.
      - Spacing budgeted at +-18 ps; the model takes the phases measured on the transistor ring.
      - The model bench prints ``spacing_error_ps`` from the phase table measured on the schematic
-       ring at every corner and the bathtub takes the measured phases.
-     - covered (model, schematic ring)
+       ring at every corner and the bathtub takes the measured phases: 19.35 ps at tt in the
+       clean-clone CI run, above the 18 ps line.
+     - printed; spacing pending (``table_spacing``)
    * - DR7
      - minor
      - INL rises with band residual, which the budget ignored.
@@ -107,15 +108,15 @@ First review
      - minor
      - On the fastest band at the fast corner clk125 runs near 5.7 ns during band pick.
      - Band search from the slowest band; the logic closes at 6.4 ns.
-     - The model bench prints ``clk125_max_mhz`` during training (134.3 MHz at tt, model); rows
+     - The model bench prints ``clk125_max_mhz`` during training (130.3 MHz at tt and 133.8 MHz at ff in the clean-clone CI run, model); rows
        logic_period and setup_slack wait for the flow.
      - model covered; flow pending
    * - DR13
      - minor
      - 240 draws of an 11 mV sigma reach about 41 mV, beyond a +-40 mV trim.
      - Trim of at least +-50 mV in steps of at most 2.5 mV.
-     - Bench ``slicer_trim`` prints the trim step and range at each corner; row slicer_offset runs
-       the one-slicer mismatch bench ``slicer`` over 30 samples.
+     - Bench ``slicer_trim`` prints the trim step and range at each corner (run once, not in CI); row
+       slicer_offset runs the one-slicer mismatch bench ``slicer`` over 30 samples in CI.
      - range covered; step pending (``slicer_trim_step``)
 
 Second review
@@ -245,7 +246,7 @@ between them, and the change to the clocking that followed was read again by ari
      - A frequency step while locked moves every phase by tens of picoseconds faster than the CDR
        follows.
      - Steps of at most 1.25 %, and the tracker moves the rotator code by the measured shift.
-     - ``ring_lock`` and the characterisation print the shift per step (-27.2 ps at tt, schematic).
+     - ``ring_lock`` and the characterisation print the shift per step (-26.3 ps at tt in the clean-clone CI run, schematic).
      - measured; tracker pending (``tracking_ring``)
    * - DR22
      - serious

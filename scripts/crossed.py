@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Each block's shortest bench once at the crossings of the supply, temperature and process ranges."""
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from surotor import bench  # noqa: E402
+
 CONFIG = "signoff/crossed/crossed.toml"
 
 # the shortest bench of each block
@@ -28,8 +30,6 @@ CROSSINGS = [
     ("fast transistors, slow passives", ["--corner", "ff_1v26_m40c_rc_wcs"]),
 ]
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
-
 # the slicer's deck draws mismatch, so it runs this many samples at each crossing
 SAMPLES = 4
 MISMATCH = ["slicer"]
@@ -37,11 +37,11 @@ NOMINAL = [bench for bench in BENCHES if bench not in MISMATCH]
 
 
 def figures(run_folder):
-    """Every `name = value` line of every log in a run folder, in order."""
+    """Every `name = value` line of every log in a run folder, in order, as printed."""
     found = []
     for log in sorted(run_folder.rglob("*.log")):
         for line in log.read_text(errors="replace").splitlines():
-            matched = FIGURE.match(line.strip())
+            matched = bench.FIGURE.match(line.strip())
             if matched:
                 found.append(f"{matched.group(1)} = {matched.group(2)}")
     return found

@@ -533,8 +533,7 @@ def characterise(env, workers=2, beside=None):
     calls = [(phase_table, (env, code, workers)), (counter.frequency, (neighbour(code),))]
     if beside is not None:
         calls.append((beside, (env, code)))
-    table, _, *alongside = spice.side_by_side(calls)
-    alongside = alongside[0] if alongside else None
+    table, _, alongside = (spice.side_by_side(calls) + [None])[:3]
     inl, dnl, spacing = table_figures(table["phases"])
     lower, higher = sorted((code, neighbour(code)))
     step_pct = 100 * (counter.frequency(higher) / counter.frequency(lower) - 1)
