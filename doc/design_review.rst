@@ -267,7 +267,7 @@ between them, and the change to the clocking that followed was read again by ari
      - Hand-written flip-flops and trim selects, a one-slicer mismatch deck, the tracking ring in its
        own bench; KLU for the lane's segments, two segments with the edge words checked in them,
        the model built beside the block runs, and the other benches at a lower priority than the lane.
-     - The lane bench prints ``cpu_s_per_bit``: 1.11 at tt in the clean-clone CI run (schematic),
-       which took 21 minutes of wall time on 8 cores; the mismatch bench takes about 10 CPU
+     - The lane bench prints ``cpu_s_per_bit``: 1.11 at tt in the clean-clone CI run at commit 07ee02d
+       (schematic), which took 23 minutes of wall time on 8 cores; the mismatch bench takes about 10 CPU
        seconds a sample.
      - covered
