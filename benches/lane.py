@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import bench, lanemodel, laneparams, measure, ringchar, rotator, spice  # noqa: E402
+from surotor import bench, lanemodel, laneparams, measure, netlist, ringchar, rotator, spice  # noqa: E402
 from surotor.spice import children_cpu, side_by_side  # noqa: E402
 from model import stateye  # noqa: E402
 
@@ -210,11 +210,19 @@ def model_run(env):
     print(f"characterisation_and_build_cpu_s = {children_cpu() - started:.1f}")
 
     params = env["dir"] / "model.params"
-    laneparams.write(params, found, env["corner"])
-    run = lanemodel.evaluate(params, folder, seed=MODEL_SEED, binaries=binaries)
+    extracted = ring_extracted(env)
+    laneparams.write(params, found, env["corner"], extracted)
+    run = lanemodel.evaluate(params, folder, seed=MODEL_SEED, binaries=binaries, extracted=extracted)
     if run is not None:
-        run.update({"params": params, "folder": folder})
+        run.update({"params": params, "folder": folder, "extracted": extracted})
     return run
+
+
+def ring_extracted(env):
+    """Whether the cells simulated hold the ring core extracted from its layout, as a comment line too."""
+    extracted = netlist.holds_extracted(env["netlist"], "ring_core")
+    print(f"# ring_core simulated from its {'extracted layout' if extracted else 'schematic'}")
+    return extracted
 
 
 def lane_run(env, run):
@@ -228,7 +236,10 @@ def lane_run(env, run):
 
     print(f"lane_freq_code = {frequency}")
     print(f"lane_rotator_code = {code}")
-    print(f"bit_errors = {sum(segment['errors'] for segment in segments)}")
+    errors = sum(segment["errors"] for segment in segments)
+    print(f"bit_errors = {errors}")
+    if run["extracted"]:
+        print(f"bit_errors_extracted = {errors}")
     print(f"bits_checked = {sum(segment['compared'] for segment in segments)}")
     print(f"bits_simulated = {simulated}")
     print(f"edge_bit_errors = {sum(segment['edge_errors'] for segment in segments)}")
@@ -266,7 +277,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, laneparams.ParamsError, lanemodel.ModelError, ringchar.RingError, spice.SpiceError,
-            ValueError, OSError) as error:
+    except (LaneError, laneparams.ParamsError, lanemodel.ModelError, netlist.NetlistError, ringchar.RingError,
+            spice.SpiceError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,7 +14,7 @@ For code c with s = c div 8 and n = c mod 8, the share of the node that the code
 
 with t_p = 250 ps, the stage delay at 500 MHz. This is equation (10) of the paper, whose derivation puts the moved-to share in the numerator, so the phase runs from s t_p at n = 0 towards (s + 1) t_p as n approaches 8.
 
-Node s itself crosses late by equation (16), t_1 - t_p = K_from K_to / (K_from + K_to - K_from K_to) t_p, which is 16.7 ps at mid-code for Kmax = 0.25. The rotation phase of a node is the lock phase less its own crossing delay. Because each stage is differential, node s + 4 carries the same delay. INL is the peak-to-peak deviation of the rotation phase from c x LSB (LSB = 31.25 ps), with the offset removed and the slope fixed by the 64-code period, so no gain is fitted. The worst of the eight nodes is reported. Without residual all eight give the same figure.
+Node s itself crosses late by equation (16), t_1 - t_p = K_from K_to / (K_from + K_to - K_from K_to) t_p, which is 16.7 ps at mid-code for Kmax = 0.25 and 11.9 ps for the chosen Kmax = 0.18. The rotation phase of a node is the lock phase less its own crossing delay. Because each stage is differential, node s + 4 carries the same delay. INL is the peak-to-peak deviation of the rotation phase from c x LSB (LSB = 31.25 ps), with the offset removed and the slope fixed by the 64-code period, so no gain is fitted. The worst of the eight nodes is reported. Without residual all eight give the same figure.
 
 Frequency residual
 ------------------
@@ -91,22 +91,22 @@ The table below is the output of ``python3 model/budget.py`` (model). INL is in 
      40  0.114     3.8    0.28     0.62     0.88     2.04         -        -
 
 
-The choice rule takes the largest injection (smallest N1) whose INL is at most 1 LSB at zero residual and at most 2 LSB at the worst residual (1.25 % by default, ``--residual`` sets it), with a monotonic phase at both and a lock range of at least twice that residual.
+The choice rule takes the largest injection (smallest N1) whose INL is at most 1 LSB at zero residual and at most 2 LSB at the worst residual (1.25 % by default, ``--residual`` sets it), with a monotonic phase at both, a lock range of at least twice that residual, and node s at most 12 ps late at mid-code by equation (16). The last bound keeps 6 ps of the 18 ps spacing line for the residual, the mismatch and the ring's departure from single-pole stages: on the schematic ring with N1 = 2 the clocks read 1.10 to 1.14 times equation (16) at rotator code 4, and 18.21 ps at ff_1v26_m40c (bench ring_lock, the phase-spacing note of the ring core).
 
 =================================  ============
 Figure                             Value
 =================================  ============
-N1                                 2
-Kmax                               0.25
-lock range (Adler)                 8.4 %
-INL at zero residual               0.62 LSB
-INL at 1.25 % residual             0.79 LSB
-node s late at mid-code, eq. (16)  16.7 ps
+N1                                 14
+Kmax                               0.18
+lock range (Adler)                 6.0 %
+INL at zero residual               0.45 LSB
+INL at 1.25 % residual             0.62 LSB
+node s late at mid-code, eq. (16)  11.9 ps
 =================================  ============
 
-At 1.25 % every N1 in the sweep meets both INL limits, with 0.61 to 0.88 LSB, so the choice at the lower end of the sweep follows from the lock range and the ring's noise filtering, both widest there. The 1 LSB limit at zero residual binds nowhere, because INL there grows with Kmax only to 0.62 LSB. At 3.2 %, the residual that four bands left, the residual term bounded N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). At 5 % residual N1 = 2 still locks, with 3.24 LSB.
+At 1.25 % every N1 in the sweep meets both INL limits, with 0.61 to 0.88 LSB, so the choice follows from the spacing bound, which N1 = 13 misses with 12.2 ps. Without it the rule would take N1 = 2 for the widest lock range and noise filtering. The 1 LSB limit at zero residual binds nowhere, because INL there grows with Kmax only to 0.62 LSB. At 3.2 %, the residual that four bands left, the residual term bounded N1 from above (1.94 LSB at N1 = 8, 2.01 LSB at N1 = 9). At 5 % residual N1 = 2 still locks, with 3.24 LSB.
 
-The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring. At 1.25 % residual the model predicts 0.79 LSB, below the row's 1.5 LSB stretch.
+The model leaves out stage mismatch, layout and rise times. The specification's rotator INL row is measured on the extracted ring. At 1.25 % residual the model predicts 0.62 LSB, below the row's 1.5 LSB stretch.
 
 Phase spacing under mismatch
 ----------------------------

@@ -66,17 +66,19 @@ First review
      - minor
      - Phase spacing ignored equation (16) and the band residual.
      - Spacing budgeted at +-18 ps; the model takes the phases measured on the transistor ring.
-     - The model bench prints ``spacing_error_ps`` from the phase table measured on the schematic
-       ring at every corner and the bathtub takes the measured phases: 19.35 ps at tt in the
-       clean-clone CI run, above the 18 ps line.
-     - printed; spacing pending (``table_spacing``)
+     - The model bench prints ``spacing_error_ps`` from the phase table measured on the extracted
+       ring at every corner and the bathtub takes the measured phases: 16.33, 15.42 and 15.31 ps at
+       tt, ss and ff with N1 = 14 (``signoff sim`` of bench lane at each corner); it was 19.35 ps at
+       tt with N1 = 2.
+     - covered
    * - DR7
      - minor
      - INL rises with band residual, which the budget ignored.
      - The budget includes the residual when it picks N1.
      - ``python3 model/budget.py`` prints INL against residual; the model bench prints ``inl_lsb``
-       on the schematic ring at every corner; row rotator_inl waits for the extracted ring.
-     - budget and schematic covered; row pending
+       and, on the extracted ring, ``inl_extracted_lsb`` at every corner; row rotator_inl: 0.80 and
+       0.98 LSB at ss and ff (``signoff sim`` of bench lane).
+     - covered
    * - DR8
      - minor
      - One LSB per 8 ns tracks at most 0.24 UIpp at 10 MHz.
@@ -196,7 +198,9 @@ between them, and the change to the clocking that followed was read again by ari
      - A 6-bit binary-weighted frequency code, monotonic, steps of at most 1.25 %, span of at least
        1.6 to 1.
      - Bench ``ring_free`` at every corner and at -40 and 125 C: rows ring_pick_residual,
-       ring_code_step, ring_code_monotonic and ring_code_span.
+       ring_code_step, ring_code_monotonic and ring_code_span. On the extracted ring the bank's low
+       bits came out weak and the steps at the carries reached 1.326 % at ss and -40 C, mended by
+       larger units for bits 0 and 1 (1.243 %, span 1.6037 at ff and 125 C).
      - covered
    * - DR15
      - serious
@@ -209,9 +213,11 @@ between them, and the change to the clocking that followed was read again by ari
      - The lock test passed a ring with 79 ps of spacing error.
      - Locked means equal period, every phase stable and spacing within 18 ps, at n = 0 and n = 4.
      - Bench ``ring_lock``: rows ring_locked and ring_lock_spacing; the lane and model benches print
-       the worst spacing over all 64 codes. With the preamp cml2cmos the ring reads 16.83, 17.15 and
-       18.21 ps at tt, ss and ff, so ff misses by 0.21 ps on the ring's own nodes.
-     - open at ff; pending ``ring_lock_spacing`` and ``ring_locked``
+       the worst spacing over all 64 codes. With N1 = 2 and the preamp cml2cmos the ring read 18.21 ps
+       at ff. With N1 = 14 (Kmax = 0.18) and the ring core extracted, ring_lock reads 12.5 ps at ss
+       and -40 C and 13.95 ps at ff, 125 C and 1.14 V (``signoff sim``), and the rows hold at the
+       three corners in CI.
+     - covered
    * - DR17
      - serious
      - Benches picked the band from the supply, and a count at code 0 injected eight units.

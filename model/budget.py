@@ -20,6 +20,9 @@ WORST_RESIDUAL = 0.0125
 LOCK_MARGIN = 2.0
 INL_LIMIT_LSB = 1.0
 INL_RESIDUAL_LIMIT_LSB = 2.0
+# equation (16) at the weakest code, held 6 ps inside the 18 ps spacing line: the schematic ring's
+# nodes sat about 5 ps beyond it at N1 = 2, and the residual and mismatch take the rest
+SPACING_LATE_LIMIT = 12e-12
 
 
 class NoLock(ValueError):
@@ -132,8 +135,10 @@ def budget_point(n1, residual):
     return max(inl for inl, _ in figures), all(flag for _, flag in figures)
 
 
-def meets(n1, worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN):
+def meets(n1, worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN, spacing_limit=SPACING_LATE_LIMIT):
     if lock_range(n1) < margin * worst_residual:
+        return False
+    if spacing_limit is not None and pair_stage_late(n1) > spacing_limit:
         return False
     inl_zero, monotonic_zero = budget_point(n1, 0.0)
     inl_worst, monotonic_worst = budget_point(n1, worst_residual)
@@ -145,12 +150,12 @@ def meets(n1, worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN):
     )
 
 
-def choose_n1(worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN):
+def choose_n1(worst_residual=WORST_RESIDUAL, margin=LOCK_MARGIN, spacing_limit=SPACING_LATE_LIMIT):
     for n1 in N1_SWEEP:
-        if meets(n1, worst_residual, margin):
+        if meets(n1, worst_residual, margin, spacing_limit):
             return n1
     raise ValueError(
-        f"no N1 in {N1_SWEEP.start}..{N1_SWEEP.stop - 1} meets the INL limits with a lock range "
+        f"no N1 in {N1_SWEEP.start}..{N1_SWEEP.stop - 1} meets the INL and spacing limits with a lock range "
         f"of {margin} x {worst_residual}"
     )
 

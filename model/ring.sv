@@ -231,8 +231,14 @@ module ring
 
     function automatic void control(logic [1:0] band_now, logic [3:0] fine_now, logic [31:0] inj_now);
         automatic int code = decode(inj_now);
+        automatic int previous = frequency_code;
         move_state($realtime);
         frequency_code = int'({band_now, fine_now});
+
+        // the bank scales the free ring's spacing at once; under injection it then settles from there,
+        // so a code set together with the injection cannot leave a spacing of the old, slower ring
+        for (int m = 0; m < CLOCKS; m++)
+            spacing_ps[m] *= free_period(frequency_code) / free_period(previous);
         in_range = free_mhz[frequency_code] >= 500.0 * (1.0 - lock_range)
                    && free_mhz[frequency_code] <= 500.0 * (1.0 + lock_range);
         injecting = code >= 0;

@@ -3,8 +3,9 @@
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ckref vdd vss
 
 xreplica refp refn injp injn irep vdd vss replica
-cwireinjp injp vss 20f
-cwireinjn injn vss 20f
+* replica to the ring's edge, about 50 um; the lines across the ring are in its layout
+cwireinjp injp vss 10f
+cwireinjn injn vss 10f
 
 xring o0p o0n o1p o1n o2p o2n o3p o3n injp injn
 + t0i t0pa t0pc t0na t0nc t1i t1pa t1pc t1na t1nc t2i t2pa t2pc t2na t2nc t3i t3pa t3pc t3na t3nc
@@ -36,15 +37,15 @@ cwiret3pc t3pc vss 10f
 cwiret3na t3na vss 10f
 cwiret3nc t3nc vss 10f
 
-* ring nodes, with about 5 fF of the bank's own routing
-cwireo0p o0p vss 15f
-cwireo0n o0n vss 15f
-cwireo1p o1p vss 15f
-cwireo1n o1n vss 15f
-cwireo2p o2p vss 15f
-cwireo2n o2n vss 15f
-cwireo3p o3p vss 15f
-cwireo3n o3n vss 15f
+* ring nodes to the buffers, about 50 um; the bank's own routing is in the ring's layout
+cwireo0p o0p vss 10f
+cwireo0n o0n vss 10f
+cwireo1p o1p vss 10f
+cwireo1n o1n vss 10f
+cwireo2p o2p vss 10f
+cwireo2n o2n vss 10f
+cwireo3p o3p vss 10f
+cwireo3n o3n vss 10f
 
 * one buffer a phase, each ring node loaded by two
 xbuffer0 o0p o0n ck0 vdd vss cml2cmos

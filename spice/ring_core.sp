@@ -26,35 +26,37 @@ xload0n vdd o0n vss rppd w=1u l=3.3u
 
 * pairs at 1.2 um for each 10 uA of tail current
 * l = 0.3 um has a lower threshold than the minimum length and lifts the tails at ss
-* internal, n1 = 2 units
-xi0p o0n o3n t0i vss sg13_lv_nmos w=3.75u l=0.3u
-xi0n o0p o3p t0i vss sg13_lv_nmos w=3.75u l=0.3u
+* internal, n1 = 14 units, fingers on the 10 nm grid that keeps their gate lines on grid
+xi0p o0n o3n t0i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xi0n o0p o3p t0i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
 * + injector, 8 units at most
-xpa0p o0n injp t0pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpa0n o0p injn t0pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-* + complement, 15 units at code 0
-xpc0p o0n o3n t0pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xpc0n o0p o3p t0pc vss sg13_lv_nmos w=28u l=0.3u ng=4
+xpa0p o0n injp t0pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpa0n o0p injn t0pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+* + complement, 15 units at code 0, its fingers on the 5 nm grid
+xpc0p o0n o3n t0pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xpc0n o0p o3p t0pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 * - injector, 8 units at most
-xna0p o0n injn t0na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xna0n o0p injp t0na vss sg13_lv_nmos w=15u l=0.3u ng=4
+xna0p o0n injn t0na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xna0n o0p injp t0na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 * - complement, 15 units at code 0
-xnc0p o0n o3n t0nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xnc0n o0p o3p t0nc vss sg13_lv_nmos w=28u l=0.3u ng=4
+xnc0p o0n o3n t0nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xnc0n o0p o3p t0nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 
 * fixed load
-* 148 fF, with the bank's switches and wiring it puts code 63 near 505 MHz at ss and 125 C
-xfix0p o0p vss cap_cmim w=9.89u l=9.89u
-xfix0n o0n vss cap_cmim w=9.89u l=9.89u
+* 104 fF: the 148 fF that put code 63 near 505 MHz at ss and 125 C with 5 fF of wiring a node,
+* less the 44 fF by which the drawn ring's extracted wiring on each node exceeds those 5 fF
+xfix0p o0p vss cap_cmim w=8.29u l=8.29u
+xfix0n o0n vss cap_cmim w=8.29u l=8.29u
 
 * frequency bank
 * bit k switches 2^k units in while it is low: fine0..fine3 are bits 0..3, band0 and band1 bits 4 and 5
 * a unit of 4.8 fF spans the code at least 1.6 to 1 at ff and 125 C with steps under 1.25 % at ss and -40 C
 * switches of 0.42 um a unit, about 1 um for each 11 fF, keep their rc under 10 ps
 * m scales each capacitor with its switch, so the weights stay binary
-xcap0o0p o0p sw0o0p cap_cmim w=1.73u l=1.73u m=1
+* bits 0 and 1 have 4 % and 2 % larger units, for the larger share of wiring on their small bottom plates
+xcap0o0p o0p sw0o0p cap_cmim w=1.765u l=1.765u m=1
 xsw0o0p sw0o0p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o0p o0p sw1o0p cap_cmim w=1.73u l=1.73u m=2
+xcap1o0p o0p sw1o0p cap_cmim w=1.745u l=1.745u m=2
 xsw1o0p sw1o0p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o0p o0p sw2o0p cap_cmim w=1.73u l=1.73u m=4
 xsw2o0p sw2o0p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -64,9 +66,9 @@ xcap4o0p o0p sw4o0p cap_cmim w=1.73u l=1.73u m=16
 xsw4o0p sw4o0p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
 xcap5o0p o0p sw5o0p cap_cmim w=1.73u l=1.73u m=32
 xsw5o0p sw5o0p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
-xcap0o0n o0n sw0o0n cap_cmim w=1.73u l=1.73u m=1
+xcap0o0n o0n sw0o0n cap_cmim w=1.765u l=1.765u m=1
 xsw0o0n sw0o0n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o0n o0n sw1o0n cap_cmim w=1.73u l=1.73u m=2
+xcap1o0n o0n sw1o0n cap_cmim w=1.745u l=1.745u m=2
 xsw1o0n sw1o0n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o0n o0n sw2o0n cap_cmim w=1.73u l=1.73u m=4
 xsw2o0n sw2o0n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -80,21 +82,21 @@ xsw5o0n sw5o0n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 * stage 1, sized as stage 0
 xload1p vdd o1p vss rppd w=1u l=3.3u
 xload1n vdd o1n vss rppd w=1u l=3.3u
-xi1p o1n o0p t1i vss sg13_lv_nmos w=3.75u l=0.3u
-xi1n o1p o0n t1i vss sg13_lv_nmos w=3.75u l=0.3u
-xpa1p o1n injp t1pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpa1n o1p injn t1pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpc1p o1n o0p t1pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xpc1n o1p o0n t1pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xna1p o1n injn t1na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xna1n o1p injp t1na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xnc1p o1n o0p t1nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xnc1n o1p o0n t1nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix1p o1p vss cap_cmim w=9.89u l=9.89u
-xfix1n o1n vss cap_cmim w=9.89u l=9.89u
-xcap0o1p o1p sw0o1p cap_cmim w=1.73u l=1.73u m=1
+xi1p o1n o0p t1i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xi1n o1p o0n t1i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xpa1p o1n injp t1pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpa1n o1p injn t1pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpc1p o1n o0p t1pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xpc1n o1p o0n t1pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xna1p o1n injn t1na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xna1n o1p injp t1na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xnc1p o1n o0p t1nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xnc1n o1p o0n t1nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xfix1p o1p vss cap_cmim w=8.29u l=8.29u
+xfix1n o1n vss cap_cmim w=8.29u l=8.29u
+xcap0o1p o1p sw0o1p cap_cmim w=1.765u l=1.765u m=1
 xsw0o1p sw0o1p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o1p o1p sw1o1p cap_cmim w=1.73u l=1.73u m=2
+xcap1o1p o1p sw1o1p cap_cmim w=1.745u l=1.745u m=2
 xsw1o1p sw1o1p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o1p o1p sw2o1p cap_cmim w=1.73u l=1.73u m=4
 xsw2o1p sw2o1p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -104,9 +106,9 @@ xcap4o1p o1p sw4o1p cap_cmim w=1.73u l=1.73u m=16
 xsw4o1p sw4o1p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
 xcap5o1p o1p sw5o1p cap_cmim w=1.73u l=1.73u m=32
 xsw5o1p sw5o1p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
-xcap0o1n o1n sw0o1n cap_cmim w=1.73u l=1.73u m=1
+xcap0o1n o1n sw0o1n cap_cmim w=1.765u l=1.765u m=1
 xsw0o1n sw0o1n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o1n o1n sw1o1n cap_cmim w=1.73u l=1.73u m=2
+xcap1o1n o1n sw1o1n cap_cmim w=1.745u l=1.745u m=2
 xsw1o1n sw1o1n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o1n o1n sw2o1n cap_cmim w=1.73u l=1.73u m=4
 xsw2o1n sw2o1n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -120,21 +122,21 @@ xsw5o1n sw5o1n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 * stage 2, sized as stage 0
 xload2p vdd o2p vss rppd w=1u l=3.3u
 xload2n vdd o2n vss rppd w=1u l=3.3u
-xi2p o2n o1p t2i vss sg13_lv_nmos w=3.75u l=0.3u
-xi2n o2p o1n t2i vss sg13_lv_nmos w=3.75u l=0.3u
-xpa2p o2n injp t2pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpa2n o2p injn t2pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpc2p o2n o1p t2pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xpc2n o2p o1n t2pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xna2p o2n injn t2na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xna2n o2p injp t2na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xnc2p o2n o1p t2nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xnc2n o2p o1n t2nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix2p o2p vss cap_cmim w=9.89u l=9.89u
-xfix2n o2n vss cap_cmim w=9.89u l=9.89u
-xcap0o2p o2p sw0o2p cap_cmim w=1.73u l=1.73u m=1
+xi2p o2n o1p t2i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xi2n o2p o1n t2i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xpa2p o2n injp t2pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpa2n o2p injn t2pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpc2p o2n o1p t2pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xpc2n o2p o1n t2pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xna2p o2n injn t2na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xna2n o2p injp t2na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xnc2p o2n o1p t2nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xnc2n o2p o1n t2nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xfix2p o2p vss cap_cmim w=8.29u l=8.29u
+xfix2n o2n vss cap_cmim w=8.29u l=8.29u
+xcap0o2p o2p sw0o2p cap_cmim w=1.765u l=1.765u m=1
 xsw0o2p sw0o2p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o2p o2p sw1o2p cap_cmim w=1.73u l=1.73u m=2
+xcap1o2p o2p sw1o2p cap_cmim w=1.745u l=1.745u m=2
 xsw1o2p sw1o2p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o2p o2p sw2o2p cap_cmim w=1.73u l=1.73u m=4
 xsw2o2p sw2o2p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -144,9 +146,9 @@ xcap4o2p o2p sw4o2p cap_cmim w=1.73u l=1.73u m=16
 xsw4o2p sw4o2p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
 xcap5o2p o2p sw5o2p cap_cmim w=1.73u l=1.73u m=32
 xsw5o2p sw5o2p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
-xcap0o2n o2n sw0o2n cap_cmim w=1.73u l=1.73u m=1
+xcap0o2n o2n sw0o2n cap_cmim w=1.765u l=1.765u m=1
 xsw0o2n sw0o2n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o2n o2n sw1o2n cap_cmim w=1.73u l=1.73u m=2
+xcap1o2n o2n sw1o2n cap_cmim w=1.745u l=1.745u m=2
 xsw1o2n sw1o2n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o2n o2n sw2o2n cap_cmim w=1.73u l=1.73u m=4
 xsw2o2n sw2o2n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -160,21 +162,21 @@ xsw5o2n sw5o2n band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
 * stage 3, sized as stage 0
 xload3p vdd o3p vss rppd w=1u l=3.3u
 xload3n vdd o3n vss rppd w=1u l=3.3u
-xi3p o3n o2p t3i vss sg13_lv_nmos w=3.75u l=0.3u
-xi3n o3p o2n t3i vss sg13_lv_nmos w=3.75u l=0.3u
-xpa3p o3n injp t3pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpa3n o3p injn t3pa vss sg13_lv_nmos w=15u l=0.3u ng=4
-xpc3p o3n o2p t3pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xpc3n o3p o2n t3pc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xna3p o3n injn t3na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xna3n o3p injp t3na vss sg13_lv_nmos w=15u l=0.3u ng=4
-xnc3p o3n o2p t3nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xnc3n o3p o2n t3nc vss sg13_lv_nmos w=28u l=0.3u ng=4
-xfix3p o3p vss cap_cmim w=9.89u l=9.89u
-xfix3n o3n vss cap_cmim w=9.89u l=9.89u
-xcap0o3p o3p sw0o3p cap_cmim w=1.73u l=1.73u m=1
+xi3p o3n o2p t3i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xi3n o3p o2n t3i vss sg13_lv_nmos w=18.88u l=0.3u ng=4
+xpa3p o3n injp t3pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpa3n o3p injn t3pa vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xpc3p o3n o2p t3pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xpc3n o3p o2n t3pc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xna3p o3n injn t3na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xna3n o3p injp t3na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
+xnc3p o3n o2p t3nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xnc3n o3p o2n t3nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xfix3p o3p vss cap_cmim w=8.29u l=8.29u
+xfix3n o3n vss cap_cmim w=8.29u l=8.29u
+xcap0o3p o3p sw0o3p cap_cmim w=1.765u l=1.765u m=1
 xsw0o3p sw0o3p fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o3p o3p sw1o3p cap_cmim w=1.73u l=1.73u m=2
+xcap1o3p o3p sw1o3p cap_cmim w=1.745u l=1.745u m=2
 xsw1o3p sw1o3p fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o3p o3p sw2o3p cap_cmim w=1.73u l=1.73u m=4
 xsw2o3p sw2o3p fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4
@@ -184,9 +186,9 @@ xcap4o3p o3p sw4o3p cap_cmim w=1.73u l=1.73u m=16
 xsw4o3p sw4o3p band0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=16
 xcap5o3p o3p sw5o3p cap_cmim w=1.73u l=1.73u m=32
 xsw5o3p sw5o3p band1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=32
-xcap0o3n o3n sw0o3n cap_cmim w=1.73u l=1.73u m=1
+xcap0o3n o3n sw0o3n cap_cmim w=1.765u l=1.765u m=1
 xsw0o3n sw0o3n fine0b vss vss sg13_lv_nmos w=0.42u l=0.13u m=1
-xcap1o3n o3n sw1o3n cap_cmim w=1.73u l=1.73u m=2
+xcap1o3n o3n sw1o3n cap_cmim w=1.745u l=1.745u m=2
 xsw1o3n sw1o3n fine1b vss vss sg13_lv_nmos w=0.42u l=0.13u m=2
 xcap2o3n o3n sw2o3n cap_cmim w=1.73u l=1.73u m=4
 xsw2o3n sw2o3n fine2b vss vss sg13_lv_nmos w=0.42u l=0.13u m=4

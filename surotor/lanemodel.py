@@ -409,11 +409,12 @@ def table_figures(params):
     return float(np.max(np.abs(gaps))), float(inl)
 
 
-def evaluate(params, folder, seed=1, rate=None, say=print, binaries=None):
+def evaluate(params, folder, seed=1, rate=None, say=print, binaries=None, extracted=False):
     """Every model figure of one parameter file: training, codes, DR5 and DR12 figures, eye, INL, bathtub, jitter tolerance.
 
     Figures go to say() as `name = number` lines; the trained run and the eye run are returned, or None
-    when a training ends without PRBS lock. binaries, from build(), saves the build here.
+    when a training ends without PRBS lock. binaries, from build(), saves the build here. extracted says
+    that the parameters come from the ring core extracted from its layout, so the INL is printed as such too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -465,6 +466,8 @@ def evaluate(params, folder, seed=1, rate=None, say=print, binaries=None):
     spacing, inl = table_figures(read_params(params))
     say(f"spacing_error_ps = {spacing:.2f}")
     say(f"inl_lsb = {inl:.3f}")
+    if extracted:
+        say(f"inl_extracted_lsb = {inl:.3f}")
     say(f"# heye_ui: {stateye.CAVEAT}")
     say(f"heye_ui = {horizontal_eye(params, trained, found):.4f}")
 

@@ -39,8 +39,9 @@ SPREAD = (63, 48, 32, 16, 0)
 
 # locked runs, in reference cycles, with every code step just after a reference edge
 ACQUIRE_CYCLES = 12
-DWELL_CYCLES = 3
-LONG_CYCLES = 6
+# the ring settles with a time constant near 2.5 ns at Kmax = 0.18, so a code is read 5.9 ns after its step
+DWELL_CYCLES = 4
+LONG_CYCLES = 8
 STEP_DELAY = 0.1e-9
 STABLE_PS = 5.0
 SPACING_LIMIT_PS = 18.0
@@ -420,9 +421,8 @@ def table_runs(frequency):
 def phase_table(env, frequency, workers=2):
     """Phases of ck0..ck7 at every rotator code, lock at n = 0 and n = 4, settling and the frequency-step shift.
 
-    A code's phase is read at the second reference edge after the one-code step into it, 3.9 ns
-    after the step, which leaves it a few ps short of its settled value (about 5 ps at tt against
-    a run held five cycles a code).
+    A code's phase is read at the third reference edge after the one-code step into it, 5.9 ns
+    after the step, which leaves it a few ps short of its settled value.
     """
     first, second = table_runs(frequency)
     runs = spice.side_by_side([(locked_run, (env, "table0", first)), (locked_run, (env, "table1", second))], workers)

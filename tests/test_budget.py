@@ -118,11 +118,25 @@ def test_choice_meets_limits():
 
 
 def test_larger_residual_bounds_n1():
-    n1 = choose_n1(worst_residual=0.032)
+    n1 = choose_n1(worst_residual=0.032, spacing_limit=None)
     assert n1 == 2
     assert budget_point(n1, 0.032)[0] <= 2.0
-    assert not budget.meets(n1 + 10, worst_residual=0.032)
-    assert budget.meets(n1 + 10, worst_residual=0.0125)
+    assert not budget.meets(n1 + 10, worst_residual=0.032, spacing_limit=None)
+    assert budget.meets(n1 + 10, worst_residual=0.0125, spacing_limit=None)
+
+
+def test_spacing_limit_sets_the_weakest_injection():
+    n1 = choose_n1()
+    assert n1 == 14
+    assert budget.pair_stage_late(n1) <= budget.SPACING_LATE_LIMIT < budget.pair_stage_late(n1 - 1)
+    assert kmax(n1) == pytest.approx(8 / 44)
+    assert choose_n1(spacing_limit=None) == 2
+    assert budget.pair_stage_late(2) == pytest.approx(16.67e-12, abs=0.01e-12)
+
+
+def test_residual_and_spacing_together_have_no_choice():
+    with pytest.raises(ValueError):
+        choose_n1(worst_residual=0.032)
 
 
 def test_choice_fails_when_no_lock_range_suffices():

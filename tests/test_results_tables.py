@@ -114,3 +114,29 @@ def test_readme_block_is_replaced_between_markers():
 def test_readme_without_markers_fails():
     with pytest.raises(tables.ResultsError):
         tables.replace_block("no markers here\n", "block")
+
+
+def write_ring_logs(run, bench, said):
+    for corner, words in zip(tables.CORNERS, said):
+        write_log(run, bench, corner, f"a = 1\n# ring_core simulated from its {words}\n")
+
+
+def test_ring_netlist_read_from_the_logs(tmp_path):
+    write_ring_logs(tmp_path, "lane", ["extracted layout"] * 3)
+    assert tables.ring_netlist(tmp_path, "lane") == "ring core extracted, every other block schematic"
+    write_ring_logs(tmp_path, "model", ["schematic"] * 3)
+    assert tables.ring_netlist(tmp_path, "model") == "schematic"
+
+
+@pytest.mark.parametrize("said", [["extracted layout", "schematic", "extracted layout"], ["drawn", "drawn", "drawn"]])
+def test_ring_netlist_that_differs_or_is_unknown_fails(tmp_path, said):
+    write_ring_logs(tmp_path, "lane", said)
+    with pytest.raises(tables.ResultsError):
+        tables.ring_netlist(tmp_path, "lane")
+
+
+def test_ring_netlist_missing_fails(tmp_path):
+    for corner in tables.CORNERS:
+        write_log(tmp_path, "lane", corner, "a = 1\n")
+    with pytest.raises(tables.ResultsError):
+        tables.ring_netlist(tmp_path, "lane")

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from surotor import bench, freqpick, netlist, ringchar, spice  # noqa: E402
+
+# the clock path around the ring, from the schematics where the run's cells do not bring them
+NEIGHBOURS = ("bias", "replica", "ring_dac", "cml2cmos")
+
+
+def with_neighbours(env):
+    """The run's cells, with every neighbour of the ring that they lack included from its schematic."""
+    text = env["netlist"].read_text(errors="replace")
+    lines = [f".include {env['netlist']}"]
+    for name in NEIGHBOURS:
+        try:
+            netlist.subckt_lines(text, name)
+        except netlist.NetlistError:
+            lines.append(f".include {ROOT / 'spice' / name}.sp")
+    cells = env["dir"] / "cells.sp"
+    cells.write_text("\n".join(lines) + "\n")
+    return dict(env, netlist=cells)
+
+
+def main():
+    env = bench.environment()
+    bench.yield_to_lane("ring_pick")
+    extracted = netlist.holds_extracted(env["netlist"], "ring_core")
+    print(f"# ring_core simulated from its {'extracted layout' if extracted else 'schematic'}")
+    started = spice.children_cpu()
+
+    counter = ringchar.Counter(with_neighbours(env))
+    code, counts = freqpick.pick(counter)
+    for counted in sorted(counts):
+        print(f"f{counted}_mhz = {counter.frequencies[counted] / 1e6:.3f}")
+    print(f"freq_code = {code}")
+    print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[code]):.3f}")
+    print(f"pick_residual_pct = {abs(freqpick.residual_pct(counts[code])):.3f}")
+    print(f"cpu_s = {spice.children_cpu() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (netlist.NetlistError, ringchar.RingError, spice.SpiceError, ValueError, OSError) as error:
+        print(f"ring_pick: {error}", file=sys.stderr)
+        sys.exit(1)
