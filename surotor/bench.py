@@ -22,7 +22,7 @@ def environment():
 
 # scheduling niceness of each command bench's simulations: the transistor lane is the longest run of a
 # sign-off, so the others yield to it and fill the cores that it leaves
-PRIORITY = {"lane": 0, "model": 3, "ring_free": 6, "ring_lock": 6, "ring_pick": 6, "trim_order": 6}
+PRIORITY = {"lane": 0, "model": 3, "ring_free": 6, "ring_lock": 6, "ring_pick": 3, "trim_order": 6}
 
 
 def yield_to_lane(name):

@@ -1,0 +1,14 @@
+Lane CPU time with the extracted ring core
+==========================================
+
+With the ring core drawn, the lane bench run with ``signoff sim`` at each corner printed 2.77, 2.64 and 3.13 CPU seconds a simulated bit at tt, ss and ff, against 1.11, 1.05 and 1.23 in the clean-clone CI run at commit 07ee02d, and the model bench's block runs took about three times their CPU seconds of that run.
+
+Cause
+-----
+
+Magic's netlist of the ring core holds 1236 devices, since every finger of a multi-finger device and every bank unit is a device of its own, and the clock path with it took about twice the time of the schematic's. Joined into one instance for each set of parallel fingers (``make extract``), it holds 167, and the extraction is then not the cause of the rest. A 25 ns cut of the lane's first segment at ff, run on one thread on the machine of these runs, took 162.6 CPU seconds with the joined extracted ring, 208.7 with the present schematic ring and 184.4 with the schematic ring of commit ee3a1a3, so the extracted ring costs no more than the schematic on this machine. The cut with the ring of commit ee3a1a3 costs 3.7 CPU seconds a simulated bit with its operating point included, where the CI run at 07ee02d, on another machine, averaged 1.23 over whole segments of the same lane, so most of the rise comes from the machine and not from the design.
+
+Fix
+---
+
+The benches simulate the joined netlist (``python3 -m surotor.netlist``), which keeps every wiring capacitor and the summed junction areas of each device. The CPU figures of the datasheet name the run that made them.
