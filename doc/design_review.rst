@@ -67,9 +67,9 @@ First review
      - Phase spacing ignored equation (16) and the band residual.
      - Spacing budgeted at +-18 ps; the model takes the phases measured on the transistor ring.
      - The model bench prints ``spacing_error_ps`` from the phase table measured on the extracted
-       ring at every corner and the bathtub takes the measured phases: 16.33, 15.42 and 15.31 ps at
-       tt, ss and ff with N1 = 14 (``signoff sim`` of bench lane at each corner); it was 19.35 ps at
-       tt with N1 = 2.
+       ring at every corner and the bathtub takes the measured phases: 16.33, 15.42 and 15.29 ps at
+       tt, ss and ff with N1 = 14 in the clean-clone CI run at 643ce5e; it was 19.35 ps at tt with
+       N1 = 2.
      - covered
    * - DR7
      - minor
@@ -77,7 +77,7 @@ First review
      - The budget includes the residual when it picks N1.
      - ``python3 model/budget.py`` prints INL against residual; the model bench prints ``inl_lsb``
        and, on the extracted ring, ``inl_extracted_lsb`` at every corner; row rotator_inl: 0.80 and
-       0.98 LSB at ss and ff (``signoff sim`` of bench lane).
+       0.98 LSB at ss and ff in the clean-clone CI run at 643ce5e.
      - covered
    * - DR8
      - minor
@@ -214,9 +214,9 @@ between them, and the change to the clocking that followed was read again by ari
      - Locked means equal period, every phase stable and spacing within 18 ps, at n = 0 and n = 4.
      - Bench ``ring_lock``: rows ring_locked and ring_lock_spacing; the lane and model benches print
        the worst spacing over all 64 codes. With N1 = 2 and the preamp cml2cmos the ring read 18.21 ps
-       at ff. With N1 = 14 (Kmax = 0.18) and the ring core extracted, ring_lock reads 12.5 ps at ss
-       and -40 C and 13.95 ps at ff, 125 C and 1.14 V (``signoff sim``), and the rows hold at the
-       three corners in CI.
+       at ff. With N1 = 14 (Kmax = 0.18) and the ring core extracted, ring_lock reads 13.70, 14.89
+       and 14.10 ps at tt, ss and ff in the clean-clone CI run at 643ce5e, and 12.5 ps at ss and
+       -40 C and 13.95 ps at ff, 125 C and 1.14 V (``signoff sim``).
      - covered
    * - DR17
      - serious
