@@ -14,3 +14,5 @@ Fix
 The benches simulate the joined netlist (``python3 -m surotor.netlist``), which keeps every wiring capacitor and the summed junction areas of each device. The CPU figures of the datasheet name the run that made them.
 
 The clean-clone CI run at commit 643ce5e on the same machine printed 2.70, 2.56 and 3.06 CPU seconds a simulated bit at tt, ss and ff and took 67 minutes of wall time on 8 cores, with the lane's segments starting 20 minutes in. The niced ring benches and the ring pick, which waited for cores behind the lanes, ran out of their 15-minute time-outs in an earlier run and now have 45 to 60 minutes. CI misses its 30-minute aim on this machine.
+
+Magic's netlist as extracted, before the fingers were joined, also stopped ring_free at ff_1v26_m40c run at 125 C with "Timestep too small" at a frequency-code step 80 ns into its first survey run (trouble at the band1 source). The same deck ran through with the joined netlist, and with 500 ohm in series with every control source, so it was not the joining alone that mattered; the cause was not found, and the benches simulate the joined netlist.
