@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from surotor import lanemodel  # noqa: E402
+from surotor import freqpick, lanemodel  # noqa: E402
 
 RTL = ROOT / "rtl"
 LOGIC_TESTS = ROOT / "tests" / "logic"
@@ -28,6 +28,9 @@ BAD_TRIM = 40.0
 
 # every ring frequency is scaled to at most this fraction of the reference, outside any lock range
 RING_OUT_FRACTION = 0.8
+
+# the free ring at the picked code this fraction fast, for the case with injection stuck off
+STUCK_OFF_OFFSET = 0.001
 
 
 class BenchError(Exception):
@@ -63,6 +66,27 @@ def single(values, key):
     return values[key][0]
 
 
+def pick_of(frequencies):
+    """Code that surotor/freqpick.py picks for a ring table in MHz, and how many codes it counts."""
+    code, counts = freqpick.pick(lambda trial: freqpick.count_of(frequencies[trial] * 1e6))
+    return code, len(counts)
+
+
+def pick_args(frequencies):
+    code, windows = pick_of(frequencies)
+    return [f"+pick_code={code}", f"+pick_windows={windows}"]
+
+
+def stuck_off_table(frequencies):
+    """The table scaled so that the free ring at the code the pick lands on runs STUCK_OFF_OFFSET fast."""
+    code, _ = pick_of(frequencies)
+    scale = 500.0 * (1.0 + STUCK_OFF_OFFSET) / frequencies[code]
+    scaled = [frequency * scale for frequency in frequencies]
+    if pick_of(scaled)[0] != code:
+        raise BenchError(f"the pick leaves code {code} once the ring is {STUCK_OFF_OFFSET:.1%} fast there")
+    return scaled
+
+
 def cases(params_path, work):
     """Name, parameter file and plusargs of every case."""
     values = read_params(params_path)
@@ -83,15 +107,25 @@ def cases(params_path, work):
     slow_path = work / "ring_out.params"
     write_params(slow_ring, slow_path)
 
-    normal = ["+tx_ppm=200", "+prbs=7"]
+    stuck_ring = dict(values)
+    stuck_ring["ring_free_mhz"] = stuck_off_table(values["ring_free_mhz"])
+    stuck_path = work / "stuck_off.params"
+    write_params(stuck_ring, stuck_path)
+
+    pick = pick_args(values["ring_free_mhz"])
+    normal = ["+tx_ppm=200", "+prbs=7"] + pick
     return [
         ("prbs7", params_path, normal),
-        ("prbs31", params_path, ["+tx_ppm=200", "+prbs=31"]),
+        ("prbs31", params_path, ["+tx_ppm=200", "+prbs=31"] + pick),
         ("cal_fail", params_path, normal + [bad, f"+bad_slicer={BAD_SLICER}"]),
         ("cal_sending", params_path, normal + sending + [f"+trim_step_mv={step}", f"+frontend_offset_mv={frontend}"]),
-        ("ring_out", slow_path, normal),
+        ("ring_out", slow_path, ["+tx_ppm=200", "+prbs=7"] + pick_args(slow_ring["ring_free_mhz"])),
         ("override_sweep", params_path, normal),
         ("silent", params_path, normal + ["+silent=1"]),
+        ("restart", params_path, normal),
+        ("dead_input", params_path, normal),
+        ("stuck_off", stuck_path, ["+tx_ppm=200", "+prbs=7", "+injection_stuck_off=1"]
+         + pick_args(stuck_ring["ring_free_mhz"])),
     ]
 
 
@@ -242,6 +276,9 @@ def main(argv=None):
             train = figure(result.stdout, "train_us")
             if train is not None:
                 print(f"train_us = {train:.3f}")
+            gain = figure(result.stdout, "turn_gain")
+            if gain is not None:
+                print(f"turn_gain = {gain:.0f}")
             fastest = figure(result.stdout, "clk125_max_mhz")
             if fastest is not None:
                 print(f"clk125_max_mhz = {fastest:.3f}")

@@ -9,7 +9,7 @@ Lane control logic
    * - Module
      - Function
    * - lane_ctrl
-     - top, reset synchronisers, output registers of the core side
+     - top, reset synchronisers, synchronisers of the sequencer's levels into clk125, output registers of the core side
    * - apb_regs
      - APB registers and every crossing to and from pclk
    * - gearbox
@@ -17,7 +17,7 @@ Lane control logic
    * - freq_pick
      - clk125 counter and count window, binary search of the frequency code, lock-check counts
    * - train_seq
-     - training sequence, time-outs, injection enable, code override and the injection gates
+     - training sequence, time-outs, injection enable, code override and the injection gates, registered status
    * - offset_cal
      - trim search of the eight slicers with ``cal`` asserted
    * - cdr_filter
@@ -99,11 +99,61 @@ Clock domains
 
 Every reset is asserted asynchronously and released through a two-flop synchroniser in its own domain. Only the clk125 counter runs while the ring is free, so it is the one path that must close at 5 ns, because a trial code can set the free-running ring up to 1.6 times fast. The rest of the clk125 logic is in reset until the ring has passed its lock check.
 
-Single-bit levels cross through two flops. ``restart`` crosses from pclk to ref125 as a toggle. The override field crosses from pclk to ref125, and the status words from ref125 and from clk125 to pclk, through ``sync_bundle``, which reloads its source register only after the destination has taken the last word. The clk125 counter is read by ref125 only before and after a count window, while it stands still.
+Every single-bit level that enters logic of another domain passes two flops of the receiving clock, words cross by handshake, and every level that leaves a domain is a register output of that domain. The crossings are these.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Level
+     - From
+     - To
+     - Crossing
+   * - ``offset_start``, ``cdr_run``
+     - ref125 (train_seq registers)
+     - clk125 (offset_cal, cdr_filter)
+     - ``sync_bit`` in lane_ctrl, reset with the data side
+   * - ``locked``
+     - ref125 (registered from the state)
+     - clk125 (``rx_valid``)
+     - ``sync_bit``, then the output register
+   * - count window
+     - ref125
+     - clk125 counter
+     - ``sync_bit`` in freq_pick
+   * - ``offset_done``, ``cal_fail_any``, ``cdr_locked``, ``prbs_lock``
+     - clk125 registers (``cal_fail_any`` is the OR of the eight ``cal_fail`` bits, registered)
+     - ref125 (train_seq)
+     - ``sync_bit`` in train_seq
+   * - ``restart``
+     - pclk
+     - ref125
+     - toggle through ``sync_bit``
+   * - OVERRIDE
+     - pclk
+     - ref125
+     - ``sync_bundle``
+   * - CTRL.prbs31, CTRL.cdr_slow, CTRL.pattern
+     - pclk
+     - clk125
+     - ``sync_bit``
+   * - CDR_GAIN
+     - pclk
+     - clk125
+     - ``sync_bundle``
+   * - status words
+     - ref125 and clk125
+     - pclk
+     - ``sync_bundle``
+   * - ``data_run``, ``inj_enable``
+     - ref125 registers
+     - clk125 and clk250 resets
+     - asserted asynchronously, released through ``reset_sync``
+
+``sync_bundle`` reloads its source register only after the destination has taken the last word. A state change of several bits can pass through other codes for a moment, so ``locked`` and ``failed`` are registered from the state one ref125 cycle after it before they leave train_seq, and ``cal_fail_any`` is registered on clk125 before its synchroniser. The clk125 counter is read by ref125 only before and after a count window, while it stands still. The gearbox's clk250 to clk125 transfer is not a crossing of this kind, because both clocks come from the ring, and it is described below.
 
 The gearbox loads a 16-bit pair on the clk250 edges that fall between clk125's rising edges. A toggle on clk125, sampled on clk250, tells it which edges those are, so the pair reaches the clk125 register with a whole clk250 cycle of setup.
 
-``inj`` is formed after two registers, the CDR decoder's on clk125 and the override decoder's on ref125, by static gates: ``inj = inj_enable ? (override ? override_inj : decoded_inj) : 0``. The enable and the select are ref125 registers. ``inj`` is therefore 0 during every count of the frequency pick, whatever the CDR decoder holds, and the CDR decoder leaves reset when injection turns on.
+``inj`` is formed after two registers, the CDR decoder's on clk125 and the override decoder's on ref125, by static gates: ``inj = inj_enable ? (override ? override_inj : decoded_inj) : 0``. The enable and the select are ref125 registers. ``inj`` is therefore 0 during every count of the frequency pick, whatever the CDR decoder holds, and the CDR decoder leaves reset when injection turns on. The override decoder is fed the code that the next cycle will hold (OVERRIDE's code once training has ended and OVERRIDE is enabled, the sequencer's code otherwise), so the select and the decoded code change on the same ref125 edge and the rotator never sees a code other than the CDR's or the override's.
 
 Register map
 ------------
@@ -126,7 +176,7 @@ Register map
    * - 0x08
      - STATUS
      - ro
-     - [3:0] state, [6:4] cause, [8] locked, [9] failed, [10] cdr_locked, [11] prbs_lock, [23:16] cal_fail (bit k for trim field k)
+     - [3:0] state, [6:4] cause, [8] locked, [9] failed, [10] cdr_locked, [11] prbs_lock, [23:16] cal_fail (bit k for trim field k). ``locked`` and ``failed`` follow the state one ref125 cycle later.
    * - 0x0C
      - FREQ
      - ro
@@ -150,7 +200,7 @@ Register map
    * - 0x20
      - ERRORS
      - ro
-     - PRBS bit errors since the checker first locked, saturating
+     - PRBS bit errors since the checker first locked, saturating, each bit of a silent word counting as one
    * - 0x24
      - TRAIN_TIME
      - ro
@@ -159,13 +209,17 @@ Register map
      - CDR_GAIN
      - rw
      - [5:0] proportional (step in 1/32 LSB), [14:8] slew_step (in 1/32 LSB), [19:16] slew_run (agreeing votes before the slew step, 0 for never). The reset value is 0x2009.
+   * - 0x2C
+     - TURN_COUNT
+     - ro
+     - [11:0] count of the lock check with the rotator code turning
 
-The control fields reach their domains a few cycles after the write, and the three fields of CDR_GAIN reach the filter together. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped.
+The control fields reach their domains a few cycles after the write, and the three fields of CDR_GAIN reach the filter together. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped. A restart clears FREQ, LOCK_COUNT, TURN_COUNT, TRAIN_TIME and the cause at once and the data-side fields (CDR, TRIM_DATA, TRIM_EDGE, ERRORS, the status bits from clk125) with the data side's reset.
 
 Training sequence
 -----------------
 
-Training starts by itself when ``rst_n`` is released and again on a write of CTRL.restart. The sequencer runs on ref125 (8 ns). Each state has its own limit, counted from its entry, and the state's limit is either a fixed wait or a time-out that ends training in FAIL with the cause shown.
+Training starts by itself when ``rst_n`` is released and again on a write of CTRL.restart. The sequencer runs on ref125 (8 ns). Each state has its own limit, counted from its entry, and the state's limit is either a fixed wait or a time-out that ends training in FAIL with the cause shown. CHECK_TURN was added after the first version and took code 13, so the codes of the other states read as before.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +266,12 @@ Training starts by itself when ``rst_n`` is released and again on a write of CTR
      - count done
      - 1500 cycles (12 us)
      - lock
+   * - CHECK_TURN
+     - 13
+     - count with the code stepped by +1 every cycle
+     - count done
+     - 1500 cycles (12 us)
+     - lock
    * - CAL_SETTLE
      - 6
      - data side out of reset, code 0, ``cal`` asserted
@@ -255,16 +315,20 @@ Training starts by itself when ``rst_n`` is released and again on a write of CTR
      -
      -
 
-A count passes the lock check when it lies within 1024 +- 2. A count outside it at either code ends training with cause lock, which is how a ring that no code can bring near the reference is reported. The pick ends with cause band if clk125 made no edge at the chosen code. Cause offset follows a time-out of the calibration or any ``cal_fail`` bit.
+A static count passes when it lies within 1024 +- 2. The turning count passes when it exceeds the count at code 0 by 3 to 5. A count outside its window ends training with cause lock, which is how a ring that no code can bring near the reference, or one that does not follow the injection, is reported. The pick ends with cause band if clk125 made no edge at the chosen code. Cause offset follows a time-out of the calibration or any ``cal_fail`` bit.
 
-The cause field reads 0 (none), 1 (band), 2 (lock), 3 (offset), 4 (cdr) or 5 (prbs). With every state at its limit, training ends within 157 us, so a training that reaches LOCKED at all does so within the 200 us of the specification.
+The cause field reads 0 (none), 1 (band), 2 (lock), 3 (offset), 4 (cdr) or 5 (prbs). With every state at its limit, training ends within 169 us, so a training that reaches LOCKED at all does so within the 200 us of the specification.
+
+A restart, in any state, returns the sequencer to IDLE and clears the frequency pick (its window, search, code and counts), the lock counts, the cause and the training time on the same ref125 edge. The data side goes into reset with ``data_run``, which clears the trims, ``cal_fail``, the CDR, the PRBS checker and ERRORS. The next training therefore starts a new pick from its first count at code 32 with ``inj`` 0, and no count in flight can be taken for one of the new training. The clk125 counter is read as a difference and is not cleared, and the closed window stops it within three clk125 cycles, long before the first reading of the next count 16 cycles after it starts.
 
 Frequency pick and lock check
 -----------------------------
 
 A count is the number of clk125 rising edges while the window, 512 ref125 cycles for the pick and 1024 for the lock check, is high. The window opens 16 ref125 cycles after the code was set, crosses to clk125 through two flops, and gates the counter. The counter is read 32 ref125 cycles after the window closes, which covers three clk125 cycles of a ring down to 0.4 times the reference. A ring that does not run at all counts 0.
 
-The search follows the algorithm of ``surotor/freqpick.py``. From code 0 each bit from the top is set while the count stays at or below 512. The code above is then taken if its count is strictly nearer 512. A code is counted once, so the pick takes six to eight windows, 27 to 36 us. Reset and restart put the code back to 0, the slowest ring.
+The search is the algorithm of ``surotor/freqpick.py``, which the transistor benches use. From code 0 each bit from the top is set while the count stays at or below 512. The code above is then taken if its count is strictly nearer 512. The code above is always the last trial that was rejected, so its count is kept from that trial, and the only extra count is of code 0 when no bit was accepted. Every code is counted once, and the pick takes six windows, or seven when no bit was accepted (27.1 or 31.5 us). Reset and restart put the code back to 0, the slowest ring.
+
+The lock check counts three times with injection on. The static counts at rotator codes 0 and 4 show that the ring runs at the reference, but a free-running ring that the pick left within 0.2 % of the reference passes them as well (a ring 0.1 % fast counts 1025). The third count tells the two apart. During CHECK_TURN the sequencer steps the override's code by +1 every ref125 cycle, from the state's entry, 18 cycles before the window opens, until the count is read. A higher code moves every phase earlier, so a ring that follows the injection gains 1024 LSB over the window, 16 ring periods and 4 clk125 periods, and counts exactly 4 more than at code 0. A free ring ignores the code and counts the same as at code 0 within one count. The ramp is 0.39 % of frequency, well inside the ring's 6 % lock range. Only the gain of 3 to 5 passes, so a ring that lost 4 counts, which would mean the code moves the phase the wrong way, fails as well.
 
 Offset calibration
 ------------------
@@ -317,14 +381,32 @@ The slew step adds slew only where a run of votes agrees, and it is off at reset
 PRBS checker
 ------------
 
-Each received bit is compared with the exclusive or of the two received bits at the polynomial's taps (b[k - 6] and b[k - 7] for PRBS7, b[k - 28] and b[k - 31] for PRBS31), so the checker needs no seed and one flipped bit reads as three errors. A count of error-free words clears on any error and while the last 7 (PRBS7) or 31 (PRBS31) received bits are all zero, because a stream of zeros satisfies the taps. The checker is locked after 64 error-free words. Errors are counted from the first lock until the data side is reset. The generator sends the sequences of ``channel/sources.py`` from seeds 0x7F and 0x7FFFFFFF, and reseeds when the order changes.
+Each received bit is compared with the exclusive or of the two received bits at the polynomial's taps (b[k - 6] and b[k - 7] for PRBS7, b[k - 28] and b[k - 31] for PRBS31), so the checker needs no seed and one flipped bit reads as three errors. A stream of zeros satisfies the taps, and neither sequence holds 7 (PRBS7) or 31 (PRBS31) zeros in a row, so a word whose last 7 or 31 received bits are all zero is silent. A count of error-free words clears on any error and on a silent word. The checker is locked after 64 error-free words. Errors are counted from the first lock until the data side is reset, and a silent word counts all 16 of its bits, so a dead input after lock reads as errors (16 a word) and drops ``prbs_lock``. The generator sends the sequences of ``channel/sources.py`` from seeds 0x7F and 0x7FFFFFFF, and reseeds when the order changes.
 
 Verification
 ------------
 
-``make -C tests/logic`` runs Verilator's lint with ``-Wall`` (one waiver, for the unused bits of the APB write bus, in ``tests/logic/lint.vlt``), a Yosys synthesis of ``lane_ctrl`` through ``read_slang`` that must finish with no latch, and the Icarus reset test. The reset test drives every input to a known value, runs the four clocks with unrelated periods, and counts the output bits that are x or z in reset and for 2 us after it. The small Icarus benches in ``tests/logic`` check the decoder against ``surotor/rotator.py``, the generator against ``channel/sources.py``, the checker, the pick, the trim search and the filter, and run under pytest.
+``make -C tests/logic`` runs Verilator's lint with ``-Wall`` (one waiver, for the unused bits of the APB write bus, in ``tests/logic/lint.vlt``), a Yosys synthesis of ``lane_ctrl`` through ``read_slang`` that must finish with no latch, and the Icarus reset test. The reset test drives every input to a known value, runs the four clocks with unrelated periods, and counts the output bits that are x or z in reset and for 2 us after it.
 
-The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases`` and the reset test's ``unknown_outputs``. A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released.
+The small Icarus benches in ``tests/logic`` run under pytest. They check the decoder against ``surotor/rotator.py``, the generator against ``channel/sources.py``, the checker (including a dead input after lock, which must count every bit of every silent word), the trim search and the filter. ``pick_tb`` runs freq_pick on a table of ring frequencies, and ``tests/test_freqpick.py`` compares it with ``surotor/freqpick.py`` on the same tables: the codes counted in order, each once, and the answer, for bit 0 rejected with the code above nearer and with it farther, bit 0 accepted both ways, no bit accepted, every bit accepted, and the model's own table. The same test clears a pick halfway through its second count and requires the next pick to count from code 32 as if nothing had run. ``status_tb`` drives train_seq alone to LOCKED, through a restart to FAIL and back, and requires ``locked`` and ``failed`` to change only on a ref125 edge and to show, after every edge, the state that the register held through the cycle before.
+
+The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator (``--timing``, 1 ps with 1 fs precision) and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases``, the reset test's ``unknown_outputs``, and from the prbs7 case ``train_us`` and ``turn_gain``. The bench gives every case the code and the number of counts that ``surotor/freqpick.py`` finds on the case's ring table (``+pick_code``, ``+pick_windows``). A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released. The model's ``+injection_stuck_off=1`` and ``victim_stop_bit`` (set by the dead_input case after LOCKED) are the faults that two cases need.
+
+Three checks run in every case. Each watches signals of the RTL and counts the instants at which the property fails.
+
+.. list-table:: Checks in every case
+   :header-rows: 1
+
+   * - Check
+     - What it holds
+   * - clk125_inputs_on_clk125_edges
+     - every input of clk125 logic that comes from another domain (offset_cal's start, cdr_filter's run, slow and gains, the PRBS order, the pattern select, the ``rx_valid`` source and the counter's window) changes only at the time of a clk125 rising edge, or while its receiver is in reset
+   * - ref125_inputs_on_ref125_edges
+     - every level from clk125 or pclk into ref125 logic (the four status synchronisers of train_seq, ``restart``, OVERRIDE) changes only at a ref125 rising edge, and the clk125 counter has stood still for a whole ref125 cycle whenever ref125 reads it
+   * - rx_valid_only_locked
+     - ``rx_valid`` is never high while the sequencer is outside LOCKED, so never before STATUS reads LOCKED
+
+An RTL simulation cannot show metastability or a glitch. The crossing checks hold the property that makes a crossing safe, that the level seen by the receiving logic is a flop of the receiving clock, and they failed on the logic of 3e630d9, whose ``offset_start`` and ``cdr_run`` changed on ref125 edges inside clk125 logic. They do not show that two flops give enough settling time at the corner, which is a matter of the flow's timing. The ``rx_valid`` check shows that ``rx_valid`` follows LOCKED and falls with a restart, but in zero-delay simulation a decode of the state never glitches, so it passed on the logic of 3e630d9 as well. ``status_tb`` shows the structure that rules the glitch out: ``locked`` and ``failed`` are register outputs that change once a cycle, one cycle after the state. It failed on the decode of 3e630d9, which changed in the same cycle as the state. Neither check looks at the synthesised netlist.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -332,7 +414,7 @@ The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number
    * - Case
      - What it holds
    * - prbs7
-     - LOCKED within 200 us with cause none, ``inj`` 0 in every pick count and nonzero in both lock-check counts, lock counts within 1024 +- 2, no ``cal_fail``, CDR_GAIN at its reset value, no PRBS error for 20 us after lock
+     - LOCKED within 200 us with cause none, the pick equal to ``surotor/freqpick.py`` (code and number of counts), ``inj`` 0 in every pick count and nonzero in all three lock-check counts, static lock counts within 1024 +- 2, the turning count 3 to 5 above the count at code 0, no ``cal_fail``, CDR_GAIN at its reset value, no PRBS error for 20 us after lock
    * - prbs31
      - as prbs7 with PRBS31 sent and checked
    * - cal_fail
@@ -342,14 +424,20 @@ The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number
    * - ring_out
      - every ring frequency scaled to at most 0.8 of the reference: pick at a code limit, FAIL with cause lock within the lock check's time-outs
    * - override_sweep
-     - after LOCKED, the override swept 0 to 63 to 0 up and then down, ``inj`` equal to the mapping at every code, one unit moved to the next node at every step and at both wraps and the ring model reading the same code, then a restart that locks again
+     - after LOCKED, the override switched on at code 37 from a running CDR whose code is neither 0 nor near 37, and switched off again, with ``inj`` showing only the mapping of the CDR's code or of 37 at every change, then swept 0 to 63 to 0 up and then down, ``inj`` equal to the mapping at every code, one unit moved to the next node at every step and at both wraps and the ring model reading the same code, then a restart that locks again
    * - silent
      - no victim data: never LOCKED, PRBS never locked, FAIL with cause cdr or prbs
+   * - restart
+     - one training to LOCKED, then a restart in LOCKED, in PICK one cycle after a count opened and in the middle of the last count, in INJECT, in the middle of the counts of CHECK_ZERO, CHECK_FOUR and CHECK_TURN, in SETTLE_FOUR, CAL_SETTLE, CAL, CAL_RESULT, CDR and PRBS (one cycle long), and in FAIL after a training with ``+injection_stuck_off`` set. Each restart must land on the planned ref125 edge in the planned state. 1.5 us after it every status read is cleared (STATUS in PICK with cause none, FREQ at code 32 with no pick count, LOCK_COUNT, TURN_COUNT, ERRORS and CDR 0, TRAIN_TIME under 2 us), the next pick counts the same codes as the first training from code 32 with ``inj`` 0 (all of them and the same answer when the pick ran to its end), and the last training reaches LOCKED
+   * - dead_input
+     - the far end's transmitter stuck at 0 from 1 us after LOCKED: every data word zero, ERRORS up by at least half the bits received in 4 us, ``prbs_lock`` dropped
+   * - stuck_off
+     - the ring deaf to ``inj`` (``+injection_stuck_off=1``) and its table scaled so that the free ring runs 0.1 % fast at the code that the pick lands on: both static counts pass, the turning count within one of the count at code 0, FAIL with cause lock in CHECK_TURN, never ``rx_valid``
 
 Results
 -------
 
-Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from ``python3 benches/logic.py`` at seed 1 with the transmitter 200 ppm fast.
+Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from the run ``signoff sim signoff/lane.toml logic --corner tt_1v20_27c`` of the logic with the rotating lock check, at seed 1 with the transmitter 200 ppm fast.
 
 .. list-table:: Logic bench
    :header-rows: 1
@@ -359,47 +447,61 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
      - Failed
      - Ends in
    * - prbs7
-     - 12
+     - 17
      - 0
-     - LOCKED at 54.8 us
+     - LOCKED at 59.0 us, turning count 4 above the count at code 0
    * - prbs31
-     - 12
+     - 17
      - 0
-     - LOCKED at 54.8 us
+     - LOCKED at 59.0 us
    * - cal_fail
-     - 7
+     - 11
      - 0
-     - FAIL, cause offset, ``cal_fail`` 0x40, at 52.7 us
+     - FAIL, cause offset, ``cal_fail`` 0x40, at 56.9 us
    * - cal_sending
-     - 14
+     - 19
      - 0
      - LOCKED, every trim within 0.7 steps of its target
    * - ring_out
-     - 7
+     - 11
      - 0
      - FAIL, cause lock, at code 63, 8.6 us after the lock check began
    * - override_sweep
-     - 11
+     - 17
      - 0
-     - 65 codes each way as mapped, LOCKED again 54.8 us after restart
+     - override from CDR code 20 to 37 and back with no other value of ``inj``, 65 codes each way as mapped, LOCKED again 59.0 us after restart
    * - silent
-     - 6
+     - 10
      - 0
      - FAIL, cause prbs
+   * - restart
+     - 58
+     - 0
+     - 14 restarts, each on its planned edge, every status cleared after each, every next pick counting codes 32, 48, 40, 44, 46 and 45 and settling on 45 as from reset, LOCKED 58.9 us after the last
+   * - dead_input
+     - 13
+     - 0
+     - 7840 errors in 4 us of a dead input, ``prbs_lock`` dropped
+   * - stuck_off
+     - 12
+     - 0
+     - FAIL, cause lock, in CHECK_TURN at 55.5 us, static counts 1025 and 1025, turning count 1025
 
-The reset test reads ``unknown_outputs = 0``.
+The reset test reads ``unknown_outputs = 0``. The whole bench, with its Verilator build, took 108 CPU seconds in a run of ``python3 benches/logic.py`` on the same tree, against 61 for the logic and bench of 3e630d9 run just before it on the same machine. The cases took 39 s of it (the restart case 19 s, 674 us of model time), and the compiler most of the rest.
 
 .. list-table:: Training time in the prbs7 case
    :header-rows: 1
 
    * - Step
      - Model time (us)
-   * - frequency pick, seven counts
-     - 31.5
+   * - frequency pick, six counts
+     - 27.1
    * - injection on, settle
      - 2.0
-   * - lock check at codes 0 and 4
+   * - lock check, static at codes 0 and 4
      - 17.8
+   * - lock check, code turning
+     - 8.6
    * - offset calibration with its settling
      - 1.4
    * - CDR to lock
@@ -407,9 +509,9 @@ The reset test reads ``unknown_outputs = 0``.
    * - PRBS lock
      - 0.01
    * - total, reset released to LOCKED
-     - 54.8
+     - 59.0
 
-The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The fastest clk125 seen in training was 126.8 MHz (7.9 ns).
+The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The shortest clk125 period seen in the prbs7 case was 7.75 ns (129.0 MHz), with the turning count's 0.39 % in it.
 
 CDR settings
 ~~~~~~~~~~~~
@@ -532,6 +634,6 @@ The reset gains at both update rates, and the first version of the logic at both
      - 0.3
      - 155, 430
 
-The 8/32 step gives the least dither but falls short of the 2.0e6 UI/s of proportional slew. Updating every second cycle tolerated more jitter at 10 MHz at the same step, because the loop then follows less of a jitter that it can only follow late, but 9/32 LSB every 16 ns tolerates no more than 0.5 UIpp at 1 MHz. The CDR locked 2.1 us after entering CDR at one update a cycle and 4.1 us at one every second cycle, in both cases the lock detector's two windows, and training took 54.8 us and 56.8 us at those rates, at 0 and at 200 ppm alike. The only exception was the 2 LSB slew step after 10 votes, which locked up to 1.1 us later. The model's latency figures at the reset setting are 4.3 to 5.0 updates from the answer to the 4 LSB phase jumps (``loop_latency_updates``), which includes the votes that the fractional step needs to move the code, and 3.1 to 3.5 updates from the limit cycle's period (``limit_cycle_updates``).
+The 8/32 step gives the least dither but falls short of the 2.0e6 UI/s of proportional slew. Updating every second cycle tolerated more jitter at 10 MHz at the same step, because the loop then follows less of a jitter that it can only follow late, but 9/32 LSB every 16 ns tolerates no more than 0.5 UIpp at 1 MHz. The CDR locked 2.1 us after entering CDR at one update a cycle and 4.1 us at one every second cycle, in both cases the lock detector's two windows, and training took 54.8 us and 56.8 us at those rates, at 0 and at 200 ppm alike, with the first logic's lock check and pick (the turning count has since added 8.6 us and the pick lost its repeated count of 4.5 us). The only exception was the 2 LSB slew step after 10 votes, which locked up to 1.1 us later. The model's latency figures at the reset setting are 4.3 to 5.0 updates from the answer to the 4 LSB phase jumps (``loop_latency_updates``), which includes the votes that the fractional step needs to move the code, and 3.1 to 3.5 updates from the limit cycle's period (``limit_cycle_updates``).
 
 The logic bench's trace of the prbs7 case (``+trace``, seed 1) gives the same picture at the reset setting. At 0 ppm the code spans 2 LSB in 19 of the 1 us windows from 2 us to 22 us after LOCKED and 3 LSB in one, and 3 LSB over the whole 20 us. At 200 ppm the code follows the ramp of 6.4 LSB/us and stays within 3.3 LSB peak to peak of it in every window, a figure that includes the 1 LSB by which a staircase departs from a straight line. Neither run made a PRBS error.

@@ -281,6 +281,9 @@ Plusargs
    * - +silent=1
      - 0
      - far end silent
+   * - +victim_stop_ui=K
+     - never
+     - victim transmitter stuck at 0 from bit K (a bench may also set ``victim_stop_bit`` while it runs)
    * - +tx_ppm=P
      - 0
      - transmitter offset, positive faster
@@ -299,6 +302,9 @@ Plusargs
    * - +noise=0, +jitter=0
      - on
      - no slicer noise, no ring jitter
+   * - +injection_stuck_off=1
+     - 0
+     - the ring runs free whatever ``inj`` holds (a bench may also set ``injection_stuck_off`` while it runs)
    * - +seed=N
      - 1
      - noise, jitter and divider start states

@@ -55,6 +55,7 @@ module channel
             int slot = int'(sent % HISTORY);
             for (int stream = 0; stream < STREAMS; stream++) begin
                 bit value = patterns[stream].next();
+                if (stream == VICTIM && sent >= victim_stop_bit) value = 1'b0;
                 if (stream == VICTIM) bits[slot] = value;
                 symbols[stream][slot] = enabled[stream] * (value ? 1 : -1);
             end
@@ -161,6 +162,7 @@ module channel
         jump_ps = real_plusarg("tx_jump_ps", 0.0);
         jump_from_bit = int_plusarg("tx_jump_ui", jump_from_bit);
         jump_half_bits = int_plusarg("tx_jump_half_ui", 0);
+        victim_stop_bit = int_plusarg("victim_stop_ui", victim_stop_bit);
         assert (sj_uipp >= 0.0 && sj_mhz > 0.0 && sj_step_bits >= 0)
         else $fatal(1, "channel: sinusoidal jitter needs a positive frequency and amplitude");
         sent = 0;

@@ -216,6 +216,11 @@ package lane_model_pkg;
     longint jump_from_bit = 64'h7FFF_FFFF_FFFF;
     longint bits_sent = 0;
 
+    // faults that a bench may switch on: the victim's transmitter stuck at 0 from a bit on,
+    // and a ring that runs free whatever inj holds
+    longint victim_stop_bit = 64'h7FFF_FFFF_FFFF;
+    bit injection_stuck_off = 1'b0;
+
     int record_handle = 0;
     bit record_samples = 1;
     bit record_edges = 1;

@@ -178,6 +178,7 @@ module ring
         shift_ps_per_pct = number_of("ring_shift_ps_per_pct");
         table_free_mhz = free_mhz[int'(number_of("ring_phase_code"))];
         jitter_ps = real_plusarg("jitter", 1.0) != 0.0 ? number_of("ring_jitter_ps_rms") : 0.0;
+        if (int_plusarg("injection_stuck_off", 0) != 0) injection_stuck_off = 1'b1;
         // the seed goes through a variable: Verilator 5.046 passed a constant to new() for the expression
         stream_seed = int_plusarg("seed", 1) * 7 + 1;
         noise = new(stream_seed);
@@ -230,7 +231,7 @@ module ring
     end
 
     function automatic void control(logic [1:0] band_now, logic [3:0] fine_now, logic [31:0] inj_now);
-        automatic int code = decode(inj_now);
+        automatic int code = injection_stuck_off ? -1 : decode(inj_now);
         automatic int previous = frequency_code;
         move_state($realtime);
         frequency_code = int'({band_now, fine_now});

@@ -15,7 +15,7 @@ module apb_regs (
     output logic         restart,
     output logic         override_enable,
     output logic [5:0]   override_code,
-    input  logic [66:0]  ref_status,
+    input  logic [78:0]  ref_status,
 
     input  logic         clk125,
     input  logic         clk125_rst_n,
@@ -39,6 +39,7 @@ module apb_regs (
     localparam logic [7:0] ERRORS = 8'h20;
     localparam logic [7:0] TRAIN_TIME = 8'h24;
     localparam logic [7:0] CDR_GAIN = 8'h28;
+    localparam logic [7:0] TURN_COUNT = 8'h2C;
 
     logic         restart_toggle;
     logic         restart_seen;
@@ -49,12 +50,12 @@ module apb_regs (
     logic [2:0]   control;
     logic [16:0]  gain;
     logic [6:0]   override_field;
-    logic [66:0]  ref_view;
+    logic [78:0]  ref_view;
     logic [105:0] data_view;
     logic         write;
     logic         known;
 
-    // ref_status: train_time, count_four, count_zero, pick_count, code, failed, locked, cause, state
+    // ref_status: count_turn, train_time, count_four, count_zero, pick_count, code, failed, locked, cause, state
     logic [3:0]   state;
     logic [2:0]   cause;
     logic         locked;
@@ -64,7 +65,8 @@ module apb_regs (
     logic [11:0]  count_zero;
     logic [11:0]  count_four;
     logic [15:0]  train_time;
-    assign {train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state} = ref_view;
+    logic [11:0]  count_turn;
+    assign {count_turn, train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state} = ref_view;
 
     // data_status: errors, trim, integral, rotator code, cal_fail, cdr_locked, prbs_lock
     logic         prbs_lock;
@@ -113,6 +115,7 @@ module apb_regs (
             ERRORS: prdata = errors;
             TRAIN_TIME: prdata = {16'd0, train_time};
             CDR_GAIN: prdata = {12'd0, gain[16:13], 1'b0, gain[12:6], 2'd0, gain[5:0]};
+            TURN_COUNT: prdata = {20'd0, count_turn};
             default: begin
                 prdata = '0;
                 known = 1'b0;
@@ -153,7 +156,7 @@ module apb_regs (
     );
 
     // status back to pclk
-    sync_bundle #(.WIDTH(67)) ref_crossing (
+    sync_bundle #(.WIDTH(79)) ref_crossing (
         .src_clk(ref125), .src_rst_n(ref_rst_n), .src_data(ref_status),
         .dst_clk(pclk), .dst_rst_n(presetn), .dst_data(ref_view)
     );

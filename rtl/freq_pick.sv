@@ -3,6 +3,7 @@ module freq_pick (
     input  logic        ref_rst_n,
     input  logic        clk125,
     input  logic        count_rst_n,
+    input  logic        clear,
     input  logic        pick_start,
     input  logic        check_start,
     output logic        done,
@@ -29,7 +30,7 @@ module freq_pick (
         REST,
         TRIAL,
         BASE,
-        UPPER,
+        DECIDE,
         CHECK
     } pick_state_t;
 
@@ -45,9 +46,10 @@ module freq_pick (
     logic          window_seen;
     logic [11:0]   result;
     logic [2:0]    bit_index;
+    logic          accepted;
     logic [5:0]    best_code;
     logic [11:0]   best_count;
-    logic          have_best;
+    logic [11:0]   upper_count;
     logic [12:0]   error_best;
     logic [12:0]   error_upper;
 
@@ -64,8 +66,17 @@ module freq_pick (
     end
 
     // count window on ref125, with the counter read before and after it while the counter stands still
+    // the counter itself is read as a difference and needs no clear, and a closed window stops it
+    // within three clk125 cycles, long before the next window's first reading
     always_ff @(posedge ref125 or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
+            window_state <= IDLE;
+            cycles <= '0;
+            window <= 1'b0;
+            start_count <= '0;
+            result <= '0;
+            measured <= 1'b0;
+        end else if (clear) begin
             window_state <= IDLE;
             cycles <= '0;
             window <= 1'b0;
@@ -118,11 +129,14 @@ module freq_pick (
     end
 
     always_comb begin
+        accepted = result <= PICK_CYCLES;
         error_best = (best_count > PICK_CYCLES) ? {1'b0, best_count - PICK_CYCLES} : {1'b0, PICK_CYCLES - best_count};
-        error_upper = (result > PICK_CYCLES) ? {1'b0, result - PICK_CYCLES} : {1'b0, PICK_CYCLES - result};
+        error_upper = (upper_count > PICK_CYCLES) ? {1'b0, upper_count - PICK_CYCLES} : {1'b0, PICK_CYCLES - upper_count};
     end
 
-    // binary search from the slowest code, then one step up if that lands nearer 512 (ties keep the lower code)
+    // binary search from the slowest code, then the code above if its count is strictly nearer 512
+    // the code above is always the last rejected trial, so its count is kept from then, and only code 0,
+    // when no bit was accepted, needs a count of its own
     always_ff @(posedge ref125 or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             pick_state <= REST;
@@ -132,7 +146,19 @@ module freq_pick (
             bit_index <= '0;
             best_code <= '0;
             best_count <= '0;
-            have_best <= 1'b0;
+            upper_count <= '0;
+            count <= '0;
+            pick_count <= '0;
+            done <= 1'b0;
+        end else if (clear) begin
+            pick_state <= REST;
+            code <= '0;
+            length <= PICK_CYCLES;
+            measure <= 1'b0;
+            bit_index <= '0;
+            best_code <= '0;
+            best_count <= '0;
+            upper_count <= '0;
             count <= '0;
             pick_count <= '0;
             done <= 1'b0;
@@ -145,7 +171,9 @@ module freq_pick (
                         pick_state <= TRIAL;
                         bit_index <= 3'd5;
                         best_code <= '0;
-                        have_best <= 1'b0;
+                        best_count <= '0;
+                        upper_count <= '0;
+                        pick_count <= '0;
                         code <= 6'd32;
                         length <= PICK_CYCLES;
                         measure <= 1'b1;
@@ -158,28 +186,28 @@ module freq_pick (
 
                 TRIAL: begin
                     if (measured) begin
-                        if (result <= PICK_CYCLES) begin
+                        if (accepted) begin
                             best_code <= code;
                             best_count <= result;
-                            have_best <= 1'b1;
+                        end else begin
+                            upper_count <= result;
                         end
                         if (bit_index != 3'd0) begin
                             bit_index <= bit_index - 3'd1;
-                            code <= ((result <= PICK_CYCLES) ? code : best_code) | 6'(1 << (bit_index - 3'd1));
+                            code <= (accepted ? code : best_code) | 6'(1 << (bit_index - 3'd1));
                             measure <= 1'b1;
-                        end else if (result <= PICK_CYCLES ? code == 6'd63 : best_code == 6'd63) begin
-                            code <= 6'd63;
+                        end else if (accepted && code == 6'd63) begin
                             pick_count <= result;
                             done <= 1'b1;
                             pick_state <= REST;
-                        end else if (result <= PICK_CYCLES || have_best) begin
-                            code <= ((result <= PICK_CYCLES) ? code : best_code) + 6'd1;
-                            measure <= 1'b1;
-                            pick_state <= UPPER;
-                        end else begin
+                        end else if (accepted) begin
+                            pick_state <= DECIDE;
+                        end else if (best_code == '0) begin
                             code <= '0;
                             measure <= 1'b1;
                             pick_state <= BASE;
+                        end else begin
+                            pick_state <= DECIDE;
                         end
                     end
                 end
@@ -187,23 +215,20 @@ module freq_pick (
                 BASE: begin
                     if (measured) begin
                         best_count <= result;
-                        code <= 6'd1;
-                        measure <= 1'b1;
-                        pick_state <= UPPER;
+                        pick_state <= DECIDE;
                     end
                 end
 
-                UPPER: begin
-                    if (measured) begin
-                        if (error_upper < error_best) begin
-                            pick_count <= result;
-                        end else begin
-                            code <= code - 6'd1;
-                            pick_count <= best_count;
-                        end
-                        done <= 1'b1;
-                        pick_state <= REST;
+                DECIDE: begin
+                    if (error_upper < error_best) begin
+                        code <= best_code + 6'd1;
+                        pick_count <= upper_count;
+                    end else begin
+                        code <= best_code;
+                        pick_count <= best_count;
                     end
+                    done <= 1'b1;
+                    pick_state <= REST;
                 end
 
                 CHECK: begin

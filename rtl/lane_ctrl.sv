@@ -53,9 +53,12 @@ module lane_ctrl (
     logic [11:0]       pick_count;
 
     logic              offset_start;
+    logic              offset_start_seen;
     logic              offset_done;
     logic [7:0]        cal_fail;
+    logic              cal_fail_any;
     logic              cdr_run;
+    logic              cdr_run_seen;
     logic              cdr_locked;
     logic [5:0]        code_next;
     logic [5:0]        rotator_code;
@@ -70,6 +73,7 @@ module lane_ctrl (
     logic              failed;
     logic [11:0]       count_zero;
     logic [11:0]       count_four;
+    logic [11:0]       count_turn;
     logic [15:0]       train_time;
 
     logic [15:0]       data;
@@ -93,7 +97,7 @@ module lane_ctrl (
         .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .ref125(ref125), .ref_rst_n(ref_rst_n), .restart(restart),
         .override_enable(override_enable), .override_code(override_code),
-        .ref_status({train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state}),
+        .ref_status({count_turn, train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state}),
         .clk125(clk125), .clk125_rst_n(clk125_rst_n),
         .prbs31(prbs31), .cdr_slow(cdr_slow), .pattern(pattern),
         .cdr_proportional(cdr_proportional), .cdr_slew_step(cdr_slew_step), .cdr_slew_run(cdr_slew_run),
@@ -106,35 +110,38 @@ module lane_ctrl (
         .pick_start(pick_start), .check_start(check_start), .pick_done(pick_done),
         .count(count), .pick_count(pick_count),
         .apb_override(override_enable), .apb_code(override_code),
-        .offset_done(offset_done), .cal_fail_any(|cal_fail), .cdr_locked(cdr_locked), .prbs_lock(prbs_lock),
+        .offset_done(offset_done), .cal_fail_any(cal_fail_any), .cdr_locked(cdr_locked), .prbs_lock(prbs_lock),
         .cal(cal), .offset_start(offset_start), .cdr_run(cdr_run), .data_run(data_run),
         .inj_enable(inj_enable), .decoded_inj(decoded_inj), .inj(inj),
         .state(state), .cause(cause), .locked(locked), .failed(failed),
-        .count_zero(count_zero), .count_four(count_four), .train_time(train_time)
+        .count_zero(count_zero), .count_four(count_four), .count_turn(count_turn), .train_time(train_time)
     );
 
     freq_pick pick (
         .ref125(ref125), .ref_rst_n(ref_rst_n), .clk125(clk125), .count_rst_n(clk125_rst_n),
-        .pick_start(pick_start), .check_start(check_start), .done(pick_done),
+        .clear(restart), .pick_start(pick_start), .check_start(check_start), .done(pick_done),
         .code(freq_code), .count(count), .pick_count(pick_count)
     );
 
     assign band = freq_code[5:4];
     assign fine = freq_code[3:0];
 
-    // data side
+    // data side, with the sequencer's levels taken through two clk125 flops
+    sync_bit offset_start_sync (.clk(clk125), .rst_n(data_rst_n), .d(offset_start), .q(offset_start_seen));
+    sync_bit cdr_run_sync (.clk(clk125), .rst_n(data_rst_n), .d(cdr_run), .q(cdr_run_seen));
+
     gearbox words (
         .clk250(clk250), .rst250_n(gear_rst_n), .data_word(data_word), .edge_word(edge_word),
         .clk125(clk125), .rst125_n(data_rst_n), .data(data), .edges(edges)
     );
 
     offset_cal calibration (
-        .clk(clk125), .rst_n(data_rst_n), .start(offset_start), .data(data), .edges(edges),
+        .clk(clk125), .rst_n(data_rst_n), .start(offset_start_seen), .data(data), .edges(edges),
         .trim(trim), .cal_fail(cal_fail), .done(offset_done)
     );
 
     cdr_filter loop_filter (
-        .clk(clk125), .rst_n(data_rst_n), .run(cdr_run), .slow(cdr_slow),
+        .clk(clk125), .rst_n(data_rst_n), .run(cdr_run_seen), .slow(cdr_slow),
         .proportional(cdr_proportional), .slew_step(cdr_slew_step), .slew_run(cdr_slew_run),
         .data(data), .edges(edges),
         .code_next(code_next), .code(rotator_code), .integral(integral), .locked(cdr_locked)
@@ -159,10 +166,12 @@ module lane_ctrl (
             rx_data <= '0;
             rx_edge <= '0;
             rx_valid <= 1'b0;
+            cal_fail_any <= 1'b0;
         end else begin
             rx_data <= pattern ? pattern_data : data;
             rx_edge <= edges;
             rx_valid <= valid_seen;
+            cal_fail_any <= |cal_fail;
         end
     end
 

@@ -13,6 +13,7 @@ module prbs_check (
     logic [46:0] stream;
     logic [15:0] wrong;
     logic [4:0]  wrong_count;
+    logic [4:0]  error_bits;
     logic        silent;
     logic [6:0]  clean_words;
     logic        counting;
@@ -38,7 +39,9 @@ module prbs_check (
         else
             silent = (stream[46:40] == '0);
 
-        errors_next = errors + {27'd0, wrong_count};
+        // a dead input reads as zeros, which the taps accept, so every bit of a silent word is an error
+        error_bits = silent ? 5'd16 : wrong_count;
+        errors_next = errors + {27'd0, error_bits};
         if (errors_next < errors)
             errors_next = '1;
     end

@@ -31,6 +31,7 @@ module train_seq (
     output logic        failed,
     output logic [11:0] count_zero,
     output logic [11:0] count_four,
+    output logic [11:0] count_turn,
     output logic [15:0] train_time
 );
 
@@ -47,6 +48,8 @@ module train_seq (
     localparam logic [3:0] PRBS = 4'd10;
     localparam logic [3:0] LOCKED = 4'd11;
     localparam logic [3:0] FAIL = 4'd12;
+    // added after the first version, so the codes that software reads before it keep their meaning
+    localparam logic [3:0] CHECK_TURN = 4'd13;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0;
     localparam logic [2:0] CAUSE_BAND = 3'd1;
@@ -68,16 +71,21 @@ module train_seq (
 
     localparam logic [11:0] LOCK_COUNT = 12'd1024;
     localparam logic [11:0] LOCK_TOLERANCE = 12'd2;
+    // a locked ring gains 16 ring periods while the code turns 16 times, 4 clk125 edges
+    localparam logic [11:0] TURN_GAIN_LOW = 12'd3;
+    localparam logic [11:0] TURN_GAIN_HIGH = 12'd5;
 
     logic [12:0] timer;
     logic        seq_inj_enable;
     logic        seq_override;
     logic [5:0]  seq_code;
     logic        override_active;
-    logic [5:0]  override_code;
+    logic [5:0]  override_next;
     logic [31:0] override_inj;
     logic        apb_wins;
     logic        count_good;
+    logic [11:0] turn_gain;
+    logic        turn_good;
     logic        offset_done_seen;
     logic        cal_fail_seen;
     logic        cdr_locked_seen;
@@ -90,6 +98,8 @@ module train_seq (
     sync_bit prbs_lock_sync (.clk(clk), .rst_n(rst_n), .d(prbs_lock), .q(prbs_lock_seen));
 
     assign count_good = (count >= LOCK_COUNT - LOCK_TOLERANCE) && (count <= LOCK_COUNT + LOCK_TOLERANCE);
+    assign turn_gain = count - count_zero;
+    assign turn_good = (turn_gain >= TURN_GAIN_LOW) && (turn_gain <= TURN_GAIN_HIGH);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,6 +117,7 @@ module train_seq (
             seq_code <= '0;
             count_zero <= '0;
             count_four <= '0;
+            count_turn <= '0;
             train_time <= '0;
         end else if (restart) begin
             state <= IDLE;
@@ -121,6 +132,9 @@ module train_seq (
             seq_inj_enable <= 1'b0;
             seq_override <= 1'b0;
             seq_code <= '0;
+            count_zero <= '0;
+            count_four <= '0;
+            count_turn <= '0;
             train_time <= '0;
         end else begin
             timer <= timer + 13'd1;
@@ -194,6 +208,26 @@ module train_seq (
                         count_four <= count;
                         timer <= '0;
                         if (count_good) begin
+                            state <= CHECK_TURN;
+                            seq_code <= seq_code + 6'd1;
+                            check_start <= 1'b1;
+                        end else begin
+                            state <= FAIL;
+                            cause <= CAUSE_LOCK;
+                        end
+                    end else if (timer == CHECK_TIMEOUT) begin
+                        state <= FAIL;
+                        cause <= CAUSE_LOCK;
+                    end
+                end
+
+                // a locked ring follows the turning code and counts 4 more than at code 0, a free ring the same
+                CHECK_TURN: begin
+                    seq_code <= seq_code + 6'd1;
+                    if (pick_done) begin
+                        count_turn <= count;
+                        timer <= '0;
+                        if (turn_good) begin
                             state <= CAL_SETTLE;
                             seq_code <= 6'd0;
                             data_run <= 1'b1;
@@ -227,7 +261,7 @@ module train_seq (
                     end
                 end
 
-                // cal_fail is set a cycle before done, through its own synchroniser
+                // cal_fail_any rises with done, and its own synchroniser may take a cycle longer
                 CAL_RESULT: begin
                     if (timer == RESULT_WAIT) begin
                         timer <= '0;
@@ -276,28 +310,36 @@ module train_seq (
     end
 
     // once training has ended, the register override may take the rotator
+    // the code is decoded ahead of the decoder's register, so the select and the new code land on one edge
     assign apb_wins = (state == LOCKED || state == FAIL) && apb_override;
+    assign override_next = apb_wins ? apb_code : seq_code;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             inj_enable <= 1'b0;
             override_active <= 1'b0;
-            override_code <= '0;
         end else begin
             inj_enable <= seq_inj_enable || apb_wins;
             override_active <= seq_override || apb_wins;
-            override_code <= apb_wins ? apb_code : seq_code;
         end
     end
 
     rotator_decode override_decode (
-        .clk(clk), .rst_n(rst_n), .code(override_code), .inj(override_inj)
+        .clk(clk), .rst_n(rst_n), .code(override_next), .inj(override_inj)
     );
 
     // static gates after both decoder registers
     assign inj = inj_enable ? (override_active ? override_inj : decoded_inj) : '0;
 
-    assign locked = state == LOCKED;
-    assign failed = state == FAIL;
+    // status for other domains, registered so that a change of several state bits cannot pass through it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            locked <= 1'b0;
+            failed <= 1'b0;
+        end else begin
+            locked <= state == LOCKED;
+            failed <= state == FAIL;
+        end
+    end
 
 endmodule

@@ -106,3 +106,42 @@ def test_missing_tool_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert "failures =" not in output.out
     assert "unknown_outputs =" not in output.out
     assert "not on PATH" in output.err
+
+
+def test_pick_arguments_follow_the_routine():
+    # 400 MHz at code 0, 4 MHz a code: 500 MHz is code 25, six counts with bit 0 accepted
+    table = [400.0 + 4.0 * code for code in range(64)]
+    assert logic.pick_of(table) == (25, 6)
+    assert logic.pick_args(table) == ["+pick_code=25", "+pick_windows=6"]
+    # too fast at every code: code 0 takes a count of its own
+    assert logic.pick_of([600.0 + code for code in range(64)]) == (0, 7)
+
+
+def test_stuck_off_table_puts_the_picked_code_just_fast():
+    table = [400.0 + 4.0 * code for code in range(64)]
+    scaled = logic.stuck_off_table(table)
+    assert scaled[25] == pytest.approx(500.0 * (1 + logic.STUCK_OFF_OFFSET))
+    assert scaled[0] == pytest.approx(400.0 * scaled[25] / 500.0)
+    assert logic.pick_of(scaled)[0] == 25
+
+
+def test_stuck_off_table_that_moves_the_pick_is_an_error():
+    # 499.9 MHz at code 24 and 500 MHz at 25: once 25 is 0.1 % fast, 24 is too fast as well and is picked
+    table = [400.0 + 4.0 * code for code in range(64)]
+    table[24] = 499.9
+    with pytest.raises(logic.BenchError, match="leaves code"):
+        logic.stuck_off_table(table)
+
+
+def test_cases_include_the_review_cases(tmp_path):
+    params = tmp_path / "lane.params"
+    params.write_text(params_text())
+    table = {name: (path, plusargs) for name, path, plusargs in logic.cases(params, tmp_path)}
+    assert {"restart", "dead_input", "stuck_off"} <= set(table)
+    stuck_path, stuck_args = table["stuck_off"]
+    assert "+injection_stuck_off=1" in stuck_args
+    stuck = logic.read_params(stuck_path)["ring_free_mhz"]
+    code = logic.pick_of(stuck)[0]
+    assert stuck[code] == pytest.approx(500.5)
+    assert f"+pick_code={code}" in stuck_args
+    assert all(any(arg.startswith("+pick_code=") for arg in args) for _, args in table.values())

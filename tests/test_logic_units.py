@@ -12,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in (ROOT / "rtl" / "files.f").read_text().split()]
 BENCHES = ROOT / "tests" / "logic"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
-
 def simulate(tmp_path, top, sources_list=None, plusargs=()):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
     image = tmp_path / f"{top}.vvp"
     files = sources_list or RTL
     subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(image), "-s", top,
@@ -59,35 +58,18 @@ def test_generator_sends_the_sources_sequences(tmp_path):
 def test_checker_locks_counts_and_needs_transitions(tmp_path):
     output = simulate(tmp_path, "prbs_tb")
     locks = re.findall(r"lock (\d+) (\d) errors (\d+)", output)
-    assert locks == [("7", "1", "0"), ("31", "1", "0"), ("7", "0", "0"), ("31", "0", "0")]
+    assert locks[:4] == [("7", "1", "0"), ("31", "1", "0"), ("7", "0", "0"), ("31", "0", "0")]
     assert re.findall(r"flipped (\d+) errors (\d+)", output) == [("7", "3"), ("31", "3")]
 
 
-def expected_pick(slowest_ps, step):
-    def count(code):
-        return 512 * 8000.0 / slowest_ps * (1 + step * code)
-
-    code = 0
-    for bit in range(5, -1, -1):
-        if count(code | 1 << bit) <= 512:
-            code |= 1 << bit
-    if code < 63 and abs(count(code + 1) - 512) < abs(count(code) - 512):
-        code += 1
-    return code
-
-
-@pytest.mark.parametrize("slowest_ps, step, code", [(12000, 0.0125, 40), (9000, 0.0125, 10), (6000, 0.0125, 0),
-                                                     (20000, 0.0125, 63), (11870, 0.0125, 39), (11830, 0.0125, 38)])
-def test_pick_follows_the_search(tmp_path, slowest_ps, step, code):
-    assert expected_pick(slowest_ps, step) == code
-    output = simulate(tmp_path, "pick_tb", plusargs=[f"+slowest_ps={slowest_ps}", f"+step={step}"])
-    picked = re.search(r"picked (\d+) count (\d+)", output)
-    checked = re.search(r"checked (\d+) count (\d+)", output)
-    assert picked and checked, output
-    assert int(picked.group(1)) == code
-    nominal = 512 * 8000.0 / slowest_ps * (1 + step * code)
-    assert abs(int(picked.group(2)) - nominal) <= 1
-    assert abs(int(checked.group(2)) - 2 * nominal) <= 1
+def test_checker_counts_a_dead_input_after_lock(tmp_path):
+    output = simulate(tmp_path, "prbs_tb")
+    dead = re.findall(r"dead (\d+) words (\d+) lock (\d) errors (\d+)", output)
+    assert [order for order, _, _, _ in dead] == ["7", "31"], output
+    for order, words, lock, errors in dead:
+        # every bit of every silent word, less the few words before the taps see only zeros
+        assert lock == "0"
+        assert 16 * (int(words) - 3) <= int(errors) <= 16 * int(words) + 3, (order, errors)
 
 
 def test_reset_test_passes_and_catches_a_missing_reset(tmp_path):
@@ -106,7 +88,7 @@ def test_reset_test_passes_and_catches_a_missing_reset(tmp_path):
     assert "unknown_outputs = 1" in output.splitlines()
 
 
-@pytest.mark.parametrize("top, checks", [("offset_tb", 8), ("cdr_tb", 17)])
+@pytest.mark.parametrize("top, checks", [("offset_tb", 8), ("cdr_tb", 17), ("status_tb", 6)])
 def test_self_checking_unit_benches(tmp_path, top, checks):
     output = simulate(tmp_path, top)
     results = re.findall(r"^check (\S+(?: \d+)?) (pass|FAIL)", output, re.MULTILINE)

@@ -1,6 +1,7 @@
 `timescale 1ps / 1fs
 
 module lane_tb;
+    import lane_model_pkg::*;
 
     localparam logic [7:0] CTRL = 8'h00;
     localparam logic [31:0] CTRL_RESET = 32'h0;
@@ -8,20 +9,29 @@ module lane_tb;
     localparam logic [7:0] STATUS = 8'h08;
     localparam logic [7:0] FREQ = 8'h0C;
     localparam logic [7:0] LOCK_COUNT = 8'h10;
+    localparam logic [7:0] CDR = 8'h14;
     localparam logic [7:0] TRIM_DATA = 8'h18;
     localparam logic [7:0] TRIM_EDGE = 8'h1C;
     localparam logic [7:0] ERRORS = 8'h20;
     localparam logic [7:0] TRAIN_TIME = 8'h24;
     localparam logic [7:0] CDR_GAIN = 8'h28;
     localparam logic [31:0] CDR_GAIN_RESET = 32'h2009;
+    localparam logic [7:0] TURN_COUNT = 8'h2C;
 
+    localparam logic [3:0] IDLE = 4'd0;
     localparam logic [3:0] PICK = 4'd1;
+    localparam logic [3:0] INJECT = 4'd2;
     localparam logic [3:0] CHECK_ZERO = 4'd3;
+    localparam logic [3:0] SETTLE_FOUR = 4'd4;
     localparam logic [3:0] CHECK_FOUR = 4'd5;
+    localparam logic [3:0] CAL_SETTLE = 4'd6;
     localparam logic [3:0] CAL = 4'd7;
     localparam logic [3:0] CAL_RESULT = 4'd8;
+    localparam logic [3:0] CDR_RUN = 4'd9;
+    localparam logic [3:0] PRBS = 4'd10;
     localparam logic [3:0] LOCKED = 4'd11;
     localparam logic [3:0] FAIL = 4'd12;
+    localparam logic [3:0] CHECK_TURN = 4'd13;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0;
     localparam logic [2:0] CAUSE_LOCK = 3'd2;
@@ -29,9 +39,19 @@ module lane_tb;
     localparam logic [2:0] CAUSE_CDR = 3'd4;
     localparam logic [2:0] CAUSE_PRBS = 3'd5;
 
+    // freq_pick's window states
+    localparam int WINDOW_SETTLE = 1;
+    localparam int WINDOW_READ = 4;
+
     // limits of the checks, in us of model time
     localparam real TRAINING_LIMIT_US = 200.0;
     localparam real CHECK_TIMEOUT_US = 1500 * 0.008;
+    localparam real WAIT_LIMIT_US = 100.0;
+    localparam real DEAD_US = 4.0;
+
+    localparam real PCLK_PS = 10000.0;
+    localparam real REF125_PS = 4.0 * REF_PERIOD_PS;
+    localparam real CLK125_PS = REF125_PS;
 
     logic        rst_n = 1'b0;
     logic        pclk = 1'b0;
@@ -66,7 +86,17 @@ module lane_tb;
 
     lane_ctrl dut (.*);
 
-    always #5000 pclk = ~pclk;
+    // pclk, whose low phase a restart may stretch once to place its write on a chosen instant
+    real pclk_stretch_ps = 0.0;
+
+    initial forever begin
+        #(PCLK_PS / 2) pclk = 1'b1;
+        #(PCLK_PS / 2) pclk = 1'b0;
+        if (pclk_stretch_ps > 0.0) begin
+            #(pclk_stretch_ps);
+            pclk_stretch_ps = 0.0;
+        end
+    end
 
     string case_name;
     int    checks = 0;
@@ -85,29 +115,60 @@ module lane_tb;
     // apb
     `include "apb_tasks.svh"
 
-    // monitors of the counts (DR20, DR23) and of the sequence
-    int  pick_windows = 0;
-    int  pick_injected = 0;
-    int  check_windows = 0;
-    int  check_quiet = 0;
-    bit  window_last = 1'b0;
-    bit  prbs_lock_seen = 1'b0;
-    bit  valid_seen = 1'b0;
-    real start_us = 0.0;
-    real end_us = -1.0;
-    real entered_us [16];
+    // monitors of the counts (DR20, DR23) and of the sequence, each training on its own
+    int    pick_injected = 0;
+    int    check_windows = 0;
+    int    check_quiet = 0;
+    bit    window_last = 1'b0;
+    bit    prbs_lock_seen = 1'b0;
+    bit    valid_seen = 1'b0;
+    real   start_us = 0.0;
+    real   end_us = -1.0;
+    real   entered_us [16];
     logic [3:0] state_last = '0;
 
+    int    training = 0;
+    string pick_trail [64];
+    int    pick_windows [64];
+    int    pick_answer [64];
+
+    int    restarts_seen = 0;
+    logic [3:0]  landed_state;
+    real   landed_ps;
+    bit    landed_window;
+    logic [11:0] landed_cycles;
+
+    function automatic void new_training();
+        training++;
+        pick_trail[training] = "";
+        pick_windows[training] = 0;
+        pick_answer[training] = -1;
+    endfunction
+
+    // values read at the edge are those before it
     always @(posedge ref125) begin
         if (dut.pick.window && !window_last) begin
-            if (dut.sequencer.state == PICK) pick_windows++;
-            else if (dut.sequencer.state == CHECK_ZERO || dut.sequencer.state == CHECK_FOUR) check_windows++;
+            if (dut.sequencer.state == PICK) begin
+                pick_trail[training] = {pick_trail[training], $sformatf(" %0d", {band, fine})};
+                pick_windows[training]++;
+            end else if (dut.sequencer.state == CHECK_ZERO || dut.sequencer.state == CHECK_FOUR
+                         || dut.sequencer.state == CHECK_TURN)
+                check_windows++;
         end
         window_last = dut.pick.window;
+        if (dut.sequencer.state == PICK && dut.pick_done) pick_answer[training] = {band, fine};
         if (dut.sequencer.state != state_last) begin
             entered_us[dut.sequencer.state] = now_us();
             $display("state %0d at %.3f us", dut.sequencer.state, now_us() - start_us);
             state_last = dut.sequencer.state;
+        end
+        if (dut.restart) begin
+            restarts_seen++;
+            landed_state = dut.sequencer.state;
+            landed_ps = $realtime;
+            landed_window = dut.pick.window;
+            landed_cycles = dut.pick.cycles;
+            new_training();
         end
     end
 
@@ -115,11 +176,95 @@ module lane_tb;
     always @(posedge clk125) begin
         if (dut.pick.window_seen || dut.pick.window) begin
             if (dut.sequencer.state == PICK && inj != '0) pick_injected++;
-            if ((dut.sequencer.state == CHECK_ZERO || dut.sequencer.state == CHECK_FOUR) && inj == '0) check_quiet++;
+            if ((dut.sequencer.state == CHECK_ZERO || dut.sequencer.state == CHECK_FOUR
+                 || dut.sequencer.state == CHECK_TURN) && inj == '0)
+                check_quiet++;
         end
         if (dut.prbs_lock) prbs_lock_seen = 1'b1;
         if (rx_valid) valid_seen = 1'b1;
     end
+
+    // crossings (DR25): a level from another domain may change only on its receiver's clock edge,
+    // after its synchroniser, or while its receiver is held in reset
+    real   clk125_edge_ps = -1.0;
+    real   ref125_edge_ps = -1.0;
+    int    clk125_crossing_faults = 0;
+    int    ref125_crossing_faults = 0;
+    string clk125_crossing_first = "";
+    string ref125_crossing_first = "";
+    real   count_change_ps = -1.0e9;
+
+    always @(posedge clk125) clk125_edge_ps = $realtime;
+    always @(posedge ref125) ref125_edge_ps = $realtime;
+
+    function automatic void clk125_input(string name, bit in_reset);
+        if (in_reset || $realtime == clk125_edge_ps) return;
+        if (clk125_crossing_faults == 0)
+            clk125_crossing_first = $sformatf("%s at %.3f us, %.1f ps after clk125", name, now_us(),
+                                              $realtime - clk125_edge_ps);
+        clk125_crossing_faults++;
+    endfunction
+
+    function automatic void ref125_input(string name, bit in_reset);
+        if (in_reset || $realtime == ref125_edge_ps) return;
+        if (ref125_crossing_faults == 0)
+            ref125_crossing_first = $sformatf("%s at %.3f us, %.1f ps after ref125", name, now_us(),
+                                              $realtime - ref125_edge_ps);
+        ref125_crossing_faults++;
+    endfunction
+
+    always @(dut.calibration.start) clk125_input("offset_cal start", !dut.data_rst_n);
+    always @(dut.loop_filter.run) clk125_input("cdr_filter run", !dut.data_rst_n);
+    always @(dut.loop_filter.slow) clk125_input("cdr_filter slow", !dut.clk125_rst_n);
+    always @(dut.loop_filter.proportional or dut.loop_filter.slew_step or dut.loop_filter.slew_run)
+        clk125_input("cdr_filter gains", !dut.clk125_rst_n);
+    always @(dut.error_check.order31) clk125_input("prbs_check order31", !dut.clk125_rst_n);
+    always @(dut.generator.order31) clk125_input("prbs_gen order31", !dut.clk125_rst_n);
+    always @(dut.pattern) clk125_input("pattern select", !dut.clk125_rst_n);
+    always @(dut.valid_seen) clk125_input("rx_valid source", !dut.data_rst_n);
+    always @(dut.pick.window_seen) clk125_input("counter window", !dut.clk125_rst_n);
+
+    always @(dut.sequencer.offset_done_seen) ref125_input("offset_done", !dut.ref_rst_n);
+    always @(dut.sequencer.cal_fail_seen) ref125_input("cal_fail", !dut.ref_rst_n);
+    always @(dut.sequencer.cdr_locked_seen) ref125_input("cdr_locked", !dut.ref_rst_n);
+    always @(dut.sequencer.prbs_lock_seen) ref125_input("prbs_lock", !dut.ref_rst_n);
+    always @(dut.restart) ref125_input("restart", !dut.ref_rst_n);
+    always @(dut.override_enable or dut.override_code) ref125_input("override", !dut.ref_rst_n);
+
+    // the clk125 counter is read on ref125 only while it has stood still for a whole ref125 cycle
+    always @(dut.pick.clock_count) count_change_ps = $realtime;
+
+    always @(posedge ref125)
+        if (dut.ref_rst_n && ((int'(dut.pick.window_state) == WINDOW_SETTLE && dut.pick.cycles == 12'd15)
+                              || int'(dut.pick.window_state) == WINDOW_READ)
+            && $realtime - count_change_ps < REF125_PS) begin
+            if (ref125_crossing_faults == 0)
+                ref125_crossing_first = $sformatf("clk125 counter read %.1f ps after it moved, at %.3f us",
+                                                  $realtime - count_change_ps, now_us());
+            ref125_crossing_faults++;
+        end
+
+    // rx_valid only while the sequencer is LOCKED (DR28)
+    int  valid_outside_locked = 0;
+    real valid_outside_us = -1.0;
+
+    always @(posedge clk125 or posedge rx_valid)
+        if (rx_valid && dut.sequencer.state != LOCKED) begin
+            if (valid_outside_locked == 0) valid_outside_us = now_us();
+            valid_outside_locked++;
+        end
+
+    // override hand-over (DR29): inj holds either the CDR's code or the override's
+    bit          override_watch = 1'b0;
+    int          override_target = 0;
+    int          override_wrong = 0;
+    logic [31:0] override_first_wrong = '0;
+
+    always @(inj)
+        if (override_watch && inj != expected_inj(override_target) && inj != expected_inj(int'(dut.rotator_code))) begin
+            if (override_wrong == 0) override_first_wrong = inj;
+            override_wrong++;
+        end
 
     // optional trace of the data side, one line a word
     int trace = 0;
@@ -172,6 +317,8 @@ module lane_tb;
         if ($value$plusargs("cdr_slow=%d", setting)) control[2] = setting != 0;
         rst_n = 1'b0;
         presetn = 1'b0;
+        training = -1;
+        new_training();
         #100000;
         presetn = 1'b1;
         repeat (4) @(posedge pclk);
@@ -180,6 +327,10 @@ module lane_tb;
         repeat (4) @(posedge pclk);
         rst_n = 1'b1;
         start_us = now_us();
+        wait_end(limit_us);
+    endtask
+
+    task automatic wait_end(real limit_us);
         end_us = -1.0;
         while (!dut.locked && !dut.failed && now_us() - start_us < limit_us)
             #1000;
@@ -189,13 +340,17 @@ module lane_tb;
     task automatic expect_locked(real limit_us);
         logic [31:0] status;
         logic [31:0] counts;
+        logic [31:0] turn;
         logic [31:0] time_register;
         real register_us;
+        int gain;
         #2000000;
         apb_read(STATUS, status);
         apb_read(LOCK_COUNT, counts);
         apb_read(TRAIN_TIME, time_register);
+        apb_read(TURN_COUNT, turn);
         register_us = time_register[15:0] * 0.008;
+        gain = int'(turn[11:0]) - int'(counts[11:0]);
         check("locked", dut.locked && status[3:0] == LOCKED && status[8], $sformatf("state %0d", status[3:0]));
         check("cause_none", status[6:4] == CAUSE_NONE, $sformatf("cause %0d", status[6:4]));
         check("within_limit", end_us >= 0.0 && end_us - start_us <= limit_us,
@@ -205,13 +360,27 @@ module lane_tb;
         check("no_cal_fail", status[23:16] == '0, $sformatf("%b", status[23:16]));
         check("lock_counts", counts[11:0] >= 1022 && counts[11:0] <= 1026 && counts[27:16] >= 1022 && counts[27:16] <= 1026,
               $sformatf("%0d %0d", counts[11:0], counts[27:16]));
+        // a higher code moves every phase earlier, so a ring that follows the turning code gains edges
+        check("lock_turn", gain >= 3 && gain <= 5, $sformatf("%0d while turning, %0d more than at code 0",
+              turn[11:0], gain));
         $display("train_us = %.3f", end_us - start_us);
+        $display("turn_gain = %0d", gain);
     endtask
 
-    // the pick counts six to eight codes, and a failed lock check may stop after its first count
+    // the pick against surotor/freqpick.py on the case's ring table, as the bench passes it
+    task automatic expect_pick(int index);
+        int code;
+        int windows;
+        if (!$value$plusargs("pick_code=%d", code)) $fatal(1, "no +pick_code");
+        if (!$value$plusargs("pick_windows=%d", windows)) $fatal(1, "no +pick_windows");
+        check("pick_routine", pick_answer[index] == code && pick_windows[index] == windows,
+              $sformatf("code %0d in %0d counts (%s), the routine's %0d in %0d", pick_answer[index],
+                        pick_windows[index], pick_trail[index], code, windows));
+    endtask
+
     task automatic expect_counts_clean(int check_counts);
-        check("pick_inj_zero", pick_windows >= 6 && pick_windows <= 8 && pick_injected == 0,
-              $sformatf("%0d windows, %0d clk125 cycles injected", pick_windows, pick_injected));
+        check("pick_inj_zero", pick_windows[training] >= 6 && pick_windows[training] <= 7 && pick_injected == 0,
+              $sformatf("%0d windows, %0d clk125 cycles injected", pick_windows[training], pick_injected));
         check("lock_check_injected", check_windows == check_counts && check_quiet == 0,
               $sformatf("%0d windows, %0d clk125 cycles without injection", check_windows, check_quiet));
     endtask
@@ -229,6 +398,18 @@ module lane_tb;
         check("rx_valid", rx_valid, $sformatf("%b", rx_valid));
     endtask
 
+    task automatic expect_crossings();
+        check("clk125_inputs_on_clk125_edges", clk125_crossing_faults == 0,
+              $sformatf("%0d changes off a clk125 edge%s", clk125_crossing_faults,
+                        clk125_crossing_faults == 0 ? "" : {", the first ", clk125_crossing_first}));
+        check("ref125_inputs_on_ref125_edges", ref125_crossing_faults == 0,
+              $sformatf("%0d changes off a ref125 edge%s", ref125_crossing_faults,
+                        ref125_crossing_faults == 0 ? "" : {", the first ", ref125_crossing_first}));
+        check("rx_valid_only_locked", valid_outside_locked == 0,
+              $sformatf("%0d clk125 cycles valid outside LOCKED%s", valid_outside_locked,
+                        valid_outside_locked == 0 ? "" : $sformatf(", the first at %.3f us", valid_outside_us)));
+    endtask
+
     // cases
     task automatic normal_case(logic [31:0] control);
         logic [31:0] gain;
@@ -238,7 +419,8 @@ module lane_tb;
         apb_read(CDR_GAIN, gain);
         if (!$value$plusargs("cdr_gain=%h", setting)) setting = CDR_GAIN_RESET;
         check("cdr_gain", gain == 32'(setting), $sformatf("%h", gain));
-        expect_counts_clean(2);
+        expect_pick(0);
+        expect_counts_clean(3);
         expect_error_free(20.0);
     endtask
 
@@ -255,7 +437,8 @@ module lane_tb;
         check("failed_in_calibration", end_us >= entered_us[CAL] && entered_us[CAL] > start_us,
               $sformatf("%.2f us", end_us - start_us));
         check("never_valid", !valid_seen && !rx_valid, "");
-        expect_counts_clean(2);
+        expect_pick(0);
+        expect_counts_clean(3);
     endtask
 
     task automatic calibration_sending_case();
@@ -301,6 +484,7 @@ module lane_tb;
               $sformatf("%.2f us after the check began", end_us - entered_us[CHECK_ZERO]));
         check("pick_at_limit", frequency[5:0] == 6'd63 || frequency[5:0] == 6'd0, $sformatf("code %0d", frequency[5:0]));
         check("never_valid", !valid_seen && !rx_valid, "");
+        expect_pick(0);
         expect_counts_clean(1);
     endtask
 
@@ -327,6 +511,30 @@ module lane_tb;
         end
     endtask
 
+    // the override taken over from a running CDR and handed back, watching every value of inj
+    task automatic override_hand_over();
+        int from_code;
+        real until_us = now_us() + 10.0;
+        override_target = 37;
+        while (now_us() < until_us && (dut.rotator_code == 6'd0 || (dut.rotator_code >= 6'd35 && dut.rotator_code <= 6'd39)))
+            #100000;
+        from_code = int'(dut.rotator_code);
+        override_wrong = 0;
+        override_watch = 1'b1;
+        apb_write(OVERRIDE, {18'd0, 6'(override_target), 7'd0, 1'b1});
+        #1000000;
+        check("override_on", override_wrong == 0 && inj == expected_inj(override_target) && from_code != 0,
+              $sformatf("from CDR code %0d to %0d, %0d other values%s", from_code, override_target, override_wrong,
+                        override_wrong == 0 ? "" : $sformatf(", the first %h", override_first_wrong)));
+        override_wrong = 0;
+        apb_write(OVERRIDE, {18'd0, 6'(override_target), 7'd0, 1'b0});
+        #1000000;
+        check("override_off", override_wrong == 0 && inj == expected_inj(int'(dut.rotator_code)),
+              $sformatf("back to CDR code %0d, %0d other values%s", dut.rotator_code, override_wrong,
+                        override_wrong == 0 ? "" : $sformatf(", the first %h", override_first_wrong)));
+        override_watch = 1'b0;
+    endtask
+
     task automatic override_sweep_case();
         int wrong_codes;
         int wrong_steps;
@@ -334,6 +542,7 @@ module lane_tb;
         bit wrap_ok;
         train(CTRL_RESET, 250.0);
         expect_locked(TRAINING_LIMIT_US);
+        override_hand_over();
 
         sweep(1, wrong_codes, wrong_steps, wrap_ok, model_disagrees);
         check("sweep_up_mapping", wrong_codes == 0 && model_disagrees == 0,
@@ -349,11 +558,8 @@ module lane_tb;
         apb_write(OVERRIDE, '0);
         apb_write(CTRL, CTRL_RESET | 32'h1);
         start_us = now_us();
-        end_us = -1.0;
         #1000000;
-        while (!dut.locked && !dut.failed && now_us() - start_us < 250.0)
-            #1000;
-        if (dut.locked || dut.failed) end_us = now_us();
+        wait_end(250.0);
         check("restart_relocks", dut.locked && end_us - start_us <= TRAINING_LIMIT_US,
               $sformatf("%.2f us", end_us - start_us));
     endtask
@@ -368,7 +574,237 @@ module lane_tb;
         check("fails_cdr_or_prbs", dut.failed && (status[6:4] == CAUSE_CDR || status[6:4] == CAUSE_PRBS),
               $sformatf("cause %0d", status[6:4]));
         check("never_valid", !valid_seen && !rx_valid, "");
-        expect_counts_clean(2);
+        expect_pick(0);
+        expect_counts_clean(3);
+    endtask
+
+    // a dead input after lock: the far end's transmitter stuck at 0 (DR27)
+    task automatic dead_input_case();
+        logic [31:0] errors_before;
+        logic [31:0] errors_after;
+        logic [31:0] status;
+        int live_words = 0;
+        int words = int'(DEAD_US * 1.0e6 / CLK125_PS);
+        train(CTRL_RESET, 250.0);
+        expect_locked(TRAINING_LIMIT_US);
+        apb_read(ERRORS, errors_before);
+        victim_stop_bit = bits_sent + 64;
+        for (int word = 0; word < words; word++) begin
+            @(posedge clk125);
+            if (word >= words / DEAD_US && dut.data != '0) live_words++;
+        end
+        apb_read(ERRORS, errors_after);
+        apb_read(STATUS, status);
+        check("input_dead", live_words == 0, $sformatf("%0d words not zero from 1 us after the stop", live_words));
+        // at least half the bits received while the input was dead
+        check("errors_rise", errors_after - errors_before >= 32'(words * 8),
+              $sformatf("%0d errors in %.1f us of a dead input, %0d before", errors_after - errors_before, DEAD_US,
+                        errors_before));
+        check("prbs_lock_lost", !status[11], $sformatf("%b", status[11]));
+    endtask
+
+    // injection stuck off with the free ring 0.1 % fast at the picked code (DR38)
+    task automatic stuck_off_case();
+        logic [31:0] status;
+        logic [31:0] counts;
+        logic [31:0] turn;
+        int gain;
+        train(CTRL_RESET, 250.0);
+        #2000000;
+        apb_read(STATUS, status);
+        apb_read(LOCK_COUNT, counts);
+        check("failed", dut.failed && status[3:0] == FAIL && status[9], $sformatf("state %0d", status[3:0]));
+        check("cause_lock", status[6:4] == CAUSE_LOCK, $sformatf("cause %0d", status[6:4]));
+        check("failed_in_turn", entered_us[CHECK_TURN] > start_us && end_us >= entered_us[CHECK_TURN],
+              $sformatf("%.2f us", end_us - start_us));
+        check("static_counts_pass", counts[11:0] >= 1022 && counts[11:0] <= 1026 && counts[27:16] >= 1022
+              && counts[27:16] <= 1026, $sformatf("%0d %0d", counts[11:0], counts[27:16]));
+        check("never_valid", !valid_seen && !rx_valid, "");
+        expect_pick(0);
+        expect_counts_clean(3);
+        apb_read(TURN_COUNT, turn);
+        gain = int'(turn[11:0]) - int'(counts[11:0]);
+        check("turn_ignored", gain >= -1 && gain <= 1, $sformatf("%0d while turning, %0d against code 0",
+              turn[11:0], gain));
+    endtask
+
+    // restart in every state of training (DR26)
+    task automatic wait_entry(logic [3:0] target, output real edge_ps, output bit found);
+        logic [3:0] earlier;
+        real until_us = now_us() + WAIT_LIMIT_US;
+        found = 1'b0;
+        while (!found && now_us() < until_us) begin
+            @(posedge ref125);
+            earlier = dut.sequencer.state;
+            edge_ps = $realtime;
+            #1;
+            found = dut.sequencer.state == target && earlier != target;
+        end
+    endtask
+
+    // the edge that starts the settling before a count in state `target`, in PICK that of count `number`
+    task automatic wait_window(logic [3:0] target, int number, output real settle_ps, output bit found);
+        int earlier;
+        real until_us = now_us() + WAIT_LIMIT_US;
+        found = 1'b0;
+        while (!found && now_us() < until_us) begin
+            @(posedge ref125);
+            earlier = int'(dut.pick.window_state);
+            settle_ps = $realtime;
+            #1;
+            found = int'(dut.pick.window_state) == WINDOW_SETTLE && earlier != WINDOW_SETTLE
+                    && dut.sequencer.state == target && (target != PICK || pick_windows[training] == number - 1);
+        end
+    endtask
+
+    function automatic real ref125_edge_after(real t);
+        return ref125_edge_ps + REF125_PS * $ceil((t - ref125_edge_ps) / REF125_PS);
+    endfunction
+
+    // CAL_RESULT: done rises nine clk125 cycles after the last vote's first edge, and the sequencer
+    // sees it through two ref125 flops and holds CAL_RESULT for three cycles
+    task automatic predict_cal_result(output real edge_ps, output bit found);
+        real until_us = now_us() + WAIT_LIMIT_US;
+        found = 1'b0;
+        while (!found && now_us() < until_us) begin
+            @(posedge clk125);
+            found = dut.sequencer.state == CAL && int'(dut.calibration.state) == 2 && dut.calibration.step == 3'd5
+                    && dut.calibration.words == 4'd0;
+        end
+        edge_ps = ref125_edge_after($realtime + 9.0 * CLK125_PS) + 4.0 * REF125_PS;
+    endtask
+
+    // PRBS: the lock detector sets cdr_locked at the end of the first window in which both directions
+    // have 32 votes, and PRBS lasts one ref125 cycle when the checker has locked already
+    task automatic predict_prbs(output real edge_ps, output bit found);
+        real until_us = now_us() + WAIT_LIMIT_US;
+        found = 1'b0;
+        while (!found && now_us() < until_us) begin
+            @(posedge clk125);
+            found = dut.sequencer.state == CDR_RUN && dut.loop_filter.run && !dut.loop_filter.locked
+                    && dut.loop_filter.ups >= 9'd32 && dut.loop_filter.downs >= 9'd32 && dut.loop_filter.window <= 8'd240;
+        end
+        edge_ps = ref125_edge_after($realtime + real'(255 - int'(dut.loop_filter.window)) * CLK125_PS)
+                  + 3.0 * REF125_PS;
+    endtask
+
+    // the write lands 2.5 ref125 cycles before the edge, so the synchroniser's third edge is that edge
+    task automatic restart_at(real edge_ps, output bit in_time);
+        real write_ps = edge_ps - 2.5 * REF125_PS;
+        real first_ps = write_ps - 2.0 * PCLK_PS;
+        @(posedge pclk);
+        in_time = first_ps >= $realtime + PCLK_PS;
+        if (!in_time) return;
+        pclk_stretch_ps = first_ps - ($realtime + PCLK_PS);
+        apb_write(CTRL, CTRL_RESET | 32'h1);
+    endtask
+
+    function automatic bit pick_afresh(int index, bit whole);
+        string trail = pick_trail[index];
+        if (whole) return trail == pick_trail[0] && pick_answer[index] == pick_answer[0];
+        return trail.len() > 0 && trail.len() <= pick_trail[0].len() && pick_trail[0].substr(0, trail.len() - 1) == trail;
+    endfunction
+
+    task automatic restart_in(string name, logic [3:0] target, real edge_ps, bit found, int cycles_low, int cycles_high);
+        bit in_time = 1'b0;
+        int earlier = restarts_seen;
+        int cut = training;
+        logic [31:0] status, frequency, counts, turn, time_register, errors, rotation;
+        real until_us;
+
+        // the training about to be cut picked afresh, in full if it got past PICK
+        if (cut > 0)
+            check($sformatf("fresh_pick_%0d", cut), pick_afresh(cut, target != PICK) && pick_injected == 0
+                  && pick_trail[cut].substr(0, 2) == " 32",
+                  $sformatf("counted%s, answer %0d, from reset%s, answer %0d", pick_trail[cut], pick_answer[cut],
+                            pick_trail[0], pick_answer[0]));
+
+        if (found) restart_at(edge_ps, in_time);
+        until_us = now_us() + 1.0;
+        while (restarts_seen == earlier && now_us() < until_us) #10000;
+        check($sformatf("restart_in_%s", name), found && in_time && restarts_seen == earlier + 1
+              && landed_state == target && magnitude(landed_ps - edge_ps) < 1.0
+              && (cycles_low < 0 || (landed_window && int'(landed_cycles) >= cycles_low && int'(landed_cycles) <= cycles_high)),
+              $sformatf("landed in state %0d at %.3f us%s", landed_state, landed_ps / 1.0e6,
+                        landed_window ? $sformatf(", %0d cycles into a count", landed_cycles) : ""));
+        start_us = now_us();
+
+        // read during the first count of the new pick
+        #1500000;
+        apb_read(STATUS, status);
+        apb_read(FREQ, frequency);
+        apb_read(LOCK_COUNT, counts);
+        apb_read(TRAIN_TIME, time_register);
+        apb_read(ERRORS, errors);
+        apb_read(CDR, rotation);
+        apb_read(TURN_COUNT, turn);
+        check($sformatf("cleared_after_%s", name), status[3:0] == PICK && status[6:4] == CAUSE_NONE && status[11:8] == '0
+              && status[23:16] == '0 && frequency == 32'd32 && counts == '0 && turn == '0 && time_register < 32'd250
+              && errors == '0 && rotation == '0,
+              $sformatf("STATUS %h FREQ %h LOCK_COUNT %h TURN_COUNT %h TRAIN_TIME %0d ERRORS %0d CDR %h", status,
+                        frequency, counts, turn, time_register, errors, rotation));
+    endtask
+
+    task automatic restart_case();
+        real edge_ps;
+        bit found;
+
+        train(CTRL_RESET, 250.0);
+        check("first_training_locked", dut.locked, $sformatf("%.2f us", end_us - start_us));
+        expect_pick(0);
+
+        edge_ps = ref125_edge_ps + 100.0 * REF125_PS;
+        restart_in("locked", LOCKED, edge_ps, dut.locked, -1, -1);
+
+        wait_window(PICK, 3, edge_ps, found);
+        restart_in("pick_count_start", PICK, edge_ps + 17.0 * REF125_PS, found, 0, 1);
+
+        wait_window(PICK, 6, edge_ps, found);
+        restart_in("pick_mid_count", PICK, edge_ps + (16.0 + 256.0) * REF125_PS, found, 250, 260);
+
+        wait_entry(INJECT, edge_ps, found);
+        restart_in("inject", INJECT, edge_ps + 125.0 * REF125_PS, found, -1, -1);
+
+        wait_window(CHECK_ZERO, 0, edge_ps, found);
+        restart_in("check_zero_mid_window", CHECK_ZERO, edge_ps + (16.0 + 512.0) * REF125_PS, found, 500, 520);
+
+        wait_entry(SETTLE_FOUR, edge_ps, found);
+        restart_in("settle_four", SETTLE_FOUR, edge_ps + 32.0 * REF125_PS, found, -1, -1);
+
+        wait_window(CHECK_FOUR, 0, edge_ps, found);
+        restart_in("check_four_mid_window", CHECK_FOUR, edge_ps + (16.0 + 512.0) * REF125_PS, found, 500, 520);
+
+        wait_window(CHECK_TURN, 0, edge_ps, found);
+        restart_in("check_turn_mid_window", CHECK_TURN, edge_ps + (16.0 + 512.0) * REF125_PS, found, 500, 520);
+
+        wait_entry(CAL_SETTLE, edge_ps, found);
+        restart_in("cal_settle", CAL_SETTLE, edge_ps + 32.0 * REF125_PS, found, -1, -1);
+
+        wait_entry(CAL, edge_ps, found);
+        restart_in("cal", CAL, edge_ps + 40.0 * REF125_PS, found, -1, -1);
+
+        predict_cal_result(edge_ps, found);
+        restart_in("cal_result", CAL_RESULT, edge_ps, found, -1, -1);
+
+        wait_entry(CDR_RUN, edge_ps, found);
+        restart_in("cdr", CDR_RUN, edge_ps + 100.0 * REF125_PS, found, -1, -1);
+
+        predict_prbs(edge_ps, found);
+        restart_in("prbs", PRBS, edge_ps, found, -1, -1);
+
+        // the next training fails its lock check with the ring deaf to inj, and is restarted in FAIL
+        injection_stuck_off = 1'b1;
+        wait_entry(FAIL, edge_ps, found);
+        check("forced_fail", found && dut.sequencer.cause == CAUSE_LOCK, $sformatf("cause %0d", dut.sequencer.cause));
+        injection_stuck_off = 1'b0;
+        restart_in("fail", FAIL, edge_ps + 100.0 * REF125_PS, found, -1, -1);
+
+        wait_end(250.0);
+        expect_locked(TRAINING_LIMIT_US);
+        check($sformatf("fresh_pick_%0d", training), pick_afresh(training, 1'b1),
+              $sformatf("counted%s, answer %0d", pick_trail[training], pick_answer[training]));
+        expect_error_free(2.0);
+        $display("restarts = %0d", restarts_seen);
     endtask
 
     initial begin
@@ -381,8 +817,12 @@ module lane_tb;
             "ring_out": ring_out_case();
             "override_sweep": override_sweep_case();
             "silent": silent_case();
+            "restart": restart_case();
+            "dead_input": dead_input_case();
+            "stuck_off": stuck_off_case();
             default: $fatal(1, "no case %s", case_name);
         endcase
+        expect_crossings();
         $display("clk125_max_mhz = %.3f", 1.0e6 / lane.division.shortest_clk125_ps);
         $display("verdict %s checks=%0d failed=%0d", case_name, checks, failed);
         $finish;

@@ -44,6 +44,17 @@ module prbs_tb;
         $display("flipped %0d errors %0d", order31 ? 31 : 7, errors);
     endtask
 
+    // a dead input after lock: every bit of a silent word is an error
+    task automatic dead_after_lock(input logic order, input int words);
+        silent = 1'b0;
+        run(order, 100);
+        silent = 1'b1;
+        repeat (words) @(posedge clk);
+        #1;
+        $display("dead %0d words %0d lock %0d errors %0d", order ? 31 : 7, words, lock, errors);
+        silent = 1'b0;
+    endtask
+
     initial begin
         run(1'b0, 100);
         flip_once();
@@ -52,6 +63,8 @@ module prbs_tb;
         silent = 1'b1;
         run(1'b0, 200);
         run(1'b1, 200);
+        dead_after_lock(1'b0, 100);
+        dead_after_lock(1'b1, 100);
         $finish;
     end
 
