@@ -8,7 +8,7 @@ RING_LABEL ?= signoff run signoff/ring_core.toml
 CORNER ?= tt_1v20_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps channel lane model_params logic logic_checks ring_sweep ring_mismatch crossed test pytest signoff results plots clean
+.PHONY: all deps channel lane model_params logic logic_checks flow ring_sweep ring_mismatch crossed test pytest signoff results plots clean
 
 all: channel
 
@@ -34,6 +34,10 @@ model_params: deps extract
 logic:
 	$(MAKE) -C tests/logic
 	$(PYTHON) benches/logic.py
+
+# the logic through the kit's OpenROAD flow into build/flow, as the flow bench runs it in a sign-off
+flow:
+	python3 benches/flow.py
 
 ring_sweep: deps
 	$(PYTHON) scripts/ring_sweep.py

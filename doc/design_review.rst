@@ -277,3 +277,103 @@ between them, and the change to the clocking that followed was read again by ari
        (schematic), which took 23 minutes of wall time on 8 cores; the mismatch bench takes about 10 CPU
        seconds a sample.
      - covered
+
+Fourth review: the drawn ring, the logic and the model
+------------------------------------------------------
+
+The lane with its logic, model and drawn ring core was read part by part (logic, model, layout, circuits, documents and tests) with short scratch runs, a clean-clone CI run and a side-by-side CPU run, and the changes to the plan were read again once. Where the repair is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR25
+     - serious
+     - ``offset_start`` and ``cdr_run`` reached clk125 logic straight from ref125, so two state bits of the trim search could take a level on different edges and restart the search on live data.
+     - Every level from the sequencer into clk125 logic passes two clk125 flops, and ``cal_fail_any`` is registered on clk125 before its synchroniser.
+     - Logic bench check ``clk125_inputs_on_clk125_edges`` in every case: on the logic of 3e630d9 it failed in 9 of 10 cases (prbs7: offset_cal's start changed 2058 ps after a clk125 edge at 52.05 us), and it passes on the repaired logic. ``ref125_inputs_on_ref125_edges`` holds the other direction.
+     - covered
+   * - DR26
+     - serious
+     - A restart cleared train_seq but not freq_pick, so a count in flight was taken for a new pick and the lock counts outlived the restart.
+     - A restart clears the pick with its window, search and counts, and the lock counts, cause and training time.
+     - Logic bench case ``restart``: a restart in every state of training, each followed by a fresh pick from code 32 and cleared status, and LOCKED at the end. 45 of its 58 checks failed on the logic of 3e630d9 (a pick restarted in PICK went on counting 44 46 45 45) and none fail now.
+     - covered
+   * - DR27
+     - serious
+     - The PRBS checker took an all-zero input after lock as error-free.
+     - Every bit of a silent word counts as an error once the checker has locked.
+     - Logic bench case ``dead_input`` (transmitter stuck at 0 after LOCKED): 4 errors in 4 us on the logic of 3e630d9, 7840 and ``prbs_lock`` dropped now; ``prbs_tb`` counts 1600 errors for 100 silent words (3 before).
+     - covered
+   * - DR28
+     - minor
+     - ``locked`` was decoded from the state and crossed into clk125 unregistered, so ``rx_valid`` could pulse while the state passed through 1011.
+     - ``locked`` and ``failed`` are registered on ref125 before they cross.
+     - ``status_tb`` (Icarus) requires both to be register outputs that follow the state one cycle late: it failed on the decode of 3e630d9. The logic bench's ``rx_valid_only_locked`` passes on both, since a zero-delay simulation shows no glitch.
+     - covered
+   * - DR29
+     - minor
+     - The override's select took effect a cycle before its code, so the rotator went to code 0 for one cycle, and the pick counted a code twice when bit 0 was rejected.
+     - The override decoder takes the next cycle's code, so select and code change on one edge, and every code of the pick is counted once, as ``surotor/freqpick.py`` does.
+     - Logic bench case ``override_sweep`` (override on at code 37 from a running CDR: on 3e630d9 one value of ``inj`` was code 0's mapping) and the check ``pick_routine`` in every case; ``tests/test_freqpick.py`` runs ``pick_tb`` and ``surotor/freqpick.py`` on seven tables (6 of 7 counted once more on 3e630d9).
+     - covered
+   * - DR30
+     - serious
+     - Each o_n node of the drawn ring couples 0.80 fF to injp and 0.39 fF to injn, a path from the reference with every injector off, so the pull and the pick depend on the reference's phase.
+     - Every node couples to both injector lines alike, and the ring benches count at three reference phases.
+     - Extraction's coupling per node; ring_pick and ring_free at three phases.
+     - open; pending ``ring_balance``
+   * - DR31
+     - serious
+     - Both aggressors share the victim's bit times, so crosstalk is sampled at one phase.
+     - Aggressors at their own timing (DR33).
+     - Model eye at aligned and chosen phases; rows horizontal_eye and jitter_tolerance.
+     - open; pending ``aggressor_timing``
+   * - DR32
+     - serious
+     - The CI budget left out several benches and would not end in two hours on 2 cores.
+     - Every CI bench in the cost table; the characterisation and the lane cut in CPU; ``.ci/run`` prints its CPU minutes.
+     - ``.ci/run`` prints ``ci cpu time``; the design note on the lane's CPU time compares the lane bench side by side with 3e630d9.
+     - covered
+   * - DR33
+     - serious
+     - A transistor lane at one aggressor phase and a model averaged over phase can differ by more than the 20 % window.
+     - The transistor lane runs at the worst joint phase of the model's sweep, and the comparison uses those phases.
+     - Rows vertical_eye and model_agreement at the printed phases.
+     - open; pending ``aggressor_timing``
+   * - DR34
+     - serious
+     - Moving the slicers' trim decode into the logic saves little CPU, widens the bus and breaks the slicer fault.
+     - The decode stays in the slicer.
+     - The CI cost table in the plan; no change to the slicer.
+     - covered
+   * - DR35
+     - serious
+     - 1 ms of CDR updates cannot show the dither tail at 1e-12, so the horizontal eye's margin rests on an unseen weight.
+     - The tail is bounded from the filter's gains and latency, or fitted across seeds and carried to 1e-12.
+     - Model prints the extrapolated weights; row horizontal_eye.
+     - open; pending ``dither_tail``
+   * - DR36
+     - minor
+     - The front end was fitted on the same PRBS7 patterns that it was compared on, and a tracker correction crossing a synchroniser would land late.
+     - Fit on PRBS15 or PRBS31 and compare on PRBS7; frequency and rotator steps on one clk125 edge.
+     - model_agreement; the band_drift bench.
+     - open; pending ``frontend_fit_pattern``, ``band_drift``
+   * - DR37
+     - serious
+     - The ring benches judged lock over a few nanoseconds, so a ring slipping 1 ps a cycle passed.
+     - Lock is judged over about 20 reference cycles after settling.
+     - Rows ring_locked and ring_lock_spacing under the longer window.
+     - open; pending ``ring_lock_window``
+   * - DR38
+     - serious
+     - The lock check (1024 +- 2) passed a free ring within 0.2 % of the reference, so injection stuck off went unseen.
+     - A turning count: with the code stepped +1 every ref125 cycle a locked ring counts 4 more than at code 0 and a free ring the same, and training passes only on a gain of 3 to 5.
+     - Logic bench case ``stuck_off`` (ring deaf to ``inj``, 0.1 % fast): on the logic of 3e630d9 training reached LOCKED at 55.15 us, now FAIL with cause lock in CHECK_TURN; prbs7 reads a gain of 4.
+     - covered

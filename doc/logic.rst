@@ -637,3 +637,171 @@ The reset gains at both update rates, and the first version of the logic at both
 The 8/32 step gives the least dither but falls short of the 2.0e6 UI/s of proportional slew. Updating every second cycle tolerated more jitter at 10 MHz at the same step, because the loop then follows less of a jitter that it can only follow late, but 9/32 LSB every 16 ns tolerates no more than 0.5 UIpp at 1 MHz. The CDR locked 2.1 us after entering CDR at one update a cycle and 4.1 us at one every second cycle, in both cases the lock detector's two windows, and training took 54.8 us and 56.8 us at those rates, at 0 and at 200 ppm alike, with the first logic's lock check and pick (the turning count has since added 8.6 us and the pick lost its repeated count of 4.5 us). The only exception was the 2 LSB slew step after 10 votes, which locked up to 1.1 us later. The model's latency figures at the reset setting are 4.3 to 5.0 updates from the answer to the 4 LSB phase jumps (``loop_latency_updates``), which includes the votes that the fractional step needs to move the code, and 3.1 to 3.5 updates from the limit cycle's period (``limit_cycle_updates``).
 
 The logic bench's trace of the prbs7 case (``+trace``, seed 1) gives the same picture at the reset setting. At 0 ppm the code spans 2 LSB in 19 of the 1 us windows from 2 us to 22 us after LOCKED and 3 LSB in one, and 3 LSB over the whole 20 us. At 200 ppm the code follows the ramp of 6.4 LSB/us and stays within 3.3 LSB peak to peak of it in every window, a figure that includes the 1 LSB by which a staircase departs from a straight line. Neither run made a PRBS error.
+
+Implementation
+--------------
+
+``lane_ctrl`` is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts with the ihp-sg13g2 platform) by ``benches/flow.py``. The script runs the flow's own Makefile on the configuration in ``flow/``, with every output under its work folder (``build/flow`` for ``make flow``, the bench's folder under ``signoff``), times the routed design at the kit's slow and fast Liberty corners and prints the figures of the rows logic_period, setup_slack, hold_slack and route_violations. Synthesis reads ``rtl/files.f`` as it stands.
+
+.. list-table:: Flow settings (``flow/config.mk``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - synthesis
+     - ``read_slang``, flattened, ABC's speed script at the first clock's period (6.4 ns) with the typical Liberty
+   * - corners repaired
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) together, setup and hold margins of 0.05 ns
+   * - floorplan
+     - core utilisation 45 %, placement density 0.60
+   * - clock tree
+     - clusters of at most 8 sinks, buffers every 100 um, since the Liberty's fanout limit of 8 holds on clocks too
+   * - repair after the tree
+     - ``flow/post_cts.tcl`` in place of the stock step, because clk125_free can be created only once the tree is built
+   * - routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid
+   * - global routing
+     - capacity reduced by 70 % on Metal2 and Metal3 and by 20 % on Metal4 and Metal5, so that long nets leave the pin-access layers
+   * - fill
+     - ``sg13g2_fill_1`` and ``sg13g2_fill_2``, no decap cells
+   * - threads
+     - one up to global routing, two for detailed routing
+
+The constraints are in ``flow/constraint.sdc``. clk125 rises after every second rising edge of clk250 through one div2, 207 to 415 ps later at the crossed corners (``clk125_delay_ps``), which the constraints take as 0.2 to 0.45 ns: the clk125 waveforms start at the middle of that range, and the remaining 0.125 ns is inter-clock uncertainty between clk125 and clk250 on top of the ring clocks' own. The ring clocks' setup uncertainty of 0.05 ns covers the 31 ps by which a rotator step can shorten a cycle. Every cell and net is derated by 5 % (``set_timing_derate -early 0.95 -late 1.05``).
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period (ns)
+     - First rising edge (ns)
+     - Registers
+   * - clk125
+     - clk125
+     - 6.4
+     - 0.325
+     - every clk125 register, for the locked ring (8 ns)
+   * - clk125_free
+     - clk125
+     - 5.0
+     - 0.325
+     - the clk125 registers that run while the ring is free, from the clock tree on
+   * - clk250
+     - clk250
+     - 3.2
+     - 0
+     - gearbox input, half of clk125
+   * - ref125
+     - ref125
+     - 6.4
+     - 0
+     - sequencer, frequency pick, override decoder
+   * - pclk
+     - pclk
+     - 10.0
+     - 0
+     - APB registers
+
+The registers that run while the ring is free are those that no sequencer-gated reset synchroniser holds. A reset synchroniser is gated when its asynchronous input comes from a register (``data_run``, ``inj_enable``), and a register is held when its reset pin is driven from such a synchroniser. clk125_free stops at the clock pins of the held registers, so the counter, its window synchroniser, the APB controls on clk125 and the source side of the data-status bundle are timed at 5 ns, and the data side and the decoder at 6.4 ns. The synchronisers are found by module name in the elaborated design, so the constraints name no register of any other module.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Delay outside the block (ns)
+     - Reason
+   * - data_word, edge_word
+     - clk250
+     - 0.1 to 0.4 in
+     - the demultiplexer's outputs change 150 to 300 ps after clk250 (``word_delay_ps``)
+   * - psel, penable, pwrite, paddr, pwdata
+     - pclk
+     - 0.2 to 3.0 in
+     - APB master's registers, 30 % of the period
+   * - prdata, pready, pslverr
+     - pclk
+     - 0 to 3.0 out
+     - APB master's registers, 30 % of the period
+   * - rx_data, rx_edge, rx_valid
+     - clk125
+     - 0 to 1.5 out
+     - the core's registers on clk125
+   * - band, fine, inj, trim, cal
+     - clk125 and ref125
+     - 0 to 1.0 out
+     - static controls of the ring, the injectors and the slicers, wired to the analog blocks
+   * - rst_n, presetn
+     - none
+     -
+     - asynchronous, into reset synchronisers only
+
+Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The input delays count from the clock at the port, which also clocks the demultiplexer and the APB master, so the lane's own clock tree delay comes on top and is repaired as hold.
+
+.. list-table:: Exceptions
+   :header-rows: 1
+
+   * - Paths
+     - Exception
+     - Reason
+   * - between the groups {ref125}, {pclk} and {clk125, clk125_free, clk250}
+     - ``set_max_delay -ignore_clock_latency`` of the capturing clock's period, ``set_false_path -hold``
+     - asynchronous groups that keep a bound; ``set_clock_groups`` would drop every bound between them (note flow-clock-groups)
+   * - into a ``sync_bundle``'s registers from another group
+     - ``set_max_delay -ignore_clock_latency`` of one destination period
+     - the held word is taken two destination edges after the request toggles
+   * - into the first stage of a ``sync_bit`` from another group
+     - ``set_false_path``
+     - may go metastable, settles in the second stage's cycle
+   * - to and through the reset pins of a ``reset_sync``
+     - ``set_false_path``
+     - reset is asserted asynchronously and released through the synchroniser's two flops
+   * - clk250 to clk125
+     - ``set_multicycle_path -setup -start 2``, ``-hold -start 1``
+     - a gearbox pair is loaded on the clk250 edge between two clk125 edges, so it has a whole clk250 cycle
+   * - between clk125 and clk125_free, and between clk250 and clk125_free
+     - ``set_false_path``
+     - one clock timed at two periods, and the clk250 side is held while the ring runs free
+   * - clk125_free at the held registers' clock pins
+     - ``set_sense -stop_propagation``
+     - held in reset while the ring runs free
+
+``flow/timing.tcl`` times the routed design one Liberty corner a session, so that no clock latency mixes two corners. It loads ``6_final.odb``, reads the constraints and the flow's extracted parasitics (``6_final.spef``, OpenRCX with the platform's rules), propagates the clocks and reports the worst setup and hold slack over every check, recovery and removal included. ``setup_slack`` and ``hold_slack`` are the worse of the two corners. ``period_ns`` is clk125's period plus the magnitude of clk125's worst negative setup slack at the worse corner, the period at which the word clock's worst path would just meet, and it equals 6.4 ns when that path meets. ``violations`` is the detailed router's count after its last iteration in its last run (the flow routes again after repairing antennas). The script's parsing is tested in ``tests/test_flow_bench.py`` on the excerpts in ``tests/cases/flow``.
+
+.. list-table:: Routed logic, from ``signoff sim signoff/lane.toml flow --corner tt_1v20_27c`` (gate level, routed, extracted parasitics, RTL of commit eed7a3b)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - standard cells, fillers left out
+     - 7454, of which 1219 registers
+   * - cell area
+     - 132887 um2
+   * - utilisation of the core
+     - 53 %
+   * - detailed-route violations
+     - 0
+   * - CPU time of the bench
+     - 25.2 minutes (19.1 minutes of wall time)
+
+.. list-table:: Slack of the routed logic (ns), 5 % derate
+   :header-rows: 1
+
+   * - Check
+     - Slow corner (1.08 V, 125 C)
+     - Fast corner (1.32 V, -40 C)
+   * - worst setup, every clock
+     - -3.749
+     - 2.134
+   * - worst setup, clk125 at 6.4 ns
+     - -3.749
+     - 2.134
+   * - worst setup, clk125_free at 5 ns (155 registers)
+     - 1.990
+     - 3.728
+   * - worst hold, every clock
+     - 0.067
+     - 0.064
+
+The bench prints ``period_ns = 10.1488``, ``setup_slack_ns = -3.7488``, ``hold_slack_ns = 0.0644`` and ``violations = 0``, so the rows hold_slack and route_violations are met and logic_period and setup_slack are not. Every clock but clk125 meets at both corners, and so does the counter at 5 ns. The worst clk125 path runs from ``words.data`` through the CDR filter to ``decoder.inj``: the phase detector, vote, filter and decoder form one register stage of about 55 cells, 9.8 ns at the slow corner, which the flow's repairs moved by under 1 ns (note flow-clk125-period). The run costs more CPU time than a run in every sign-off should (note flow-cpu-time).
