@@ -203,11 +203,11 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - slicer_offset_mv
      - 8
      - threshold at trim zero, D0..D3, E0..E3
-     - ``threshold_t0_mv`` of bench slicer_trim, the same for all eight
+     - ``surotor/slicerchar.py`` at CTLE2's output common mode, the same for all eight
    * - slicer_trim_step_mv
      - 1
      - trim step
-     - bench slicer_trim, interpolated to the front end's output common mode
+     - ``surotor/slicerchar.py``: thresholds at trims -31 and +31, each searched by twelve halvings of +-130 mV in one ngspice run
    * - slicer_noise_mv_rms
      - 1
      - slicer's input-referred noise
@@ -215,11 +215,11 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - ring_free_mhz
      - 64
      - free-running frequency of each frequency code, every injector off
-     - one transient stepping the code with the reference held still
+     - a quadratic in the bank's units through five codes stepped in one transient with the reference held still, scaled by the pull that the reference running gives at the picked code
    * - ring_phase_ps
      - 512
      - phase of ck0..ck7 at each rotator code, code-major
-     - one transient stepping the rotator code every 12 ns after 40 ns at code 0
+     - what each clock reads at the third reference edge after a one-code step when the rotator steps up one code every 8 ns, 3 to 10 ps short of its settled phase: one transient holds each code 6 ns, and each clock's crossings after the first two edges are carried to the third with a first-order approach whose time constant is fitted to codes 0, 4 and 63, held 16 ns
    * - ring_phase_code
      - 1
      - frequency code of that sweep
@@ -231,11 +231,11 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - ring_settle_ps
      - 1
      - time constant of the phase after a code change
-     - fitted to the cycles after each step of the rotator sweep
+     - ``settle_constant`` of ``surotor/ringchar.py`` on the one-code steps into codes 0 and 4, the longer
    * - ring_shift_ps_per_pct
      - 1
      - later lock phase for a ring one percent slower
-     - lock-phase model of ``model/budget.py``
+     - phase change for a step of the frequency code while locked at rotator code 63, over the two codes' free-running counts
    * - ring_jitter_ps_rms
      - 1
      - random jitter of every clock edge
@@ -247,7 +247,7 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - clk250_delay_ps, clk125_delay_ps, ref125_delay_ps
      - 1 each
      - divider delays
-     - buffer and div2 on ck5, div2 on clk250, refdiv on the reference buffer, in the rotator sweep
+     - buffer and div2 on ck5, div2 on clk250, refdiv on the reference buffer: medians over the last 16 ns of a 26 ns run locked at rotator code 0 with the retiming and both demultiplexers
    * - word_latency_ps
      - 1
      - from a word's D0 decision to the clk250 edge that presents it as the lower half

@@ -20,9 +20,10 @@ RING_JITTER_PS = 1.5
 # 3 sigma of a clock's static deviation in the 30-sample ring_mismatch run at tt (make ring_mismatch)
 RING_SPACING_MISMATCH_PS = 15.6
 
-# divider run: locked at rotator code 0, delays read over the last DIVIDER_SPAN
-DIVIDER_STOP = 36e-9
-DIVIDER_SPAN = 20e-9
+# divider run: locked at rotator code 0, delays read over the last DIVIDER_SPAN, which holds two
+# rising edges of each 125 MHz clock
+DIVIDER_STOP = 30e-9
+DIVIDER_SPAN = 16e-9
 
 # wire and logic loads as in the lane
 DIVIDER_LOADS = [
@@ -67,7 +68,7 @@ def divider_delays(env, frequency_code):
     """Delays of clk250 after ck5 and after ck0, of clk125 after clk250, and of ref125 after the reference (ps)."""
     vectors = {name: f"v({name})" for name in ("ck0", "ck5", "clk250", "clk125", "ref125")}
     data = spice.run(env, "dividers", divider_netlist(env, frequency_code), f"tran {ringchar.TRAN_STEP} {DIVIDER_STOP}",
-                     vectors, RETIME_FILES)
+                     vectors, RETIME_FILES, klu=True)
     late = data["time"][-1] - DIVIDER_SPAN
     edges = {}
     for name in vectors:

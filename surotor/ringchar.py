@@ -39,9 +39,14 @@ SPREAD = (63, 48, 32, 16, 0)
 
 # locked runs, in reference cycles, with every code step just after a reference edge
 ACQUIRE_CYCLES = 12
-# the ring settles with a time constant near 2.5 ns at Kmax = 0.18, so a code is read 5.9 ns after its step
-DWELL_CYCLES = 4
 LONG_CYCLES = 8
+# the table run holds each code DWELL_CYCLES and reads it at two edges; the table is what the third
+# edge reads in a staircase that holds each code STAIRCASE_CYCLES
+DWELL_CYCLES = 3
+STAIRCASE_CYCLES = 4
+# codes stepped through between the acquisition and code 0, while the clocks' slow start-up drift
+# dies away, so that code 0 too is entered from a code in the staircase
+LEAD_IN = 3
 STEP_DELAY = 0.1e-9
 STABLE_PS = 5.0
 SPACING_LIMIT_PS = 18.0
@@ -125,14 +130,15 @@ def start_condition(env, amplitude=0.03):
     return ".ic " + " ".join(values)
 
 
-def simulate(env, name, schedule, stop, reference=True, clocks=False, extra=None, period=REF_PERIOD, delay=REF_START):
+def simulate(env, name, schedule, stop, reference=True, clocks=False, extra=None, period=REF_PERIOD, delay=REF_START,
+             klu=False):
     netlist = clockpath_netlist(env, schedule, stop, reference, period, delay)
     if clocks:
         vectors = {f"ck{index}": f"v(ck{index})" for index in range(PHASES)}
     else:
         vectors = {"ring": "v(xclock.o0p)-v(xclock.o0n)"}
     vectors.update(extra or {})
-    return spice.run(env, name, netlist, f"tran {TRAN_STEP} {stop}", vectors, [CLOCKPATH])
+    return spice.run(env, name, netlist, f"tran {TRAN_STEP} {stop}", vectors, [CLOCKPATH], klu=klu)
 
 
 def frequency_between(edges, start, stop, least=2):
@@ -143,7 +149,7 @@ def frequency_between(edges, start, stop, least=2):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def free_frequencies(env, name, codes, reference=True, window=COUNT_WINDOW, delay=REF_START):
+def free_frequencies(env, name, codes, reference=True, window=COUNT_WINDOW, delay=REF_START, klu=False):
     """Free-running frequency of each code, stepped through in one transient with every injector off.
 
     The frequency is read from the ring's own o0 crossings, which the clk125 count follows on average,
@@ -159,7 +165,7 @@ def free_frequencies(env, name, codes, reference=True, window=COUNT_WINDOW, dela
         schedule.append((time, code, None))
         windows.append((time + CODE_SETTLE, time + CODE_SETTLE + window))
         time += CODE_SETTLE + window
-    data = simulate(env, name, schedule, time, reference, delay=delay)
+    data = simulate(env, name, schedule, time, reference, delay=delay, klu=klu)
     edges = measure.clock_edges(data["time"], data["ring"], 0.0)
     return {code: frequency_between(edges, start, stop) for code, (start, stop) in zip(codes, windows)}
 
@@ -294,7 +300,7 @@ def reference_edge(index, period=REF_PERIOD):
     return REF_START + index * period
 
 
-def locked_run(env, name, segments, extra=None, period=REF_PERIOD):
+def locked_run(env, name, segments, extra=None, period=REF_PERIOD, klu=False):
     """Rising crossings of ck0..ck7 through (frequency code, rotator code, reference cycles) segments.
 
     The first segment starts at the operating point, every later one STEP_DELAY after a reference
@@ -308,7 +314,7 @@ def locked_run(env, name, segments, extra=None, period=REF_PERIOD):
         total += cycles
         starts.append(reference_edge(total, period) + STEP_DELAY)
     schedule = [(start, frequency, rotation) for start, (frequency, rotation, _) in zip(starts, segments)]
-    data = simulate(env, name, schedule, starts[-1], clocks=True, extra=extra, period=period)
+    data = simulate(env, name, schedule, starts[-1], clocks=True, extra=extra, period=period, klu=klu)
     edges = [measure.clock_edges(data["time"], data[f"ck{index}"], env["vdd"] / 2) for index in range(PHASES)]
     return {"edges": edges, "starts": starts, "readings": readings, "data": data, "period": period}
 
@@ -402,54 +408,211 @@ def neighbour(frequency):
     return frequency + 1 if frequency < CODES - 1 else frequency - 1
 
 
-def table_runs(frequency):
-    """Segments of the two table runs: every code entered by a one-code step and held DWELL_CYCLES.
+def table_run(frequency):
+    """Segments of the table run: every rotator code entered by a one-code step and held DWELL_CYCLES.
 
-    The first run acquires at code 31 and ends on code 0 held long (lock at n = 0, settling from 63).
-    The second acquires one frequency code away at code 63, steps the frequency code while locked,
-    and holds code 4 long (lock at n = 4, settling from 3).
+    The run acquires LEAD_IN codes below 63 and steps up through 63 to code 0, held long (lock at
+    n = 0, settling from 63), and on to code 63 again. Code 4 is held long too (lock at n = 4,
+    settling from 3), and so is the last code 63, after which the frequency code steps to its
+    neighbour while locked.
     """
-    other = neighbour(frequency)
-    first = [(frequency, 31, ACQUIRE_CYCLES)]
-    first += [(frequency, code, DWELL_CYCLES) for code in range(32, CODES)]
-    first.append((frequency, LOCK_CODES[0], LONG_CYCLES))
-    second = [(other, CODES - 1, ACQUIRE_CYCLES), (frequency, CODES - 1, LONG_CYCLES)]
-    second += [(frequency, code, LONG_CYCLES if code == LOCK_CODES[1] else DWELL_CYCLES) for code in range(32)]
-    return first, second
+    held = {LOCK_CODES[0]: LONG_CYCLES, LOCK_CODES[1]: LONG_CYCLES, CODES - 1: LONG_CYCLES}
+    segments = [(frequency, CODES - 1 - LEAD_IN, ACQUIRE_CYCLES)]
+    segments += [(frequency, code, DWELL_CYCLES) for code in range(CODES - LEAD_IN, CODES)]
+    segments += [(frequency, code, held.get(code, DWELL_CYCLES)) for code in range(CODES)]
+    segments.append((neighbour(frequency), CODES - 1, LONG_CYCLES))
+    return segments
 
 
-def phase_table(env, frequency, workers=2):
+def approach_constant(steps, shortest=0.3e-9, longest=30e-9):
+    """Time constant shared by every clock's approach to its final phase after a code step, seconds.
+
+    steps holds (phases, delays) of held segments, each an array [reading, clock] of phases (ps) and of
+    times since the step (s). Each clock is fitted as final + amplitude * exp(-delay / constant), with
+    a final and an amplitude of its own, and the constant minimises the squared error of them all.
+    """
+    prepared = []
+    for phases, delays in steps:
+        phases = np.asarray(phases, dtype=float)
+        delays = np.asarray(delays, dtype=float)
+        if phases.ndim != 2 or phases.shape != delays.shape or phases.shape[0] < 3:
+            raise RingError(f"a held step needs three or more readings of each clock, got shape {phases.shape}")
+        if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+            raise RingError("a held step has a reading that is not finite or not after its step")
+        prepared.append((phases[-1] + wrapped(phases - phases[-1]), delays))
+    if not prepared:
+        raise RingError("no held step to fit the approach to")
+
+    def error(constant):
+        total = 0.0
+        for phases, delays in prepared:
+            for clock in range(phases.shape[1]):
+                matrix = np.stack([np.ones(delays.shape[0]), np.exp(-delays[:, clock] / constant)], axis=1)
+                solution = np.linalg.lstsq(matrix, phases[:, clock], rcond=None)[0]
+                total += float(np.sum((matrix @ solution - phases[:, clock]) ** 2))
+        return total
+
+    # a coarse grid in log time, then golden sections around its best point
+    grid = np.geomspace(shortest, longest, 61)
+    errors = [error(constant) for constant in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise RingError(f"the approach's time constant lies outside {shortest * 1e9:.1f} to {longest * 1e9:.0f} ns")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner, outer = high - golden * (high - low), low + golden * (high - low)
+        if error(np.exp(inner)) < error(np.exp(outer)):
+            high = outer
+        else:
+            low = inner
+    return float(np.exp((low + high) / 2))
+
+
+def step_fit(phases, delays, constant):
+    """Final phase and amplitude of each clock from two readings after a code step.
+
+    phases (ps) and delays (s since the step) are arrays [2, clock], fitted exactly by
+    final + amplitude * exp(-delay / constant). The amplitude is referred to the step itself.
+    """
+    phases = np.asarray(phases, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if phases.shape != (2, PHASES) or delays.shape != (2, PHASES):
+        raise RingError(f"a step fit needs two readings of {PHASES} clocks, got shapes {phases.shape} and {delays.shape}")
+    if not (np.all(np.isfinite(phases)) and np.all(delays[1] > delays[0]) and np.all(delays[0] > 0)):
+        raise RingError("the readings of a step are not finite or not in order after it")
+    ratio = np.exp(-(delays[1] - delays[0]) / constant)
+    later = phases[0] + wrapped(phases[1] - phases[0])
+    final = (later - ratio * phases[0]) / (1 - ratio)
+    amplitude = (phases[0] - final) * np.exp(delays[0] / constant)
+    return final, amplitude
+
+
+def staircase_amplitudes(amplitudes, carried, constant, gain, hold=STAIRCASE_CYCLES * REF_PERIOD):
+    """Amplitude of each code's approach in a staircase that steps up one code every hold, by code.
+
+    amplitudes[c] is code c's amplitude as measured, after a step that found the code below still
+    carried[c] ps from its own final phase. A step's amplitude is gain times the distance that the
+    clock has to go at the step, so each code takes gain times the change in what the code below
+    leaves. The staircase wraps from code 63 to 0.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    carried = np.asarray(carried, dtype=float)
+    if amplitudes.shape != (CODES, PHASES) or carried.shape != (CODES, PHASES):
+        raise RingError(f"need amplitudes and carried deviations of {CODES} codes and {PHASES} clocks")
+    wanted = amplitudes.copy()
+    # the share of the code below shrinks by gain * exp(-hold / constant), about 0.13 a code, so the
+    # second turn round the wrap changes nothing that shows
+    for _ in range(2):
+        for code in range(CODES):
+            wanted[code] = amplitudes[code] + gain * (wanted[code - 1] * np.exp(-hold / constant) - carried[code])
+    return wanted
+
+
+def first_crossing(final, amplitude, delay, constant):
+    """Phase of each clock's first rising crossing at or after the reference edge that lies delay after a step, ps.
+
+    The clock's phase approaches final + amplitude * exp(-t / constant), t after the step, and a
+    crossing x ps after the edge is read at t = delay + x.
+    """
+    final = np.asarray(final, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    phase = np.zeros(final.shape)
+    for _ in range(4):
+        phase = np.mod(final + amplitude * np.exp(-(delay + phase * 1e-12) / constant), PERIOD_PS)
+    return phase
+
+
+def staircase_table(readings, starts, constant, lead=None):
+    """Phases of every code at the third reference edge after its one-code step, in a staircase of STAIRCASE_CYCLES.
+
+    readings[c] holds code c's first two readings after its step, as (phases, delays) arrays [2, clock];
+    starts[c] is the time of the step into c. Code c was entered from c - 1, and code 0 from the
+    code 63 whose readings and step time lead holds, or from a settled code 63 without it. Returns
+    the table [code, clock] and the step gain.
+    """
+    if sorted(readings) != list(range(CODES)) or sorted(starts) != list(range(CODES)):
+        raise RingError("the staircase needs the readings and step times of every code")
+    fits = [step_fit(*readings[code], constant) for code in range(CODES)]
+    final = np.array([fit[0] for fit in fits])
+    amplitude = np.array([fit[1] for fit in fits])
+
+    # what the code below had still to go at each step, and the whole distance of the step
+    carried = np.zeros((CODES, PHASES))
+    for code in range(1, CODES):
+        carried[code] = amplitude[code - 1] * np.exp(-(starts[code] - starts[code - 1]) / constant)
+    if lead is not None:
+        (phases, delays), start = lead
+        before, left = step_fit(phases, delays, constant)
+        carried[0] = left * np.exp(-(starts[0] - start) / constant) + wrapped(before - final[CODES - 1])
+    distances = wrapped(np.roll(final, 1, axis=0) - final) + carried
+    gain = step_gain(amplitude, distances)
+
+    wanted = staircase_amplitudes(amplitude, carried, constant, gain)
+    delay = (STAIRCASE_CYCLES - 1) * REF_PERIOD - STEP_DELAY
+    return np.array([first_crossing(final[code], wanted[code], delay, constant) for code in range(CODES)]), gain
+
+
+def step_gain(amplitudes, distances, least=10.0):
+    """Median ratio of a step's amplitude to the distance its clock had to go at the step, over distances of least ps or more."""
+    amplitudes = np.asarray(amplitudes, dtype=float).ravel()
+    distances = np.asarray(distances, dtype=float).ravel()
+    if amplitudes.shape != distances.shape or not np.all(np.isfinite(amplitudes)) or not np.all(np.isfinite(distances)):
+        raise RingError("amplitudes and distances must be finite and as many")
+    keep = np.abs(distances) >= least
+    if np.count_nonzero(keep) < 3:
+        raise RingError(f"fewer than three steps of {least} ps or more to take the gain from")
+    gain = float(np.median(amplitudes[keep] / distances[keep]))
+    if not gain > 0:
+        raise RingError(f"the steps' amplitudes run against their distances (gain {gain:.3g})")
+    return gain
+
+
+def phase_table(env, frequency):
     """Phases of ck0..ck7 at every rotator code, lock at n = 0 and n = 4, settling and the frequency-step shift.
 
-    A code's phase is read at the third reference edge after the one-code step into it, 5.9 ns
-    after the step, which leaves it a few ps short of its settled value.
+    The table is what the clocks read at the third reference edge after a one-code step when the
+    rotator steps up one code every STAIRCASE_CYCLES reference cycles, 5.9 ns after the step, a few ps
+    short of the settled phase. The run holds each code DWELL_CYCLES and reads it at the first two
+    edges. Each clock's approach is taken as first order, with the time constant fitted to the codes
+    held long, and every code's two readings are carried to the staircase's third edge.
     """
-    first, second = table_runs(frequency)
-    runs = spice.side_by_side([(locked_run, (env, "table0", first)), (locked_run, (env, "table1", second))], workers)
+    segments = table_run(frequency)
+    return table_from_run(locked_run(env, "table", segments, klu=True), segments, frequency)
 
-    table = {}
-    for run, segments in zip(runs, (first, second)):
-        for index, (code_frequency, code, _) in enumerate(segments):
-            if index and code_frequency == frequency and code not in table:
-                table[code] = segment(run, index)[0][DWELL_CYCLES - 2]
-    missing = sorted(set(range(CODES)) - set(table))
-    if missing:
-        raise RingError(f"codes {missing} have no phase")
+
+def table_from_run(run, segments, frequency):
+    """phase_table's figures from the crossings of its run (locked_run) through the segments of table_run."""
+    readings, starts, held, lead = {}, {}, {}, None
+    for index in range(1, len(segments) - 1):
+        phases, times, indices, start = segment(run, index)
+        code, cycles = segments[index][1], segments[index][2]
+        if index <= LEAD_IN:
+            lead = ((phases[:2], (times - start)[:2]), start)
+            continue
+        readings[code] = (phases[:2], (times - start)[:2])
+        starts[code] = start
+        if cycles == LONG_CYCLES:
+            held[code] = (phases, times, indices, start)
+    constant = approach_constant([(phases, times - start) for phases, times, _, start in held.values()])
+    table, gain = staircase_table(readings, starts, constant, lead)
 
     checks, settle, constants = {}, [], []
-    for code, run, index in ((LOCK_CODES[0], runs[0], len(first) - 1), (LOCK_CODES[1], runs[1], 2 + LOCK_CODES[1])):
-        phases, _, indices, start = segment(run, index)
+    for code in LOCK_CODES:
+        phases, _, indices, start = held[code]
         checks[code] = lock_check(phases)
         settle.append(settling(phases, indices, start))
         constants.append(settle_constant(phases))
 
-    at_other = segment(runs[1], 0)[0][-1]
-    at_frequency = segment(runs[1], 1)[0][-1]
+    at_frequency = held[CODES - 1][0][-1]
+    at_other = segment(run, len(segments) - 1)[0][-1]
     return {
-        "phases": [[float(value) for value in table[code]] for code in range(CODES)],
+        "phases": [[float(value) for value in row] for row in table],
         "checks": checks,
         "settle_s": max(settle),
         "settle_constant_s": max(constants),
+        "approach_constant_s": constant,
+        "step_gain": gain,
         "step_shift_ps": step_shift(at_frequency, at_other, frequency, neighbour(frequency)),
     }
 
@@ -503,57 +666,93 @@ def lock_runs(env, frequency, workers=2, offset=0.0):
     return result
 
 
+def table_pick(frequencies):
+    """Code that surotor.freqpick picks from a table of the 64 codes' free-running frequencies (Hz), and the counts it took."""
+    if len(frequencies) != CODES:
+        raise ValueError(f"need {CODES} frequencies, got {len(frequencies)}")
+    return freqpick.pick(lambda code: freqpick.count_of(frequencies[code]))
+
+
+def pull_runs(env, code, workers=3, klu=False):
+    """Free-running frequencies at a code and its neighbour with the reference running, and at the code with it held still.
+
+    Each is a run of its own from the operating point over the same window, so the settling of the
+    bias and buffers cancels in the pull, the running over the still frequency less one.
+    """
+    calls = [(free_frequencies, (env, f"count{other}", [other], True, COUNT_WINDOW, REF_START, klu))
+             for other in (code, neighbour(code))]
+    calls.append((free_frequencies, (env, f"still{code}", [code], False, COUNT_WINDOW, REF_START, klu)))
+    running, other, still = spice.side_by_side(calls, workers)
+    running.update(other)
+    return {"running": running, "still": still[code], "pull": running[code] / still[code] - 1}
+
+
 def characterise(env, workers=2, beside=None):
     """The clock path at env's corner, for the lane and model benches.
 
-    The frequency code is picked by surotor.freqpick from free-running counts with every injector
-    off and the reference running. frequencies_hz holds all 64 codes predicted by fit_periods from
-    the SPREAD codes, measured with the reference held still, and scaled by the pull at the picked
-    code to what the counts see. Each of those codes is also predicted from a fit to the other
-    four, and prediction_error_pct is the worst of those errors (the 13 survey codes of ring_free
-    fall within 0.06 % of such a fit at tt). largest_step_pct comes from the predicted frequencies. residual_pct and pull_pct are signed, in percent.
-    phase_ps[c][k] is ck k's rising mid-rail crossing after the reference's rising crossing at
-    rotator code c, ps modulo 2000. locked holds the lock check at n = 0 and n = 4 (lock_check),
-    settle_ns the slower of the one-code steps into those two codes and settle_constant_ps the
-    longer time constant of the two (settle_constant). step_shift_ps is the phase change of the
-    eight clocks for one frequency code up while locked, and shift_ps_per_pct the later phase for
-    a ring one percent slower, from that step and the two codes' counts. beside(env, code), when
-    given, runs on the picked code side by side with the phase table, and its result is under beside.
+    frequencies_hz holds all 64 codes predicted by fit_periods from the SPREAD codes, measured with
+    every injector off and the reference held still, and scaled by the pull at the picked code to
+    what a count with the reference running sees. The frequency code is picked from that table by
+    surotor.freqpick, as the logic picks it from the model's ring_free_mhz. Each SPREAD code is also
+    predicted from a fit to the other four, and prediction_error_pct is the worst of those errors
+    (the 13 survey codes of ring_free fall within 0.06 % of such a fit at tt). largest_step_pct
+    comes from the predicted frequencies. residual_pct, from the count at the picked code, and
+    pull_pct are signed, in percent. measured_hz holds the counts at the picked code and its
+    neighbour. phase_ps[c][k] is ck k's rising mid-rail crossing after the reference's rising
+    crossing at rotator code c, ps modulo 2000, as phase_table reads it. locked holds the lock check
+    at n = 0 and n = 4 (lock_check), settle_ns the slower of the one-code steps into those two codes
+    and settle_constant_ps the longer time constant of the two (settle_constant). step_shift_ps is
+    the phase change of the eight clocks for one frequency code up while locked, and
+    shift_ps_per_pct the later phase for a ring one percent slower, from that step and the two
+    codes' counts. beside(env, code), when given, runs on the picked code side by side with the
+    phase table, and its result is under beside.
     """
     started = spice.children_cpu()
-    counter = Counter(env)
-    still, (code, counts) = spice.side_by_side([(free_frequencies, (env, "spread", SPREAD, False, SURVEY_WINDOW)),
-                                                (freqpick.pick, (counter,))], workers)
+    still = free_frequencies(env, "spread", SPREAD, False, SURVEY_WINDOW, klu=True)
     errors = prediction_errors(still)
-    pulled = pull(env, counter, code, workers)
-    frequencies = [frequency * (1 + pulled) for frequency in predicted_frequencies(fit_periods(still))]
+    predicted = predicted_frequencies(fit_periods(still))
+
+    # the pull is measured at the code picked from the table before it is scaled, and again at
+    # any code that the scaled table picks instead
+    code, counts = table_pick(predicted)
+    for _ in range(3):
+        counted = pull_runs(env, code, workers, klu=True)
+        frequencies = [frequency * (1 + counted["pull"]) for frequency in predicted]
+        picked, counts = table_pick(frequencies)
+        if picked == code:
+            break
+        code = picked
+    else:
+        raise RingError(f"the pick does not settle on the table scaled by its own code's pull; last code {code}")
     steps = [frequencies[index + 1] / frequencies[index] - 1 for index in range(CODES - 1)]
 
-    # the neighbour's count, for the frequency step, and the caller's run on the picked code go beside the table
-    calls = [(phase_table, (env, code, workers)), (counter.frequency, (neighbour(code),))]
+    calls = [(phase_table, (env, code))]
     if beside is not None:
         calls.append((beside, (env, code)))
-    table, _, alongside = (spice.side_by_side(calls) + [None])[:3]
+    table, alongside = (spice.side_by_side(calls) + [None])[:2]
     inl, dnl, spacing = table_figures(table["phases"])
+    running = counted["running"]
     lower, higher = sorted((code, neighbour(code)))
-    step_pct = 100 * (counter.frequency(higher) / counter.frequency(lower) - 1)
+    step_pct = 100 * (running[higher] / running[lower] - 1)
     return {
         "freq_code": code,
         "counts": counts,
-        "measured_hz": dict(sorted(counter.frequencies.items())),
+        "measured_hz": dict(sorted(running.items())),
         "still_hz": dict(sorted(still.items())),
         "frequencies_hz": frequencies,
         "prediction_error_pct": 100 * max(abs(error) for error in errors.values()),
-        "residual_pct": freqpick.residual_pct(counts[code]),
+        "residual_pct": freqpick.residual_pct(freqpick.count_of(running[code])),
         "largest_step_pct": 100 * max(abs(step) for step in steps),
         "monotonic": all(step > 0 for step in steps),
-        "pull_pct": 100 * pulled,
+        "pull_pct": 100 * counted["pull"],
         "phase_ps": table["phases"],
         "inl_lsb": inl,
         "dnl_lsb": dnl,
         "spacing_error_ps": spacing,
         "settle_ns": table["settle_s"] * 1e9,
         "settle_constant_ps": table["settle_constant_s"] * 1e12,
+        "approach_constant_ps": table["approach_constant_s"] * 1e12,
+        "step_gain": table["step_gain"],
         "step_shift_ps": table["step_shift_ps"],
         "shift_ps_per_pct": -table["step_shift_ps"] / step_pct,
         "locked": all(check["locked"] for check in table["checks"].values()),

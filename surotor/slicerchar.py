@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -59,25 +61,75 @@ def trim_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS)] + [int(code < 0)]
 
 
-def search_thresholds(decide, count, window=WINDOW, halvings=HALVINGS):
-    """Thresholds of count slicers searched together by halving a window.
+def search_control(common, count, vdd, window=WINDOW, halvings=HALVINGS):
+    """Control lines that search the thresholds of count slicers together by halving a window, in one ngspice run.
 
-    decide(differentials) returns, for each slicer, whether its decision was 1 with that
-    differential input. A result at the edge of the window is refused.
+    Each halving sets every slicer's differential input to the middle of its window, runs
+    DECISION_RUN, and keeps the half on the side of the decision. The thresholds are printed as
+    `slicerchar_threshold{index} = volts`. The decisions pass from each transient's plot to the
+    const plot, where the windows live, as string variables.
     """
-    low = np.full(count, -window)
-    high = np.full(count, window)
-    for _ in range(halvings):
-        middle = (low + high) / 2
-        ones = np.asarray(decide(middle), dtype=bool)
-        if ones.shape != (count,):
-            raise CharError(f"{ones.size} decisions for {count} slicers")
-        high = np.where(ones, middle, high)
-        low = np.where(ones, low, middle)
-    found = (low + high) / 2
+    lines = ["setplot const", f"let low = vector({count}) * 0 - {window}", f"let high = vector({count}) * 0 + {window}",
+             f"repeat {halvings}", "setplot const", "let middle = (low + high) / 2"]
+    for index in range(count):
+        lines += [f"let inp{index} = {common:.6f} + middle[{index}] / 2", f"let inn{index} = {common:.6f} - middle[{index}] / 2",
+                  f"alter vinp{index} dc = $&inp{index}", f"alter vinn{index} dc = $&inn{index}"]
+    lines.append(DECISION_RUN)
+    for index in range(count):
+        lines += [f"let decision{index} = v(q{index})[length(v(q{index})) - 1]", f'set decision{index} = "$&decision{index}"']
+    lines += ["destroy", "setplot const"]
+    for index in range(count):
+        lines += [f"let decision = $decision{index}", f"if decision > {vdd / 2}", f"let high[{index}] = middle[{index}]", "else",
+                  f"let low[{index}] = middle[{index}]", "end"]
+    lines.append("end")
+    for index in range(count):
+        lines += [f"let threshold{index} = (low[{index}] + high[{index}]) / 2",
+                  f'echo "slicerchar_threshold{index} = $&threshold{index}"']
+    return lines
+
+
+def read_thresholds(text, count, window=WINDOW):
+    """Thresholds (V) printed by search_control's run; one each, finite and inside the window."""
+    found = []
+    for index in range(count):
+        values = re.findall(rf"^slicerchar_threshold{index} = (\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise CharError(f"{len(values)} printed thresholds of slicer {index}, not one")
+        try:
+            found.append(float(values[0]))
+        except ValueError:
+            raise CharError(f"threshold of slicer {index} is not a number: {values[0]!r}") from None
+    found = np.array(found)
+    if not np.all(np.isfinite(found)):
+        raise CharError(f"a threshold is not finite: {found}")
     if np.any(np.abs(found) > 0.99 * window):
         raise CharError(f"a threshold lies outside +-{window * 1e3:.0f} mV: {np.round(found * 1e3, 2)} mV")
     return found
+
+
+def search_run(env, name, netlist, control, files):
+    """Run a deck whose control lines print their own results, in the run folder, and return its log."""
+    deck = env["dir"] / f"{name}.sp"
+    log = env["dir"] / f"{name}.log"
+    deck.write_text("\n".join([
+        f"slicerchar: {name}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        *[f".include {path}" for path in files],
+        *netlist,
+        ".control",
+        "set num_threads=1",
+        "option sparse",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["dir"], stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+        raise spice.SpiceError(f"ngspice failed on {name} (exit {done.returncode}); see {log}")
+    return text
 
 
 def trim_step(thresholds):
@@ -160,16 +212,8 @@ def thresholds_at(env, common, codes=CODES):
     presetn = PRESET.format(level=PRESET_LEVEL)
     for index, code in enumerate(codes):
         netlist += slicer_lines(index, code, env["vdd"], presetp, presetn)
-    vectors = {f"q{index}": f"v(q{index})" for index in range(len(codes))}
-    runs = [0]
-
-    def decide(differentials):
-        runs[0] += 1
-        analysis = "\n".join([*source_levels(common, differentials), DECISION_RUN])
-        data = spice.run(env, f"slicerchar_search{runs[0]}", netlist, analysis, vectors, includes(env))
-        return [data[name][-1] > env["vdd"] / 2 for name in vectors]
-
-    return search_thresholds(decide, len(codes))
+    text = search_run(env, "slicerchar_search", netlist, search_control(common, len(codes), env["vdd"]), includes(env))
+    return read_thresholds(text, len(codes))
 
 
 def delay_at(env, common, threshold):

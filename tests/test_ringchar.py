@@ -201,16 +201,19 @@ def test_table_figures_of_a_known_table():
         ringchar.table_figures(bumped[:63])
 
 
-def test_table_runs_visit_every_code_by_one_code_steps():
-    first, second = ringchar.table_runs(40)
-    assert second[0] == (41, CODES - 1, ringchar.ACQUIRE_CYCLES)
-    held = [code for frequency, code, _ in first[1:] + second[1:] if frequency == 40]
-    assert sorted(set(held)) == list(range(CODES))
-    for run in (first, second):
-        codes = [code for _, code, _ in run]
-        for before, after in zip(codes[1:], codes[2:]):
-            assert after == (before + 1) % CODES
-    assert ringchar.table_runs(63)[1][0][0] == 62
+def test_table_run_visits_every_code_by_one_code_steps():
+    segments = ringchar.table_run(40)
+    lead = ringchar.LEAD_IN
+    assert segments[0] == (40, CODES - 1 - lead, ringchar.ACQUIRE_CYCLES)
+    assert segments[-1] == (41, CODES - 1, ringchar.LONG_CYCLES)
+    assert all(frequency == 40 for frequency, _, _ in segments[:-1])
+    codes = [code for _, code, _ in segments[:-1]]
+    assert codes == list(range(CODES - 1 - lead, CODES)) + list(range(CODES))
+    main = segments[lead + 1:-1]
+    held = {code for _, code, cycles in main if cycles == ringchar.LONG_CYCLES}
+    assert held == {0, 4, CODES - 1}
+    assert all(cycles == ringchar.DWELL_CYCLES for _, code, cycles in segments[1:-1] if cycles != ringchar.LONG_CYCLES)
+    assert ringchar.table_run(63)[-1][0] == 62
 
 
 def test_settle_constant_of_a_known_decay():
@@ -247,3 +250,189 @@ def test_start_condition_is_a_small_snapshot():
     assert float(values["v(xclock.o0p)"]) - float(values["v(xclock.o0n)"]) == pytest.approx(0.03)
     assert float(values["v(xclock.o2p)"]) == float(values["v(xclock.o2n)"]) == pytest.approx(0.97)
     assert float(values["v(xclock.o3p)"]) < float(values["v(xclock.o3n)"])
+
+
+TAU = 3.6e-9
+GAIN = 1.25
+
+
+def synthetic_run(segments, finals, constant=TAU, gain=GAIN):
+    """locked_run's result for clocks that approach finals[(frequency, code)] in first order after each step.
+
+    A step's amplitude is gain times the distance that each clock has to go at the step.
+    """
+    starts, readings, total = [0.0], [], 0
+    for _, _, cycles in segments:
+        readings.append(list(range(max(total + 1, total + cycles - ringchar.LONG_CYCLES + 1), total + cycles)))
+        total += cycles
+        starts.append(ringchar.reference_edge(total) + ringchar.STEP_DELAY)
+    models = []
+    final = np.asarray(finals[segments[0][:2]], dtype=float)
+    models.append((final, np.zeros(PHASES), 0.0))
+    for index in range(1, len(segments)):
+        previous, amplitude, step = models[-1]
+        before = previous + amplitude * np.exp(-(starts[index] - step) / constant)
+        final = before + ringchar.wrapped(np.asarray(finals[segments[index][:2]], dtype=float) - before)
+        models.append((final, gain * (before - final), starts[index]))
+
+    edges = [[] for _ in range(PHASES)]
+    for edge in range(total):
+        instant = ringchar.reference_edge(edge)
+        for clock in range(PHASES):
+            for index in range(len(segments)):
+                if starts[index + 1] <= instant:
+                    continue
+                final, amplitude, step = models[index]
+                phase = 0.0
+                for _ in range(6):
+                    phase = (final[clock] + amplitude[clock] * np.exp(-(instant + phase * 1e-12 - step) / constant)) % PERIOD_PS
+                crossing = instant + phase * 1e-12
+                if crossing < starts[index + 1] or index == len(segments) - 1:
+                    edges[clock].append(crossing)
+                    break
+    crossings = []
+    for times in edges:
+        times = np.sort(np.asarray(times))
+        keep = np.concatenate([[True], np.diff(times) > 1e-9])
+        crossings.append(times[keep])
+    return {"edges": crossings, "starts": starts, "readings": readings, "period": REF_PERIOD}
+
+
+def synthetic_table(step_error=lambda code: 0.0):
+    """Final phases of every code with a spacing of an eighth and an uneven step."""
+    return [list((ideal_phases(900.0) - code * LSB_PS + step_error(code)) % PERIOD_PS) for code in range(CODES)]
+
+
+def staircase_readings(table, frequency=40, cycles=ringchar.STAIRCASE_CYCLES, turns=3):
+    """Each code's reading at the third edge after its step in a staircase that wraps, from the last turn."""
+    segments = [(frequency, 0, ringchar.ACQUIRE_CYCLES)]
+    segments += [(frequency, code, cycles) for _ in range(turns) for code in list(range(1, CODES)) + [0]]
+    run = synthetic_run(segments, {(frequency, code): table[code] for code in range(CODES)})
+    found = {}
+    for index in range(len(segments) - CODES, len(segments)):
+        found[segments[index][1]] = ringchar.segment(run, index)[0][2]
+    return np.array([found[code] for code in range(CODES)])
+
+
+def test_approach_constant_of_known_decays():
+    delays = np.array([[1.9e-9 + 2e-9 * row + clock * 250e-12 for clock in range(PHASES)] for row in range(7)])
+    finals = ideal_phases(300.0)
+    steps = [(finals + 40.0 * np.exp(-delays / TAU), delays), (finals - 25.0 * np.exp(-delays / TAU), delays)]
+    assert ringchar.approach_constant(steps) == pytest.approx(TAU, rel=1e-3)
+    halved = [(finals + 40.0 * np.exp(-delays / (TAU / 2)), delays)]
+    assert ringchar.approach_constant(halved) == pytest.approx(TAU / 2, rel=1e-3)
+
+
+def test_approach_constant_refuses_garbled_or_growing_steps():
+    delays = np.array([[1.9e-9 + 2e-9 * row] * PHASES for row in range(7)])
+    settled = ideal_phases() + 30.0 * np.exp(-delays / TAU)
+    with pytest.raises(RingError):
+        ringchar.approach_constant([])
+    with pytest.raises(RingError):
+        ringchar.approach_constant([(settled[:2], delays[:2])])
+    garbled = settled.copy()
+    garbled[3, 2] = np.nan
+    with pytest.raises(RingError):
+        ringchar.approach_constant([(garbled, delays)])
+    with pytest.raises(RingError):
+        ringchar.approach_constant([(settled, -delays)])
+    with pytest.raises(RingError):
+        ringchar.approach_constant([(ideal_phases() + 0.01 * np.exp(delays / 1e-9), delays)])
+
+
+def test_step_fit_recovers_final_and_amplitude_across_the_wrap():
+    delays = np.array([[1.9e-9 + clock * 200e-12 for clock in range(PHASES)],
+                       [3.9e-9 + clock * 200e-12 for clock in range(PHASES)]])
+    finals = ideal_phases(1995.0)
+    amplitudes = np.linspace(-45.0, 50.0, PHASES)
+    phases = (finals + amplitudes * np.exp(-delays / TAU)) % PERIOD_PS
+    final, amplitude = ringchar.step_fit(phases, delays, TAU)
+    assert ringchar.wrapped(final - finals) == pytest.approx(np.zeros(PHASES), abs=1e-6)
+    assert amplitude == pytest.approx(amplitudes, rel=1e-6)
+    # a constant twice too long puts the final phase well off
+    assert np.max(np.abs(ringchar.wrapped(ringchar.step_fit(phases, delays, 2 * TAU)[0] - finals))) > 5.0
+    with pytest.raises(RingError):
+        ringchar.step_fit(phases, delays[::-1], TAU)
+    with pytest.raises(RingError):
+        ringchar.step_fit(phases[:, :7], delays[:, :7], TAU)
+
+
+def test_staircase_amplitudes_of_an_even_staircase():
+    step, hold_run, hold = 31.25, 3 * REF_PERIOD, 4 * REF_PERIOD
+    measured = GAIN * step / (1 - GAIN * np.exp(-hold_run / TAU))
+    wanted = GAIN * step / (1 - GAIN * np.exp(-hold / TAU))
+    amplitudes = np.full((CODES, PHASES), measured)
+    carried = amplitudes * np.exp(-hold_run / TAU)
+    found = ringchar.staircase_amplitudes(amplitudes, carried, TAU, GAIN, hold)
+    assert found == pytest.approx(np.full((CODES, PHASES), wanted), rel=1e-6)
+    assert ringchar.staircase_amplitudes(amplitudes, carried, TAU / 2, GAIN, hold)[0, 0] != pytest.approx(wanted, rel=0.05)
+    with pytest.raises(RingError):
+        ringchar.staircase_amplitudes(amplitudes[:63], carried[:63], TAU, GAIN)
+
+
+def test_first_crossing_takes_the_earliest_after_the_edge():
+    delay = 5.9e-9
+    phase = ringchar.first_crossing(np.array([500.0]), np.array([100.0]), delay, TAU)[0]
+    assert phase == pytest.approx(500.0 + 100.0 * np.exp(-(delay + phase * 1e-12) / TAU), abs=1e-6)
+    assert phase == pytest.approx(516.82, abs=0.01)
+    # still behind the edge at first, so it crosses just after it
+    assert ringchar.first_crossing(np.array([1999.0]), np.array([10.0]), delay, TAU)[0] == pytest.approx(0.94, abs=0.01)
+    # just ahead of the edge, so its first crossing is nearly a period later
+    assert ringchar.first_crossing(np.array([1990.0]), np.array([-5.0]), delay, TAU)[0] == pytest.approx(1989.44, abs=0.01)
+
+
+def test_staircase_table_matches_a_staircase_of_four_cycles():
+    table = synthetic_table(lambda code: 6.0 * np.sin(code / 5.0) + (4.0 if code % 8 == 3 else 0.0))
+    segments = ringchar.table_run(40)
+    finals = {(40, code): table[code] for code in range(CODES)}
+    finals[(41, CODES - 1)] = list((np.array(table[CODES - 1]) - 37.0) % PERIOD_PS)
+    run = synthetic_run(segments, finals)
+    readings, starts = {}, {}
+    for index in range(ringchar.LEAD_IN + 1, len(segments) - 1):
+        phases, times, _, start = ringchar.segment(run, index)
+        readings[segments[index][1]] = (phases[:2], times[:2] - start)
+        starts[segments[index][1]] = start
+    phases, times, _, start = ringchar.segment(run, ringchar.LEAD_IN)
+    lead = ((phases[:2], times[:2] - start), start)
+    found, gain = ringchar.staircase_table(readings, starts, TAU, lead)
+    assert gain == pytest.approx(GAIN, rel=1e-3)
+    expected = staircase_readings(table)
+    assert np.max(np.abs(ringchar.wrapped(found - expected))) < 0.05
+    # taken as entered from a settled code 63, code 0 reads too early
+    unled, _ = ringchar.staircase_table(readings, starts, TAU)
+    assert np.max(np.abs(ringchar.wrapped(unled[0] - expected[0]))) > 0.5
+    # the staircase reads a few ps short of the final phases
+    assert 1.0 < np.median(ringchar.wrapped(found - np.array(table))) < 8.0
+
+    result = ringchar.table_from_run(run, segments, 40)
+    assert np.max(np.abs(ringchar.wrapped(np.array(result["phases"]) - expected))) < 0.05
+    assert result["approach_constant_s"] == pytest.approx(TAU, rel=1e-3)
+    assert all(check["locked"] for check in result["checks"].values())
+    assert result["step_shift_ps"] == pytest.approx(-37.0, abs=0.5)
+
+    with pytest.raises(RingError):
+        ringchar.staircase_table({code: readings[code] for code in range(CODES - 1)}, starts, TAU)
+
+
+def test_step_gain_in_both_directions():
+    distances = np.array([31.0, -28.0, 33.0, 2.0, -35.0])
+    amplitudes = 1.3 * distances
+    amplitudes[3] = -50.0
+    assert ringchar.step_gain(amplitudes, distances) == pytest.approx(1.3)
+    assert ringchar.step_gain(amplitudes[::-1], distances[::-1]) == pytest.approx(1.3)
+    with pytest.raises(RingError):
+        ringchar.step_gain(amplitudes[:2], distances[:2])
+    with pytest.raises(RingError):
+        ringchar.step_gain(-amplitudes, distances)
+    with pytest.raises(RingError):
+        ringchar.step_gain(amplitudes, distances[:4])
+
+
+def test_table_pick_is_the_pick_on_the_table():
+    frequencies = [400e6 * 1.008 ** code for code in range(CODES)]
+    code, counts = ringchar.table_pick(frequencies)
+    best = min(range(CODES), key=lambda other: abs(frequencies[other] - 500e6))
+    assert code == best
+    assert counts[code] == pytest.approx(512 * frequencies[code] / 500e6)
+    with pytest.raises(ValueError):
+        ringchar.table_pick(frequencies[:63])

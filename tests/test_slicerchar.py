@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from surotor import slicerchar
+from surotor import slicerchar, spice
 
 
 def test_trim_bits_are_sign_and_magnitude():
@@ -17,20 +17,56 @@ def test_trim_bits_refuse_a_code_outside_the_field(code):
         slicerchar.trim_bits(code)
 
 
-def test_search_finds_each_threshold_with_its_sign():
-    thresholds = np.array([-0.0731, 0.0042, 0.0807])
-    found = slicerchar.search_thresholds(lambda differentials: differentials > thresholds, 3)
-    assert found == pytest.approx(thresholds, abs=4e-5)
+def comparators(thresholds, common):
+    """Ideal deciders in place of the slicers, each high when its differential input exceeds its threshold."""
+    lines = []
+    for index, threshold in enumerate(thresholds):
+        lines += [f"vinp{index} inp{index} 0 {common}", f"vinn{index} inn{index} 0 {common}",
+                  f"bq{index} q{index} 0 v = v(inp{index}) - v(inn{index}) > {threshold} ? 1.2 : 0", f"rq{index} q{index} 0 1k"]
+    return lines
 
 
-def test_search_refuses_a_threshold_beyond_the_window():
+def toy_env(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.2}
+
+
+def test_search_finds_each_threshold_with_its_sign(tmp_path):
+    thresholds = [-0.0731, 0.0042, 0.0807]
+    control = slicerchar.search_control(0.95, 3, 1.2)
+    text = slicerchar.search_run(toy_env(tmp_path), "toy", comparators(thresholds, 0.95), control, [])
+    resolution = 2 * slicerchar.WINDOW / 2 ** slicerchar.HALVINGS
+    assert slicerchar.read_thresholds(text, 3) == pytest.approx(thresholds, abs=resolution / 2 + 2e-6)
+    assert text.count("Doing analysis") == slicerchar.HALVINGS
+    reversed_order = list(reversed(thresholds))
+    text = slicerchar.search_run(toy_env(tmp_path), "toy", comparators(reversed_order, 0.95), control, [])
+    assert slicerchar.read_thresholds(text, 3) == pytest.approx(reversed_order, abs=resolution / 2 + 2e-6)
+
+
+def test_search_refuses_a_threshold_beyond_the_window(tmp_path):
+    control = slicerchar.search_control(0.95, 2, 1.2)
+    text = slicerchar.search_run(toy_env(tmp_path), "toy", comparators([0.0, 0.2], 0.95), control, [])
     with pytest.raises(slicerchar.CharError, match="outside"):
-        slicerchar.search_thresholds(lambda differentials: differentials > np.array([0.0, 0.2]), 2)
+        slicerchar.read_thresholds(text, 2)
 
 
-def test_search_refuses_a_short_answer():
-    with pytest.raises(slicerchar.CharError, match="decisions"):
-        slicerchar.search_thresholds(lambda differentials: [True], 2)
+def test_search_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        slicerchar.search_run(toy_env(tmp_path), "toy", ["bq0 q0 0 v = nosuchfunction(1)"],
+                              slicerchar.search_control(0.95, 1, 1.2), [])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "slicerchar_threshold0 = 0.001\n",
+    "slicerchar_threshold0 = 0.001\nslicerchar_threshold1 = abc\n",
+    "slicerchar_threshold0 = 0.001\nslicerchar_threshold1 = 0.002\nslicerchar_threshold1 = 0.003\n",
+    "slicerchar_threshold0 = 0.001\nslicerchar_threshold1 = nan\n",
+])
+def test_read_thresholds_refuses_a_missing_or_garbled_figure(text):
+    with pytest.raises(slicerchar.CharError):
+        slicerchar.read_thresholds(text, 2)
 
 
 def test_step_and_span_from_the_ends():

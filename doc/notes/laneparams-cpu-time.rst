@@ -1,0 +1,300 @@
+Block characterisation over its CPU budget
+==========================================
+
+The model and lane benches characterise the front end, the clock path, the slicer and the dividers at their corner before the model runs, and a fault reruns them. At commit 3e630d9 one characterisation cost 983 CPU seconds of ngspice at tt_1v20_27c on the machine of the runs below, against 270 s a run in the CI budget, and about 1000 to 1150 s on the CI machine. The phase table took 576 s of it.
+
+Cause
+-----
+
+Every figure below comes from ``signoff sim signoff/lane.toml model --corner CORNER``, run one at a time on three pinned cores of a shared machine, on schematic blocks with the ring core extracted from its layout. Each ngspice run was timed by a wrapper that recorded its user and system CPU.
+
+The phase table held every rotator code four reference cycles in two runs of 296 and 304 ns, each with its own acquisition, and the clock path costs about one CPU second a simulated nanosecond whatever the step limit. The pick counted each of its trial codes in a transient of its own from the operating point, six counts and the pull's run with the reference still. The dividers ran 36 ns with the retiming and both demultiplexers, at about 2.8 CPU s a nanosecond, and the slicer's twelve halvings were twelve ngspice runs, each loading the kit's models again.
+
+A dwell of one or two cycles with a first-order correction, which would have cut the table to a quarter or a half, was run at tt and dropped. The first readings after each step sat 52 to 74 ps (one cycle) and 16 to 24 ps (two cycles) behind the four-cycle table, and a correction with one time constant and one gain left errors of 2 to 8 ps. The amplitude of a step's approach, against the distance that the clock has to go at the step, is 0.99 at the codes that are multiples of 8 and 1.23 to 1.29 at the others, and it differs by up to 0.17 between the eight groups of codes, so a single reading of a code cannot be carried to the table within 2 ps.
+
+Fitted to the codes held 16 ns, the clocks approach their final phases with a time constant of 3.59 ns at tt, 3.66 ns at ss and 3.46 ns at ff. ``settle_constant``, which measures against the last reading of the hold, reads 2.85, 2.98 and 2.78 ns. The table is read 5.9 ns after each step, and so sits 3.5 to 9.2 ps (median 6.3) short of the settled phases at tt, 4.2 to 9.0 ps at ss and 3.8 to 9.5 ps at ff. Its definition is kept as it was, so that the model takes the same table.
+
+Fix
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Method now
+   * - phase table
+     - one run: acquisition at code 60, codes 61 to 63 as a lead-in, then every code from 0 to 63 held three cycles (0, 4 and 63 held eight) and the frequency-code step at code 63, 472 ns in all
+   * - table reading
+     - each code's crossings after the first two reference edges give its final phase and amplitude for a first-order approach whose time constant is fitted to codes 0, 4 and 63; the table is what each clock reads at the third edge in a staircase of four-cycle holds, with the share that the code below still carries at the step
+   * - pick
+     - ``surotor.freqpick.pick`` on the predicted table scaled by the pull, as the logic picks from ``ring_free_mhz``; the pull and the neighbour's count are measured at that code only, each from the operating point as before, and again if the scaled table picks another code
+   * - clock-path decks
+     - KLU with a pivot threshold of 0.1, and the sparse solver again for a run that stops on a too-small step
+   * - dividers
+     - 30 ns, read over the last 16 ns, which hold two edges of each 125 MHz clock
+   * - slicer
+     - the twelve halvings of all three slicers in the control block of one ngspice run
+
+On the old runs' own four-cycle staircase at tt, the same two-reading fit predicted the third reading within 0.35 ps rms and 0.93 ps at worst. The lead-in is there because the clocks still drift after the acquisition, 2 to 7 ps at 24 ns and decaying with a time constant of about 13 ns, which code 0 took into its fit when it was entered straight from the acquisition (1.5 ps off the old table at tt and 3.4 ps at ss). The first 60 ns of the table deck at ss, run side by side on the sparse solver and on KLU, took 85.5 and 77.5 CPU s.
+
+The front end keeps its 360 bits. Fits of the first 250 and 300 bits of the tt run gave responses within 0.45 % and 0.17 % of the main cursor and a fit error of 2.15 and 2.33 mV rms against 2.28 mV, but with the 300-bit fit the model's CDR dither at ff was 4 or 5 LSB in three seeds of five, where the 360-bit fit gave 3 LSB in all five, and the horizontal eye fell from 0.33 to between 0.20 and 0.32 UI. The Verilator build was tried with the C++ at -O0 and -O1, its runtime library at -O0, ``--x-initial fast``, Verilator's own -O0 and both tops in one folder. The C++ at -O0 took the build from 72 to 64 CPU s and the model run from 19 to 93 s, the runtime at -O0 the model run to 31 s, and none of the others saved CPU, so the build is as it was.
+
+Comparison
+----------
+
+Old is commit 3e630d9; new is the working tree with these changes. The codes, delays and responses are the parameter file's, the others the model bench's printed figures, each at model seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss
+     - ff
+   * - frequency code, old / new
+     - same
+     - 45 / 45
+     - 63 / 63
+     - 25 / 25
+   * - ring_free_mhz, worst difference
+     - 0.05 %
+     - 0.0002 %
+     - 0.0000 %
+     - 0.0000 %
+   * - ring_phase_ps, worst difference but codes 5, 32, 33 (ps)
+     - 2 ps
+     - 1.31 (code 50)
+     - 1.05 (code 0)
+     - 1.19 (code 49)
+   * - ring_phase_ps at codes 32, 33 and 5 (ps)
+     - 2 ps
+     - 3.92, 1.20, 1.54
+     - 5.46, 1.99, 1.51
+     - 3.24, 1.10, 1.34
+   * - table INL (LSB)
+     - 0.1 LSB
+     - 0.912 / 0.925
+     - 0.796 / 0.783
+     - 0.979 / 0.984
+   * - table spacing error (ps)
+     - 1 ps
+     - 16.33 / 16.29
+     - 15.42 / 15.88
+     - 15.29 / 15.01
+   * - locked at n = 0 and 4
+     - same
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - ring_settle_ps
+     - 10 %
+     - 2854 / 2853
+     - 2974 / 2984
+     - 2770 / 2776
+   * - step_shift_ps
+     - 10 %
+     - -37.15 / -36.65
+     - -41.66 / -43.85
+     - -28.17 / -27.78
+   * - ring_shift_ps_per_pct
+     - 10 %
+     - 40.50 / 39.95
+     - 39.17 / 41.23
+     - 40.01 / 39.46
+   * - divider delays and clk250 after ck0, worst difference (ps)
+     - 5 ps
+     - 0.08, 1
+     - 1.08, 1
+     - 0.09, 0
+   * - responses, worst difference of the main cursor
+     - 2 %
+     - 0.00 %
+     - 0.00 %
+     - 0.00 %
+   * - front-end fit error (mV rms)
+     - similar
+     - 2.284 / 2.284
+     - 2.193 / 2.193
+     - 2.189 / 2.189
+   * - slicer_trim_step_mv
+     - 2 %
+     - 2.452 / 2.452
+     - 2.196 / 2.196
+     - 2.830 / 2.830
+   * - train_us
+     - seed noise
+     - 54.784 / 54.784
+     - 54.776 / 54.776
+     - 54.776 / 54.776
+   * - heye_ui
+     - seed noise
+     - 0.2970 / 0.2367
+     - 0.3437 / 0.3426
+     - 0.3286 / 0.3229
+   * - jtol_1mhz_uipp
+     - seed noise
+     - 0.90 / 0.90
+     - 0.90 / 0.90
+     - 0.80 / 1.00
+   * - jtol_10mhz_uipp
+     - seed noise
+     - 0.30 / 0.30
+     - 0.35 / 0.40
+     - 0.35 / 0.30
+   * - inl_lsb
+     - seed noise
+     - 0.912 / 0.925
+     - 0.796 / 0.783
+     - 0.979 / 0.984
+   * - veye_model_mv
+     - seed noise
+     - 264.53 / 264.91
+     - 297.54 / 296.79
+     - 225.31 / 225.08
+   * - CDR dither (LSB peak to peak)
+     - seed noise
+     - 4 / 5
+     - 3 / 3
+     - 3 / 3
+
+Every difference is inside its bound but the table at code 32 and the horizontal eye at tt, which the seeds below show. The old runs entered code 32 from code 31 held 24 ns after the first run's acquisition, and code 5 from code 4 held 16 ns for the lock check, so their readings there carry less of the step below than the staircase does. The new table is 3.2 to 5.5 ps later than the old at code 32, with 2.0 ps at code 33 at ss, and up to 1.5 ps at code 5.
+
+The model's horizontal eye follows its CDR dither, which takes whole LSB steps from seed to seed, each step about 0.06 UI. Seeds 1 to 5 of the model, each on the old and the new parameter file, gave these eyes (UI) and dithers (LSB peak to peak):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Parameters
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - Seed 5
+   * - tt
+     - old
+     - 0.2970, 4
+     - 0.2961, 4
+     - 0.2988, 4
+     - 0.2974, 4
+     - 0.3543, 3
+   * - tt
+     - new
+     - 0.2367, 5
+     - 0.2962, 4
+     - 0.1765, 6
+     - 0.3552, 3
+     - 0.2359, 5
+   * - ss
+     - old
+     - 0.3437, 3
+     - 0.2937, 4
+     - 0.4116, 2
+     - 0.4117, 2
+     - 0.3437, 3
+   * - ss
+     - new
+     - 0.3426, 3
+     - 0.2314, 5
+     - 0.4082, 2
+     - 0.4082, 2
+     - 0.3427, 3
+   * - ff
+     - old
+     - 0.3286, 3
+     - 0.3295, 3
+     - 0.3284, 3
+     - 0.3284, 3
+     - 0.3281, 3
+   * - ff
+     - new
+     - 0.3229, 3
+     - 0.3235, 3
+     - 0.3231, 3
+     - 0.3226, 3
+     - 0.3224, 3
+
+At equal dither the new parameters give an eye within 0.001 UI of the old at tt, 0.001 to 0.003 UI lower at ss and 0.006 UI lower at ff. At tt the new file gave a dither of 5 or 6 LSB in three seeds of five, and the old file in none, so the eye at tt, 0.18 to 0.36 UI against 0.30 to 0.35 UI, moved more than the old file's seeds did. The table differs there by at most 1.3 ps at the codes that the loop dithers over (57 to 61). Jitter tolerance took the same staircase steps as the old seeds, 0.8 to 1.0 UIpp at 1 MHz and 0.30 to 0.35 UIpp at 10 MHz, but for one new seed at ss with 0.40 UIpp at 10 MHz, and the training time stayed within 8 ns.
+
+CPU at tt
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - Runs, old / new
+     - Old, alone
+     - New, alone
+     - Old, side by side
+     - New, side by side
+   * - phase table
+     - 2 / 1
+     - 696
+     - 570
+     - 594
+     - 440
+   * - front end
+     - 1 / 1
+     - 130
+     - 116
+     - 106
+     - 78
+   * - front end, cal
+     - 1 / 1
+     - 25
+     - 18
+     - 19
+     - 21
+   * - front end, noise
+     - 1 / 1
+     - 2
+     - 1
+     - 2
+     - 1
+   * - dividers
+     - 1 / 1
+     - 126
+     - 81
+     - 118
+     - 72
+   * - spread
+     - 1 / 1
+     - 80
+     - 68
+     - 55
+     - 60
+   * - counts with the reference running
+     - 6 / 2
+     - 156
+     - 42
+     - 109
+     - 37
+   * - count with the reference still
+     - 1 / 1
+     - 25
+     - 20
+     - 18
+     - 16
+   * - slicer
+     - 14 / 3
+     - 56
+     - 47
+     - 53
+     - 34
+   * - all ngspice runs
+     - 28 / 12
+     - 1295
+     - 964
+     - 1073
+     - 759
+
+The columns give CPU seconds at tt_1v20_27c. "Alone" is one model bench after the other, old then new, on the same three cores while other work shared the machine, and "side by side" is every ngspice run of those two benches run again, three at a time and old beside new. The front end's deck is the same in both, and it took 106 and 78 CPU s side by side, so a single run's figure moves by about a fifth with the machine's load. The new ngspice runs took 0.71 and 0.74 of the old ones, and the bench printed characterisation_and_build_cpu_s = 1070.0 against 1395.9 with the Verilator build. An earlier run of the old bench alone, with the machine less loaded, spent 983 CPU s in ngspice.
+
+Open
+----
+
+The characterisation still spends about 700 CPU s in ngspice at tt on this machine, twice the 350 s aimed at. The table run is more than half of it, and its definition needs two readings of every code clear of the next step, three cycles a code. A shorter run needs a table defined otherwise, agreed with the model.
+
+The table lags the settled phases by 3 to 10 ps and ``ring_settle_ps`` is about a fifth shorter than the fitted approach, both as before. At tt the model's dither, and with it the horizontal eye, went to a larger class in three seeds of five for table differences of at most 1.3 ps. How far the loop's dither follows such small changes of the table is not settled here.
