@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -52,7 +53,25 @@ LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", R
 
 
 def run_ngspice(env, name, body, vectors):
-    return spice.run(env, name, body["netlist"], body["analysis"], vectors, LANE_FILES, klu=True)
+    return spice.run(env, name, body["netlist"], body["analysis"], vectors, LANE_FILES, klu=True, usage=True)
+
+
+USAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def transient_usage(text):
+    """Time points, rejected time points and Newton iterations of the one transient in an ngspice log."""
+    found = {}
+    for key, label in USAGE.items():
+        values = re.findall(rf"^{label} = (\S+)[ \t]*$", text, re.M)
+        if len(values) != 1:
+            raise LaneError(f"the log holds {len(values)} '{label}' lines where one was expected")
+        if not values[0].isdigit():
+            raise LaneError(f"'{label}' is {values[0]!r}, not a count")
+        found[key] = int(values[0])
+    if not 0 <= found["rejected"] < found["points"] <= found["iterations"]:
+        raise LaneError(f"the transient's counts do not fit together: {found}")
+    return found
 
 
 def logic_level(env, bit):
@@ -81,12 +100,12 @@ def supply_sources(env):
 
 def reference_source(env, stop, running=True):
     if running:
-        positive, negative = sources.clock_pwl(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
+        positive, negative = sources.clock_behavioural(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
     else:
-        positive = negative = f"{sources.COMMON_MODE}"
+        positive = negative = f"v = {sources.COMMON_MODE}"
     return [
-        f"vrefp refsp 0 {positive}",
-        f"vrefn refsn 0 {negative}",
+        f"brefp refsp 0 {positive}",
+        f"brefn refsn 0 {negative}",
         "rrefp refsp refp 50",
         "rrefn refsn refn 50",
     ]
@@ -95,7 +114,7 @@ def reference_source(env, stop, running=True):
 def lane_deck(env, frequency, code, trims, compared, offset):
     bit_count = SETTLE_BITS + compared + TAIL_BITS
     stop = TX_START + bit_count * UI
-    patterns, lines = sources.channel_sources(bit_count, TX_START, offset)
+    patterns, lines = sources.channel_sources(bit_count, TX_START, offset, behavioural=True)
     victim = patterns["victim"]
     outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
     netlist = supply_sources(env) + reference_source(env, stop) + lines
@@ -126,6 +145,7 @@ def lane_segment(env, frequency, code, trims, segment):
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
     vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
     data = run_ngspice(env, f"lane{segment}", deck, vectors)
+    usage = transient_usage((env["dir"] / f"lane{segment}.log").read_text(errors="replace"))
     times = data["time"]
     vdd = env["vdd"]
     start = TX_START + SETTLE_BITS * UI
@@ -155,6 +175,8 @@ def lane_segment(env, frequency, code, trims, segment):
         "energy": energy,
         "duration": stop - start,
         "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
+        "simulated_ns": times[-1] * 1e9,
+        **usage,
     }
 
 
@@ -259,6 +281,9 @@ def lane_run(env, run):
     energies = np.array([segment["energy"] for segment in segments])
     print(f"energy_pj_per_bit = {np.sum(energies * durations) / np.sum(durations):.3f}")
     print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+    points = sum(segment["points"] for segment in segments)
+    print(f"lane_time_points_per_ns = {points / sum(segment['simulated_ns'] for segment in segments):.2f}")
+    print(f"lane_iterations_per_point = {sum(segment['iterations'] for segment in segments) / points:.3f}")
 
 
 def main():

@@ -133,10 +133,36 @@ def pwl_text(times, values):
     return f"pwl({pairs})"
 
 
+def behavioural_text(times, values):
+    """ngspice B-source text of the waveform that pwl_text gives, for a line such as `bvtxp srcp 0 <text>`.
+
+    A PWL source makes the simulator end a step on every corner and restart there at first order with a
+    tenth of its step. A B source sets no breakpoints, so the circuit alone places the time points.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("a waveform needs equal 1-d times and values, at least two of each")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise ValueError("waveform times must be finite and rise")
+
+    # the B source's pwl() carries its last segment on past the end, so the last level is held for a second
+    times = np.append(times, times[-1] + 1.0)
+    values = np.append(values, values[-1])
+    pairs = ", ".join(f"{t * 1e12:.3f}e-12, {v:.6g}" for t, v in zip(times, values))
+    return f"v = pwl(time, {pairs})"
+
+
 def transmitter_pwl(bits, **options):
     """(p, n) PWL texts of a differential transmitter sending bits."""
     times, positive, negative = data_waveform(bits, **options)
     return pwl_text(times, positive), pwl_text(times, negative)
+
+
+def transmitter_behavioural(bits, **options):
+    """(p, n) B-source texts of the same transmitter waveform as transmitter_pwl."""
+    times, positive, negative = data_waveform(bits, **options)
+    return behavioural_text(times, positive), behavioural_text(times, negative)
 
 
 def clock_pwl(cycles, **options):
@@ -145,24 +171,34 @@ def clock_pwl(cycles, **options):
     return pwl_text(times, positive), pwl_text(times, negative)
 
 
-def channel_sources(bit_count, delay, offset=0, victim_ac=("", "")):
+def clock_behavioural(cycles, **options):
+    """(p, n) B-source texts of the same reference clock as clock_pwl."""
+    times, positive, negative = clock_waveform(cycles, **options)
+    return behavioural_text(times, positive), behavioural_text(times, negative)
+
+
+def channel_sources(bit_count, delay, offset=0, victim_ac=("", ""), behavioural=False):
     """Victim PRBS7 and both aggressors, 50 ohm a side, into the channel, each from offset bits into its sequence.
 
     Returns the three patterns by name and the netlist lines; victim_ac is appended to the victim's
-    p and n sources for an ac analysis.
+    p and n sources for an ac analysis. With behavioural, the transmitters are B sources of the same
+    waveforms, which take no ac value.
     """
+    if behavioural and any(victim_ac):
+        raise ValueError("a behavioural transmitter takes no ac value")
     patterns = {
         "victim": prbs7(offset + bit_count)[offset:],
         "near": aggressor_bits(offset + bit_count, "near")[offset:],
         "far": aggressor_bits(offset + bit_count, "far")[offset:],
     }
     lines = []
+    texts, element = (transmitter_behavioural, "b") if behavioural else (transmitter_pwl, "v")
     for name, port in (("victim", "vtx"), ("near", "ntx"), ("far", "ftx")):
-        positive, negative = transmitter_pwl(patterns[name], delay=delay, quiet=True)
+        positive, negative = texts(patterns[name], delay=delay, quiet=True)
         suffixes = victim_ac if name == "victim" else ("", "")
         lines += [
-            f"v{name}p {name}sp 0 {positive}{suffixes[0]}",
-            f"v{name}n {name}sn 0 {negative}{suffixes[1]}",
+            f"{element}{name}p {name}sp 0 {positive}{suffixes[0]}",
+            f"{element}{name}n {name}sn 0 {negative}{suffixes[1]}",
             f"r{name}p {name}sp {port}p 50",
             f"r{name}n {name}sn {port}n 50",
         ]

@@ -141,9 +141,17 @@ Bench sources
      - the ngspice ``pwl(...)`` text of one source
    * - ``transmitter_pwl(bits, **options)``, ``clock_pwl(cycles, **options)``
      - the p and n texts of a transmitter or of the clock
+   * - ``behavioural_text(times, values)``
+     - the ngspice B-source text ``v = pwl(time, ...)`` of the same waveform, its last level held for 1 s
+   * - ``transmitter_behavioural(bits, **options)``, ``clock_behavioural(cycles, **options)``
+     - the p and n B-source texts of a transmitter or of the clock
+   * - ``channel_sources(bit_count, delay, offset=0, victim_ac=("", ""), behavioural=False)``
+     - the victim and both aggressors into the channel, as V sources or, with ``behavioural``, as B sources
 
 The seed is the register's initial state. Its bit 0 holds the latest bit before the sequence and every new bit, which is also the output, enters at bit 0. A seed of 0 or one wider than the register raises ValueError.
 
 The swing is what a matched load of 50 ohm a side receives, so each source's open-circuit voltage swings twice as far. The transmitter gives 800 mVppd (200 mV a side) into the matched load and the reference clock 600 mVppd at 500 MHz. The sources' common mode is 0.6 V. Edges are linear ramps whose 10-90 % time is 60 ps for data and 100 ps for the clock, centred on the bit boundary or on the clock's crossing. Bit 1 puts p above n. The waveform holds the first bit from time 0, so a bench with the board's coupling capacitors must begin at the common mode.
 
 The PWL is written inline. The V element of ngspice 45 takes no PWL file, and the XSPICE filesource model, which reads one, sets no breakpoint at its corners. For 700 bits at a 5 ps step into resistors, filesource took 0.6 s against 2.0 s inline, but with a 20 ps step its edges were off by up to 6 % of the swing. The 1.4 s difference is about 1 % of the channel's own time.
+
+Every corner of a PWL source is a breakpoint, on which ngspice ends a step and restarts at first order with a tenth of its step. The lane bench therefore drives its transmitters and reference from B sources with the same corners, which set no breakpoints and take the waveform's value at each time point. The note on the lane's time points at the sources' corners gives what this saves. A B source takes no ac value, so the benches with an ac analysis keep the V sources.

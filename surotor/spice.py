@@ -22,13 +22,13 @@ KLU = "option klu pivrel=0.1"
 SPARSE = "option sparse"
 
 
-def run(env, name, netlist, analysis, vectors, includes=(), klu=False):
+def run(env, name, netlist, analysis, vectors, includes=(), klu=False, usage=False):
     """Run one deck in the run folder, write the vectors at the simulator's own time points and read them back.
 
     The deck includes the run's header and cell netlist, then the files in includes, so that levels above
     the leaves can be added around the cells that signoff supplies. Every run takes one thread. With klu,
     a run that stops on a too-small time step is run again with the sparse solver, its first log kept as
-    NAME.klu.log.
+    NAME.klu.log. With usage, the simulator's counts and times (`rusage all`) follow the analysis in NAME.log.
     """
     saved = sorted(set(re.findall(r"[vi]\([^()]*\)", " ".join(vectors.values()))))
     data = env["dir"] / f"{name}.txt"
@@ -52,6 +52,7 @@ def run(env, name, netlist, analysis, vectors, includes=(), klu=False):
             solver,
             f"save {' '.join(saved)}",
             analysis,
+            *(["rusage all"] if usage else []),
             *[f"let {alias} = {expression}" for alias, expression in vectors.items()],
             f"wrdata {data} {' '.join(vectors)}",
             ".endc",

@@ -53,3 +53,53 @@ def test_word_bits_earliest_first():
         data[f"data{bit}"] = values
     bits = lane.read_words(times, data, "data", 0.5 * period, 1.2)
     assert list(bits[:16]) == words[0] + words[1]
+
+
+USAGE_LOG = """Total iterations = 16802
+Transient iterations = 16702
+Circuit Equations = 10101
+Transient timepoints = 3509
+Accepted timepoints = 3410
+Rejected timepoints = 99
+Transient iterations for the last time point = 0
+"""
+
+
+def test_transient_usage_reads_the_counts():
+    assert lane.transient_usage(USAGE_LOG) == {"points": 3509, "rejected": 99, "iterations": 16702}
+
+
+@pytest.mark.parametrize("text", [
+    USAGE_LOG.replace("Rejected timepoints = 99\n", ""),
+    USAGE_LOG.replace("= 3509", "= 3.5e3"),
+    USAGE_LOG.replace("= 16702", "= nan"),
+    USAGE_LOG + USAGE_LOG,
+    USAGE_LOG.replace("= 3509", "= 16702").replace("Transient iterations = 16702", "Transient iterations = 3509"),
+    USAGE_LOG.replace("= 99", "= 3509"),
+    "",
+])
+def test_transient_usage_fails_on_a_missing_or_garbled_log(text):
+    with pytest.raises(lane.LaneError):
+        lane.transient_usage(text)
+
+
+def test_reference_is_a_behavioural_clock_from_its_start():
+    lines = lane.reference_source(ENV, 10e-9)
+    assert [line.split()[0] for line in lines] == ["brefp", "brefn", "rrefp", "rrefn"]
+    waves = []
+    for line in lines[:2]:
+        fields = [float(field) for field in line.split("pwl(time, ")[1].rstrip(")").split(", ")]
+        waves.append((np.array(fields[0::2]), np.array(fields[1::2])))
+    (times, p), (_, n) = waves
+    difference = p - n
+    rising = np.flatnonzero((difference[:-1] < 0) & (difference[1:] >= 0))
+    falling = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
+    centres = (times[rising] + times[rising + 1]) / 2
+    assert centres[:3] == pytest.approx(lane.REF_START + np.arange(3) * lane.REF_PERIOD, abs=0.01e-12)
+    assert (times[falling[0]] + times[falling[0] + 1]) / 2 == pytest.approx(lane.REF_START + lane.REF_PERIOD / 2, abs=0.01e-12)
+
+
+def test_lane_deck_sets_no_source_breakpoints():
+    _, deck = lane.lane_deck(ENV, 45, 59, [0] * 8, 16, 0)
+    assert not any(line.split()[0].startswith("v") and "pwl(" in line for line in deck["netlist"])
+    assert sum(line.startswith("b") for line in deck["netlist"]) == 8

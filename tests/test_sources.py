@@ -179,3 +179,69 @@ def test_channel_sources_excite_only_the_victim():
     assert lines[0].startswith("vvictimp ") and lines[0].endswith(" ac 1")
     assert lines[1].startswith("vvictimn ") and lines[1].endswith(" ac 1 180")
     assert not any(line.endswith(" ac 1") for line in lines[4:])
+
+
+def parse_behavioural(text):
+    match = re.fullmatch(r"v = pwl\(time, (.*)\)", text)
+    assert match, text
+    fields = [float(field) for field in match.group(1).split(", ")]
+    times, values = np.array(fields[0::2]), np.array(fields[1::2])
+    assert np.all(np.diff(times) > 0)
+    return times, values
+
+
+def test_behavioural_transmitter_is_the_pwl_waveform():
+    bits = [1, 0, 0, 1, 1, 0, 1, 1]
+    pwl = sources.transmitter_pwl(bits, delay=1e-9, quiet=True)
+    behavioural = sources.transmitter_behavioural(bits, delay=1e-9, quiet=True)
+    for pwl_side, behavioural_side in zip(pwl, behavioural):
+        times, values = parse_pwl(pwl_side)
+        found_times, found_values = parse_behavioural(behavioural_side)
+        probe = np.linspace(0, times[-1], 20001)
+        assert np.interp(probe, found_times, found_values) == pytest.approx(np.interp(probe, times, values), abs=1e-9)
+
+    # bit 1 puts p above n, crossings centred on the bit boundaries
+    times, p = parse_behavioural(behavioural[0])
+    _, n = parse_behavioural(behavioural[1])
+    assert np.interp(1.25e-9, times, p - n) == pytest.approx(0.8)
+    found = crossings(times, p - n)
+    assert [direction for _, direction in found] == [-1, 1, -1, 1]
+    assert [t for t, _ in found] == pytest.approx([1e-9 + k * UI for k in (1, 3, 5, 6)], abs=0.01e-12)
+
+    times, p = parse_behavioural(sources.transmitter_behavioural([0, 0, 1, 1])[0])
+    assert edge_time(times[:-1], p[:-1], 0.2, 1.0) == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_behavioural_clock_is_the_pwl_clock_and_holds_after_its_last_edge():
+    pwl = sources.clock_pwl(3, delay=0.4e-9)
+    behavioural = sources.clock_behavioural(3, delay=0.4e-9)
+    times, p = parse_pwl(pwl[0])
+    found_times, found_p = parse_behavioural(behavioural[0])
+    _, found_n = parse_behavioural(behavioural[1])
+    probe = np.linspace(0, times[-1], 20001)
+    assert np.interp(probe, found_times, found_p) == pytest.approx(np.interp(probe, times, p), abs=1e-9)
+
+    # the simulator's pwl() carries the last segment on, so it must be level and reach past any run
+    assert found_times[-1] - found_times[-2] >= 1.0
+    assert found_p[-1] == found_p[-2] and found_n[-1] == found_n[-2]
+    assert found_p[-1] - found_n[-1] == pytest.approx(-0.6)
+
+
+def test_behavioural_text_rejects_garbled_waveforms():
+    for times, values in (([0, 1e-9, 1e-9], [0, 1, 1]), ([0, 2e-9, 1e-9], [0, 1, 1]), ([0, 1e-9], [0, 1, 2]),
+                          ([0, np.nan], [0, 1]), ([0, 1e-9], [0, np.inf]), ([0], [0])):
+        with pytest.raises(ValueError):
+            sources.behavioural_text(times, values)
+    with pytest.raises(ValueError):
+        sources.transmitter_behavioural([0, 2, 1])
+
+
+def test_behavioural_channel_sources():
+    patterns, lines = sources.channel_sources(24, 1e-9, offset=16, behavioural=True)
+    assert patterns == sources.channel_sources(24, 1e-9, offset=16)[0]
+    assert [line.split()[0] for line in lines[:4]] == ["bvictimp", "bvictimn", "rvictimp", "rvictimn"]
+    assert lines[0].startswith("bvictimp victimsp 0 v = pwl(time, ")
+    assert lines[2] == "rvictimp victimsp vtxp 50"
+    assert not any(line.startswith("v") for line in lines)
+    with pytest.raises(ValueError):
+        sources.channel_sources(8, 1e-9, victim_ac=(" ac 1", ""), behavioural=True)

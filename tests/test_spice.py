@@ -50,3 +50,13 @@ def test_klu_and_sparse_both_stopping_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         spice.run(environment(tmp_path), "deck", ["r1 in out 1k"], "tran 1p 1n", {"out": "v(out)"}, klu=True)
     assert len(fake.decks) == 2
+
+
+def test_usage_follows_the_analysis_only_when_asked(tmp_path, monkeypatch):
+    fake = FakeNgspice(["done\n", "done\n"])
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    spice.run(environment(tmp_path), "deck", ["r1 in out 1k"], "tran 1p 1n", {"out": "v(out)"}, usage=True)
+    spice.run(environment(tmp_path), "deck", ["r1 in out 1k"], "tran 1p 1n", {"out": "v(out)"})
+    asked, plain = (deck.splitlines() for deck in fake.decks)
+    assert asked[asked.index("tran 1p 1n") + 1] == "rusage all"
+    assert "rusage all" not in plain

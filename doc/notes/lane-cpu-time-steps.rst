@@ -1,0 +1,56 @@
+Lane time points set by the sources' corners
+============================================
+
+The lane bench printed 2.70 CPU seconds a simulated bit at tt in the clean-clone CI run at commit 643ce5e, against a plan of 1.2. Its first segment at tt, cut to 132 simulated bits (40 settling, 60 compared, 32 tail) and run alone on one thread at the codes of the tt run (frequency 45, rotator 59, every trim 0), took 4652 time points over its 67 ns and 20395 Newton iterations (``rusage all``). That is 69 points a nanosecond where the 20 ps step limit alone gives 50, at 4.4 iterations a point, and half the accepted steps were shorter than the limit. Device evaluation took 210 of its 244 CPU seconds.
+
+Cause
+-----
+
+Every corner of a PWL source is a breakpoint. ngspice ends a step exactly on it, restarts there at first order with a tenth of the smaller of its last step and the distance to the next corner, and then doubles the step back up to the limit. The three transmitters and the reference put 7.9 corners into every nanosecond (the p and n sides of a source share their corners), and they added about 2.2 time points each. Without the corners, nine steps in ten run at the 20 ps limit.
+
+Fix
+---
+
+The lane deck drives the three transmitters and the reference from ngspice B sources, ``v = pwl(time, ...)``, which hold exactly the corners and levels of the PWL sources behind the same 50 ohm resistors, so the 800 mVppd swing, the 60 ps data edges and the 100 ps reference edges are unchanged. A B source sets no breakpoints. Its ``pwl()`` carries its last segment on past the end, so each waveform holds its last level for another second. Sources whose corners fall off the victim's bit times add no time points in this form. In a deck of the channel alone into 50 ohm a side, 80 bits at the 20 ps limit, the B source's node took the waveform's value at every time point within 5 uV, and the differential voltage at the receiver stayed within 2.2 mV of the PWL deck's, both decks being about 2 mV rms off a 2 ps run. The front-end characterisation keeps its PWL sources, because its victim also carries the ac analysis, which a B source does not take.
+
+The bench prints ngspice's counts of its lane segments as ``lane_time_points_per_ns`` and ``lane_iterations_per_point``.
+
+Measured on the cut of the first segment at tt, the first two rows side by side on one core each. The other rows give ngspice's counts only, since the machine's load moved the CPU seconds of one deck by up to half between runs. The sine-shaped edges keep the PWL's crossings and 10 to 90 % times.
+
+=====================================  ===========  ========  =================  ==================  =====
+Deck                                   time points  rejected  Newton iterations  iterations a point  CPU s
+=====================================  ===========  ========  =================  ==================  =====
+PWL sources, 20 ps limit (before)      4652         212       20395              4.38                244.1
+B sources, 20 ps limit (after)         3509         99        16702              4.76                196.4
+B sources, sine-shaped edges of 60 ps  3502         97        16686              4.76
+B sources, 19 ps limit                 3671         91        17315              4.72
+B sources, 40 ps limit                 3541         835       17813              5.03
+B sources, trtol 14                    3367         5         16191              4.81
+B sources, reltol 2e-3                 3367         5         15861              4.71
+B sources, gear integration            5203         1156      23085              4.44
+PWL sources, 5 ps limit                14326        0         48710              3.40
+=====================================  ===========  ========  =================  ==================  =====
+
+Against the PWL deck on the same 60 bits, the B-source deck decided every data and edge word the same, its slicer samples moved by at most 1.48 mV (0.69 mV rms), and the vertical eye, main cursor and energy by -0.4, +0.1 and +0.002 %. Most of that is the ring's phase. At the 20 ps limit the data clocks lag those of the 5 ps deck by 3.0 ps with the PWL sources and 3.4 ps with the B sources, which lost the short steps around the corners, and the 19 ps limit brings the samples back to within 1.14 mV at 4 % more iterations. Both 20 ps decks are further from the 5 ps deck (2.9 and 3.5 mV rms, vertical eye 320.2 and 319.0 against 327.5 mV) than from each other.
+
+The other levers were measured and not taken. A 40 ps limit let the truncation error reject a quarter of the points and doubled the ring's lag, and gear integration took more points and lagged 8.4 ps. A trtol of 14 or a reltol of 2e-3 saved 3 and 5 % of the iterations with the same steps. Ten times looser tolerances (reltol 1e-2, vntol 100 uV, abstol 1 nA) left 4.3 iterations a point against 4.7 on a 39 ns cut, and driving the control lines and the supply through 1 ohm and 1 mohm instead of ideal sources moved the iterations by under 1 %, so neither a tolerance nor a branch current holds them up. The clock path alone, from the reference run's phase-table deck, takes 3.95 iterations a point at 20 ps and 3.06 at 5 ps, and its clocks lag the 5 ps run by 3.1 ps at 20 ps and 9.5 ps at 40 ps, so the 20 ps limit stays for the ring's phase.
+
+The whole first segment (328 bits) was run before and after the change side by side, one core each. The PWL deck took 11453 points and 50386 iterations in 915.1 CPU seconds (2.79 a bit), the B-source deck 8652 points and 41232 iterations in 748.3 (2.28 a bit), 0.82 of the CPU. Every word was the same, with no bit or edge-word error, the slicer samples within 1.71 mV (0.67 mV rms), the vertical eye at -0.12 %, the main cursor at +0.11 % and the energy at +0.008 %.
+
+The lane bench with the change was run once at each corner with ``signoff sim signoff/lane.toml lane`` on the tree of commit 3e630d9 (ring core extracted, every other block schematic). The tt column before is the same command without the change, and the ss and ff columns before are the clean-clone CI run at commit 643ce5e, whose design is the same, as its result tables print them. Each corner trained to the same codes as before.
+
+===============================  =========  ========  =========  ========  =========  ========
+Figure                           tt before  tt after  ss before  ss after  ff before  ff after
+===============================  =========  ========  =========  ========  =========  ========
+bit errors (512 compared)        0          0         0          0         0          0
+edge word errors (253 compared)  0          0         0          0         0          0
+vertical eye (mV)                263.60     263.46    309.9      309.60    220.4      220.33
+main cursor (mV)                 221.52     221.77    232.1      232.26    197.8      199.47
+model against transistors (%)    1.92       1.98      1.37       1.27      6.86       6.89
+energy (pJ/bit)                  7.526      7.526     6.49       6.486     8.97       8.974
+time points a nanosecond                    52.50                52.36                53.20
+Newton iterations a point                   4.766                4.506                5.171
+CPU seconds a simulated bit      2.101      2.453     2.56       2.214     3.06       2.302
+===============================  =========  ========  =========  ========  =========  ========
+
+The vertical eye moved by at most 0.10 % and the main cursor by at most 0.84 % (ff). The CPU figures of these runs measure the machine's load more than the change. The two tt runs were made 90 minutes apart on a machine shared with other jobs, and the second spent 19.4 ms a Newton iteration where the side-by-side segments spent 18.1 ms and the first about 13.7 ms (taking twice the first segment's 50386 iterations). The side-by-side ratio of 0.82 is the change's. The lane stays above its plan of 1.2 CPU seconds a bit, since what is left is the 20 ps limit's 50 points a nanosecond at 4.8 iterations each.
