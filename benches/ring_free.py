@@ -13,16 +13,30 @@ def main():
     bench.yield_to_lane("ring_free")
     started = spice.children_cpu()
 
-    # carries and both ends with the reference held still, beside the pick's counts
-    counter = ringchar.Counter(env)
-    frequencies, (code, counts) = spice.side_by_side([(ringchar.survey, (env, 1)), (freqpick.pick, (counter,))])
-    pulled = ringchar.pull(env, counter, code)
+    # carries and both ends with the reference held still
+    frequencies = ringchar.survey(env)
+    fitted = ringchar.predicted_frequencies(ringchar.fit_periods(frequencies))
+    fit_error = max(abs(error) for error in ringchar.prediction_errors(frequencies).values())
+
+    # the pick's counts predicted from the survey, scaled to the count at the code that the fit picks
+    counter = ringchar.Counter(env, klu=True)
+    first, _ = ringchar.table_pick(fitted)
+    pulled = ringchar.pull(env, counter, first)
+    scale = counter.frequency(first) / fitted[first]
+    margin = ringchar.PICK_MARGIN if fit_error <= ringchar.PICK_FIT_ERROR else float("inf")
+    code, counts, predicted = ringchar.predicted_pick(counter, [frequency * scale for frequency in fitted], margin)
+    if code != first:
+        pulled = ringchar.pull(env, counter, code)
     swing = ringchar.pull_swing(env, counter, code)
 
     for measured, frequency in sorted(frequencies.items()):
         print(f"f{measured}_still_mhz = {frequency / 1e6:.3f}")
     for measured, frequency in sorted(counter.frequencies.items()):
         print(f"f{measured}_mhz = {frequency / 1e6:.3f}")
+    for measured in predicted:
+        print(f"f{measured}_predicted_mhz = {fitted[measured] * scale / 1e6:.3f}")
+    print(f"survey_fit_error_pct = {100 * fit_error:.3f}")
+    print(f"pick_counts_simulated = {len(counts) - len(predicted)}")
     steps = ringchar.code_steps(frequencies)
     for lower, step in steps.items():
         print(f"step{lower}_pct = {100 * step:.3f}")

@@ -32,7 +32,7 @@ def main():
     print(f"# ring_core simulated from its {'extracted layout' if extracted else 'schematic'}")
     started = spice.children_cpu()
 
-    counter = ringchar.Counter(with_neighbours(env))
+    counter = ringchar.Counter(with_neighbours(env), klu=True)
     code, counts = freqpick.pick(counter)
     for counted in sorted(counts):
         print(f"f{counted}_mhz = {counter.frequencies[counted] / 1e6:.3f}")

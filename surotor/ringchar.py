@@ -31,6 +31,14 @@ CODE_SETTLE = 6e-9
 COUNT_WINDOW = 8e-9
 SURVEY_WINDOW = 7e-9
 
+# The pick's counts predicted from ring_free's survey came within 0.24 % of the simulated counts at
+# every trial code within 3 % of the reference, and within 0.77 % at codes 4.8 % or more from it,
+# at three corners of 128ddb0 at -40 and 125 C, whose surveys' worst leave-one-out errors were 0.19
+# to 0.29 %. A count predicted further than PICK_MARGIN from a decision is not simulated while the
+# survey's own error stays within PICK_FIT_ERROR.
+PICK_MARGIN = 0.005 * freqpick.WINDOW
+PICK_FIT_ERROR = 0.0035
+
 # codes that show every binary carry at its fastest place and both ends of the range
 SURVEY = ((63, 62, 61, 60, 59, 56, 55), (48, 47, 32, 31, 1, 0))
 
@@ -63,15 +71,19 @@ def logic_level(env, bit):
 
 
 def bit_source(env, name, node, levels):
-    """Source of one control bit; levels is a list of (time, bit), the first at time 0."""
+    """Source of one control bit named v..., levels a list of (time, bit), the first at time 0.
+
+    A bit that changes is a B source named b... with the same corners. With the reference a B
+    source, a PWL bit's breakpoints stopped the table run on a too-small step under both solvers.
+    """
     points = [(0.0, levels[0][1])]
     for time, bit in levels[1:]:
         if bit != points[-1][1]:
             points += [(time, points[-1][1]), (time + CONTROL_EDGE, bit)]
     if len(points) == 1:
         return f"{name} {node} 0 {logic_level(env, points[0][1])}"
-    text = " ".join(f"{time * 1e12:.1f}p {logic_level(env, bit)}" for time, bit in points)
-    return f"{name} {node} 0 pwl({text})"
+    times, values = zip(*[(time, logic_level(env, bit)) for time, bit in points])
+    return f"b{name[1:]} {node} 0 {sources.behavioural_text(times, values)}"
 
 
 def control_lines(env, schedule):
@@ -87,13 +99,14 @@ def control_lines(env, schedule):
 
 
 def reference_lines(stop, running=True, period=REF_PERIOD, delay=REF_START):
+    """The reference behind 50 ohm a side, from B sources, which set no breakpoints at the edges' corners."""
     if running:
-        positive, negative = sources.clock_pwl(int(np.ceil(stop / period)) + 1, delay=delay, frequency=1 / period)
+        positive, negative = sources.clock_behavioural(int(np.ceil(stop / period)) + 1, delay=delay, frequency=1 / period)
     else:
-        positive = negative = f"{sources.COMMON_MODE}"
+        positive = negative = f"v = {sources.COMMON_MODE}"
     return [
-        f"vrefp refsp 0 {positive}",
-        f"vrefn refsn 0 {negative}",
+        f"brefp refsp 0 {positive}",
+        f"brefn refsn 0 {negative}",
         "rrefp refsp refp 50",
         "rrefn refsn refn 50",
     ]
@@ -176,10 +189,11 @@ class Counter:
     A code not yet known is simulated alone from the operating point. Threads may share a counter.
     """
 
-    def __init__(self, env, known=None):
+    def __init__(self, env, known=None, klu=False):
         self.env = env
         self.frequencies = dict(known or {})
         self.alone = set()
+        self.klu = klu
         self.guard = threading.Lock()
         self.locks = {}
 
@@ -190,7 +204,7 @@ class Counter:
     def frequency(self, code):
         with self.lock(code):
             if code not in self.frequencies:
-                self.frequencies[code] = free_frequencies(self.env, f"count{code}", [code])[code]
+                self.frequencies[code] = free_frequencies(self.env, f"count{code}", [code], klu=self.klu)[code]
                 self.alone.add(code)
         return self.frequencies[code]
 
@@ -202,7 +216,7 @@ class Counter:
         try:
             missing = [code for code in codes if code not in self.frequencies]
             if missing:
-                self.frequencies.update(free_frequencies(self.env, name, missing))
+                self.frequencies.update(free_frequencies(self.env, name, missing, klu=self.klu))
         finally:
             for lock in locks:
                 lock.release()
@@ -219,7 +233,7 @@ def survey(env, workers=2):
     steps between codes. Held still, it leaves the injector pairs about 0.15 % slower at 125 C,
     nearly alike at every code, so steps and span keep their values.
     """
-    runs = spice.side_by_side([(free_frequencies, (env, f"survey{index}", codes, False, SURVEY_WINDOW))
+    runs = spice.side_by_side([(free_frequencies, (env, f"survey{index}", codes, False, SURVEY_WINDOW, REF_START, True))
                                for index, codes in enumerate(SURVEY)], workers)
     return {code: frequency for run in runs for code, frequency in run.items()}
 
@@ -236,7 +250,7 @@ def pull(env, counter, code, workers=2):
     Both are measured alone from the operating point over the same window, so the settling of
     the bias and buffers cancels.
     """
-    calls = [(free_frequencies, (env, f"still{code}", [code], False))]
+    calls = [(free_frequencies, (env, f"still{code}", [code], False, COUNT_WINDOW, REF_START, True))]
     if code not in counter.alone:
         calls.append((counter.frequency, (code,)))
         counter.frequencies.pop(code, None)
@@ -251,7 +265,7 @@ def pull_swing(env, counter, code, workers=2):
     that can draw a count towards 512.
     """
     delays = [REF_START + share * REF_PERIOD for share in (1 / 3, 2 / 3)]
-    runs = spice.side_by_side([(free_frequencies, (env, f"phase{index}_{code}", [code], True, COUNT_WINDOW, delay))
+    runs = spice.side_by_side([(free_frequencies, (env, f"phase{index}_{code}", [code], True, COUNT_WINDOW, delay, True))
                                for index, delay in enumerate(delays, start=1)], workers)
     return half_spread([counter.frequency(code)] + [run[code] for run in runs])
 
@@ -646,8 +660,8 @@ def lock_runs(env, frequency, workers=2, offset=0.0):
     first = [(frequency, LOCK_CODES[0], ACQUIRE_CYCLES), (other, LOCK_CODES[0], LONG_CYCLES)]
     second = [(frequency, LOCK_CODES[1], ACQUIRE_CYCLES)]
     levels = {"o0p": "v(xclock.o0p)", "injp": "v(xclock.injp)"}
-    runs = spice.side_by_side([(locked_run, (env, "lock0", first, levels, period)),
-                               (locked_run, (env, "lock4", second, levels, period))], workers)
+    runs = spice.side_by_side([(locked_run, (env, "lock0", first, levels, period, True)),
+                               (locked_run, (env, "lock4", second, levels, period, True))], workers)
 
     result = {"checks": {}, "phases": {}}
     for code, run in zip(LOCK_CODES, runs):
@@ -671,6 +685,56 @@ def table_pick(frequencies):
     if len(frequencies) != CODES:
         raise ValueError(f"need {CODES} frequencies, got {len(frequencies)}")
     return freqpick.pick(lambda code: freqpick.count_of(frequencies[code]))
+
+
+def count_bounds(count, exact, margin):
+    return (count, count) if exact else (count - margin, count + margin)
+
+
+def distance_bounds(low, high):
+    """Least and greatest distance from the window's 512 of a count between low and high."""
+    ends = (abs(low - freqpick.WINDOW), abs(high - freqpick.WINDOW))
+    return (0.0 if low <= freqpick.WINDOW <= high else min(ends)), max(ends)
+
+
+def undecided(code, counts, exact, margin):
+    """Codes not in exact whose counts, each off by up to margin, could turn a decision of the pick that ended on code.
+
+    A trial's decision (count at most 512) turns only for a count within margin of 512, and the
+    last one (code + 1 strictly nearer 512 than code) only where the two distances can swap order.
+    """
+    if margin < 0:
+        raise ValueError(f"negative margin {margin}")
+    bounds = {other: count_bounds(value, other in exact, margin) for other, value in counts.items()}
+    wanted = {other for other, (low, high) in bounds.items() if other not in exact and low <= freqpick.WINDOW < high}
+    if code + 1 in bounds:
+        below, above = distance_bounds(*bounds[code]), distance_bounds(*bounds[code + 1])
+        if not (above[1] < below[0] or above[0] >= below[1]):
+            wanted |= {code, code + 1} - set(exact)
+    return wanted
+
+
+def predicted_pick(counter, predicted, margin=PICK_MARGIN, workers=2):
+    """freqpick.pick on counts that the counter simulates only where a decision can turn on them.
+
+    A code that the counter has not counted takes its count from predicted (Hz by code). Every code
+    whose predicted count could turn a decision within margin, and the picked code, is then
+    counted, and the pick is made again until no decision rests on such a count. Returns the code,
+    the pick's counts and the codes whose counts stayed predicted.
+    """
+    if len(predicted) != CODES:
+        raise ValueError(f"need {CODES} predicted frequencies, got {len(predicted)}")
+
+    def count(code):
+        return counter(code) if code in counter.frequencies else freqpick.count_of(predicted[code])
+
+    while True:
+        code, counts = freqpick.pick(count)
+        counted = set(counter.frequencies)
+        wanted = undecided(code, counts, counted, margin) | ({code} - counted)
+        if not wanted:
+            return code, counts, sorted(set(counts) - counted)
+        spice.side_by_side([(counter.frequency, (other,)) for other in sorted(wanted)], workers)
 
 
 def pull_runs(env, code, workers=3, klu=False):

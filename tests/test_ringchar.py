@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from surotor import ringchar, rotator
+from channel import sources
+from surotor import freqpick, ringchar, rotator
 from surotor.ringchar import CODES, PERIOD_PS, PHASES, REF_PERIOD, RingError
 
 ENV = {"vdd": 1.2}
@@ -26,22 +27,50 @@ def test_constant_bit_is_a_dc_source():
     assert ringchar.bit_source(ENV, "vfine0", "fine0", [(0.0, 1), (5e-9, 1)]) == "vfine0 fine0 0 1.2"
 
 
+def b_source_points(line):
+    """(times, values) of a B source line `bNAME node 0 v = pwl(time, t, v, ...)`."""
+    text = line.split(" ", 3)[3]
+    assert text.startswith("v = pwl(time, ") and text.endswith(")")
+    values = [float(value) for value in text[len("v = pwl(time, "):-1].split(", ")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
 def test_bit_change_ramps_after_its_time():
     line = ringchar.bit_source(ENV, "vband1", "band1", [(0.0, 0), (10e-9, 1), (20e-9, 0)])
-    assert line == "vband1 band1 0 pwl(0.0p 0.0 10000.0p 0.0 10050.0p 1.2 20000.0p 1.2 20050.0p 0.0)"
+    assert line.startswith("bband1 band1 0 v = pwl(time, ")
+    times, values = b_source_points(line)
+    # the last level is held for a second past the last corner
+    assert times.tolist() == pytest.approx([0.0, 10e-9, 10.05e-9, 20e-9, 20.05e-9, 1.00000002005], abs=1e-16)
+    assert values.tolist() == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+
+
+def test_bit_changes_out_of_order_fail():
+    with pytest.raises(ValueError):
+        ringchar.bit_source(ENV, "vband1", "band1", [(0.0, 0), (20e-9, 1), (10e-9, 0)])
+    with pytest.raises(ValueError):
+        ringchar.bit_source(ENV, "vband1", "band1", [(0.0, 0), (0.0, 1)])
 
 
 def test_control_lines_follow_both_codes():
     lines = ringchar.control_lines(ENV, [(0.0, 37, None), (10e-9, 38, 5)])
-    by_name = {line.split()[0]: line for line in lines}
+    by_node = {line.split()[1]: line for line in lines}
+
+    def level_after(node, time):
+        line = by_node[node]
+        if line.startswith("v"):
+            return float(line.split()[-1])
+        times, values = b_source_points(line)
+        return float(np.interp(time, times, values))
+
     # 37 = band 2, fine 5; 38 = band 2, fine 6
-    assert by_name["vband1"].endswith(" 1.2") and by_name["vband0"].endswith(" 0.0")
-    assert "pwl" in by_name["vfine0"] and by_name["vfine0"].endswith("1.2 10000.0p 1.2 10050.0p 0.0)")
-    assert "pwl" in by_name["vfine1"] and by_name["vfine1"].endswith("0.0 10050.0p 1.2)")
-    assert by_name["vfine2"].endswith(" 1.2") and by_name["vfine3"].endswith(" 0.0")
+    for node, before, after in (("band1", 1.2, 1.2), ("band0", 0.0, 0.0), ("fine0", 1.2, 0.0), ("fine1", 0.0, 1.2),
+                                ("fine2", 1.2, 1.2), ("fine3", 0.0, 0.0)):
+        assert level_after(node, 9.99e-9) == before and level_after(node, 10.05e-9) == after, node
+    assert by_node["band1"].startswith("vband1 ") and by_node["fine0"].startswith("bfine0 ")
     for index, bit in enumerate(rotator.inj_bits(5)):
-        line = by_name[f"vinj{index}"]
-        assert line.endswith(" 0.0" if not bit else "10050.0p 1.2)"), line
+        assert level_after(f"inj{index}", 9.99e-9) == 0.0
+        assert level_after(f"inj{index}", 10.05e-9) == (1.2 if bit else 0.0), index
+        assert by_node[f"inj{index}"].startswith("binj" if bit else "vinj")
     assert len(lines) == 6 + 32
 
 
@@ -436,3 +465,109 @@ def test_table_pick_is_the_pick_on_the_table():
     assert counts[code] == pytest.approx(512 * frequencies[code] / 500e6)
     with pytest.raises(ValueError):
         ringchar.table_pick(frequencies[:63])
+
+
+def test_reference_is_a_b_source_with_the_clock_corners():
+    lines = ringchar.reference_lines(10e-9)
+    assert [line.split()[0] for line in lines] == ["brefp", "brefn", "rrefp", "rrefn"]
+    assert lines[2:] == ["rrefp refsp refp 50", "rrefn refsn refn 50"]
+    positive = lines[0].split(" ", 3)[3]
+    assert positive.startswith("v = pwl(time, ")
+    pairs = [float(value) for value in positive[len("v = pwl(time, "):-1].split(", ")]
+    times, values = np.array(pairs[0::2]), np.array(pairs[1::2])
+    expected_times, expected_positive, expected_negative = sources.clock_waveform(6, delay=ringchar.REF_START,
+                                                                                  frequency=1 / REF_PERIOD)
+    # the B source holds its last level for a second past the waveform
+    assert times[:-1] == pytest.approx(expected_times, abs=1e-15)
+    assert values[:-1] == pytest.approx(expected_positive)
+    assert values[-1] == values[-2]
+    # p rises through the common mode at the reference start, n falls
+    assert np.interp(ringchar.REF_START - 10e-12, times, values) < sources.COMMON_MODE
+    assert np.interp(ringchar.REF_START + 10e-12, times, values) > sources.COMMON_MODE
+    negative = [float(value) for value in lines[1].split(" ", 3)[3][len("v = pwl(time, "):-1].split(", ")][1::2]
+    assert negative[:-1] == pytest.approx(expected_negative)
+
+
+def test_held_reference_sits_at_the_common_mode():
+    lines = ringchar.reference_lines(10e-9, running=False)
+    assert lines[:2] == [f"brefp refsp 0 v = {sources.COMMON_MODE}", f"brefn refsn 0 v = {sources.COMMON_MODE}"]
+
+
+def test_undecided_trial_counts_near_512():
+    counts = {32: 530.0, 16: 490.0, 24: 513.5, 20: 509.0, 22: 511.0, 23: 515.0}
+    assert ringchar.undecided(22, counts, set(), 2.0) == {24, 22, 23}
+    # a margin half as wide leaves 513.5 and 509 decided
+    assert ringchar.undecided(22, counts, set(), 1.0) == set()
+    # counted codes are exact, and a count exactly at 512 stays at or below it
+    assert ringchar.undecided(22, counts, {22, 24}, 2.0) == set()
+    assert ringchar.undecided(22, {**counts, 23: 514.0}, {22, 24}, 2.0) == {23}
+    assert ringchar.undecided(22, {**counts, 22: 510.5}, {24, 23}, 2.0) == {22}
+    assert ringchar.undecided(22, {22: 512.0, 23: 520.0}, {23}, 0.0) == set()
+    with pytest.raises(ValueError):
+        ringchar.undecided(22, counts, set(), -1.0)
+
+
+def test_undecided_last_comparison_in_both_orders():
+    # 509 and 515 lie 3 counts either side, so a margin of 1 can swap them either way
+    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, set(), 1.0) == {20, 21}
+    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, {20}, 1.0) == {21}
+    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, {21}, 1.0) == {20}
+    # 508 against 513.5, and 509.5 against 517: clearly one way and clearly the other
+    assert ringchar.undecided(20, {20: 508.0, 21: 513.5}, set(), 1.0) == set()
+    assert ringchar.undecided(20, {20: 509.5, 21: 517.0}, set(), 1.0) == set()
+    # twice the margin turns both
+    assert ringchar.undecided(20, {20: 508.0, 21: 513.5}, set(), 2.0) == {20, 21}
+
+
+def true_ring(code):
+    return 440e6 * 1.0095 ** code
+
+
+def counted_ring(monkeypatch, table):
+    simulated = []
+
+    def counting(env, name, codes, reference=True, window=ringchar.COUNT_WINDOW, delay=ringchar.REF_START, klu=False):
+        assert reference and klu and len(codes) == 1
+        simulated.append(codes[0])
+        return {codes[0]: table(codes[0])}
+
+    monkeypatch.setattr(ringchar, "free_frequencies", counting)
+    return ringchar.Counter(ENV, klu=True), simulated
+
+
+@pytest.mark.parametrize("error", [0.002, -0.002])
+def test_predicted_pick_simulates_only_near_the_decisions(monkeypatch, error):
+    counter, simulated = counted_ring(monkeypatch, true_ring)
+    predicted = [true_ring(code) * (1 + error) for code in range(CODES)]
+    code, counts, kept = ringchar.predicted_pick(counter, predicted, margin=512 * 0.003)
+    expected, truth = freqpick.pick(lambda other: freqpick.count_of(true_ring(other)))
+    assert code == expected
+    assert counts[code] == pytest.approx(truth[code])
+    assert sorted(simulated) == sorted(set(simulated))
+    assert code in simulated and len(simulated) < len(truth)
+    assert sorted(kept) == sorted(set(counts) - set(simulated))
+    for other in kept:
+        assert abs(counts[other] - 512) > 512 * 0.003
+
+
+def test_predicted_pick_follows_the_counts_where_the_prediction_is_wrong(monkeypatch):
+    # codes 13 and 14 count 509.5 and 514.3, and a prediction 0.1 % high takes 13 for the nearer
+    counter, simulated = counted_ring(monkeypatch, true_ring)
+    predicted = [true_ring(code) * 1.001 for code in range(CODES)]
+    assert freqpick.pick(lambda code: freqpick.count_of(predicted[code]))[0] == 13
+    assert freqpick.pick(lambda code: freqpick.count_of(true_ring(code)))[0] == 14
+    code, counts, _ = ringchar.predicted_pick(counter, predicted, margin=512 * 0.002)
+    assert code == 14 and set(simulated) >= {13, 14}
+    # with no margin every decision rests on the prediction, and only the picked code is counted
+    counter, simulated = counted_ring(monkeypatch, true_ring)
+    code, _, kept = ringchar.predicted_pick(counter, predicted, margin=0.0)
+    assert code == 13 and simulated == [13]
+
+
+def test_predicted_pick_with_an_unbounded_margin_counts_every_code(monkeypatch):
+    counter, simulated = counted_ring(monkeypatch, true_ring)
+    predicted = [true_ring(code) for code in range(CODES)]
+    code, counts, kept = ringchar.predicted_pick(counter, predicted, margin=float("inf"))
+    assert kept == [] and sorted(simulated) == sorted(counts)
+    with pytest.raises(ValueError):
+        ringchar.predicted_pick(counter, predicted[:63])
