@@ -23,7 +23,7 @@ Lane control logic
    * - cdr_filter
      - Alexander phase detector, majority vote, proportional and integral paths, lock detector
    * - rotator_decode
-     - rotator code to ``inj[31:0]``, registered
+     - rotator code to ``inj[31:0]``, registered, the CDR's instance decoding the code of each vote outcome for the vote to select
    * - prbs_gen, prbs_check
      - PRBS7 and PRBS31 pattern generator, self-synchronising checker with error counter
    * - reset_sync, sync_bit, sync_bundle
@@ -151,7 +151,7 @@ Every single-bit level that enters logic of another domain passes two flops of t
 
 ``sync_bundle`` reloads its source register only after the destination has taken the last word. A state change of several bits can pass through other codes for a moment, so ``locked`` and ``failed`` are registered from the state one ref125 cycle after it before they leave train_seq, and ``cal_fail_any`` is registered on clk125 before its synchroniser. The clk125 counter is read by ref125 only before and after a count window, while it stands still. The gearbox's clk250 to clk125 transfer is not a crossing of this kind, because both clocks come from the ring, and it is described below.
 
-The gearbox loads a 16-bit pair on the clk250 edges that fall between clk125's rising edges. A toggle on clk125, sampled on clk250, tells it which edges those are, so the pair reaches the clk125 register with a whole clk250 cycle of setup.
+The gearbox loads a 16-bit pair on the clk250 edges that fall between clk125's rising edges. A toggle on clk125, sampled on clk250, tells it which edges those are, so the pair reaches the clk125 register with a whole clk250 cycle of setup. The CDR filter's phase detector and the PRBS checker's tap checks take the pair on the same path, ahead of the clk125 register.
 
 ``inj`` is formed after two registers, the CDR decoder's on clk125 and the override decoder's on ref125, by static gates: ``inj = inj_enable ? (override ? override_inj : decoded_inj) : 0``. The enable and the select are ref125 registers. ``inj`` is therefore 0 during every count of the frequency pick, whatever the CDR decoder holds, and the CDR decoder leaves reset when injection turns on. The override decoder is fed the code that the next cycle will hold (OVERRIDE's code once training has ended and OVERRIDE is enabled, the sequencer's code otherwise), so the select and the decoded code change on the same ref125 edge and the rotator never sees a code other than the CDR's or the override's.
 
@@ -374,6 +374,8 @@ Each update adds the proportional step in the direction of the vote, and the int
 
 The decoder register is loaded with the code that the filter computes in the same cycle, so a gearbox word reaches ``inj`` through one register. The filter holds its code while training is not in CDR and starts at code 0, the code that the override left, so the rotator does not jump at the hand-over.
 
+The stage is built so that it meets clk125's 6.4 ns at the slow corner without a further register (note cdr_filter-timing). The detector works on the gearbox's pair before the pair enters the clk125 word register, a path with a whole clk250 cycle, and registers late minus early for each two pairs together with the word. The vote is the sign of one signed sum of those eight counts and the held count of the previous word. A vote is up, down or none, and the streak, the integral and the next phase of each outcome depend on registers alone, so they are formed while the vote is counted. Both step sizes are added to the phase and the integral, each sum through a carry-save stage and an adder of its own, and the streak picks one. The decoder decodes the code of each outcome, and the vote only selects the next phase, integral, streak, lock counts and ``inj``.
+
 A code change reaches the words that the filter reads about three updates later at one update a cycle, because the demultiplexer's latency (5.6 ns), the 8 ns that a word spans and the ring's settling (2.3 ns time constant) come on top of the decoder register. After the phase has crossed the optimum it therefore runs on for about three steps before the votes turn, and the code spans that overshoot plus the one LSB by which it rounds the phase down. With whole-LSB steps the dither is (2L - 1) LSB or more, 5 LSB at L = 3 against the 3 LSB that the horizontal-eye budget allows. The reset step is the smallest that gives the 2.0e6 UI/s that jitter tolerance at 1 MHz needs with the integral carrying 200 ppm, and its overshoot of 0.84 LSB keeps the code within 3 LSB. One step less gives 1.95e6 UI/s. Updating every cycle shortens the time that the loop runs on, so the same slew costs less overshoot than at every second cycle.
 
 The slew step adds slew only where a run of votes agrees, and it is off at reset. A run in slew also overshoots by about three slew steps, which the proportional steps then have to work back. With a 2 LSB slew step that return takes longer than the run length, so the next run slews again and the loop stays in a limit cycle. A 1 LSB slew step after 12 agreeing votes stayed stable but added only one staircase step of tolerance at 1 MHz and nothing at 10 MHz, where half a period of the jitter is about six updates.
@@ -381,14 +383,16 @@ The slew step adds slew only where a run of votes agrees, and it is off at reset
 PRBS checker
 ------------
 
-Each received bit is compared with the exclusive or of the two received bits at the polynomial's taps (b[k - 6] and b[k - 7] for PRBS7, b[k - 28] and b[k - 31] for PRBS31), so the checker needs no seed and one flipped bit reads as three errors. A stream of zeros satisfies the taps, and neither sequence holds 7 (PRBS7) or 31 (PRBS31) zeros in a row, so a word whose last 7 or 31 received bits are all zero is silent. A count of error-free words clears on any error and on a silent word. The checker is locked after 64 error-free words. Errors are counted from the first lock until the data side is reset, and a silent word counts all 16 of its bits, so a dead input after lock reads as errors (16 a word) and drops ``prbs_lock``. The generator sends the sequences of ``channel/sources.py`` from seeds 0x7F and 0x7FFFFFFF, and reseeds when the order changes.
+Each received bit is compared with the exclusive or of the two received bits at the polynomial's taps (b[k - 6] and b[k - 7] for PRBS7, b[k - 28] and b[k - 31] for PRBS31), so the checker needs no seed and one flipped bit reads as three errors. A stream of zeros satisfies the taps, and neither sequence holds 7 (PRBS7) or 31 (PRBS31) zeros in a row, so a word whose last 7 or 31 received bits are all zero is silent. A count of error-free words clears on any error and on a silent word. The checker is locked after 64 error-free words. Errors are counted from the first lock until the data side is reset, and a silent word counts all 16 of its bits, so a dead input after lock reads as errors (16 a word) and drops ``prbs_lock``. The checks of both orders are made on the gearbox's pair and registered with the word, and the order in force picks one in the word's cycle, so that the count and the 32-bit saturating sum have that cycle to themselves (note prbs_check-tap-checks). The generator sends the sequences of ``channel/sources.py`` from seeds 0x7F and 0x7FFFFFFF, and reseeds when the order changes.
 
 Verification
 ------------
 
 ``make -C tests/logic`` runs Verilator's lint with ``-Wall`` (one waiver, for the unused bits of the APB write bus, in ``tests/logic/lint.vlt``), a Yosys synthesis of ``lane_ctrl`` through ``read_slang`` that must finish with no latch, and the Icarus reset test. The reset test drives every input to a known value, runs the four clocks with unrelated periods, and counts the output bits that are x or z in reset and for 2 us after it.
 
-The small Icarus benches in ``tests/logic`` run under pytest. They check the decoder against ``surotor/rotator.py``, the generator against ``channel/sources.py``, the checker (including a dead input after lock, which must count every bit of every silent word), the trim search and the filter. ``pick_tb`` runs freq_pick on a table of ring frequencies, and ``tests/test_freqpick.py`` compares it with ``surotor/freqpick.py`` on the same tables: the codes counted in order, each once, and the answer, for bit 0 rejected with the code above nearer and with it farther, bit 0 accepted both ways, no bit accepted, every bit accepted, and the model's own table. The same test clears a pick halfway through its second count and requires the next pick to count from code 32 as if nothing had run. ``status_tb`` drives train_seq alone to LOCKED, through a restart to FAIL and back, and requires ``locked`` and ``failed`` to change only on a ref125 edge and to show, after every edge, the state that the register held through the cycle before.
+The small Icarus benches in ``tests/logic`` run under pytest. They check the decoder against ``surotor/rotator.py``, the generator against ``channel/sources.py``, the checker (including a dead input after lock, which must count every bit of every silent word), the trim search and the filter. ``pick_tb`` runs freq_pick on a table of ring frequencies, and ``tests/test_freqpick.py`` compares it with ``surotor/freqpick.py`` on the same tables: the codes counted in order, each once, and the answer, for bit 0 rejected with the code above nearer and with it farther, bit 0 accepted both ways, no bit accepted, every bit accepted, and the model's own table. The same test clears a pick halfway through its second count and requires the next pick to count from code 32 as if nothing had run. ``status_tb`` drives train_seq alone to LOCKED, through a restart to FAIL and back, and requires ``locked`` and ``failed`` to change only on a ref125 edge and to show, after every edge, the state that the register held through the cycle before. ``cdr_tb`` gives the filter each word one edge ahead of the controls, as the gearbox's pair arrives, and reads the state that the next edge loads.
+
+The modules restructured for timing are compared with their earlier form, kept in ``tests/logic`` as plain reference models (``cdr_filter_reference``, ``rotator_decode_reference``, ``prbs_check_reference``, ``freq_pick_reference`` and ``gearbox_reference``). ``cdr_equiv_tb`` runs the CDR filter and its decoder beside the reference filter and decoder, which read the pair through a register as the gearbox's word register does, and compares the code, the integral, the lock, ``inj`` and the phase before every clk125 edge. It steps through every CDR_GAIN setting with CTRL.cdr_slow on and off, two cycles each in a scrambled order (524288 cycles), from seed 1: words come in stretches of random, biased and transition-free data, ``run`` drops now and then, and either reset is asserted for a cycle about once in 10000 cycles. The bench prints how often the comparison met a slew step, a held word, a saturated integral, the lock and a reset, and the test requires each of them and no mismatch. ``tests/logic/equivalence.tcl`` proves the PRBS checker, which is compared behind a register that stands for the gearbox's word register, freq_pick and the gearbox equal to their references in Yosys: ``equiv_make``, ``equiv_simple`` and ``equiv_induct -seq 2`` show that no signal of the same name diverges once all have agreed for two cycles, ``equiv_status -assert`` fails on any that is unproven, and a SAT run checks every such signal over the four cycles after a reset from any state. The CDR stage is simulated rather than proven (note cdr_filter-equivalence). The planted detector fault must fail the CDR comparison, and one changed line in each of the other three modules must fail its proof.
 
 The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator (``--timing``, 1 ps with 1 fs precision) and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases``, the reset test's ``unknown_outputs``, and from the prbs7 case ``train_us`` and ``turn_gain``. The bench gives every case the code and the number of counts that ``surotor/freqpick.py`` finds on the case's ring table (``+pick_code``, ``+pick_windows``). A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released. The model's ``+injection_stuck_off=1`` and ``victim_stop_bit`` (set by the dead_input case after LOCKED) are the faults that two cases need.
 
@@ -488,6 +492,8 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
      - FAIL, cause lock, in CHECK_TURN at 55.5 us, static counts 1025 and 1025, turning count 1025
 
 The reset test reads ``unknown_outputs = 0``. The whole bench, with its Verilator build, took 108 CPU seconds in a run of ``python3 benches/logic.py`` on the same tree, against 61 for the logic and bench of 3e630d9 run just before it on the same machine. The cases took 39 s of it (the restart case 19 s, 674 us of model time), and the compiler most of the rest.
+
+The logic restructured for timing (note cdr_filter-timing) and the logic of a01f1af, run by ``python3 benches/logic.py`` one after the other on one machine, printed case logs that are identical line for line apart from Verilator's run-time lines, so the table holds for both.
 
 .. list-table:: Training time in the prbs7 case
    :header-rows: 1
@@ -769,21 +775,21 @@ Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The inpu
 
 ``flow/timing.tcl`` times the routed design one Liberty corner a session, so that no clock latency mixes two corners. It loads ``6_final.odb``, reads the constraints and the flow's extracted parasitics (``6_final.spef``, OpenRCX with the platform's rules), propagates the clocks and reports the worst setup and hold slack over every check, recovery and removal included. ``setup_slack`` and ``hold_slack`` are the worse of the two corners. ``period_ns`` is clk125's period plus the magnitude of clk125's worst negative setup slack at the worse corner, the period at which the word clock's worst path would just meet, and it equals 6.4 ns when that path meets. ``violations`` is the detailed router's count after its last iteration in its last run (the flow routes again after repairing antennas). The script's parsing is tested in ``tests/test_flow_bench.py`` on the excerpts in ``tests/cases/flow``.
 
-.. list-table:: Routed logic, from ``signoff sim signoff/lane.toml flow --corner tt_1v20_27c`` (gate level, routed, extracted parasitics, RTL of commit eed7a3b)
+.. list-table:: Routed logic, from ``python3 benches/flow.py`` with ``SIGNOFF_DIR`` set to a folder of its own (gate level, routed, extracted parasitics, the RTL restructured for timing on top of a01f1af)
    :header-rows: 1
 
    * - Quantity
      - Value
    * - standard cells, fillers left out
-     - 7454, of which 1219 registers
+     - 7564, of which 1255 registers
    * - cell area
-     - 132887 um2
+     - 135111 um2
    * - utilisation of the core
-     - 53 %
+     - 50 %
    * - detailed-route violations
      - 0
    * - CPU time of the bench
-     - 25.2 minutes (19.1 minutes of wall time)
+     - 14.5 minutes
 
 .. list-table:: Slack of the routed logic (ns), 5 % derate
    :header-rows: 1
@@ -792,16 +798,25 @@ Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The inpu
      - Slow corner (1.08 V, 125 C)
      - Fast corner (1.32 V, -40 C)
    * - worst setup, every clock
-     - -3.749
-     - 2.134
+     - 0.676
+     - 2.136
    * - worst setup, clk125 at 6.4 ns
-     - -3.749
-     - 2.134
+     - 0.676
+     - 2.807
    * - worst setup, clk125_free at 5 ns (155 registers)
-     - 1.990
-     - 3.728
+     - 1.857
+     - 3.668
+   * - worst setup, clk250 at 3.2 ns
+     - 1.38
+     - 2.14
+   * - worst setup, ref125 at 6.4 ns
+     - 1.66
+     - 4.23
+   * - worst setup, pclk at 10 ns
+     - 0.99
+     - 2.76
    * - worst hold, every clock
-     - 0.067
-     - 0.064
+     - 0.065
+     - 0.063
 
-The bench prints ``period_ns = 10.1488``, ``setup_slack_ns = -3.7488``, ``hold_slack_ns = 0.0644`` and ``violations = 0``, so the rows hold_slack and route_violations are met and logic_period and setup_slack are not. Every clock but clk125 meets at both corners, and so does the counter at 5 ns. The worst clk125 path runs from ``words.data`` through the CDR filter to ``decoder.inj``: the phase detector, vote, filter and decoder form one register stage of about 55 cells, 9.8 ns at the slow corner, which the flow's repairs moved by under 1 ns (note flow-clk125-period). The run costs more CPU time than a run in every sign-off should (note flow-cpu-time).
+The bench prints ``period_ns = 6.4000``, ``setup_slack_ns = 0.6764``, ``hold_slack_ns = 0.0626`` and ``violations = 0``, so the rows logic_period, setup_slack, hold_slack and route_violations are met in this run. The worst clk125 path runs from the integral register through an outcome's adder and decode to ``decoder.inj``. The logic of eed7a3b, in the run ``signoff sim signoff/lane.toml flow --corner tt_1v20_27c``, missed clk125 by 3.749 ns at the slow corner on its CDR stage of about 55 cells (9.8 ns), which the flow's repairs moved by under 1 ns (note flow-clk125-period). The stage was restructured without a further register (note cdr_filter-timing). The eed7a3b run cost 25.2 CPU minutes, more than a run in every sign-off should (note flow-cpu-time).

@@ -50,8 +50,8 @@ module freq_pick (
     logic [5:0]    best_code;
     logic [11:0]   best_count;
     logic [11:0]   upper_count;
-    logic [12:0]   error_best;
-    logic [12:0]   error_upper;
+    logic [12:0]   count_sum;
+    logic          upper_nearer;
 
     // clk125 counter, the only clk125 logic that runs before lock
     sync_bit window_sync (
@@ -130,8 +130,12 @@ module freq_pick (
 
     always_comb begin
         accepted = result <= PICK_CYCLES;
-        error_best = (best_count > PICK_CYCLES) ? {1'b0, best_count - PICK_CYCLES} : {1'b0, PICK_CYCLES - best_count};
-        error_upper = (upper_count > PICK_CYCLES) ? {1'b0, upper_count - PICK_CYCLES} : {1'b0, PICK_CYCLES - upper_count};
+
+        // the code above is nearer 512 when (upper - 512)^2 < (best - 512)^2, that is when upper - best and
+        // upper + best - 1024 have opposite signs, which takes two adders side by side and no magnitudes
+        count_sum = 13'(upper_count) + 13'(best_count);
+        upper_nearer = (upper_count > best_count && count_sum < 13'(2 * PICK_CYCLES))
+                    || (upper_count < best_count && count_sum > 13'(2 * PICK_CYCLES));
     end
 
     // binary search from the slowest code, then the code above if its count is strictly nearer 512
@@ -220,7 +224,7 @@ module freq_pick (
                 end
 
                 DECIDE: begin
-                    if (error_upper < error_best) begin
+                    if (upper_nearer) begin
                         code <= best_code + 6'd1;
                         pick_count <= upper_count;
                     end else begin

@@ -6,16 +6,16 @@ module gearbox (
     input  logic        clk125,
     input  logic        rst125_n,
     output logic [15:0] data,
-    output logic [15:0] edges
+    output logic [15:0] edges,
+    output logic [15:0] data_pair,
+    output logic [15:0] edge_pair
 );
 
     logic        toggle;
     logic        toggle_seen;
-    logic        toggle_last;
+    logic        load;
     logic [7:0]  data_first;
     logic [7:0]  edge_first;
-    logic [15:0] data_pair;
-    logic [15:0] edge_pair;
 
     // clk125 rises shortly after every second clk250 edge, and the toggle tells clk250 which edges those are,
     // so a pair is loaded on the others and has a whole clk250 cycle to reach clk125
@@ -26,18 +26,19 @@ module gearbox (
             toggle <= ~toggle;
     end
 
+    // load compares the toggle with its last sample one edge ahead, so that the 48 enables hang on a register
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
             toggle_seen <= 1'b0;
-            toggle_last <= 1'b0;
+            load <= 1'b1;
             data_first <= '0;
             edge_first <= '0;
             data_pair <= '0;
             edge_pair <= '0;
         end else begin
             toggle_seen <= toggle;
-            toggle_last <= toggle_seen;
-            if (toggle_seen == toggle_last) begin
+            load <= toggle == toggle_seen;
+            if (load) begin
                 data_pair <= {data_word, data_first};
                 edge_pair <= {edge_word, edge_first};
             end else begin

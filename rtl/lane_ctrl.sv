@@ -60,7 +60,11 @@ module lane_ctrl (
     logic              cdr_run;
     logic              cdr_run_seen;
     logic              cdr_locked;
-    logic [5:0]        code_next;
+    logic [5:0]        code_hold;
+    logic [5:0]        code_up;
+    logic [5:0]        code_down;
+    logic              vote_up;
+    logic              vote_down;
     logic [5:0]        rotator_code;
     logic signed [9:0] integral;
     logic              data_run;
@@ -78,6 +82,8 @@ module lane_ctrl (
 
     logic [15:0]       data;
     logic [15:0]       edges;
+    logic [15:0]       data_pair;
+    logic [15:0]       edge_pair;
     logic [15:0]       pattern_data;
     logic              prbs_lock;
     logic [31:0]       errors;
@@ -132,7 +138,7 @@ module lane_ctrl (
 
     gearbox words (
         .clk250(clk250), .rst250_n(gear_rst_n), .data_word(data_word), .edge_word(edge_word),
-        .clk125(clk125), .rst125_n(data_rst_n), .data(data), .edges(edges)
+        .clk125(clk125), .rst125_n(data_rst_n), .data(data), .edges(edges), .data_pair(data_pair), .edge_pair(edge_pair)
     );
 
     offset_cal calibration (
@@ -143,16 +149,19 @@ module lane_ctrl (
     cdr_filter loop_filter (
         .clk(clk125), .rst_n(data_rst_n), .run(cdr_run_seen), .slow(cdr_slow),
         .proportional(cdr_proportional), .slew_step(cdr_slew_step), .slew_run(cdr_slew_run),
-        .data(data), .edges(edges),
-        .code_next(code_next), .code(rotator_code), .integral(integral), .locked(cdr_locked)
+        .next_data(data_pair), .next_edges(edge_pair),
+        .code_hold(code_hold), .code_up(code_up), .code_down(code_down), .vote_up(vote_up), .vote_down(vote_down),
+        .code(rotator_code), .integral(integral), .locked(cdr_locked)
     );
 
     rotator_decode decoder (
-        .clk(clk125), .rst_n(decode_rst_n), .code(code_next), .inj(decoded_inj)
+        .clk(clk125), .rst_n(decode_rst_n),
+        .code(code_hold), .code_up(code_up), .code_down(code_down), .up(vote_up), .down(vote_down),
+        .inj(decoded_inj)
     );
 
     prbs_check error_check (
-        .clk(clk125), .rst_n(data_rst_n), .order31(prbs31), .data(data), .lock(prbs_lock), .errors(errors)
+        .clk(clk125), .rst_n(data_rst_n), .order31(prbs31), .next_data(data_pair), .data(data), .lock(prbs_lock), .errors(errors)
     );
 
     prbs_gen generator (

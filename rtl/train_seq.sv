@@ -325,7 +325,8 @@ module train_seq (
     end
 
     rotator_decode override_decode (
-        .clk(clk), .rst_n(rst_n), .code(override_next), .inj(override_inj)
+        .clk(clk), .rst_n(rst_n), .code(override_next), .code_up(override_next), .code_down(override_next),
+        .up(1'b0), .down(1'b0), .inj(override_inj)
     );
 
     // static gates after both decoder registers

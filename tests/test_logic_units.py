@@ -26,17 +26,19 @@ def simulate(tmp_path, top, sources_list=None, plusargs=()):
 def test_decoder_matches_the_rotator_mapping(tmp_path):
     lines = simulate(tmp_path, "decode_tb").splitlines()
     assert "reset 00000000" in lines
-    decoded = {}
+    decoded = {"hold": {}, "up": {}, "down": {}}
     for line in lines:
-        match = re.fullmatch(r"code (\d+) ([0-9a-f]{8})", line)
+        match = re.fullmatch(r"(hold|up|down) (\d+) ([0-9a-f]{8})", line)
         if match:
-            decoded[int(match.group(1))] = int(match.group(2), 16)
-    assert sorted(decoded) == list(range(64))
-    for code, word in decoded.items():
-        expected = sum(bit << index for index, bit in enumerate(rotator.inj_bits(code)))
-        assert word == expected, code
-    assert decoded[60] == 0x4000_0004
-    assert decoded[63] == 0x1000_0007
+            decoded[match.group(1)][int(match.group(2))] = int(match.group(3), 16)
+    for selected, words in decoded.items():
+        assert sorted(words) == list(range(64)), selected
+        for code, word in words.items():
+            expected = sum(bit << index for index, bit in enumerate(rotator.inj_bits(code)))
+            assert word == expected, (selected, code)
+    assert decoded["hold"][60] == 0x4000_0004
+    assert decoded["up"][63] == 0x1000_0007
+    assert decoded["down"][1] == 0x0000_0017
 
 
 def word_bits(words):
@@ -95,3 +97,79 @@ def test_self_checking_unit_benches(tmp_path, top, checks):
     assert len(results) == checks, output
     assert all(result == "pass" for _, result in results), output
     assert "failed 0" in output.splitlines()
+
+
+# the reference models and the wrappers that put each filter behind the gearbox's word register
+CDR_STAGE = [ROOT / "rtl" / "cdr_filter.sv", ROOT / "rtl" / "rotator_decode.sv",
+             *(BENCHES / f"{name}.sv" for name in ("cdr_filter_reference", "rotator_decode_reference",
+                                                   "cdr_stage_reference", "cdr_stage"))]
+EQUIVALENCE_FIGURES = ("seed", "settings", "cycles", "slew_updates", "held_updates", "saturated_cycles",
+                       "locked_cycles", "resets", "mismatches")
+
+
+def equivalence_figures(output):
+    figures = {}
+    for name in EQUIVALENCE_FIGURES:
+        found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+        assert len(found) == 1, (name, output)
+        figures[name] = int(found[0])
+    return figures
+
+
+def test_cdr_stage_matches_the_reference_on_every_gain(tmp_path):
+    figures = equivalence_figures(simulate(tmp_path, "cdr_equiv_tb", sources_list=CDR_STAGE))
+    assert figures["seed"] == 1
+    assert figures["settings"] == 2 * 16 * 128 * 64
+    assert figures["cycles"] == 2 * figures["settings"] + 1
+    for name in ("slew_updates", "held_updates", "saturated_cycles", "locked_cycles", "resets"):
+        assert figures[name] > 0, name
+    assert figures["mismatches"] == 0
+
+
+def test_cdr_comparison_catches_the_swapped_detector(tmp_path):
+    assert shutil.which("git"), "git is not on PATH"
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "cdr_filter.sv", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "cdr_detector_swapped.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True, capture_output=True)
+    assert (copy / "rtl" / "cdr_filter.sv").read_text() != (ROOT / "rtl" / "cdr_filter.sv").read_text()
+    sources_list = [copy / "rtl" / "cdr_filter.sv", *CDR_STAGE[1:]]
+    output = simulate(tmp_path, "cdr_equiv_tb", sources_list=sources_list, plusargs=("+settings=2000",))
+    figures = equivalence_figures(output)
+    assert figures["settings"] == 2000
+    assert figures["mismatches"] > 0
+
+
+def prove(module, rtl="rtl"):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    return subprocess.run(["yosys", "-q", "-p", f"tcl tests/logic/equivalence.tcl {module} {rtl}"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
+# prbs_stage is the PRBS checker behind a model of the gearbox's word register
+@pytest.mark.parametrize("module", ["prbs_stage", "freq_pick", "gearbox"])
+def test_restructured_modules_match_their_references(module):
+    result = prove(module)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# one slip in each module: saturation lost, a tie taken as nearer, the first pair after reset missed
+CHANGES = {
+    "prbs_stage": ("prbs_check.sv", "            errors_next = '1;\n", "            errors_next = errors;\n"),
+    "freq_pick": ("freq_pick.sv", "count_sum < 13'(2 * PICK_CYCLES))", "count_sum <= 13'(2 * PICK_CYCLES))"),
+    "gearbox": ("gearbox.sv", "            load <= 1'b1;\n", "            load <= 1'b0;\n"),
+}
+
+
+@pytest.mark.parametrize("module", sorted(CHANGES))
+def test_equivalence_check_catches_a_changed_module(tmp_path, module):
+    for path in (ROOT / "rtl").glob("*.sv"):
+        shutil.copy(path, tmp_path)
+    name, old, new = CHANGES[module]
+    changed = tmp_path / name
+    text = changed.read_text()
+    assert text.count(old) == 1
+    changed.write_text(text.replace(old, new))
+    assert prove(module, tmp_path).returncode != 0
+    assert prove(module, ROOT / "rtl").returncode == 0

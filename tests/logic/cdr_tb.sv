@@ -11,10 +11,25 @@ module cdr_tb;
     logic [3:0]        slew_run = 4'd0;
     logic [15:0]       data = '0;
     logic [15:0]       edges = '0;
-    logic [5:0]        code_next;
+    logic              run_seen = 1'b0;
+    logic              slow_seen = 1'b0;
+    logic [5:0]        proportional_seen = 6'd8;
+    logic [6:0]        slew_step_seen = 7'd64;
+    logic [3:0]        slew_run_seen = 4'd0;
+    logic [5:0]        code_hold;
+    logic [5:0]        code_up;
+    logic [5:0]        code_down;
+    logic              vote_up;
+    logic              vote_down;
+    logic [5:0]        code_register;
+    logic signed [9:0] integral_register;
+    logic              locked_register;
+    logic [15:0]       phase;
     logic [5:0]        code;
+    logic [5:0]        code_next;
     logic signed [9:0] integral;
     logic              locked;
+    logic              skip;
 
     // alternating data puts a transition in all 16 pairs, and the edge word decides each vote
     localparam logic [15:0] ALTERNATING = 16'hAAAA;
@@ -29,13 +44,39 @@ module cdr_tb;
     localparam int STEP_UNIT = 32;
 
     cdr_filter dut (
-        .clk(clk), .rst_n(rst_n), .run(run), .slow(slow),
-        .proportional(proportional), .slew_step(slew_step), .slew_run(slew_run),
-        .data(data), .edges(edges),
-        .code_next(code_next), .code(code), .integral(integral), .locked(locked)
+        .clk(clk), .rst_n(rst_n), .run(run_seen), .slow(slow_seen),
+        .proportional(proportional_seen), .slew_step(slew_step_seen), .slew_run(slew_run_seen),
+        .next_data(data), .next_edges(edges),
+        .code_hold(code_hold), .code_up(code_up), .code_down(code_down), .vote_up(vote_up), .vote_down(vote_down),
+        .code(code_register), .integral(integral_register), .locked(locked_register)
     );
 
     always #4 clk = ~clk;
+
+    // the filter takes each word an edge before the word votes, as it takes the gearbox's pair, so the bench
+    // gives it the controls an edge late and reads the state that the next edge loads, which is the state
+    // that the bench's own timing expects
+    always @(posedge clk) begin
+        run_seen <= run;
+        slow_seen <= slow;
+        proportional_seen <= proportional;
+        slew_step_seen <= slew_step;
+        slew_run_seen <= slew_run;
+    end
+
+    always_comb begin
+        phase = dut.phase_next;
+        code = phase[15:10];
+        code_next = vote_up ? code_up : vote_down ? code_down : code_hold;
+        integral = dut.integral_next;
+        if (!run_seen)
+            locked = 1'b0;
+        else if (dut.update && dut.window == 8'd255)
+            locked = dut.ups >= 9'd32 && dut.downs >= 9'd32;
+        else
+            locked = locked_register;
+        skip = run_seen && slow_seen && !dut.skip;
+    end
 
     int failed = 0;
     int start_code;
@@ -63,7 +104,7 @@ module cdr_tb;
     endfunction
 
     function automatic int phase_moved(int from);
-        return ((int'(dut.phase) - from + 98304) % 65536) - 32768;
+        return ((int'(phase) - from + 98304) % 65536) - 32768;
     endfunction
 
     // the integral seen by n updates that each move it by direction, starting from start_integral
@@ -74,15 +115,16 @@ module cdr_tb;
     task automatic mark();
         start_code = code;
         start_integral = integral;
-        start_phase = dut.phase;
+        start_phase = phase;
     endtask
 
     // code steps of more than one LSB, counted while the steps are all below one LSB
     always @(posedge clk)
-        if (run && !slow) begin
-            if (code == 6'd63 && code_next == 6'd0)
+        if (run_seen && !slow_seen) begin
+            if (code_register == 6'd63 && code_next == 6'd0)
                 wrapped++;
-            if (code_next != code && code_next != code + 6'd1 && code_next != code - 6'd1 && slew_run == '0)
+            if (code_next != code_register && code_next != code_register + 6'd1 && code_next != code_register - 6'd1
+                && slew_run_seen == '0)
                 long_steps++;
         end
 
@@ -94,7 +136,7 @@ module cdr_tb;
         check("reset_code", code == 0 && integral == 0, code);
 
         send(ALTERNATING, ALL_LATE, 4);
-        check("held_without_run", code == 0 && integral == 0 && dut.phase == 0, code);
+        check("held_without_run", code == 0 && integral == 0 && phase == 0, code);
 
         // a quarter LSB a vote, with no slew while the run length is 0, however long the run
         run = 1'b1;
@@ -159,7 +201,7 @@ module cdr_tb;
         start_integral = integral;
         send(ALTERNATING, ALL_LATE, 8);
         check("slow_updates_half", integral == start_integral + 4, integral - start_integral);
-        while (dut.skip)
+        while (skip)
             send(ALTERNATING, ALL_LATE, 1);
         start_integral = integral;
         repeat (4) begin

@@ -9,13 +9,24 @@ module prbs_tb;
     logic        silent = 1'b0;
     logic [15:0] pattern;
     logic [15:0] received;
+    logic [15:0] word;
     logic        lock;
     logic [31:0] errors;
 
     prbs_gen generator (.clk(clk), .rst_n(rst_n), .order31(order31), .data(pattern));
-    prbs_check checker_under_test (.clk(clk), .rst_n(rst_n), .order31(order31), .data(received), .lock(lock), .errors(errors));
+    prbs_check checker_under_test (
+        .clk(clk), .rst_n(rst_n), .order31(order31), .next_data(received), .data(word), .lock(lock), .errors(errors)
+    );
 
     assign received = silent ? 16'h0000 : pattern ^ {15'd0, flip};
+
+    // the gearbox's word register, whose input the checker also takes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            word <= '0;
+        else
+            word <= received;
+    end
 
     always #4 clk = ~clk;
 

@@ -1,0 +1,60 @@
+module gearbox_reference (
+    input  logic        clk250,
+    input  logic        rst250_n,
+    input  logic [7:0]  data_word,
+    input  logic [7:0]  edge_word,
+    input  logic        clk125,
+    input  logic        rst125_n,
+    output logic [15:0] data,
+    output logic [15:0] edges
+);
+
+    logic        toggle;
+    logic        toggle_seen;
+    logic        toggle_last;
+    logic [7:0]  data_first;
+    logic [7:0]  edge_first;
+    logic [15:0] data_pair;
+    logic [15:0] edge_pair;
+
+    // clk125 rises shortly after every second clk250 edge, and the toggle tells clk250 which edges those are,
+    // so a pair is loaded on the others and has a whole clk250 cycle to reach clk125
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n)
+            toggle <= 1'b0;
+        else
+            toggle <= ~toggle;
+    end
+
+    always_ff @(posedge clk250 or negedge rst250_n) begin
+        if (!rst250_n) begin
+            toggle_seen <= 1'b0;
+            toggle_last <= 1'b0;
+            data_first <= '0;
+            edge_first <= '0;
+            data_pair <= '0;
+            edge_pair <= '0;
+        end else begin
+            toggle_seen <= toggle;
+            toggle_last <= toggle_seen;
+            if (toggle_seen == toggle_last) begin
+                data_pair <= {data_word, data_first};
+                edge_pair <= {edge_word, edge_first};
+            end else begin
+                data_first <= data_word;
+                edge_first <= edge_word;
+            end
+        end
+    end
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            data <= '0;
+            edges <= '0;
+        end else begin
+            data <= data_pair;
+            edges <= edge_pair;
+        end
+    end
+
+endmodule
