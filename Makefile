@@ -21,7 +21,6 @@ $(VENV)/installed:
 
 channel:
 	$(PYTHON) channel/rlgc.py --out build/channel/channel.sp
-	cmp build/channel/channel.sp channel/channel.sp
 
 lane: deps all extract
 	signoff sim signoff/lane.toml lane --corner $(CORNER)

@@ -3,7 +3,7 @@ Channel
 
 The channel is the project's own board model of a line-card trace and connector, 0.5 m long, carrying the victim and two aggressors. Each signal is a differential pair made of two mirror ladders, one for the p side and one for the n side, with no coupling between them, so every side sees 50 ohm to ground and the pair 100 ohm. The victim's p ladder is coupled to the p ladders of both aggressors, and its n ladder to theirs, so a differential aggressor induces a purely differential disturbance. The near-end aggressor is launched beside the victim's receive end and the far-end aggressor beside the victim's transmitter. No compliance with any standard is claimed.
 
-``channel/channel.sp`` holds one subcircuit, ``channel``, written by ``channel/rlgc.py``. Run ``python3 channel/rlgc.py`` after changing a value in the script, and ``make channel`` to check that the netlist in the tree is the one that the script writes.
+``channel/channel.sp`` holds one subcircuit, ``channel``, written by ``channel/rlgc.py``. Run ``python3 channel/rlgc.py`` after changing a value in the script. ``make channel`` writes the netlist into ``build/channel``, and the sign-off compares that with the committed one (a ``[[rebuilt]]`` entry of ``signoff/lane.toml``).
 
 Ports
 -----

@@ -418,6 +418,16 @@ def step_shift(at_frequency, at_other, frequency, other):
     return float(np.mean(wrapped(np.asarray(higher) - np.asarray(lower))))
 
 
+def shift_per_percent(step_shift_ps, lower_hz, higher_hz):
+    """Later lock phase, ps, for a ring one percent slower, from the step shift between two adjacent codes."""
+    if not lower_hz > 0 or not higher_hz > 0:
+        raise ValueError("counts must be positive frequencies")
+    step_pct = 100 * (higher_hz / lower_hz - 1)
+    if step_pct <= 0:
+        raise ValueError(f"the higher code does not run faster ({step_pct:.4f} %)")
+    return -step_shift_ps / step_pct
+
+
 def neighbour(frequency):
     return frequency + 1 if frequency < CODES - 1 else frequency - 1
 
@@ -797,7 +807,6 @@ def characterise(env, workers=2, beside=None):
     inl, dnl, spacing = table_figures(table["phases"])
     running = counted["running"]
     lower, higher = sorted((code, neighbour(code)))
-    step_pct = 100 * (running[higher] / running[lower] - 1)
     return {
         "freq_code": code,
         "counts": counts,
@@ -818,7 +827,7 @@ def characterise(env, workers=2, beside=None):
         "approach_constant_ps": table["approach_constant_s"] * 1e12,
         "step_gain": table["step_gain"],
         "step_shift_ps": table["step_shift_ps"],
-        "shift_ps_per_pct": -table["step_shift_ps"] / step_pct,
+        "shift_ps_per_pct": shift_per_percent(table["step_shift_ps"], running[lower], running[higher]),
         "locked": all(check["locked"] for check in table["checks"].values()),
         "lock_checks": table["checks"],
         "beside": alongside,

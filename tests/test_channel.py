@@ -45,10 +45,6 @@ def run_ngspice(deck, folder):
         raise RuntimeError(f"ngspice failed:\n{log[-2000:]}")
 
 
-def test_generator_reproduces_netlist():
-    assert rlgc.build() == NETLIST.read_text()
-
-
 def test_netlist_form():
     text = NETLIST.read_text()
     lines = text.splitlines()

@@ -212,6 +212,18 @@ def test_step_shift_sign_in_both_orders():
         ringchar.step_shift(slower, faster, 20, 22)
 
 
+def test_slower_ring_locks_later():
+    # one code up runs 1.2 % faster and moves every clock 24 ps earlier
+    assert ringchar.step_shift(ideal_phases(900.0), ideal_phases(876.0), 20, 21) == pytest.approx(-24.0)
+    assert ringchar.shift_per_percent(-24.0, 500.0e6, 506.0e6) == pytest.approx(20.0)
+    assert ringchar.shift_per_percent(-12.0, 500.0e6, 506.0e6) == pytest.approx(10.0)
+    assert ringchar.shift_per_percent(-24.0, 500.0e6, 503.0e6) == pytest.approx(40.0)
+    with pytest.raises(ValueError):
+        ringchar.shift_per_percent(-24.0, 506.0e6, 500.0e6)
+    with pytest.raises(ValueError):
+        ringchar.shift_per_percent(-24.0, 0.0, 500.0e6)
+
+
 def test_table_figures_of_a_known_table():
     inl, dnl, spacing = ringchar.table_figures(ideal_table())
     assert inl == pytest.approx(0.0, abs=1e-9)

@@ -97,10 +97,11 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make logic` | lint, Yosys synthesis, the Icarus reset test and the self-checking logic bench |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, routed and timed at the kit's slow and fast Liberty corners, as the flow bench runs it in the sign-off |
 | `make model_params` | regenerates `tests/cases/model_tt.params`, the typical-corner parameter file of the logic bench, from the model bench |
 | `make ring_sweep` | the ring's phase table and lock range at the typical corner |
 | `make ring_mismatch` | 30 fixed-seed mismatch samples of the clock path (about 52 CPU minutes, not in CI) |
-| `make channel` | regenerates the channel netlist and checks that it equals the committed one |
+| `make channel` | writes the channel netlist into `build/channel`, where the sign-off compares it with the committed one |
 | `make crossed` | each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), once, not in CI; its printed results are committed as `doc/crossed.txt`, failures too |
 | `make layout` | draws the ring core's GDS (`build/gds/ring_core.gds`) with the kit's PCells |
 | `make extract` | extracts the ring core with Magic and joins its parallel fingers into `build/extracted/ring_core.merged.spice`, the netlist that every bench simulates |
@@ -108,7 +109,7 @@ Other targets:
 | `make results` | regenerates the result tables of this README and of the datasheet (`doc/results.rst`) from the sign-off runs (`RUN=build/signoff/lane`, `RING_RUN=build/signoff/ring_core`) |
 | `make plots` | redraws `doc/plots/channel.png`, and the eye, bathtub and training trace at tt from a sign-off or `make lane` run (`RUN=build/signoff/lane`) |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy (the benches run on the system's `python3`), Matplotlib and pytest (installed by `make deps` into a virtual environment under `build/venv`), and `signoff`, the sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/ring_core.toml` judges the drawn ring core with the kit's DRC deck, an LVS match and one row on the ring alone; the last line of each is the verdict, and only a last line of `SIGNOFF PASS` is signed off. KLayout with the kit's PCells and Magic draw and extract the ring core. Rows that are not met yet, and parts of the specification not yet built, are listed with their reasons in `signoff/pending`, which `make test` prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD flow scripts with the ihp-sg13g2 platform under `$FLOW_HOME`, Python 3 with NumPy (the benches run on the system's `python3`), Matplotlib and pytest (installed by `make deps` into a virtual environment under `build/venv`), and `signoff`, the sign-off command. `signoff run signoff/lane.toml` judges every row of the specification at the typical, slow and fast corners, and `signoff run signoff/ring_core.toml` judges the drawn ring core with the kit's DRC deck, an LVS match and one row on the ring alone; the last line of each is the verdict, and only a last line of `SIGNOFF PASS` is signed off. KLayout with the kit's PCells and Magic draw and extract the ring core. Rows that are not met yet, and parts of the specification not yet built, are listed with their reasons in `signoff/pending`, which `make test` prints.
 
 ## Layout of the tree
 
@@ -116,10 +117,11 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5,
 |---|---|
 | `spice/` | one hand-written subcircuit a leaf block, and the levels above them (`frontend.sp`, `clockpath.sp`, `lane.sp`) |
 | `layout/` | the ring core's layout script |
-| `benches/` | ngspice decks, and command benches: `lane.py` (model and lane), `logic.py`, the ring benches |
+| `benches/` | ngspice decks, and command benches: `lane.py` (model and lane), `logic.py`, `flow.py`, the ring benches |
 | `channel/` | the channel generator, its netlist, and the bench sources |
 | `surotor/` | measurement and characterisation code shared by the benches, and the model's runner |
 | `rtl/` | the lane's logic, synthesisable SystemVerilog |
+| `flow/` | the logic's configuration and constraints for the kit's OpenROAD flow |
 | `model/` | real-number SystemVerilog models of the blocks, the statistical eye, and the rotator budget |
 | `scripts/` | plot generators and the ring's code sweep |
 | `signoff/` | the sign-off configurations (`lane.toml`, `ring_core.toml`), the locked limits and the pending list; `extract/` and `crossed/` hold the configurations of `make extract` and `make crossed` |
