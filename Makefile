@@ -65,7 +65,9 @@ signoff: deps all extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: pytest logic_checks signoff
+# the tests and lint run beside the sign-off, which takes the longest
+test:
+	$(MAKE) -j3 pytest logic_checks signoff
 
 logic_checks:
 	$(MAKE) -C tests/logic lint synth

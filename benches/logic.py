@@ -32,6 +32,10 @@ RING_OUT_FRACTION = 0.8
 # the free ring at the picked code this fraction fast, for the case with injection stuck off
 STUCK_OFF_OFFSET = 0.001
 
+# the free ring at the picked code this fraction fast, outside the static window, for the ring deaf at code 4
+DEAF_OFFSET = 0.003
+DEAF_CODE = 4
+
 
 class BenchError(Exception):
     pass
@@ -77,14 +81,29 @@ def pick_args(frequencies):
     return [f"+pick_code={code}", f"+pick_windows={windows}"]
 
 
-def stuck_off_table(frequencies):
-    """The table scaled so that the free ring at the code the pick lands on runs STUCK_OFF_OFFSET fast."""
+def stuck_off_table(frequencies, offset=STUCK_OFF_OFFSET):
+    """The table scaled so that the free ring at the code the pick lands on runs `offset` fast."""
     code, _ = pick_of(frequencies)
-    scale = 500.0 * (1.0 + STUCK_OFF_OFFSET) / frequencies[code]
+    scale = 500.0 * (1.0 + offset) / frequencies[code]
     scaled = [frequency * scale for frequency in frequencies]
     if pick_of(scaled)[0] != code:
-        raise BenchError(f"the pick leaves code {code} once the ring is {STUCK_OFF_OFFSET:.1%} fast there")
+        raise BenchError(f"the pick leaves code {code} once the ring is {offset:.1%} fast there")
     return scaled
+
+
+def stopped_pick_args(frequencies):
+    """Pick arguments for a ring that makes no edge from the code that its pick would take on.
+
+    Every trial below that code counts under 512 and every trial from it counts 0, so each bit is accepted
+    and the pick ends at code 63 with no edge.
+    """
+    stop_code, _ = pick_of(frequencies)
+
+    def count(trial):
+        return 0.0 if trial >= stop_code else freqpick.count_of(frequencies[trial] * 1e6)
+
+    code, counts = freqpick.pick(count)
+    return [f"+pick_code={code}", f"+pick_windows={len(counts)}", f"+ring_stop_code={stop_code}"]
 
 
 def cases(params_path, work):
@@ -112,6 +131,11 @@ def cases(params_path, work):
     stuck_path = work / "stuck_off.params"
     write_params(stuck_ring, stuck_path)
 
+    deaf_ring = dict(values)
+    deaf_ring["ring_free_mhz"] = stuck_off_table(values["ring_free_mhz"], DEAF_OFFSET)
+    deaf_path = work / "four_fail.params"
+    write_params(deaf_ring, deaf_path)
+
     pick = pick_args(values["ring_free_mhz"])
     normal = ["+tx_ppm=200", "+prbs=7"] + pick
     return [
@@ -121,11 +145,18 @@ def cases(params_path, work):
         ("cal_sending", params_path, normal + sending + [f"+trim_step_mv={step}", f"+frontend_offset_mv={frontend}"]),
         ("ring_out", slow_path, ["+tx_ppm=200", "+prbs=7"] + pick_args(slow_ring["ring_free_mhz"])),
         ("override_sweep", params_path, normal),
-        ("silent", params_path, normal + ["+silent=1"]),
+        ("silent", params_path, normal + ["+victim_stop_ui=0", "+aggressors=0"]),
         ("restart", params_path, normal),
         ("dead_input", params_path, normal),
         ("stuck_off", stuck_path, ["+tx_ppm=200", "+prbs=7", "+injection_stuck_off=1"]
          + pick_args(stuck_ring["ring_free_mhz"])),
+        ("band_fail", params_path, ["+tx_ppm=200", "+prbs=7"] + stopped_pick_args(values["ring_free_mhz"])),
+        ("cdr_fail", params_path, normal + ["+edge_from_data=1"]),
+        ("four_fail", deaf_path, ["+tx_ppm=200", "+prbs=7", f"+injection_deaf_code={DEAF_CODE}"]
+         + pick_args(deaf_ring["ring_free_mhz"])),
+        ("cal_timeout", params_path, normal),
+        ("tx_slow", params_path, ["+tx_ppm=-200", "+prbs=7"] + pick),
+        ("rx_words", params_path, ["+tx_ppm=200", "+prbs=31"] + pick),
     ]
 
 

@@ -281,7 +281,7 @@ between them, and the change to the clocking that followed was read again by ari
 Fourth review: the drawn ring, the logic and the model
 ------------------------------------------------------
 
-The lane with its logic, model and drawn ring core was read part by part (logic, model, layout, circuits, documents and tests) with short scratch runs, a clean-clone CI run and a side-by-side CPU run, and the changes to the plan were read again once. Where the repair is not built yet, the case stands in ``signoff/pending``.
+The lane with its logic, model and drawn ring core was read part by part (logic, model, layout, circuits, documents and tests) with short scratch runs, a clean-clone CI run and a side-by-side CPU run, and the changes to the plan were read again once. Where the repair is not built yet, the case stands in ``signoff/pending``. Rows R6 to R8 are findings of the same reading that the plan does not number.
 
 .. list-table::
    :header-rows: 1
@@ -376,4 +376,22 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - The lock check (1024 +- 2) passed a free ring within 0.2 % of the reference, so injection stuck off went unseen.
      - A turning count: with the code stepped +1 every ref125 cycle a locked ring counts 4 more than at code 0 and a free ring the same, and training passes only on a gain of 3 to 5.
      - Logic bench case ``stuck_off`` (ring deaf to ``inj``, 0.1 % fast): on the logic of 3e630d9 training reached LOCKED at 55.15 us, now FAIL with cause lock in CHECK_TURN; prbs7 reads a gain of 4.
+     - covered
+   * - R6
+     - serious
+     - Logic-bench checks that could not fail: ``restart_relocks`` passed a restart that did nothing, ``silent`` passed with or without the zero-stream rule because crosstalk made random bits, ``cause_none``, ``lock_counts``, ``no_cal_fail``, ``within_limit``, ``failed_in_calibration`` and ``within_timeout`` restated register fields, and ``pick_at_limit`` accepted code 0. Cause band, cause cdr, a lock failure at code 4, a calibration time-out, a slow transmitter and ``rx_data`` and ``rx_edge`` against the sent bits were not exercised.
+     - The bench records the state sequence, the state-entry edges, its own clk125 counts and window lengths, the trims at the limit, the rotator's drift and the sent bits, and compares every status field with those records. The silent case holds the far-end transmitter at 0 with both aggressors off. Cases band_fail, cdr_fail, four_fail, cal_timeout, tx_slow and rx_words were added.
+     - Logic bench, 16 cases (row logic_cases). Fourteen deliberate test bugs (``tests/faults/logic_*.patch``) were each applied once to a copy and run with the cases named, on the logic of 2898d95; the logic document lists the checks that failed on each. Those runs are not part of CI.
+     - covered
+   * - R7
+     - minor
+     - The channel netlist's regeneration was compared by the project's own ``cmp`` and test, a check that the sign-off makes.
+     - ``signoff/lane.toml`` lists the netlist as a ``[[rebuilt]]`` view, built by ``make channel``; the project's compare and test were removed.
+     - The sign-off's rebuilt check in every CI run.
+     - covered
+   * - R8
+     - minor
+     - With the sign of the lock-phase shift per percent flipped in the characterisation, every test passed; the test that the design note names had been removed.
+     - ``shift_per_percent`` in ``surotor/ringchar.py`` holds the computation.
+     - ``test_slower_ring_locks_later`` in ``tests/test_ringchar.py``, known answers that fail on either sign flip.
      - covered

@@ -394,7 +394,39 @@ The small Icarus benches in ``tests/logic`` run under pytest. They check the dec
 
 The modules restructured for timing are compared with their earlier form, kept in ``tests/logic`` as plain reference models (``cdr_filter_reference``, ``rotator_decode_reference``, ``prbs_check_reference``, ``freq_pick_reference`` and ``gearbox_reference``). ``cdr_equiv_tb`` runs the CDR filter and its decoder beside the reference filter and decoder, which read the pair through a register as the gearbox's word register does, and compares the code, the integral, the lock, ``inj`` and the phase before every clk125 edge. It steps through every CDR_GAIN setting with CTRL.cdr_slow on and off, two cycles each in a scrambled order (524288 cycles), from seed 1: words come in stretches of random, biased and transition-free data, ``run`` drops now and then, and either reset is asserted for a cycle about once in 10000 cycles. The bench prints how often the comparison met a slew step, a held word, a saturated integral, the lock and a reset, and the test requires each of them and no mismatch. ``tests/logic/equivalence.tcl`` proves the PRBS checker, which is compared behind a register that stands for the gearbox's word register, freq_pick and the gearbox equal to their references in Yosys: ``equiv_make``, ``equiv_simple`` and ``equiv_induct -seq 2`` show that no signal of the same name diverges once all have agreed for two cycles, ``equiv_status -assert`` fails on any that is unproven, and a SAT run checks every such signal over the four cycles after a reset from any state. The CDR stage is simulated rather than proven (note cdr_filter-equivalence). The planted detector fault must fail the CDR comparison, and one changed line in each of the other three modules must fail its proof.
 
-The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator (``--timing``, 1 ps with 1 fs precision) and runs each case from reset with the transmitter 200 ppm fast, fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases``, the reset test's ``unknown_outputs``, and from the prbs7 case ``train_us`` and ``turn_gain``. The bench gives every case the code and the number of counts that ``surotor/freqpick.py`` finds on the case's ring table (``+pick_code``, ``+pick_windows``). A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released. The model's ``+injection_stuck_off=1`` and ``victim_stop_bit`` (set by the dead_input case after LOCKED) are the faults that two cases need.
+The logic bench, ``benches/logic.py``, builds ``lane_ctrl`` with the real-number lane model under Verilator (``--timing``, 1 ps with 1 fs precision) and runs each case from reset with the transmitter 200 ppm fast (200 ppm slow in tx_slow), fixed seeds, and the model's noise and jitter on. Every case prints its checks, and the bench prints ``failures``, ``cases`` (the number of cases run), the reset test's ``unknown_outputs``, and from the prbs7 case ``train_us`` and ``turn_gain``. The bench gives every case the code and the number of counts that ``surotor/freqpick.py`` finds on the case's ring table (``+pick_code``, ``+pick_windows``). A case run by hand takes ``+trace=FILE`` for one line of the data side a clk125 cycle, and ``+cdr_slow=1`` or ``+cdr_gain=HEX`` to write CTRL.cdr_slow or CDR_GAIN before reset is released.
+
+A check never takes a register field as its own evidence. The bench keeps its own record of each training and compares every field with it:
+
+.. list-table:: What the bench observes for itself
+   :header-rows: 1
+
+   * - Observation
+     - How it is made
+     - Compared with
+   * - state sequence
+     - every state seen on the sequencer's state bus, IDLE left out, with the ref125 edge that entered it
+     - STATUS.state and cause (a cause must be the one that the state left for FAIL stands for), the planned end of the case
+   * - time in a state, training time
+     - ref125 cycles between the entry edges on the state bus, and model time from the release of ``rst_n`` or from the restart edge
+     - TRAIN_TIME (cycles from the entry of PICK to the entry of LOCKED, exactly), the time-outs of the table above (a time-out ends its state after limit + 1 cycles), the 200 us of the specification
+   * - counts
+     - clk125 rising edges taken through two clk125 flops of its own behind freq_pick's ref125 window, and the window's length in ref125 cycles
+     - LOCK_COUNT, TURN_COUNT and FREQ's pick count, exactly, windows of 1024 cycles
+   * - pick
+     - the code on ``band`` and ``fine`` at each count window's opening, and at ``pick_done``
+     - ``surotor/freqpick.py`` on the case's ring table, FREQ's code
+   * - trims at the limit
+     - the fields of the ``trim`` port whose magnitude is 31
+     - STATUS.cal_fail
+   * - CDR tracking
+     - the ring model's reading of ``inj`` every 0.5 us over the 20 us hold
+     - 6.4 LSB/us a 200 ppm, with the sign of the offset, and CDR's integral (52.4 at one update a cycle)
+   * - sent bits
+     - the model's record of the bits that the far end sent
+     - ``rx_data`` and ``rx_edge`` word for word
+
+The model's faults are switched on by plusargs or by the bench during a case: ``+victim_stop_ui=N`` stops the far end's transmitter at 0 from bit N (``victim_stop_bit``, which dead_input sets after LOCKED), ``+aggressors=0`` turns both aggressors off, ``+injection_stuck_off=1`` makes the ring deaf to ``inj``, ``+injection_deaf_code=N`` makes it deaf at rotator code N only, ``+ring_stop_code=N`` stops the ring at frequency codes from N on (``ring_stop_code``, which cal_timeout sets to 0 in CAL), and ``+edge_from_data=1`` puts the data word on the edge word.
 
 Three checks run in every case. Each watches signals of the RTL and counts the instants at which the property fails.
 
@@ -418,30 +450,110 @@ An RTL simulation cannot show metastability or a glitch. The crossing checks hol
    * - Case
      - What it holds
    * - prbs7
-     - LOCKED within 200 us with cause none, the pick equal to ``surotor/freqpick.py`` (code and number of counts), ``inj`` 0 in every pick count and nonzero in all three lock-check counts, static lock counts within 1024 +- 2, the turning count 3 to 5 above the count at code 0, no ``cal_fail``, CDR_GAIN at its reset value, no PRBS error for 20 us after lock
+     - LOCKED through every state in order within 200 us with cause none, TRAIN_TIME equal to the cycles on the state bus, the pick equal to ``surotor/freqpick.py`` (code and number of counts), ``inj`` 0 in every pick count and nonzero in all three lock-check counts, LOCK_COUNT and TURN_COUNT equal to the edges counted by the bench in windows of 1024 cycles, static counts within 1024 +- 2, the turning count 3 to 5 above the count at code 0, no ``cal_fail`` and no trim at the limit, CDR_GAIN at its reset value, no PRBS error for 20 us after lock, the rotator following the transmitter at 6.4 LSB/us within 10 % and the integral within 30 % of 52.4
    * - prbs31
      - as prbs7 with PRBS31 sent and checked
    * - cal_fail
-     - slicer E2 offset 40 trim steps: FAIL with cause offset during calibration and ``cal_fail`` = 0x40 alone
+     - slicer E2 offset 40 trim steps: FAIL from CAL_RESULT after its 3 cycles with cause offset, and ``cal_fail`` = 0x40 alone, the one field of ``trim`` at the limit
    * - cal_sending
      - eight offsets within the trim range while the far end sends PRBS7: every trim within 1.5 steps of the value that cancels its offset, LOCKED
    * - ring_out
-     - every ring frequency scaled to at most 0.8 of the reference: pick at a code limit, FAIL with cause lock within the lock check's time-outs
+     - every ring frequency scaled to at most 0.8 of the reference: every bit accepted, so the pick at code 63 with FREQ's count equal to the bench's, FAIL from CHECK_ZERO with cause lock after the count and inside the 1500-cycle time-out, LOCK_COUNT equal to the bench's count and outside its window
    * - override_sweep
-     - after LOCKED, the override switched on at code 37 from a running CDR whose code is neither 0 nor near 37, and switched off again, with ``inj`` showing only the mapping of the CDR's code or of 37 at every change, then swept 0 to 63 to 0 up and then down, ``inj`` equal to the mapping at every code, one unit moved to the next node at every step and at both wraps and the ring model reading the same code, then a restart that locks again
+     - after LOCKED, the override switched on at code 37 from a running CDR whose code is neither 0 nor near 37, and switched off again, with ``inj`` showing only the mapping of the CDR's code or of 37 at every change, then swept 0 to 63 to 0 up and then down, ``inj`` equal to the mapping at every code, one unit moved to the next node at every step and at both wraps and the ring model reading the same code, then a restart that must land in LOCKED and be followed by a pick equal to the first and every state again up to LOCKED within 200 us of the restart edge
    * - silent
-     - no victim data: never LOCKED, PRBS never locked, FAIL with cause cdr or prbs
+     - the far end's transmitter at 0 from its first bit and both aggressors off, so every word after calibration is zero (checked) and only the checker's rule for silent words keeps it from locking: never LOCKED, PRBS never locked and ERRORS 0, FAIL from CDR with cause cdr after its 7500-cycle time-out
    * - restart
      - one training to LOCKED, then a restart in LOCKED, in PICK one cycle after a count opened and in the middle of the last count, in INJECT, in the middle of the counts of CHECK_ZERO, CHECK_FOUR and CHECK_TURN, in SETTLE_FOUR, CAL_SETTLE, CAL, CAL_RESULT, CDR and PRBS (one cycle long), and in FAIL after a training with ``+injection_stuck_off`` set. Each restart must land on the planned ref125 edge in the planned state. 1.5 us after it every status read is cleared (STATUS in PICK with cause none, FREQ at code 32 with no pick count, LOCK_COUNT, TURN_COUNT, ERRORS and CDR 0, TRAIN_TIME under 2 us), the next pick counts the same codes as the first training from code 32 with ``inj`` 0 (all of them and the same answer when the pick ran to its end), and the last training reaches LOCKED
    * - dead_input
      - the far end's transmitter stuck at 0 from 1 us after LOCKED: every data word zero, ERRORS up by at least half the bits received in 4 us, ``prbs_lock`` dropped
    * - stuck_off
-     - the ring deaf to ``inj`` (``+injection_stuck_off=1``) and its table scaled so that the free ring runs 0.1 % fast at the code that the pick lands on: both static counts pass, the turning count within one of the count at code 0, FAIL with cause lock in CHECK_TURN, never ``rx_valid``
+     - the ring deaf to ``inj`` (``+injection_stuck_off=1``) and its table scaled so that the free ring runs 0.1 % fast at the code that the pick lands on: both static counts pass and equal the bench's, the turning count equal to the bench's and within one of the count at code 0, FAIL from CHECK_TURN with cause lock, never ``rx_valid``
+   * - band_fail
+     - the ring stops at every frequency code from the one that its pick would take, so each trial is accepted: the pick at code 63 with count 0 and no edge counted by the bench, FAIL from PICK with cause band
+   * - cdr_fail
+     - the edge word equal to the data word, so every vote is early: FAIL from CDR with cause cdr after its time-out, the integral at -511
+   * - four_fail
+     - the ring deaf to ``inj`` at rotator code 4 alone, the free ring 0.3 % fast at the picked code: the count at code 0 within its window, the count at code 4 outside it, both equal to the bench's, FAIL from CHECK_FOUR with cause lock, TURN_COUNT 0
+   * - cal_timeout
+     - the ring stopped by the bench on the entry of CAL, so the search never ends: FAIL from CAL with cause offset after its 1250-cycle time-out, no ``cal_fail``
+   * - tx_slow
+     - as prbs7 with the transmitter 200 ppm slow, the rotator turning down at 6.4 LSB/us and the integral near -52.4
+   * - rx_words
+     - PRBS31 sent and checked, and after LOCKED, 256 words of ``rx_data`` equal to the sent bits (``rx_data[0]`` the earliest), then CTRL.pattern set and CTRL.prbs31 cleared, so that the generator restarts from the PRBS7 seed, and 257 words equal to PRBS7 from that seed, and over both ``rx_edge`` equal to the sent bits wherever the two bits around it are equal and late at 25 to 75 % of the crossings, ``rx_valid`` held. The far end sends PRBS31 because the generator's PRBS7 matches a received PRBS7 stream at some alignment
+
+Each check that compares a field with the bench's own record, and each check of the cases band_fail, cdr_fail, four_fail, cal_timeout, tx_slow and rx_words, was made to fail at least once on a deliberate test bug in ``tests/faults`` (``logic_*.patch``, each beginning with lines that say so), applied to a copy of the project and run by ``benches/logic.py`` with the cases named. Patches that fail different checks shared a copy: the zero rule, the pick wrap and the integral in one, TRAIN_TIME and the long window in one, and band_count_unchecked, count_four_unchecked and the two cause patches in one. The other patches ran on copies of their own. Each failed check below belongs to the patch of its row. The runs were made on the logic of 2898d95 with the bench of this section, at seed 1.
+
+.. list-table:: Checks failed on the deliberate test bugs
+   :header-rows: 1
+
+   * - Patch
+     - Fault
+     - Cases run
+     - Checks failed
+   * - logic_restart_ignored_in_locked
+     - a restart in LOCKED does nothing
+     - override_sweep, restart
+     - override_sweep: restart_relocks. restart: 50 of 58, from cleared_after_locked on (restart_in_locked passes, because the restart reaches the sequencer on its planned edge and is ignored there)
+   * - logic_restart_keeps_pick
+     - a restart does not clear the pick (the fault of design review DR26)
+     - restart
+     - 40 of 58, from cleared_after_pick_count_start (FREQ 0x28) and fresh_pick_2 (counted 44, 46, 45) on
+   * - logic_prbs_zero_rule_removed
+     - the checker accepts silent words
+     - silent, dead_input
+     - silent: no_prbs_lock alone. dead_input: errors_rise (2 errors in 4 us), prbs_lock_lost
+   * - logic_pick_wraps_at_top
+     - a pick that accepts code 63 moves on to code 0
+     - ring_out, band_fail
+     - ring_out: pick_at_limit (code 0), pick_routine. band_fail: pick_without_edges, pick_routine
+   * - logic_integral_not_negative
+     - the integral stops at 0 on its way down
+     - prbs7, tx_slow
+     - tx_slow: cdr_follows_transmitter (integral 0 against -52.4). prbs7: none
+   * - logic_rx_outputs_swapped
+     - ``rx_data`` from the generator without CTRL.pattern and from the slicers with it, ``rx_edge`` from the data word
+     - rx_words
+     - rx_data_sent, rx_data_pattern, rx_edge_sent (0 of 4232 crossings late)
+   * - logic_train_time_skips_idle
+     - TRAIN_TIME one cycle short
+     - prbs7
+     - time_register (7368 against 7369, with the next patch applied as well)
+   * - logic_check_window_long
+     - lock-check windows of 1025 cycles, counts 1025 within 1024 +- 2
+     - prbs7, ring_out, four_fail, stuck_off
+     - prbs7: lock_counts, lock_turn. ring_out: within_timeout. four_fail: count_four_fails. stuck_off: none
+   * - logic_training_waits_long
+     - INJECT, SETTLE_FOUR and CAL_SETTLE stretched, LOCKED at 235 us
+     - prbs7
+     - within_limit alone (234.97 us)
+   * - logic_cal_fail_never
+     - no ``cal_fail`` bit is ever set
+     - cal_fail, and prbs7 by hand with E2's offset at 40 steps
+     - cal_fail: failed (LOCKED), cause_offset, failed_in_calibration, never_valid, cal_fail_slicer (0 against the trim at the limit). prbs7: no_cal_fail alone
+   * - logic_band_count_unchecked
+     - a pick with count 0 is taken
+     - band_fail
+     - failed (FAIL from CHECK_ZERO), cause_band, lock_check_injected
+   * - logic_count_four_unchecked
+     - the count at code 4 is never compared
+     - four_fail
+     - failed (LOCKED), cause_lock, never_valid, count_four_fails, lock_check_injected
+   * - logic_cal_timeout_cause_cdr
+     - a calibration time-out gives cause cdr
+     - cal_timeout
+     - cause_offset
+   * - logic_cdr_timeout_cause_prbs
+     - a CDR time-out gives cause prbs
+     - cdr_fail, silent
+     - cdr_fail: cause_cdr. silent: cause_cdr
+
+The checks that passed on these patches where nothing was expected to fail (prbs7 on the integral patch, stuck_off on the long window, whose free ring counts 1026 in 1025 cycles) are listed to show what each patch leaves alone.
 
 Results
 -------
 
-Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from the run ``signoff sim signoff/lane.toml logic --corner tt_1v20_27c`` of the logic with the rotating lock check, at seed 1 with the transmitter 200 ppm fast.
+Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from a run of ``make logic`` on the logic of 2898d95 with the bench's sixteen cases, at seed 1, and ``signoff sim signoff/lane.toml logic --corner tt_1v20_27c`` on the same tree printed the same figures (failures 0, cases 16, ``train_us`` 58.942).
 
 .. list-table:: Logic bench
    :header-rows: 1
@@ -451,33 +563,33 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
      - Failed
      - Ends in
    * - prbs7
-     - 17
+     - 18
      - 0
-     - LOCKED at 59.0 us, turning count 4 above the count at code 0
+     - LOCKED at 58.9 us (7366 cycles from PICK), turning count 4 above the count at code 0, rotator at 6.40 LSB/us, integral 53
    * - prbs31
-     - 17
+     - 18
      - 0
-     - LOCKED at 59.0 us
+     - LOCKED at 58.9 us, integral 52
    * - cal_fail
      - 11
      - 0
-     - FAIL, cause offset, ``cal_fail`` 0x40, at 56.9 us
+     - FAIL from CAL_RESULT, cause offset, ``cal_fail`` 0x40, at 56.9 us
    * - cal_sending
-     - 19
+     - 20
      - 0
      - LOCKED, every trim within 0.7 steps of its target
    * - ring_out
      - 11
      - 0
-     - FAIL, cause lock, at code 63, 8.6 us after the lock check began
+     - pick at code 63 with 410 edges, FAIL from CHECK_ZERO, cause lock, count 819, 1077 cycles after the check began
    * - override_sweep
      - 17
      - 0
-     - override from CDR code 20 to 37 and back with no other value of ``inj``, 65 codes each way as mapped, LOCKED again 59.0 us after restart
+     - override from CDR code 19 to 37 and back with no other value of ``inj``, 65 codes each way as mapped, restart in LOCKED and LOCKED again 58.9 us after it
    * - silent
-     - 10
+     - 13
      - 0
-     - FAIL, cause prbs
+     - FAIL from CDR, cause cdr, 7501 cycles after CDR began, at 116.9 us, no PRBS lock
    * - restart
      - 58
      - 0
@@ -485,15 +597,39 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
    * - dead_input
      - 13
      - 0
-     - 7840 errors in 4 us of a dead input, ``prbs_lock`` dropped
+     - 7856 errors in 4 us of a dead input, ``prbs_lock`` dropped
    * - stuck_off
-     - 12
+     - 11
      - 0
-     - FAIL, cause lock, in CHECK_TURN at 55.5 us, static counts 1025 and 1025, turning count 1025
+     - FAIL from CHECK_TURN, cause lock, at 55.5 us, static counts 1025 and 1025, turning count 1025
+   * - band_fail
+     - 10
+     - 0
+     - pick 32, 48, 56, 60, 62, 63 at code 63 with count 0, FAIL from PICK, cause band, at 27.1 us
+   * - cdr_fail
+     - 11
+     - 0
+     - FAIL from CDR, cause cdr, 7501 cycles after CDR began, integral -511
+   * - four_fail
+     - 10
+     - 0
+     - counts 1024 at code 0 and 1027 at code 4, FAIL from CHECK_FOUR, cause lock, at 46.8 us
+   * - cal_timeout
+     - 11
+     - 0
+     - FAIL from CAL, cause offset, 1251 cycles after CAL began, at 66.0 us
+   * - tx_slow
+     - 18
+     - 0
+     - LOCKED at 58.9 us, rotator at -6.35 LSB/us, integral -52
+   * - rx_words
+     - 14
+     - 0
+     - 256 words as sent, 78 bits behind the transmitter, 257 words of the generator's PRBS7, 4344 edges between equal bits as sent, 2111 of 4232 at crossings late
 
-The reset test reads ``unknown_outputs = 0``. The whole bench, with its Verilator build, took 108 CPU seconds in a run of ``python3 benches/logic.py`` on the same tree, against 61 for the logic and bench of 3e630d9 run just before it on the same machine. The cases took 39 s of it (the restart case 19 s, 674 us of model time), and the compiler most of the rest.
+The reset test reads ``unknown_outputs = 0``. ``make logic``, with the lint, synthesis and reset test, the Verilator build and the sixteen cases, took 112 CPU seconds with every process pinned to one core. Verilator's own figures give 42.8 CPU seconds for the sixteen cases (the restart case 15.3 s, 674 us of model time), against 31.7 s for the ten cases of 2898d95 run on the same machine before the change, and the compiler most of the rest.
 
-The logic restructured for timing (note cdr_filter-timing) and the logic of a01f1af, run by ``python3 benches/logic.py`` one after the other on one machine, printed case logs that are identical line for line apart from Verilator's run-time lines, so the table holds for both.
+The steps below are the times between the entries of the states on the state bus in the prbs7 case of the same run.
 
 .. list-table:: Training time in the prbs7 case
    :header-rows: 1
@@ -515,7 +651,7 @@ The logic restructured for timing (note cdr_filter-timing) and the logic of a01f
    * - PRBS lock
      - 0.01
    * - total, reset released to LOCKED
-     - 59.0
+     - 58.9
 
 The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The shortest clk125 period seen in the prbs7 case was 7.75 ns (129.0 MHz), with the turning count's 0.39 % in it.
 
@@ -647,7 +783,7 @@ The logic bench's trace of the prbs7 case (``+trace``, seed 1) gives the same pi
 Implementation
 --------------
 
-``lane_ctrl`` is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts with the ihp-sg13g2 platform) by ``benches/flow.py``. The script runs the flow's own Makefile on the configuration in ``flow/``, with every output under its work folder (``build/flow`` for ``make flow``, the bench's folder under ``signoff``), times the routed design at the kit's slow and fast Liberty corners and prints the figures of the rows logic_period, setup_slack, hold_slack and route_violations. Synthesis reads ``rtl/files.f`` as it stands.
+``lane_ctrl`` is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts with the ihp-sg13g2 platform) by ``benches/flow.py``. The script runs the flow's own Makefile on the configuration in ``flow/``, with every output under its work folder (``build/flow`` for ``make flow``, the bench's folder under ``signoff``), times the routed design at the kit's slow and fast Liberty corners and prints the figures of the rows logic_period, setup_slack, hold_slack and route_violations. Synthesis reads ``rtl/files.f`` as it stands. The flow's own ``make lvs`` fails as installed, so it is left out and the routed logic has no LVS run.
 
 .. list-table:: Flow settings (``flow/config.mk``)
    :header-rows: 1

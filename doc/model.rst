@@ -305,6 +305,15 @@ Plusargs
    * - +injection_stuck_off=1
      - 0
      - the ring runs free whatever ``inj`` holds (a bench may also set ``injection_stuck_off`` while it runs)
+   * - +injection_deaf_code=N
+     - none
+     - the ring runs free while ``inj`` holds rotator code N
+   * - +ring_stop_code=N
+     - 64
+     - the ring makes no edge at frequency codes from N on, and starts again below N (a bench may also set ``ring_stop_code`` while it runs)
+   * - +edge_from_data=1
+     - 0
+     - the demultiplexer puts each data word on the edge word as well
    * - +seed=N
      - 1
      - noise, jitter and divider start states

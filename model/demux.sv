@@ -27,6 +27,7 @@ module demux
         else $fatal(1, "demux: word latency must exceed two words and the output delay one");
         data_word = '0;
         edge_word = '0;
+        if (int_plusarg("edge_from_data", 0) != 0) edge_from_data = 1'b1;
     end
 
     for (genvar m = 0; m < CLOCKS; m++) begin : collect
@@ -63,6 +64,7 @@ module demux
             automatic logic [7:0] second = words[(lower + 1) % WORDS];
             data_next = {second[6], second[4], second[2], second[0], first[6], first[4], first[2], first[0]};
             edge_next = {second[7], second[5], second[3], second[1], first[7], first[5], first[3], first[1]};
+            if (edge_from_data) edge_next = data_next;
             #(output_delay_ps);
             data_word = data_next;
             edge_word = edge_next;

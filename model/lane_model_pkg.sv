@@ -217,9 +217,13 @@ package lane_model_pkg;
     longint bits_sent = 0;
 
     // faults that a bench may switch on: the victim's transmitter stuck at 0 from a bit on,
-    // and a ring that runs free whatever inj holds
+    // a ring that runs free whatever inj holds or only at one rotator code, a ring that makes no edge
+    // at a frequency code at or above a limit, and edge words that repeat the data words
     longint victim_stop_bit = 64'h7FFF_FFFF_FFFF;
     bit injection_stuck_off = 1'b0;
+    int injection_deaf_code = -1;
+    int ring_stop_code = CODES;
+    bit edge_from_data = 1'b0;
 
     int record_handle = 0;
     bit record_samples = 1;

@@ -179,6 +179,8 @@ module ring
         table_free_mhz = free_mhz[int'(number_of("ring_phase_code"))];
         jitter_ps = real_plusarg("jitter", 1.0) != 0.0 ? number_of("ring_jitter_ps_rms") : 0.0;
         if (int_plusarg("injection_stuck_off", 0) != 0) injection_stuck_off = 1'b1;
+        injection_deaf_code = int'(int_plusarg("injection_deaf_code", injection_deaf_code));
+        ring_stop_code = int'(int_plusarg("ring_stop_code", ring_stop_code));
         // the seed goes through a variable: Verilator 5.046 passed a constant to new() for the expression
         stream_seed = int_plusarg("seed", 1) * 7 + 1;
         noise = new(stream_seed);
@@ -231,7 +233,8 @@ module ring
     end
 
     function automatic void control(logic [1:0] band_now, logic [3:0] fine_now, logic [31:0] inj_now);
-        automatic int code = injection_stuck_off ? -1 : decode(inj_now);
+        automatic int decoded = decode(inj_now);
+        automatic int code = injection_stuck_off || decoded == injection_deaf_code ? -1 : decoded;
         automatic int previous = frequency_code;
         move_state($realtime);
         frequency_code = int'({band_now, fine_now});
@@ -279,6 +282,16 @@ module ring
                     which = m;
                     rising = 0;
                 end
+            end
+            // a stopped ring lets its pending falls happen, then waits for a code below the limit
+            if (earliest >= 1.0e300) begin
+                wait (frequency_code < ring_stop_code);
+                place_cycle($realtime);
+                continue;
+            end
+            if (which == 0 && rising && frequency_code >= ring_stop_code) begin
+                jittered_rise[0] = 1.0e300;
+                continue;
             end
             if (earliest > $realtime) #(earliest - $realtime);
             if (rising) begin

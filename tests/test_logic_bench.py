@@ -145,3 +145,30 @@ def test_cases_include_the_review_cases(tmp_path):
     assert stuck[code] == pytest.approx(500.5)
     assert f"+pick_code={code}" in stuck_args
     assert all(any(arg.startswith("+pick_code=") for arg in args) for _, args in table.values())
+
+
+def test_cases_include_the_failure_cases(tmp_path):
+    params = tmp_path / "lane.params"
+    params.write_text(params_text())
+    table = {name: (path, plusargs) for name, path, plusargs in logic.cases(params, tmp_path)}
+    assert {"band_fail", "cdr_fail", "four_fail", "cal_timeout", "tx_slow", "rx_words", "silent"} <= set(table)
+    assert "+tx_ppm=-200" in table["tx_slow"][1]
+    assert "+edge_from_data=1" in table["cdr_fail"][1]
+    # the victim stuck at 0 from its first bit with no crosstalk, not a victim that sends nothing
+    assert {"+victim_stop_ui=0", "+aggressors=0"} <= set(table["silent"][1])
+    assert "+silent=1" not in table["silent"][1]
+
+    deaf_path, deaf_args = table["four_fail"]
+    deaf = logic.read_params(deaf_path)["ring_free_mhz"]
+    code = logic.pick_of(deaf)[0]
+    assert deaf[code] == pytest.approx(500.0 * (1 + logic.DEAF_OFFSET))
+    assert f"+injection_deaf_code={logic.DEAF_CODE}" in deaf_args
+
+
+def test_stopped_ring_picks_the_top_code_with_no_edges():
+    # 400 MHz at code 0, 4 MHz a code: the pick would take 25, so the ring stops from 25 and every bit is accepted
+    table = [400.0 + 4.0 * code for code in range(64)]
+    assert logic.stopped_pick_args(table) == ["+pick_code=63", "+pick_windows=6", "+ring_stop_code=25"]
+    # a ring fast at every code picks 0, which stops it from the start
+    assert logic.stopped_pick_args([600.0 + code for code in range(64)]) == [
+        "+pick_code=63", "+pick_windows=6", "+ring_stop_code=0"]

@@ -34,6 +34,7 @@ module lane_tb;
     localparam logic [3:0] CHECK_TURN = 4'd13;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0;
+    localparam logic [2:0] CAUSE_BAND = 3'd1;
     localparam logic [2:0] CAUSE_LOCK = 3'd2;
     localparam logic [2:0] CAUSE_OFFSET = 3'd3;
     localparam logic [2:0] CAUSE_CDR = 3'd4;
@@ -45,9 +46,16 @@ module lane_tb;
 
     // limits of the checks, in us of model time
     localparam real TRAINING_LIMIT_US = 200.0;
-    localparam real CHECK_TIMEOUT_US = 1500 * 0.008;
     localparam real WAIT_LIMIT_US = 100.0;
     localparam real DEAD_US = 4.0;
+
+    // training states in order, IDLE left out, and limits in ref125 cycles
+    localparam string TRAINING_ORDER = " 1 2 3 4 5 13 6 7 8 9 10 11";
+    localparam int CHECK_TIMEOUT = 1500;
+    localparam int CAL_TIMEOUT = 1250;
+    localparam int CDR_TIMEOUT = 7500;
+    localparam int CHECK_CYCLES = 1024;
+    localparam int TRIM_LIMIT = 31;
 
     localparam real PCLK_PS = 10000.0;
     localparam real REF125_PS = 4.0 * REF_PERIOD_PS;
@@ -120,17 +128,32 @@ module lane_tb;
     int    check_windows = 0;
     int    check_quiet = 0;
     bit    window_last = 1'b0;
+    real   ref125_edge_ps_before = 0.0;
     bit    prbs_lock_seen = 1'b0;
     bit    valid_seen = 1'b0;
     real   start_us = 0.0;
     real   end_us = -1.0;
-    real   entered_us [16];
     logic [3:0] state_last = '0;
 
     int    training = 0;
     string pick_trail [64];
     int    pick_windows [64];
     int    pick_answer [64];
+    int    pick_counted [64];
+
+    // the state bus of each training, IDLE left out, with the edge that entered each state
+    string state_trail [64];
+    real   state_edge_ps [64][16];
+
+    // clk125 edges that the counter takes, as two clk125 flops behind the ref125 window give them
+    bit    window_first = 1'b0;
+    bit    window_second = 1'b0;
+    int    clk125_counted = 0;
+    int    window_base = 0;
+    real   window_open_ps = 0.0;
+    int    window_owner = -1;
+    int    counted [64][16];
+    int    window_cycles [64][16];
 
     int    restarts_seen = 0;
     logic [3:0]  landed_state;
@@ -143,11 +166,29 @@ module lane_tb;
         pick_trail[training] = "";
         pick_windows[training] = 0;
         pick_answer[training] = -1;
+        pick_counted[training] = -1;
+        state_trail[training] = "";
+        window_owner = -1;
+        for (int state = 0; state < 16; state++) begin
+            state_edge_ps[training][state] = -1.0;
+            counted[training][state] = -1;
+            window_cycles[training][state] = -1;
+        end
     endfunction
+
+    always @(posedge clk125) begin
+        if (window_second) clk125_counted++;
+        window_second = window_first;
+        window_first = dut.pick.window;
+    end
 
     // values read at the edge are those before it
     always @(posedge ref125) begin
+        if (window_owner >= 0) counted[training][window_owner] = clk125_counted - window_base;
         if (dut.pick.window && !window_last) begin
+            window_owner = int'(dut.sequencer.state);
+            window_base = clk125_counted;
+            window_open_ps = $realtime;
             if (dut.sequencer.state == PICK) begin
                 pick_trail[training] = {pick_trail[training], $sformatf(" %0d", {band, fine})};
                 pick_windows[training]++;
@@ -155,13 +196,21 @@ module lane_tb;
                          || dut.sequencer.state == CHECK_TURN)
                 check_windows++;
         end
+        if (!dut.pick.window && window_last && window_owner >= 0)
+            window_cycles[training][window_owner] = int'(($realtime - window_open_ps) / REF125_PS);
         window_last = dut.pick.window;
-        if (dut.sequencer.state == PICK && dut.pick_done) pick_answer[training] = {band, fine};
+        if (dut.sequencer.state == PICK && dut.pick_done) begin
+            pick_answer[training] = {band, fine};
+            pick_counted[training] = counted[training][PICK];
+        end
         if (dut.sequencer.state != state_last) begin
-            entered_us[dut.sequencer.state] = now_us();
+            state_edge_ps[training][dut.sequencer.state] = ref125_edge_ps_before;
+            if (dut.sequencer.state != IDLE)
+                state_trail[training] = {state_trail[training], $sformatf(" %0d", dut.sequencer.state)};
             $display("state %0d at %.3f us", dut.sequencer.state, now_us() - start_us);
             state_last = dut.sequencer.state;
         end
+        ref125_edge_ps_before = $realtime;
         if (dut.restart) begin
             restarts_seen++;
             landed_state = dut.sequencer.state;
@@ -171,6 +220,19 @@ module lane_tb;
             new_training();
         end
     end
+
+    // data words that the data side took from the ninth word after cal fell, and those that were not zero
+    int data_words_seen = 0;
+    int data_words_live = 0;
+    int words_since_cal = 0;
+
+    always @(posedge clk125)
+        if (!dut.data_rst_n || cal) words_since_cal = 0;
+        else if (words_since_cal < 8) words_since_cal++;
+        else begin
+            data_words_seen++;
+            if (dut.data != '0) data_words_live++;
+        end
 
     // the clk125 side of the count is the one that must see no injection
     always @(posedge clk125) begin
@@ -195,6 +257,19 @@ module lane_tb;
     real   count_change_ps = -1.0e9;
 
     always @(posedge clk125) clk125_edge_ps = $realtime;
+
+    real clk125_times [64];
+    int  clk125_edges = 0;
+
+    always @(posedge clk125) begin
+        clk125_times[clk125_edges % 64] = $realtime;
+        clk125_edges++;
+    end
+
+    function automatic real clk125_period();
+        return (clk125_times[(clk125_edges - 1) % 64] - clk125_times[clk125_edges % 64]) / 63.0;
+    endfunction
+
     always @(posedge ref125) ref125_edge_ps = $realtime;
 
     function automatic void clk125_input(string name, bit in_reset);
@@ -311,6 +386,81 @@ module lane_tb;
         return field[5] ? -int'(field[4:0]) : int'(field[4:0]);
     endfunction
 
+    // a search that never saw its slicer turn over ends at the largest magnitude
+    function automatic logic [7:0] trims_at_limit(logic [47:0] fields);
+        logic [7:0] bits = '0;
+        for (int k = 0; k < 8; k++) bits[k] = fields[6 * k +: 5] == 5'(TRIM_LIMIT);
+        return bits;
+    endfunction
+
+    // the states of training in order up to `last`, then FAIL unless `last` is LOCKED
+    function automatic string trail_to(logic [3:0] last);
+        string trail = "";
+        int position = 0;
+        string states [12] = '{" 1", " 2", " 3", " 4", " 5", " 13", " 6", " 7", " 8", " 9", " 10", " 11"};
+        string wanted = $sformatf(" %0d", last);
+        while (position < 12) begin
+            trail = {trail, states[position]};
+            if (states[position] == wanted) break;
+            position++;
+        end
+        return last == LOCKED ? trail : {trail, " 12"};
+    endfunction
+
+    // the cause that the state left for FAIL stands for
+    function automatic logic [2:0] cause_after(logic [3:0] left);
+        case (left)
+            PICK: return CAUSE_BAND;
+            CHECK_ZERO, CHECK_FOUR, CHECK_TURN: return CAUSE_LOCK;
+            CAL, CAL_RESULT: return CAUSE_OFFSET;
+            CDR_RUN: return CAUSE_CDR;
+            PRBS: return CAUSE_PRBS;
+            default: return CAUSE_NONE;
+        endcase
+    endfunction
+
+    // the state before the last of a trail
+    function automatic logic [3:0] state_left(string trail);
+        int last = -1;
+        int previous = -1;
+        int value = 0;
+        bit in_number = 1'b0;
+        for (int i = 0; i <= trail.len(); i++) begin
+            if (i < trail.len() && trail[i] >= "0" && trail[i] <= "9") begin
+                value = (in_number ? value * 10 : 0) + int'(trail[i] - "0");
+                in_number = 1'b1;
+            end else if (in_number) begin
+                previous = last;
+                last = value;
+                in_number = 1'b0;
+            end
+        end
+        return previous < 0 ? IDLE : 4'(previous);
+    endfunction
+
+    function automatic int cycles_between(real from_ps, real to_ps);
+        return int'((to_ps - from_ps) / REF125_PS);
+    endfunction
+
+    // a training that ended in FAIL: the states it passed, the cause they stand for, the cycles in the last
+    task automatic expect_fail(logic [3:0] last, logic [2:0] cause_wanted, string cause_name, string time_name,
+                               int cycles_wanted);
+        logic [31:0] status;
+        string trail = state_trail[training];
+        real entry_ps = state_edge_ps[training][last];
+        real fail_ps = state_edge_ps[training][FAIL];
+        int cycles = cycles_between(entry_ps, fail_ps);
+        apb_read(STATUS, status);
+        check("failed", dut.failed && status[3:0] == FAIL && status[9] && !status[8] && trail == trail_to(last),
+              $sformatf("state %0d, states seen%s", status[3:0], trail));
+        check($sformatf("cause_%s", cause_name), status[6:4] == cause_wanted && cause_after(state_left(trail)) == cause_wanted,
+              $sformatf("cause %0d, FAIL entered from state %0d", status[6:4], state_left(trail)));
+        if (time_name != "")
+            check(time_name, entry_ps >= 0.0 && fail_ps > entry_ps && cycles == cycles_wanted,
+                  $sformatf("%0d ref125 cycles in state %0d, %0d wanted", cycles, last, cycles_wanted));
+        check("never_valid", !valid_seen && !rx_valid, "");
+    endtask
+
     // training
     task automatic train(logic [31:0] control, real limit_us);
         int setting;
@@ -342,28 +492,39 @@ module lane_tb;
         logic [31:0] counts;
         logic [31:0] turn;
         logic [31:0] time_register;
-        real register_us;
-        int gain;
+        string trail = state_trail[training];
+        real locked_ps = state_edge_ps[training][LOCKED];
+        real pick_ps = state_edge_ps[training][PICK];
+        int cycles = cycles_between(pick_ps, locked_ps) + 1;
+        int zero = counted[training][CHECK_ZERO];
+        int four = counted[training][CHECK_FOUR];
+        int turning = counted[training][CHECK_TURN];
+        int gain = turning - zero;
         #2000000;
         apb_read(STATUS, status);
         apb_read(LOCK_COUNT, counts);
         apb_read(TRAIN_TIME, time_register);
         apb_read(TURN_COUNT, turn);
-        register_us = time_register[15:0] * 0.008;
-        gain = int'(turn[11:0]) - int'(counts[11:0]);
-        check("locked", dut.locked && status[3:0] == LOCKED && status[8], $sformatf("state %0d", status[3:0]));
-        check("cause_none", status[6:4] == CAUSE_NONE, $sformatf("cause %0d", status[6:4]));
-        check("within_limit", end_us >= 0.0 && end_us - start_us <= limit_us,
-              $sformatf("%.2f us", end_us - start_us));
-        check("time_register", register_us > end_us - start_us - 1.0 && register_us < end_us - start_us + 1.0,
-              $sformatf("%.2f us", register_us));
-        check("no_cal_fail", status[23:16] == '0, $sformatf("%b", status[23:16]));
-        check("lock_counts", counts[11:0] >= 1022 && counts[11:0] <= 1026 && counts[27:16] >= 1022 && counts[27:16] <= 1026,
-              $sformatf("%0d %0d", counts[11:0], counts[27:16]));
+        check("locked", dut.locked && status[3:0] == LOCKED && status[8] && trail == TRAINING_ORDER,
+              $sformatf("state %0d, states seen%s", status[3:0], trail));
+        check("cause_none", status[6:4] == CAUSE_NONE && trail == TRAINING_ORDER,
+              $sformatf("cause %0d, states seen%s", status[6:4], trail));
+        check("within_limit", locked_ps >= 0.0 && locked_ps / 1.0e6 - start_us <= limit_us,
+              $sformatf("%.2f us", locked_ps / 1.0e6 - start_us));
+        check("time_register", pick_ps >= 0.0 && time_register[15:0] == 16'(cycles),
+              $sformatf("%0d cycles, %0d from PICK to LOCKED on the state bus", time_register[15:0], cycles));
+        check("no_cal_fail", status[23:16] == '0 && trims_at_limit(trim) == '0,
+              $sformatf("%b, trims at the limit %b", status[23:16], trims_at_limit(trim)));
+        check("lock_counts", int'(counts[11:0]) == zero && int'(counts[27:16]) == four
+              && window_cycles[training][CHECK_ZERO] == CHECK_CYCLES && window_cycles[training][CHECK_FOUR] == CHECK_CYCLES
+              && zero >= 1022 && zero <= 1026 && four >= 1022 && four <= 1026,
+              $sformatf("%0d %0d, edges counted %0d %0d in %0d and %0d cycles", counts[11:0], counts[27:16], zero, four,
+                        window_cycles[training][CHECK_ZERO], window_cycles[training][CHECK_FOUR]));
         // a higher code moves every phase earlier, so a ring that follows the turning code gains edges
-        check("lock_turn", gain >= 3 && gain <= 5, $sformatf("%0d while turning, %0d more than at code 0",
-              turn[11:0], gain));
-        $display("train_us = %.3f", end_us - start_us);
+        check("lock_turn", int'(turn[11:0]) == turning && window_cycles[training][CHECK_TURN] == CHECK_CYCLES
+              && gain >= 3 && gain <= 5,
+              $sformatf("%0d while turning, edges counted %0d, %0d more than at code 0", turn[11:0], turning, gain));
+        $display("train_us = %.3f", locked_ps / 1.0e6 - start_us);
         $display("turn_gain = %0d", gain);
     endtask
 
@@ -385,17 +546,49 @@ module lane_tb;
               $sformatf("%0d windows, %0d clk125 cycles without injection", check_windows, check_quiet));
     endtask
 
-    task automatic expect_error_free(real hold_us);
+    // held for hold_us, with the ring's rotator code read by the model every half microsecond
+    task automatic expect_error_free(real hold_us, bit tracking);
         logic [31:0] errors_before;
         logic [31:0] errors_after;
         logic [31:0] status;
+        logic [31:0] rotation;
+        real ppm;
+        real drift;
+        real wanted;
+        int integral;
+        int slow;
+        real updates;
+        int turned = 0;
+        int first_code;
+        int last_code;
         apb_read(ERRORS, errors_before);
-        #(hold_us * 1.0e6);
+        first_code = lane.clocks.rotator_code;
+        last_code = first_code;
+        for (int step = 0; step < int'(hold_us * 2.0); step++) begin
+            int change;
+            #500000;
+            change = lane.clocks.rotator_code - last_code;
+            turned += change > 32 ? change - 64 : change < -32 ? change + 64 : change;
+            last_code = lane.clocks.rotator_code;
+        end
+        apb_read(CDR, rotation);
         apb_read(ERRORS, errors_after);
         apb_read(STATUS, status);
         check("error_free", errors_after == 0, $sformatf("%0d errors, %0d before the hold", errors_after, errors_before));
         check("prbs_lock_held", status[11] && dut.prbs_lock, $sformatf("%b", status[11]));
         check("rx_valid", rx_valid, $sformatf("%b", rx_valid));
+        if (!tracking) return;
+
+        // the transmitter's offset in UI/us, 16 LSB a UI, and the integral that carries it at one update a cycle
+        ppm = real_plusarg("tx_ppm", 0.0);
+        wanted = ppm * 1.0e-6 * 2000.0 * 16.0;
+        updates = $value$plusargs("cdr_slow=%d", slow) && slow != 0 ? 62.5 : 125.0;
+        drift = turned / hold_us;
+        integral = int'(signed'(rotation[25:16]));
+        check("cdr_follows_transmitter", first_code >= 0 && magnitude(drift - wanted) <= 0.1 * magnitude(wanted) + 0.2
+              && magnitude(integral - wanted * 1024.0 / updates) <= 0.3 * magnitude(wanted) * 1024.0 / updates + 2.0,
+              $sformatf("code %.2f LSB/us against %.2f, integral %0d against %.1f", drift, wanted, integral,
+                        wanted * 1024.0 / updates));
     endtask
 
     task automatic expect_crossings();
@@ -421,7 +614,7 @@ module lane_tb;
         check("cdr_gain", gain == 32'(setting), $sformatf("%h", gain));
         expect_pick(0);
         expect_counts_clean(3);
-        expect_error_free(20.0);
+        expect_error_free(20.0, 1'b1);
     endtask
 
     task automatic calibration_fail_case();
@@ -430,13 +623,11 @@ module lane_tb;
         if (!$value$plusargs("bad_slicer=%d", slicer)) $fatal(1, "no +bad_slicer");
         train(CTRL_RESET, 250.0);
         #2000000;
+        // cal_fail is read after the two cycles that CAL_RESULT waits
+        expect_fail(CAL_RESULT, CAUSE_OFFSET, "offset", "failed_in_calibration", 3);
         apb_read(STATUS, status);
-        check("failed", dut.failed && status[3:0] == FAIL && status[9], $sformatf("state %0d", status[3:0]));
-        check("cause_offset", status[6:4] == CAUSE_OFFSET, $sformatf("cause %0d", status[6:4]));
-        check("cal_fail_slicer", status[23:16] == 8'(1 << slicer), $sformatf("%b", status[23:16]));
-        check("failed_in_calibration", end_us >= entered_us[CAL] && entered_us[CAL] > start_us,
-              $sformatf("%.2f us", end_us - start_us));
-        check("never_valid", !valid_seen && !rx_valid, "");
+        check("cal_fail_slicer", status[23:16] == 8'(1 << slicer) && trims_at_limit(trim) == 8'(1 << slicer),
+              $sformatf("%b, trims at the limit %b", status[23:16], trims_at_limit(trim)));
         expect_pick(0);
         expect_counts_clean(3);
     endtask
@@ -471,19 +662,26 @@ module lane_tb;
     endtask
 
     task automatic ring_out_case();
-        logic [31:0] status;
         logic [31:0] frequency;
+        logic [31:0] counts;
+        int cycles;
         train(CTRL_RESET, 250.0);
         #2000000;
-        apb_read(STATUS, status);
+        expect_fail(CHECK_ZERO, CAUSE_LOCK, "lock", "", 0);
         apb_read(FREQ, frequency);
-        check("failed", dut.failed && status[3:0] == FAIL, $sformatf("state %0d", status[3:0]));
-        check("cause_lock", status[6:4] == CAUSE_LOCK, $sformatf("cause %0d", status[6:4]));
-        check("within_timeout", end_us >= entered_us[CHECK_ZERO] && entered_us[CHECK_ZERO] > start_us
-              && end_us - entered_us[CHECK_ZERO] <= 2.0 * CHECK_TIMEOUT_US + 2.0,
-              $sformatf("%.2f us after the check began", end_us - entered_us[CHECK_ZERO]));
-        check("pick_at_limit", frequency[5:0] == 6'd63 || frequency[5:0] == 6'd0, $sformatf("code %0d", frequency[5:0]));
-        check("never_valid", !valid_seen && !rx_valid, "");
+        apb_read(LOCK_COUNT, counts);
+        // the count at code 0 ends the check, inside its time-out, with the count outside its window
+        cycles = cycles_between(state_edge_ps[training][CHECK_ZERO], state_edge_ps[training][FAIL]);
+        check("within_timeout", cycles > window_cycles[training][CHECK_ZERO] && cycles <= CHECK_TIMEOUT
+              && window_cycles[training][CHECK_ZERO] == CHECK_CYCLES && int'(counts[11:0]) == counted[training][CHECK_ZERO]
+              && (counted[training][CHECK_ZERO] < 1022 || counted[training][CHECK_ZERO] > 1026),
+              $sformatf("%0d cycles in CHECK_ZERO, count %0d, edges counted %0d in %0d cycles", cycles, counts[11:0],
+                        counted[training][CHECK_ZERO], window_cycles[training][CHECK_ZERO]));
+        // every count of a ring this slow lies under 512, so every bit is accepted
+        check("pick_at_limit", frequency[5:0] == 6'd63 && pick_answer[training] == 63
+              && pick_counted[training] < 512 && int'(frequency[27:16]) == pick_counted[training],
+              $sformatf("code %0d with count %0d, edges counted %0d at code %0d", frequency[5:0], frequency[27:16],
+                        pick_counted[training], pick_answer[training]));
         expect_pick(0);
         expect_counts_clean(1);
     endtask
@@ -540,6 +738,8 @@ module lane_tb;
         int wrong_steps;
         int model_disagrees;
         bit wrap_ok;
+        int earlier;
+        real until_us;
         train(CTRL_RESET, 250.0);
         expect_locked(TRAINING_LIMIT_US);
         override_hand_over();
@@ -554,26 +754,38 @@ module lane_tb;
               $sformatf("%0d codes wrong, %0d read differently by the ring", wrong_codes, model_disagrees));
         check("sweep_down_steps", wrong_steps == 0 && wrap_ok, $sformatf("%0d steps wrong", wrong_steps));
 
-        // release, then retrain through the restart bit
+        // release, then retrain through the restart bit: LOCKED left, a new pick, every state again
         apb_write(OVERRIDE, '0);
+        earlier = restarts_seen;
         apb_write(CTRL, CTRL_RESET | 32'h1);
-        start_us = now_us();
-        #1000000;
-        wait_end(250.0);
-        check("restart_relocks", dut.locked && end_us - start_us <= TRAINING_LIMIT_US,
-              $sformatf("%.2f us", end_us - start_us));
+        until_us = now_us() + 1.0;
+        while (restarts_seen == earlier && now_us() < until_us) #10000;
+        start_us = landed_ps / 1.0e6;
+        until_us = now_us() + 250.0;
+        while (state_edge_ps[training][LOCKED] < 0.0 && state_edge_ps[training][FAIL] < 0.0 && now_us() < until_us)
+            #1000000;
+        check("restart_relocks", restarts_seen == earlier + 1 && landed_state == LOCKED && training > 0
+              && state_trail[training] == TRAINING_ORDER && pick_afresh(training, 1'b1)
+              && state_edge_ps[training][LOCKED] / 1.0e6 - start_us <= TRAINING_LIMIT_US,
+              $sformatf("restarted in state %0d, states seen%s, counted%s, LOCKED %.2f us after the restart",
+                        landed_state, state_trail[training], pick_trail[training],
+                        state_edge_ps[training][LOCKED] / 1.0e6 - start_us));
     endtask
 
+    // the far end's transmitter at 0 from its first bit and no crosstalk: every word zero, which the taps accept
     task automatic silent_case();
         logic [31:0] status;
+        logic [31:0] errors;
         train(CTRL_RESET, 250.0);
         #2000000;
         apb_read(STATUS, status);
+        apb_read(ERRORS, errors);
         check("not_locked", !dut.locked && status[3:0] != LOCKED, $sformatf("state %0d", status[3:0]));
-        check("no_prbs_lock", !prbs_lock_seen, "");
-        check("fails_cdr_or_prbs", dut.failed && (status[6:4] == CAUSE_CDR || status[6:4] == CAUSE_PRBS),
-              $sformatf("cause %0d", status[6:4]));
-        check("never_valid", !valid_seen && !rx_valid, "");
+        check("input_zero", data_words_seen > 0 && data_words_live == 0,
+              $sformatf("%0d words not zero of %0d", data_words_live, data_words_seen));
+        check("no_prbs_lock", !prbs_lock_seen && !status[11] && errors == '0, $sformatf("%0d errors", errors));
+        // without transitions the CDR takes no vote and times out
+        expect_fail(CDR_RUN, CAUSE_CDR, "cdr", "failed_at_time_out", CDR_TIMEOUT + 1);
         expect_pick(0);
         expect_counts_clean(3);
     endtask
@@ -605,27 +817,199 @@ module lane_tb;
 
     // injection stuck off with the free ring 0.1 % fast at the picked code (DR38)
     task automatic stuck_off_case();
-        logic [31:0] status;
         logic [31:0] counts;
         logic [31:0] turn;
         int gain;
         train(CTRL_RESET, 250.0);
         #2000000;
-        apb_read(STATUS, status);
+        expect_fail(CHECK_TURN, CAUSE_LOCK, "lock", "", 0);
         apb_read(LOCK_COUNT, counts);
-        check("failed", dut.failed && status[3:0] == FAIL && status[9], $sformatf("state %0d", status[3:0]));
-        check("cause_lock", status[6:4] == CAUSE_LOCK, $sformatf("cause %0d", status[6:4]));
-        check("failed_in_turn", entered_us[CHECK_TURN] > start_us && end_us >= entered_us[CHECK_TURN],
-              $sformatf("%.2f us", end_us - start_us));
-        check("static_counts_pass", counts[11:0] >= 1022 && counts[11:0] <= 1026 && counts[27:16] >= 1022
-              && counts[27:16] <= 1026, $sformatf("%0d %0d", counts[11:0], counts[27:16]));
-        check("never_valid", !valid_seen && !rx_valid, "");
+        check("static_counts_pass", int'(counts[11:0]) == counted[training][CHECK_ZERO]
+              && int'(counts[27:16]) == counted[training][CHECK_FOUR] && counts[11:0] >= 1022 && counts[11:0] <= 1026
+              && counts[27:16] >= 1022 && counts[27:16] <= 1026,
+              $sformatf("%0d %0d, edges counted %0d %0d", counts[11:0], counts[27:16], counted[training][CHECK_ZERO],
+                        counted[training][CHECK_FOUR]));
         expect_pick(0);
         expect_counts_clean(3);
         apb_read(TURN_COUNT, turn);
         gain = int'(turn[11:0]) - int'(counts[11:0]);
-        check("turn_ignored", gain >= -1 && gain <= 1, $sformatf("%0d while turning, %0d against code 0",
-              turn[11:0], gain));
+        check("turn_ignored", int'(turn[11:0]) == counted[training][CHECK_TURN] && gain >= -1 && gain <= 1,
+              $sformatf("%0d while turning, edges counted %0d, %0d against code 0", turn[11:0],
+                        counted[training][CHECK_TURN], gain));
+    endtask
+
+    // the ring makes no edge from code +ring_stop_code on, so the pick ends at code 63 with a count of 0
+    task automatic band_fail_case();
+        logic [31:0] frequency;
+        train(CTRL_RESET, 250.0);
+        #2000000;
+        expect_fail(PICK, CAUSE_BAND, "band", "", 0);
+        apb_read(FREQ, frequency);
+        check("pick_without_edges", frequency[5:0] == 6'd63 && frequency[27:16] == '0 && pick_answer[training] == 63
+              && pick_counted[training] == 0,
+              $sformatf("code %0d with count %0d, edges counted %0d at code %0d", frequency[5:0], frequency[27:16],
+                        pick_counted[training], pick_answer[training]));
+        expect_pick(0);
+        expect_counts_clean(0);
+    endtask
+
+    // the edge words repeat the data words, so every vote says late and the lock detector never sees both
+    task automatic cdr_fail_case();
+        logic [31:0] rotation;
+        train(CTRL_RESET, 250.0);
+        #2000000;
+        expect_fail(CDR_RUN, CAUSE_CDR, "cdr", "failed_at_time_out", CDR_TIMEOUT + 1);
+        apb_read(CDR, rotation);
+        check("cdr_one_way", signed'(rotation[25:16]) == -10'sd511,
+              $sformatf("integral %0d", signed'(rotation[25:16])));
+        expect_pick(0);
+        expect_counts_clean(3);
+    endtask
+
+    // the ring deaf to inj at rotator code 4 only, and its free frequency outside the static window
+    task automatic four_fail_case();
+        logic [31:0] counts;
+        logic [31:0] turn;
+        train(CTRL_RESET, 250.0);
+        #2000000;
+        expect_fail(CHECK_FOUR, CAUSE_LOCK, "lock", "", 0);
+        apb_read(LOCK_COUNT, counts);
+        apb_read(TURN_COUNT, turn);
+        check("count_four_fails", int'(counts[11:0]) == counted[training][CHECK_ZERO]
+              && int'(counts[27:16]) == counted[training][CHECK_FOUR]
+              && window_cycles[training][CHECK_FOUR] == CHECK_CYCLES
+              && counts[11:0] >= 1022 && counts[11:0] <= 1026 && (counts[27:16] < 1022 || counts[27:16] > 1026)
+              && turn == '0,
+              $sformatf("%0d %0d, edges counted %0d %0d in %0d cycles, turning %0d", counts[11:0], counts[27:16],
+                        counted[training][CHECK_ZERO], counted[training][CHECK_FOUR],
+                        window_cycles[training][CHECK_FOUR], turn[11:0]));
+        expect_pick(0);
+        expect_counts_clean(2);
+    endtask
+
+    // the ring stops once CAL is entered, so the search never ends and CAL times out
+    task automatic cal_timeout_case();
+        logic [31:0] status;
+        real edge_ps;
+        bit found;
+        fork
+            train(CTRL_RESET, 250.0);
+            begin
+                #200000;
+                wait_entry(CAL, edge_ps, found);
+                ring_stop_code = 0;
+            end
+        join
+        #2000000;
+        expect_fail(CAL, CAUSE_OFFSET, "offset", "failed_at_time_out", CAL_TIMEOUT + 1);
+        apb_read(STATUS, status);
+        check("no_search_result", found && status[23:16] == '0 && !dut.offset_done,
+              $sformatf("cal_fail %b, done %b", status[23:16], dut.offset_done));
+        expect_pick(0);
+        expect_counts_clean(3);
+    endtask
+
+    // rx_data and rx_edge against the bits that the far end sent, PRBS31, with rx_data from the slicers and
+    // then from the generator, which restarts from its PRBS7 seed when CTRL.prbs31 is cleared with CTRL.pattern set
+    // a PRBS7 stream would not do, because the generator's PRBS7 matches any PRBS7 stream at some alignment
+    task automatic rx_words_case();
+        localparam int WORDS = 256;
+        localparam int HISTORY = 256;
+        localparam int EDGE_WORDS = 4;
+        longint data_index = -1;
+        longint edge_index = -1;
+        int data_wrong = 0;
+        int data_compared = 0;
+        int edge_wrong = 0;
+        int edges_compared = 0;
+        int late = 0;
+        int crossings = 0;
+        int pattern_wrong = 0;
+        int pattern_compared = 0;
+        int invalid = 0;
+        int pattern_start = -1;
+        logic [15:0] edge_words [EDGE_WORDS];
+        logic [15:0] expected_words [WORDS + 2];
+        prbs_stream generated;
+
+        train(CTRL_RESET | 32'h2, 250.0);
+        expect_locked(TRAINING_LIMIT_US);
+
+        // each output fixes its own alignment with the sent bits, which then moves 16 bits a word, so that a
+        // fault of one cannot hide a fault of the other: rx_data by the latest 16 sent bits equal to the word,
+        // rx_edge by four words that equal the sent bits wherever the two bits around an edge are equal
+        for (int word = 0; word < EDGE_WORDS; word++) begin
+            @(posedge clk125);
+            edge_words[word] = rx_edge;
+        end
+        for (longint index = lane.line.sent - 17; index > lane.line.sent - HISTORY + 1; index--) begin
+            bit alike = 1'b1;
+            for (int k = 0; k < 16; k++) alike &= lane.line.bits[(index + k) % HISTORY] == rx_data[k];
+            if (alike && data_index < 0) data_index = index;
+            alike = index - 16 * (EDGE_WORDS - 1) > lane.line.sent - HISTORY + 1;
+            for (int word = 0; word < EDGE_WORDS; word++)
+                for (int k = 0; k < 16; k++) begin
+                    longint bit_index = index - 16 * (EDGE_WORDS - 1 - word) + k;
+                    if (lane.line.bits[bit_index % HISTORY] == lane.line.bits[(bit_index + 1) % HISTORY])
+                        alike &= edge_words[word][k] == lane.line.bits[bit_index % HISTORY];
+                end
+            if (alike && edge_index < 0) edge_index = index;
+        end
+
+        generated = new(7, 64'h7F);
+        for (int word = 0; word < WORDS + 2; word++)
+            for (int k = 0; k < 16; k++) expected_words[word][k] = generated.next();
+
+        for (int word = 0; word < 2 * WORDS + 24; word++) begin
+            if (word == WORDS)
+                fork
+                    apb_write(CTRL, CTRL_RESET | 32'h8);
+                join_none
+            if (word > 0) begin
+                @(posedge clk125);
+                if (data_index >= 0) data_index += 16;
+                if (edge_index >= 0) edge_index += 16;
+            end
+            if (!rx_valid) invalid++;
+            if (edge_index >= 0 && lane.line.sent - edge_index >= 17 && lane.line.sent - edge_index < HISTORY)
+                for (int k = 0; k < 16; k++) begin
+                    bit earlier_bit = lane.line.bits[(edge_index + k) % HISTORY];
+                    bit later_bit = lane.line.bits[(edge_index + k + 1) % HISTORY];
+                    if (earlier_bit == later_bit) begin
+                        edges_compared++;
+                        if (rx_edge[k] != earlier_bit) edge_wrong++;
+                    end else begin
+                        crossings++;
+                        if (rx_edge[k] == later_bit) late++;
+                    end
+                end
+            if (word < WORDS && data_index >= 0 && lane.line.sent - data_index >= 16
+                && lane.line.sent - data_index < HISTORY) begin
+                data_compared++;
+                for (int k = 0; k < 16; k++)
+                    if (rx_data[k] != lane.line.bits[(data_index + k) % HISTORY]) begin
+                        data_wrong++;
+                        break;
+                    end
+            end else if (word >= WORDS && pattern_start < 0) begin
+                // the word after the generator's first, since the reseed loads a word of zeros ahead of the first
+                if (rx_data == expected_words[1]) pattern_start = word - 1;
+            end
+            if (pattern_start >= 0 && word - pattern_start < WORDS + 2 && word - pattern_start > 0) begin
+                pattern_compared++;
+                if (rx_data != expected_words[word - pattern_start]) pattern_wrong++;
+            end
+        end
+        check("rx_data_sent", data_index >= 0 && data_compared == WORDS && data_wrong == 0,
+              $sformatf("%0d of %0d words unlike the sent bits, %0d bits behind the transmitter", data_wrong,
+                        data_compared, data_index >= 0 ? lane.line.sent - data_index : -1));
+        check("rx_data_pattern", pattern_start >= 0 && pattern_compared >= WORDS && pattern_wrong == 0,
+              $sformatf("%0d of %0d words unlike the generator's PRBS7 from its seed", pattern_wrong, pattern_compared));
+        check("rx_edge_sent", edge_index >= 0 && edges_compared > 1000 && edge_wrong == 0
+              && late > crossings / 4 && late < 3 * crossings / 4,
+              $sformatf("%0d of %0d edges between equal bits unlike them, %0d of %0d at crossings late, %0d bits behind",
+                        edge_wrong, edges_compared, late, crossings, edge_index >= 0 ? lane.line.sent - edge_index : -1));
+        check("rx_valid_held", invalid == 0, $sformatf("%0d words without rx_valid", invalid));
     endtask
 
     // restart in every state of training (DR26)
@@ -676,15 +1060,18 @@ module lane_tb;
 
     // PRBS: the lock detector sets cdr_locked at the end of the first window in which both directions
     // have 32 votes, and PRBS lasts one ref125 cycle when the checker has locked already
+    // the end of the window is timed with the clk125 period of the last 64 cycles, because a ring that
+    // follows a transmitter 200 ppm fast runs 1.6 ps short a cycle, which can move the end past a ref125 edge
     task automatic predict_prbs(output real edge_ps, output bit found);
         real until_us = now_us() + WAIT_LIMIT_US;
         found = 1'b0;
         while (!found && now_us() < until_us) begin
             @(posedge clk125);
             found = dut.sequencer.state == CDR_RUN && dut.loop_filter.run && !dut.loop_filter.locked
-                    && dut.loop_filter.ups >= 9'd32 && dut.loop_filter.downs >= 9'd32 && dut.loop_filter.window <= 8'd240;
+                    && dut.loop_filter.ups >= 9'd32 && dut.loop_filter.downs >= 9'd32 && dut.loop_filter.window <= 8'd240
+                    && clk125_edges > 64;
         end
-        edge_ps = ref125_edge_after($realtime + real'(255 - int'(dut.loop_filter.window)) * CLK125_PS)
+        edge_ps = ref125_edge_after($realtime + real'(255 - int'(dut.loop_filter.window)) * clk125_period())
                   + 3.0 * REF125_PS;
     endtask
 
@@ -803,7 +1190,7 @@ module lane_tb;
         expect_locked(TRAINING_LIMIT_US);
         check($sformatf("fresh_pick_%0d", training), pick_afresh(training, 1'b1),
               $sformatf("counted%s, answer %0d", pick_trail[training], pick_answer[training]));
-        expect_error_free(2.0);
+        expect_error_free(2.0, 1'b0);
         $display("restarts = %0d", restarts_seen);
     endtask
 
@@ -820,6 +1207,12 @@ module lane_tb;
             "restart": restart_case();
             "dead_input": dead_input_case();
             "stuck_off": stuck_off_case();
+            "band_fail": band_fail_case();
+            "cdr_fail": cdr_fail_case();
+            "four_fail": four_fail_case();
+            "cal_timeout": cal_timeout_case();
+            "tx_slow": normal_case(CTRL_RESET);
+            "rx_words": rx_words_case();
             default: $fatal(1, "no case %s", case_name);
         endcase
         expect_crossings();
