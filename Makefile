@@ -12,12 +12,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: channel
 
-deps: $(VENV)/installed
+deps: $(VENV)/installed build/verilator_runtime/version
 
 $(VENV)/installed:
 	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest
 	touch $@
+
+# Verilator's runtime, compiled once for every model build to link
+build/verilator_runtime/version:
+	python3 -c 'from surotor import lanemodel; lanemodel.build_runtime()'
 
 channel:
 	$(PYTHON) channel/rlgc.py --out build/channel/channel.sp

@@ -179,7 +179,7 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - victim_mv, near_mv, far_mv
      - table
      - response to one symbol, mV, from the bit boundary at 0 ps
-     - ``surotor/frontchar.py``: least-squares fit on a 360-bit PRBS run of the transistor front end through the channel
+     - ``surotor/frontchar.py``: least-squares fit on a 360-bit PRBS run of the transistor front end through the channel, the transmitters B sources
    * - frontend_offset_mv
      - 1
      - offset at the slicer inputs
@@ -247,11 +247,11 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
    * - clk250_delay_ps, clk125_delay_ps, ref125_delay_ps
      - 1 each
      - divider delays
-     - buffer and div2 on ck5, div2 on clk250, refdiv on the reference buffer: medians over the last 16 ns of a 26 ns run locked at rotator code 0 with the retiming and both demultiplexers
+     - buffer and div2 on ck5, div2 on clk250, refdiv on the reference buffer: medians over the last 8 ns of a 20 ns run locked at rotator code 0 with the retiming and both demultiplexers
    * - word_latency_ps
      - 1
      - from a word's D0 decision to the clk250 edge that presents it as the lower half
-     - 4 ns plus clk250's delay after ck0: retime catches a word on ck6 and ck2 and the demux holds it on ck0
+     - 4 ns plus clk250's delay after ck0: retime catches a word on ck6 and ck2 and the demux holds it on ck0. The delay after ck0 is ``clk250_delay_ps`` plus ck5's lead over ck0 at rotator code 0 in ``ring_phase_ps``
    * - word_delay_ps
      - 1
      - demux outputs after clk250
@@ -360,7 +360,7 @@ A record holds one ``S`` line a sample (clock, jitter-free instant, phase from t
 Runs
 ----
 
-``surotor/lanemodel.py`` verilates both benches once (``build``) and runs them.
+``surotor/lanemodel.py`` verilates both benches once (``build``) and runs them. Each build compiles the benches' own C++ and links Verilator's runtime, which ``make deps`` compiles once into ``build/verilator_runtime`` (``build_runtime``) with the flags that the benches' makefiles give it.
 
 ``train`` runs the logic from reset at a transmitter offset. It returns the state and cause, the model time from reset to LOCKED (``train_us``, from the sequencer's own count of ref125 cycles), the frequency code, the trims, the fastest clk125 seen (design review DR12), and for the loop (DR5) the settled rotator code, the dither and the latency. These are taken from the rotator codes recorded from 4000 UI after LOCKED over the next 16000 UI: the settled code is their time-weighted mean, the dither their peak-to-peak span. The update period is one clk125 cycle, or two at the slower rate. For the latency the data's phase then steps 4 LSB later and back every 2000 UI, 16 times. The code's answers, each taken from its level before the jump, are averaged, and the loop latency is the time from the jump's arrival at the slicers until the mean has moved a quarter of an LSB, plus the ring's settling, in updates. A second reading comes from the dither itself: a bang-bang loop whose answer comes L updates late runs L steps past every turn, so its dither repeats every 4 L updates, and the first minimum of the code's autocorrelation is half that period (``limit_cycle_updates``). Where the loop wanders more than the jumps move it, the first reading is reported as not measured.
 

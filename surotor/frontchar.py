@@ -47,15 +47,28 @@ class FitError(Exception):
     pass
 
 
-def transmitters(bit_count):
-    """Source lines and the symbols (+1 or -1) of the victim and both aggressors."""
-    patterns, lines = sources.channel_sources(bit_count, TX_START, victim_ac=(" ac 1", ""))
+def transmitters(bit_count, behavioural=False):
+    """Source lines and the symbols (+1 or -1) of the victim and both aggressors.
+
+    The victim's p side carries ac 1 for the slicer-load and noise analyses. With behavioural, the
+    transmitters are B sources, which set no breakpoints at the edges' corners, and the ac value
+    sits on a 0 V source vvictimp in series with the victim's p side.
+    """
+    if not behavioural:
+        patterns, lines = sources.channel_sources(bit_count, TX_START, victim_ac=(" ac 1", ""))
+    else:
+        patterns, lines = sources.channel_sources(bit_count, TX_START, behavioural=True)
+        victim = [index for index, line in enumerate(lines) if line.startswith("bvictimp victimsp 0 ")]
+        if len(victim) != 1:
+            raise FitError(f"{len(victim)} victim p transmitters among the channel's sources, not one")
+        lines[victim[0]] = lines[victim[0]].replace("bvictimp victimsp 0 ", "bvictimp victimtx 0 ", 1)
+        lines.insert(victim[0], "vvictimp victimsp victimtx 0 ac 1")
     symbols = {name: 2 * np.asarray(bits) - 1 for name, bits in patterns.items()}
     return lines, symbols
 
 
-def frontend_deck(env, bit_count, cal):
-    lines, symbols = transmitters(bit_count)
+def frontend_deck(env, bit_count, cal, behavioural=False):
+    lines, symbols = transmitters(bit_count, behavioural)
     level = env["vdd"] if cal else 0
     netlist = [
         f"vdd vdd 0 {env['vdd']}",
@@ -192,8 +205,8 @@ def read_noise(log):
 def characterise(env, spice_dir=None):
     """Pulse responses from the transmitters to the slicer inputs, offset, noise and cal leakage at one corner."""
     includes = INCLUDES if spice_dir is None else [Path(spice_dir) / "frontend.sp", INCLUDES[1]]
-    netlist, analysis, symbols = frontend_deck(env, BITS, cal=False)
-    data = spice.run(env, "frontchar", netlist, analysis, VECTORS, includes)
+    netlist, analysis, symbols = frontend_deck(env, BITS, cal=False, behavioural=True)
+    data = spice.run(env, "frontchar", netlist, analysis, VECTORS, includes, klu=True)
     responses, offset = fit_responses(data["time"], data["slicer"], symbols)
     noise = noise_run(env, includes)
     worst, rms = fit_error(data["time"], data["slicer"], responses, offset, symbols)
@@ -207,8 +220,10 @@ def characterise(env, spice_dir=None):
         raise FitError(f"reconstruction misses the waveform by {rms * 1e3:.2f} mV rms against a "
                        f"{cursor * 1e3:.1f} mV main cursor")
 
-    # data that reaches the slicers with cal asserted, against the same span without it
-    netlist, analysis, cal_symbols = frontend_deck(env, CAL_BITS, cal=True)
+    # data that reaches the slicers with cal asserted, against the same span without it. This run
+    # stays on the sparse solver, because on klu its operating point failed gmin and source stepping
+    # at tt and the run took a third more CPU.
+    netlist, analysis, cal_symbols = frontend_deck(env, CAL_BITS, cal=True, behavioural=True)
     cal_data = spice.run(env, "frontchar_cal", netlist, analysis, VECTORS, includes)
     settled = TX_START + SPAN_BITS / 2 * UI
     keep = cal_data["time"] >= settled

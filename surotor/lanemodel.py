@@ -18,6 +18,7 @@ MODEL_FILES = ["lane_model_pkg.sv", "ring.sv", "channel.sv", "ctle.sv", "slicer.
                "lane_model.sv"]
 OPEN_TOP = "lane_open"
 CLOSED_TOP = "lane_closed"
+RUNTIME = ROOT / "build" / "verilator_runtime"
 
 UI_PS = 500.0
 TX_START_PS = 1000.0
@@ -120,24 +121,99 @@ def _sources(top):
     return sources + [ROOT / "model" / f"{top}.sv"]
 
 
-def build(folder, jobs=2):
-    """Verilate the open-loop bench and the bench around lane_ctrl once; returns {top: binary}."""
+def verilate(top, work, jobs=2):
+    """Verilate a bench into work, a fresh folder, so that a stale object of an edited source can never be linked.
+
+    The C++ is grouped into jobs files a kind, as --binary with -j jobs groups it; ungrouped, the
+    slow code of lane_open is fifteen files, each compiled on its own.
+    """
+    shutil.rmtree(work, ignore_errors=True)
+    command = ["verilator", "--cc", "--exe", "--main", "--timing", "-O2", "--output-groups", str(jobs), "-Wno-fatal",
+               "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}", "--top-module", top, "-Mdir", str(work), "-o", top,
+               *[str(path) for path in _sources(top)]]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def runtime_objects(classes):
+    """Objects of Verilator's runtime that a generated V<top>_classes.mk links, from its VM_GLOBAL lists."""
+    names, inside = [], False
+    for line in Path(classes).read_text().splitlines():
+        if line.startswith(("VM_GLOBAL_FAST +=", "VM_GLOBAL_SLOW +=")):
+            inside = True
+        elif inside and line.strip().endswith("\\"):
+            names.append(line.strip().rstrip("\\").strip())
+        else:
+            inside = False
+    if not names:
+        raise ModelError(f"{classes} lists no runtime objects")
+    return [f"{name}.o" for name in names]
+
+
+def verilator_version():
+    done = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise ModelError("verilator --version failed")
+    return done.stdout.strip()
+
+
+def build_runtime(folder=RUNTIME, jobs=2):
+    """Compile Verilator's runtime once, as the benches' own makefiles would, for build to link.
+
+    The runtime does not depend on the model, and compiling it for both benches took 13 of the
+    build's 55 CPU seconds.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    work = folder / "work"
+    done = verilate(OPEN_TOP, work, jobs)
+    (folder / "runtime.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"verilator failed on {OPEN_TOP}; see {folder / 'runtime.log'}")
+    objects = runtime_objects(work / f"V{OPEN_TOP}_classes.mk")
+    done = subprocess.run(["make", "-C", str(work), "-f", f"V{OPEN_TOP}.mk", "-j", str(jobs), *objects],
+                          capture_output=True, text=True)
+    with open(folder / "runtime.log", "a") as log:
+        log.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"the Verilator runtime did not compile; see {folder / 'runtime.log'}")
+    for name in objects:
+        shutil.copy2(work / name, folder / name)
+    shutil.rmtree(work)
+    (folder / "version").write_text(verilator_version() + "\n")
+    return [folder / name for name in objects]
+
+
+def build(folder, jobs=2, runtime=RUNTIME):
+    """Verilate the open-loop bench and the bench around lane_ctrl once; returns {top: binary}.
+
+    Each bench's own C++ is compiled here and linked with the runtime objects that build_runtime
+    left in runtime (make deps).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stamp = Path(runtime) / "version"
+    if not stamp.is_file() or stamp.read_text().strip() != verilator_version():
+        raise ModelError(f"the Verilator runtime in {runtime} is missing or from another Verilator (make deps)")
     binaries = {}
     for top in (OPEN_TOP, CLOSED_TOP):
         work = folder / top
-
-        # a fresh folder, so a stale object of an edited source can never be linked
-        shutil.rmtree(work, ignore_errors=True)
-        command = ["verilator", "--binary", "--timing", "-O2", "-j", str(jobs), "-Wno-fatal", "-Wno-lint",
-                   "-Wno-style", f"-I{ROOT / 'model'}", "--top-module", top, "-Mdir", str(work), "-o", top,
-                   *[str(path) for path in _sources(top)]]
-        done = subprocess.run(command, capture_output=True, text=True)
-        (folder / f"{top}.build.log").write_text(done.stdout + done.stderr)
+        log = folder / f"{top}.build.log"
+        done = verilate(top, work, jobs)
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise ModelError(f"verilator failed on {top}; see {log}")
+        objects = [Path(runtime) / name for name in runtime_objects(work / f"V{top}_classes.mk")]
+        missing = [str(path) for path in objects if not path.is_file()]
+        if missing:
+            raise ModelError(f"the Verilator runtime is not built (make deps): {', '.join(missing)}")
+        done = subprocess.run(["make", "-C", str(work), "-f", f"V{top}.mk", "-j", str(jobs), "VM_GLOBAL_FAST=",
+                               "VM_GLOBAL_SLOW=", f"USER_LDLIBS={' '.join(str(path) for path in objects)}"],
+                              capture_output=True, text=True)
+        with open(log, "a") as output:
+            output.write(done.stdout + done.stderr)
         binary = work / top
         if done.returncode != 0 or not binary.is_file():
-            raise ModelError(f"verilator failed on {top}; see {folder / f'{top}.build.log'}")
+            raise ModelError(f"the C++ of {top} did not build; see {log}")
         binaries[top] = binary
     return binaries
 

@@ -21,9 +21,11 @@ RING_JITTER_PS = 1.5
 RING_SPACING_MISMATCH_PS = 15.6
 
 # divider run: locked at rotator code 0, delays read over the last DIVIDER_SPAN, which holds two
-# rising edges of each 125 MHz clock
-DIVIDER_STOP = 30e-9
-DIVIDER_SPAN = 16e-9
+# rising edges of clk250 and exactly one of each 125 MHz clock. ref125's delay settles slowly, at ss
+# from 1125 ps at 11.5 ns to 1117 ps at 19.5 ns and 1115 ps at 27.5 ns, so only its last edge is read.
+DIVIDER_STOP = 20e-9
+DIVIDER_SPAN = 8e-9
+LEAST_EDGES = {"ck0": 2, "ck5": 2, "clk250": 2, "clk125": 1, "ref125": 1}
 
 # wire and logic loads as in the lane
 DIVIDER_LOADS = [
@@ -65,17 +67,22 @@ def delays_after(events, triggers):
 
 
 def divider_delays(env, frequency_code):
-    """Delays of clk250 after ck5 and after ck0, of clk125 after clk250, and of ref125 after the reference (ps)."""
-    vectors = {name: f"v({name})" for name in ("ck0", "ck5", "clk250", "clk125", "ref125")}
+    """Delays of clk250 after ck5 and after ck0, of clk125 after clk250, and of ref125 after the reference (ps).
+
+    The delay after ck0 is read here from a run that is still settling; characterise replaces it by
+    after_earlier_clock on the phase table.
+    """
+    vectors = {name: f"v({name})" for name in LEAST_EDGES}
     data = spice.run(env, "dividers", divider_netlist(env, frequency_code), f"tran {ringchar.TRAN_STEP} {DIVIDER_STOP}",
                      vectors, RETIME_FILES, klu=True)
     late = data["time"][-1] - DIVIDER_SPAN
     edges = {}
-    for name in vectors:
+    for name, least in LEAST_EDGES.items():
         found = measure.clock_edges(data["time"], data[name], env["vdd"] / 2)
         edges[name] = found[found > late]
-        if edges[name].size < 2:
-            raise ParamsError(f"{name} has {edges[name].size} rising edges in the last {DIVIDER_SPAN * 1e9:.0f} ns")
+        if edges[name].size < least:
+            raise ParamsError(f"{name} has {edges[name].size} rising edges in the last {DIVIDER_SPAN * 1e9:.0f} ns, "
+                              f"fewer than {least}")
     references = REF_START + np.arange(int(data["time"][-1] / REF_PERIOD) + 1) * REF_PERIOD
     return {
         "clk250_delay_ps": delays_after(edges["clk250"], edges["ck5"]) * 1e12,
@@ -85,14 +92,34 @@ def divider_delays(env, frequency_code):
     }
 
 
+def after_earlier_clock(delay_ps, phases, later=5, earlier=0, period_ps=round(REF_PERIOD * 1e12, 6)):
+    """Delay of an edge after the latest rising edge of clock earlier, from its delay after clock later (ps).
+
+    phases holds the clocks' phases (ps) at one rotator code, so the earlier clock's edges lead the
+    later one's by their phase difference modulo the period.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or max(later, earlier) >= phases.size or not np.all(np.isfinite(phases)):
+        raise ParamsError(f"need finite phases of ck{earlier} and ck{later}, got {phases}")
+    if not (np.isfinite(delay_ps) and 0 <= delay_ps < period_ps):
+        raise ParamsError(f"delay {delay_ps} ps after ck{later} is not within one period")
+    return float((delay_ps + (phases[later] - phases[earlier]) % period_ps) % period_ps)
+
+
 def characterise(env, workers=4):
-    """Front end, clock path and slicer at env's corner, side by side, and the dividers on the picked code beside the phase table."""
+    """Front end, clock path and slicer at env's corner, side by side, and the dividers on the picked code beside the phase table.
+
+    clk250's delay after ck0 is its delay after ck5 in the divider run plus ck5's lead over ck0 at
+    rotator code 0 in the phase table. Read against ck0 in the divider run itself, it moves by up to
+    5 ps between 13 and 29 ns at tt, while the clocks' spacing settles after the acquisition.
+    """
     front, ring, slicer = spice.side_by_side([
         (frontchar.characterise, (env,)),
         (ringchar.characterise, (env, max(1, workers - 2), divider_delays)),
         (slicerchar.characterise, (env,)),
     ])
     dividers = ring.pop("beside")
+    dividers["clk250_after_ck0_ps"] = after_earlier_clock(dividers["clk250_delay_ps"], ring["phase_ps"][0])
     return {"front": front, "ring": ring, "slicer": slicer, "dividers": dividers}
 
 

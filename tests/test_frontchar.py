@@ -83,3 +83,24 @@ def test_noise_figure_is_read_once(tmp_path):
     log.write_text("frontchar_noise_v = -1\n")
     with pytest.raises(frontchar.FitError):
         frontchar.read_noise(log)
+
+
+def test_behavioural_transmitters_keep_the_bits_and_the_victim_ac():
+    lines, sent = frontchar.transmitters(40, behavioural=True)
+    pwl_lines, pwl_sent = frontchar.transmitters(40)
+    for name in sent:
+        assert np.array_equal(sent[name], pwl_sent[name])
+    assert [line.split()[0] for line in lines if line[0] in "bv"] == [
+        "vvictimp", "bvictimp", "bvictimn", "bnearp", "bnearn", "bfarp", "bfarn"]
+    assert "vvictimp victimsp victimtx 0 ac 1" in lines
+    assert any(line.startswith("bvictimp victimtx 0 v = pwl(time,") for line in lines)
+    assert "rvictimp victimsp vtxp 50" in lines
+    assert any(line.startswith("vvictimp victimsp 0 pwl(") and line.endswith(" ac 1") for line in pwl_lines)
+
+
+def test_behavioural_transmitters_refuse_sources_without_the_victim(monkeypatch):
+    patterns, lines = frontchar.sources.channel_sources(40, frontchar.TX_START, behavioural=True)
+    kept = [line for line in lines if not line.startswith("bvictimp ")]
+    monkeypatch.setattr(frontchar.sources, "channel_sources", lambda *args, **options: (patterns, list(kept)))
+    with pytest.raises(frontchar.FitError):
+        frontchar.transmitters(40, behavioural=True)

@@ -189,3 +189,41 @@ def test_table_figures_of_an_even_table_and_a_late_clock():
     spacing, inl = lanemodel.table_figures({"ring_phase_ps": late.reshape(-1)})
     assert spacing == pytest.approx(31.25)
     assert inl == pytest.approx(1.0)
+
+
+CLASSES = """VM_CLASSES_FAST += \\
+  Vlane_open \\
+
+VM_SUPPORT_SLOW += \\
+  Vlane_open__Syms__Slow \\
+
+VM_GLOBAL_FAST += \\
+  verilated \\
+  verilated_timing \\
+
+VM_GLOBAL_SLOW += \\
+  verilated_threads \\
+
+"""
+
+
+def test_runtime_objects_come_from_both_global_lists(tmp_path):
+    path = tmp_path / "Vlane_open_classes.mk"
+    path.write_text(CLASSES)
+    assert lanemodel.runtime_objects(path) == ["verilated.o", "verilated_timing.o", "verilated_threads.o"]
+
+
+def test_runtime_objects_refuse_a_file_without_them(tmp_path):
+    path = tmp_path / "Vlane_open_classes.mk"
+    path.write_text(CLASSES.split("VM_GLOBAL_FAST")[0])
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.runtime_objects(path)
+
+
+def test_build_refuses_a_missing_or_stale_runtime(tmp_path):
+    with pytest.raises(lanemodel.ModelError, match="runtime"):
+        lanemodel.build(tmp_path / "model", runtime=tmp_path / "runtime")
+    (tmp_path / "runtime").mkdir()
+    (tmp_path / "runtime" / "version").write_text("Verilator 0.000\n")
+    with pytest.raises(lanemodel.ModelError, match="runtime"):
+        lanemodel.build(tmp_path / "model", runtime=tmp_path / "runtime")

@@ -298,3 +298,270 @@ Open
 The characterisation still spends about 700 CPU s in ngspice at tt on this machine, twice the 350 s aimed at. The table run is more than half of it, and its definition needs two readings of every code clear of the next step, three cycles a code. A shorter run needs a table defined otherwise, agreed with the model.
 
 The table lags the settled phases by 3 to 10 ps and ``ring_settle_ps`` is about a fifth shorter than the fitted approach, both as before. At tt the model's dither, and with it the horizontal eye, went to a larger class in three seeds of five for table differences of at most 1.3 ps. How far the loop's dither follows such small changes of the table is not settled here.
+
+Characterisation outside the phase table
+----------------------------------------
+
+After the changes above, the decks outside the phase table and the Verilator build still cost about as much CPU as the table run. Each deck of the tt characterisation of commit 07a2582 was run again by hand with ``rusage all``, one ngspice thread, on schematic blocks with the ring core extracted, while the machine was shared with other work. All figures in this section come from such runs or from ``signoff sim signoff/lane.toml model --corner CORNER`` runs into ``/tmp/charrest``, which are named where they are used.
+
+Cause
+~~~~~
+
+The front end's run (181 ns) is held to a 10 ps step by its ``tran 10p``, and 19874 time points on the sparse solver took 56.9 CPU s, 36.6 s of it in loading the devices and 9.6 s in factoring. The transmitters are PWL sources, which set two breakpoints on every edge of every transmitter. A run of the same deck with ``option klu`` at KLU's default pivot threshold stopped at 64.0 ns with "Timestep too small" at the inner node of the termination's ESD diode (``xfront.xterm.xesdvddn``), after 17.4 CPU s. The kit's warning that V(i1,c) of the termination resistors exceeds vmax comes from the diverging Newton iterates before the stop, and ngspice still wrote the 6972 points up to 64.0 ns, so the run looked like a short one unless its log was read. With the pivot threshold at 0.1, as ``surotor/spice.py`` sets it, the same deck ran to the end in 49.7 CPU s, with three vmax warnings in its log, and gave the same responses to four decimals of the main cursor and 2.2836 against 2.2841 mV rms of fit error.
+
+The clock-path decks each spend about 2.2 CPU s before the transient (1.7 s loading and expanding the netlist, 0.5 s in the operating point), and then about 0.47 CPU s a simulated nanosecond on a 20 ps step (count45: 9.2 s for 16 ns, 808 time points; spread: 32.6 s for 67 ns). The divider run of 30 ns took 36.1 CPU s. clk250's delay after ck5 and clk125's delay settle within about 10 ns. ref125's delay settles more slowly, at ss from 1124.7 ps at 11.5 ns to 1116.9 ps at 19.5 ns and 1114.6 ps at 27.5 ns. clk250's delay after ck0 moved from 1633.5 to 1628.8 ps over the run at tt and from 1788.5 to 1785.7 ps at ss, because the clocks' spacing is still settling after the acquisition. The slicer search took 20.5 CPU s, 5 s of it in the twelve operating points, each found by dynamic gmin stepping, and 15 s in twelve transients of 3.6 ns on a 10 ps step (4776 time points).
+
+The Verilator build compiles the runtime (``verilated.cpp``, ``verilated_threads.cpp`` and ``verilated_timing.cpp``, 6.5 CPU s) once for each of the two benches, and these objects are the same bytes in both.
+
+Fix
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Method now
+   * - front end
+     - transmitters from B sources of the same waveforms, with the victim's ac 1 on a 0 V source in series with its p side for the slicer-load analysis; KLU with a pivot threshold of 0.1, and the sparse solver again for a run that stops on a too-small step
+   * - front end with cal asserted
+     - the same B sources on the sparse solver
+   * - dividers
+     - 20 ns, read over the last 8 ns, which hold two rising edges of clk250 and exactly one of clk125 and of ref125
+   * - clk250 after ck0
+     - clk250's delay after ck5 in the divider run plus ck5's lead over ck0 at rotator code 0 in the phase table (``laneparams.after_earlier_clock``)
+   * - Verilator build
+     - ``make deps`` compiles the runtime once into ``build/verilator_runtime`` from a verilated lane_open (``lanemodel.build_runtime``), with a stamp of the Verilator version; each build verilates with ``--output-groups`` equal to its jobs, as ``--binary -j`` did, and links those objects, and fails if they are missing or from another Verilator
+
+The B sources set no breakpoints, so the front end's run on KLU takes 18121 time points against 19874, and its responses differ from the old run's by at most 0.041 % of the main cursor at tt. The fit error rises from 2.284 to 2.351 mV rms at tt, from 2.193 to 2.271 mV at ss and from 2.189 to 2.245 mV at ff. The cause of that rise was not traced.
+
+Attempts
+~~~~~~~~
+
+Every attempt below was run on a deck of the tt characterisation (``/tmp/charrest/old_tt``) and timed alone, with other work on the machine, unless a pair is given, which was run side by side. A response difference is the largest difference of the victim, near or far response from the old run's, as a share of the main cursor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU s
+     - Result
+     - Kept
+   * - front end, sparse, PWL transmitters, largest step 10 ps (as before)
+     - 56.9
+     - fit error 2.284 mV rms
+     - reference
+   * - front end, KLU at its default pivot threshold
+     - 17.4
+     - stopped at 64.0 ns on a too-small step at the ESD diode's inner node
+     - no
+   * - front end, KLU with pivot threshold 0.1
+     - 49.7
+     - same responses to 0.0001 % of the cursor
+     - as part of the next
+   * - front end, KLU, B sources, 10 ps
+     - 43.9
+     - responses within 0.041 %, fit error 2.351 mV
+     - yes
+   * - front end, KLU, B sources, 12 ps
+     - 37.5
+     - responses within 0.36 %
+     - no
+   * - front end, KLU, B sources, 15 ps
+     - 30.4
+     - responses within 0.96 %
+     - no
+   * - front end, KLU, B sources, 20 ps
+     - 24.6
+     - responses within 2.18 %
+     - no
+   * - front end, KLU, PWL, 20 ps
+     - 28.3
+     - responses within 1.85 %
+     - no
+   * - front end with cal asserted, KLU and B sources, old beside new
+     - 11.0 / 15.4
+     - operating point failed gmin and source stepping and was found by a transient; cal_gain 4.1 % higher
+     - no, sparse solver kept for this run
+   * - slicer search, decisions read at 3.1 ns instead of 3.6 ns
+     - 19.9 against 20.5
+     - same thresholds
+     - no, within the machine's spread
+   * - slicer search, ``option noopiter``
+     - 21.8 against 20.5
+     - same thresholds
+     - no
+   * - slicer search, ``.nodeset`` of q and qb low and high in all three slicers, old beside new
+     - 22.0 / 21.6
+     - same thresholds; every operating point still went to dynamic gmin stepping
+     - no
+   * - slicer search, largest step 20 ps, old beside new
+     - 20.8 / 15.2 (tt), 21.5 / 14.1 (ss), 22.3 / 15.0 (ff)
+     - thresholds at trims -31 and +31 moved by 0.06 mV at tt, 0.45 mV at ss and 4.0 mV at ff, so the trim step by 0.04 %, 0.65 % and -4.6 %
+     - no
+   * - spread with 4 ns of settling after each code step instead of 6 ns (59 ns run)
+     - 30.9 against 32.6
+     - frequencies 0.003 to 0.005 % higher at codes 48 to 0, as the ring's period still drifts by up to 0.05 % over a window after the operating point
+     - no
+   * - Verilator build without ``--output-groups``, old beside new
+     - 58.2 / 53.9
+     - the slow code of lane_open compiled as fifteen files instead of two
+     - no
+   * - Verilator build with the runtime once in ``make deps`` and ``--output-groups``, old beside new
+     - 53.5 / 41.1, 61.2 / 47.6
+     - runtime objects the same bytes as each build's own
+     - yes
+   * - lane_open's C++ in one file (``VM_PARALLEL_BUILDS=0``)
+     - 48.1 against 25
+     - the slow code compiled at -Os with the fast
+     - no
+
+The counts at the picked code and its neighbour, and the count with the reference still, were kept as three runs from the operating point. Stepping the neighbour into the first run would save one start-up of about 6 CPU s, but its window would no longer share the drift of the bias with the picked code's window, which the spread run shows at up to 0.05 % a window, against steps of 0.6 to 1.1 % that ``shift_ps_per_pct`` is taken from.
+
+CPU side by side
+~~~~~~~~~~~~~~~~
+
+Each deck of the old and the new characterisation was run again by hand from its run folder, old beside new, one ngspice thread each, and timed with ``/usr/bin/time`` (user and system CPU seconds). The decks of tt come from ``/tmp/charrest/old_tt`` and ``/tmp/charrest/new_tt_first`` (frontchar_cal from ``new_tt``), of ss from ``old_ss`` and ``new_ss``, of ff from ``old_ff`` and ``new_ff``. Where a deck is unchanged the two runs are of the same deck, and their difference shows the machine's spread. The Verilator build was timed the same way in two pairs, each build with two make jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - tt, old / new
+     - ss, old / new
+     - ff, old / new
+   * - frontchar
+     - 57.1 / 47.4
+     - 55.0 / 46.7
+     - 62.1 / 52.8
+   * - frontchar_cal
+     - 15.4 / 13.6
+     - 11.6 / 10.3
+     - 12.8 / 13.1
+   * - dividers
+     - 40.9 / 27.3
+     - 37.7 / 25.4
+     - 45.1 / 32.2
+   * - spread (same deck)
+     - 35.0 / 34.0
+     -
+     -
+   * - count45, count46, still45 (same decks)
+     - 32.2 / 32.2
+     -
+     -
+   * - slicerchar_search (same deck)
+     - 25.4 / 26.0
+     -
+     -
+   * - slicerchar_delay, slicerchar_cm, frontchar_noise (same decks)
+     - 3.5 / 3.6
+     -
+     -
+   * - all ngspice runs outside the table
+     - 209.6 / 184.0
+     -
+     -
+   * - Verilator build
+     - 53.5 / 41.1 and 61.2 / 47.6
+     -
+     -
+
+The ngspice runs outside the table take 0.88 of the old CPU at tt, and with the Verilator build 0.86 (225 against 263 CPU s).
+
+Comparison
+~~~~~~~~~~
+
+Old is commit 07a2582, new the working tree with these changes, each from one model bench at the corner on schematic blocks with the ring core extracted: ``/tmp/charrest/old_tt``, ``old_ss`` and ``old_ff`` against ``new_tt``, ``new_ss2`` and ``new_ff2``. The codes, delays and responses are the parameter file's, the others the model bench's printed figures at model seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss
+     - ff
+   * - frequency code, old / new
+     - same
+     - 45 / 45
+     - 63 / 63
+     - 25 / 25
+   * - ring_free_mhz, worst difference
+     - 0.05 %
+     - 0.0000 %
+     - 0.0000 %
+     - 0.0000 %
+   * - pull_pct, old / new
+     - 0.005
+     - 0.004339 / 0.004339
+     - 0.02646 / 0.02646
+     - 0.005497 / 0.005497
+   * - clk250, clk125 and ref125 delays, worst difference (ps)
+     - 5 ps
+     - 0.12
+     - 1.15 (ref125)
+     - 0.22
+   * - clk250 after ck0, old / new (ps)
+     - 5 ps
+     - 1629.69 / 1630.06
+     - 1787.34 / 1783.33
+     - 1523.13 / 1521.61
+   * - responses, worst difference of the main cursor
+     - 2 %
+     - 0.041 %
+     - 0.025 %
+     - 0.033 %
+   * - front-end fit error (mV rms)
+     - similar
+     - 2.284 / 2.351
+     - 2.193 / 2.271
+     - 2.189 / 2.245
+   * - slicer_trim_step_mv
+     - 2 %
+     - 2.452 / 2.452
+     - 2.196 / 2.196
+     - 2.830 / 2.830
+   * - cal_gain (1e-4)
+     - none given
+     - 1.1629 / 1.1624
+     - 1.5709 / 1.5703
+     - 0.7546 / 0.7544
+   * - train_us
+     - seed noise
+     - 58.928 / 58.928
+     - 58.928 / 58.928
+     - 58.928 / 58.928
+   * - heye_ui
+     - seed noise
+     - 0.3526 / 0.3529
+     - 0.3429 / 0.3435
+     - 0.3233 / 0.3234
+   * - jtol_1mhz_uipp
+     - seed noise
+     - 0.900 / 0.900
+     - 0.900 / 0.900
+     - 0.900 / 0.900
+   * - jtol_10mhz_uipp
+     - seed noise
+     - 0.350 / 0.350
+     - 0.350 / 0.350
+     - 0.300 / 0.300
+   * - veye_model_mv
+     - seed noise
+     - 264.83 / 264.81
+     - 296.73 / 296.65
+     - 225.12 / 225.08
+   * - CDR dither (LSB peak to peak)
+     - seed noise
+     - 3 / 3
+     - 3 / 3
+     - 3 / 3
+
+The clock-path decks, the slicer decks and the noise deck are unchanged, so the codes, the table, the pull, the counts and the slicer figures are the same numbers. The largest change is clk250's delay after ck0 at ss, 4.0 ps lower than the old reading, which was taken over 14 to 30 ns while it still fell from 1788.5 to 1785.7 ps. ref125's delay at ss is read from its edge at 19.5 ns, 1.2 ps above the old median of its edges at 19.5 and 27.5 ns. With its edge at 11.5 ns also in the span, as a 10 ns span had it in ``/tmp/charrest/new_ss``, it was 5.0 ps above the old value.
+
+Open
+~~~~
+
+The runs outside the table still cost 0.86 of the old CPU with the build at tt, against the half aimed at, and the rest is held by the methods that the model takes. The front end needs its 10 ps step, since 12 ps already moves the responses by 0.36 % of the cursor. The slicer search needs its 10 ps step at ff. The counts and the pull need their three runs from the operating point, so that the bias's drift after the start cancels between them. A further cut needs a method agreed with the model, such as a count that does not rest on that cancellation or a front-end fit on a shorter run.
+
+The printed characterisation_and_build_cpu_s of single benches, one after the other on the shared machine, moved by more than the change: 508.5 / 448.3 at tt, 479.0 / 498.6 at ss (451.4 in ``new_ss``) and 508.8 / 470.4 at ff. The figures above of decks side by side are the ones to compare.
