@@ -19,8 +19,9 @@ def main():
     if os.environ.get("SIGNOFF_FREQ_CODE"):
         code = freqpick.check_code(int(float(os.environ["SIGNOFF_FREQ_CODE"])))
     else:
-        code, counts = freqpick.pick(ringchar.Counter(env, klu=True))
+        code, counts, predicted = ringchar.bracketed_pick(ringchar.Counter(env, klu=True))
         print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[code]):.3f}")
+        print(f"pick_counts_simulated = {len(counts) - len(predicted)}")
     result = ringchar.lock_runs(env, code, offset=offset)
     print(f"freq_code = {code}")
     print(f"offset_pct = {offset:g}")

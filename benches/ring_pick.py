@@ -33,9 +33,12 @@ def main():
     started = spice.children_cpu()
 
     counter = ringchar.Counter(with_neighbours(env), klu=True)
-    code, counts = freqpick.pick(counter)
-    for counted in sorted(counts):
-        print(f"f{counted}_mhz = {counter.frequencies[counted] / 1e6:.3f}")
+    code, counts, predicted = ringchar.bracketed_pick(counter)
+    for counted, frequency in sorted(counter.frequencies.items()):
+        print(f"f{counted}_mhz = {frequency / 1e6:.3f}")
+    for other in predicted:
+        print(f"f{other}_predicted_mhz = {ringchar.interpolated(counter.frequencies, other) / 1e6:.3f}")
+    print(f"pick_counts_simulated = {len(counts) - len(predicted)}")
     print(f"freq_code = {code}")
     print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[code]):.3f}")
     print(f"pick_residual_pct = {abs(freqpick.residual_pct(counts[code])):.3f}")

@@ -707,20 +707,34 @@ def distance_bounds(low, high):
     return (0.0 if low <= freqpick.WINDOW <= high else min(ends)), max(ends)
 
 
-def undecided(code, counts, exact, margin):
-    """Codes not in exact whose counts, each off by up to margin, could turn a decision of the pick that ended on code.
+def search_end(counts):
+    """Code at which freqpick.pick's binary search stops, before its last comparison, from the counts (by code) that it took."""
+    code = 0
+    for bit in range(freqpick.BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if trial not in counts:
+            raise ValueError(f"the counts lack trial code {trial}")
+        if counts[trial] <= freqpick.WINDOW:
+            code = trial
+    return code
 
-    A trial's decision (count at most 512) turns only for a count within margin of 512, and the
-    last one (code + 1 strictly nearer 512 than code) only where the two distances can swap order.
+
+def turning_codes(counts, exact, margin):
+    """Codes not in exact whose counts, each off by up to margin, could turn a decision of a pick that took counts.
+
+    A trial's decision (count at most 512) turns only for a count within margin of 512. The last
+    comparison, between the code at which the search stops and the code above, turns only where
+    the two distances can swap order, whichever of the two the pick ended on.
     """
     if margin < 0:
         raise ValueError(f"negative margin {margin}")
     bounds = {other: count_bounds(value, other in exact, margin) for other, value in counts.items()}
     wanted = {other for other, (low, high) in bounds.items() if other not in exact and low <= freqpick.WINDOW < high}
-    if code + 1 in bounds:
-        below, above = distance_bounds(*bounds[code]), distance_bounds(*bounds[code + 1])
+    end = search_end(counts)
+    if end + 1 in bounds:
+        below, above = distance_bounds(*bounds[end]), distance_bounds(*bounds[end + 1])
         if not (above[1] < below[0] or above[0] >= below[1]):
-            wanted |= {code, code + 1} - set(exact)
+            wanted |= {end, end + 1} - set(exact)
     return wanted
 
 
@@ -741,7 +755,79 @@ def predicted_pick(counter, predicted, margin=PICK_MARGIN, workers=2):
     while True:
         code, counts = freqpick.pick(count)
         counted = set(counter.frequencies)
-        wanted = undecided(code, counts, counted, margin) | ({code} - counted)
+        wanted = turning_codes(counts, counted, margin) | ({code} - counted)
+        if not wanted:
+            return code, counts, sorted(set(counts) - counted)
+        spice.side_by_side([(counter.frequency, (other,)) for other in sorted(wanted)], workers)
+
+
+# codes counted first around a trial that no counted code brackets, so that no interpolation spans
+# more than 16 codes
+ANCHORS = (0, 16, 32, 48, 63)
+
+
+def interpolated(frequencies, code):
+    """Frequency (Hz) at code, linear in period against the code between the nearest codes of frequencies on either side.
+
+    The period is nearly linear in the bank units switched in, one a code. Returns None where no
+    code of frequencies lies on one side.
+    """
+    code = freqpick.check_code(code)
+    for other, value in frequencies.items():
+        freqpick.check_code(other)
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"frequency {value!r} at code {other} is not positive and finite")
+    if code in frequencies:
+        return float(frequencies[code])
+    below = [other for other in frequencies if other < code]
+    above = [other for other in frequencies if other > code]
+    if not below or not above:
+        return None
+    low, high = max(below), min(above)
+    share = (code - low) / (high - low)
+    return float(1 / ((1 - share) / frequencies[low] + share / frequencies[high]))
+
+
+class Unbracketed(Exception):
+    def __init__(self, code):
+        super().__init__(f"code {code} has no counted code on one side")
+        self.code = code
+
+
+def bracketed_pick(counter, margin=PICK_MARGIN, anchors=ANCHORS, workers=2):
+    """freqpick.pick on counts simulated at the anchors around its trials and wherever a decision can turn.
+
+    A code that the counter has not counted takes the count interpolated between the counted codes
+    on either side of it (interpolated). A trial that no counted code brackets has the anchors
+    nearest it on either side counted first. Every code whose interpolated count could turn a
+    decision within margin, and the picked code, is then counted, and the pick is made again until
+    no decision rests on such a count. Where the counts do not rise with the code, every trial is
+    counted. Returns the code, the pick's counts and the codes whose counts stayed interpolated.
+    """
+    anchors = sorted({freqpick.check_code(anchor) for anchor in anchors})
+    if anchors[0] != 0 or anchors[-1] != CODES - 1:
+        raise ValueError(f"anchors {anchors} must hold both ends of the range")
+    if margin < 0:
+        raise ValueError(f"negative margin {margin}")
+
+    def count(code):
+        value = interpolated(counter.frequencies, code)
+        if value is None:
+            raise Unbracketed(code)
+        return freqpick.count_of(value)
+
+    while True:
+        try:
+            code, counts = freqpick.pick(count)
+        except Unbracketed as missing:
+            around = {max(anchor for anchor in anchors if anchor <= missing.code),
+                      min(anchor for anchor in anchors if anchor >= missing.code)}
+            spice.side_by_side([(counter.frequency, (other,)) for other in sorted(around - set(counter.frequencies))], workers)
+            continue
+        counted = set(counter.frequencies)
+        values = [counter.frequencies[other] for other in sorted(counted)]
+        rising = all(later > earlier for earlier, later in zip(values, values[1:]))
+        wanted = turning_codes(counts, counted, margin if rising else float("inf")) | ({code} - counted)
         if not wanted:
             return code, counts, sorted(set(counts) - counted)
         spice.side_by_side([(counter.frequency, (other,)) for other in sorted(wanted)], workers)

@@ -505,32 +505,6 @@ def test_held_reference_sits_at_the_common_mode():
     assert lines[:2] == [f"brefp refsp 0 v = {sources.COMMON_MODE}", f"brefn refsn 0 v = {sources.COMMON_MODE}"]
 
 
-def test_undecided_trial_counts_near_512():
-    counts = {32: 530.0, 16: 490.0, 24: 513.5, 20: 509.0, 22: 511.0, 23: 515.0}
-    assert ringchar.undecided(22, counts, set(), 2.0) == {24, 22, 23}
-    # a margin half as wide leaves 513.5 and 509 decided
-    assert ringchar.undecided(22, counts, set(), 1.0) == set()
-    # counted codes are exact, and a count exactly at 512 stays at or below it
-    assert ringchar.undecided(22, counts, {22, 24}, 2.0) == set()
-    assert ringchar.undecided(22, {**counts, 23: 514.0}, {22, 24}, 2.0) == {23}
-    assert ringchar.undecided(22, {**counts, 22: 510.5}, {24, 23}, 2.0) == {22}
-    assert ringchar.undecided(22, {22: 512.0, 23: 520.0}, {23}, 0.0) == set()
-    with pytest.raises(ValueError):
-        ringchar.undecided(22, counts, set(), -1.0)
-
-
-def test_undecided_last_comparison_in_both_orders():
-    # 509 and 515 lie 3 counts either side, so a margin of 1 can swap them either way
-    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, set(), 1.0) == {20, 21}
-    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, {20}, 1.0) == {21}
-    assert ringchar.undecided(20, {20: 509.0, 21: 515.0}, {21}, 1.0) == {20}
-    # 508 against 513.5, and 509.5 against 517: clearly one way and clearly the other
-    assert ringchar.undecided(20, {20: 508.0, 21: 513.5}, set(), 1.0) == set()
-    assert ringchar.undecided(20, {20: 509.5, 21: 517.0}, set(), 1.0) == set()
-    # twice the margin turns both
-    assert ringchar.undecided(20, {20: 508.0, 21: 513.5}, set(), 2.0) == {20, 21}
-
-
 def true_ring(code):
     return 440e6 * 1.0095 ** code
 
@@ -583,3 +557,130 @@ def test_predicted_pick_with_an_unbounded_margin_counts_every_code(monkeypatch):
     assert kept == [] and sorted(simulated) == sorted(counts)
     with pytest.raises(ValueError):
         ringchar.predicted_pick(counter, predicted[:63])
+
+
+def test_interpolated_is_linear_in_period():
+    frequencies = {10: 1 / 2.0e-9, 20: 1 / 1.8e-9}
+    assert ringchar.interpolated(frequencies, 15) == pytest.approx(1 / 1.9e-9, rel=1e-12)
+    assert ringchar.interpolated(frequencies, 12) == pytest.approx(1 / 1.96e-9, rel=1e-12)
+    assert ringchar.interpolated(frequencies, 20) == frequencies[20]
+    assert ringchar.interpolated(frequencies, 9) is None
+    assert ringchar.interpolated(frequencies, 21) is None
+
+
+def test_interpolated_refuses_garbled_frequencies():
+    with pytest.raises(ValueError):
+        ringchar.interpolated({10: 5e8, 20: -1.0}, 15)
+    with pytest.raises(ValueError):
+        ringchar.interpolated({10: 5e8, 20: float("nan")}, 15)
+    with pytest.raises(ValueError):
+        ringchar.interpolated({10: 5e8, 64: 6e8}, 15)
+
+
+def test_search_end_before_the_last_comparison():
+    counts = {code: freqpick.count_of(true_ring(code)) for code in range(CODES)}
+    taken = freqpick.pick(lambda code: counts[code])[1]
+    # code 14 counts 514.3 and 13 counts 509.5, so the search stops at 13 and the pick steps up
+    assert ringchar.search_end(taken) == 13
+    assert freqpick.pick(lambda code: counts[code])[0] == 14
+    with pytest.raises(ValueError):
+        ringchar.search_end({32: 500.0})
+
+
+def test_turning_codes_of_trials_near_512():
+    counts = {32: 530.0, 16: 490.0, 24: 513.5, 20: 509.0, 22: 511.0, 23: 515.0}
+    assert ringchar.turning_codes(counts, set(), 2.0) == {24, 22, 23}
+    # a margin half as wide leaves 513.5 and 509 decided
+    assert ringchar.turning_codes(counts, set(), 1.0) == set()
+    # counted codes are exact, and a count exactly at 512 stays at or below it
+    assert ringchar.turning_codes(counts, {22, 24}, 2.0) == set()
+    assert ringchar.turning_codes({**counts, 23: 514.0}, {22, 24}, 2.0) == {23}
+    assert ringchar.turning_codes({**counts, 22: 510.5}, {24, 23}, 2.0) == {22}
+    assert ringchar.turning_codes({**counts, 22: 512.0, 23: 520.0}, {22, 23, 24}, 0.0) == set()
+
+
+def test_turning_codes_last_comparison_in_both_orders():
+    # 509 and 515 lie 3 counts either side, so a margin of 1 can swap them either way
+    counts = {32: 530.0, 16: 490.0, 24: 520.0, 20: 509.0, 22: 517.0, 21: 515.0}
+    assert ringchar.turning_codes(counts, set(), 1.0) == {20, 21}
+    assert ringchar.turning_codes(counts, {20}, 1.0) == {21}
+    assert ringchar.turning_codes(counts, {21}, 1.0) == {20}
+    # 508 against 513.5, and 509.5 against 517: clearly one way and clearly the other
+    assert ringchar.turning_codes({**counts, 20: 508.0, 21: 513.5}, set(), 1.0) == set()
+    assert ringchar.turning_codes({**counts, 20: 509.5, 21: 517.0}, set(), 1.0) == set()
+    # twice the margin turns both
+    assert ringchar.turning_codes({**counts, 20: 508.0, 21: 513.5}, set(), 2.0) == {20, 21}
+
+
+def test_turning_codes_after_a_step_up_in_both_orders():
+    counts = {code: freqpick.count_of(true_ring(code)) for code in range(CODES)}
+    taken = freqpick.pick(lambda code: counts[code])[1]
+    # 13 and 14 lie 2.5 and 2.3 from 512, so both turn the last comparison when neither is exact
+    assert ringchar.turning_codes(taken, set(), 1.0) == {13, 14}
+    assert ringchar.turning_codes(taken, {14}, 1.0) == {13}
+    assert ringchar.turning_codes(taken, {13}, 1.0) == {14}
+    assert ringchar.turning_codes(taken, {13, 14}, 1.0) == set()
+    # trial 12 counts 504.7, so it turns with a margin of 8 but not of 7
+    assert 12 in taken
+    assert ringchar.turning_codes(taken, {13, 14}, 8.0) == {12}
+    assert ringchar.turning_codes(taken, {13, 14}, 7.0) == set()
+    swapped = {**taken, 13: 510.0, 14: 516.0}
+    assert ringchar.turning_codes(swapped, set(), 0.5) == set()
+    with pytest.raises(ValueError):
+        ringchar.turning_codes(taken, set(), -1.0)
+
+
+def bent_ring(code):
+    """A ring whose period is quadratic in the bank units, 0.1 % off a straight line at mid-range."""
+    units = CODES - 1 - code
+    return 1 / (1.6e-9 + 17.3e-12 * units + 3.4e-14 * units ** 2)
+
+
+@pytest.mark.parametrize("offset", [0.88, 1.0, 1.2, 1.35, 1.6])
+def test_bracketed_pick_is_the_pick_with_fewer_counts(monkeypatch, offset):
+    def ring(code):
+        return bent_ring(code) * offset * 0.8
+
+    counter, simulated = counted_ring(monkeypatch, ring)
+    code, counts, kept = ringchar.bracketed_pick(counter)
+    expected, truth = freqpick.pick(lambda other: freqpick.count_of(ring(other)))
+    assert code == expected
+    assert counts[code] == pytest.approx(truth[code])
+    assert sorted(simulated) == sorted(set(simulated)) and code in simulated
+    assert len(simulated) < len(truth)
+    assert sorted(kept) == sorted(set(counts) - set(simulated))
+    for other in kept:
+        assert counts[other] == pytest.approx(truth[other], rel=0.002)
+
+
+def test_bracketed_pick_counts_near_the_decisions(monkeypatch):
+    # the same ring as the search-end test: 13 and 14 both near 512 and interpolated from 0 and 16
+    counter, simulated = counted_ring(monkeypatch, true_ring)
+    code, counts, kept = ringchar.bracketed_pick(counter)
+    assert code == 14
+    assert {13, 14} <= set(simulated) and set(simulated) <= {32, 16, 0, 13, 14, 12, 15}
+    assert 8 in kept and counts[8] == pytest.approx(freqpick.count_of(true_ring(8)), rel=0.003)
+
+
+def test_bracketed_pick_counts_every_trial_where_the_counts_fall(monkeypatch):
+    def ring(code):
+        return true_ring(code) * (1.2 if code == 16 else 1.0)
+
+    counter, simulated = counted_ring(monkeypatch, ring)
+    code, counts, kept = ringchar.bracketed_pick(counter)
+    assert kept == [] and set(counts) <= set(simulated)
+    assert code == freqpick.pick(lambda other: freqpick.count_of(ring(other)))[0]
+
+
+def test_bracketed_pick_refuses_anchors_short_of_the_ends(monkeypatch):
+    counter, _ = counted_ring(monkeypatch, true_ring)
+    with pytest.raises(ValueError):
+        ringchar.bracketed_pick(counter, anchors=(0, 32, 62))
+    with pytest.raises(ValueError):
+        ringchar.bracketed_pick(counter, margin=-1.0)
+
+
+def test_bracketed_pick_refuses_a_garbled_count(monkeypatch):
+    counter, _ = counted_ring(monkeypatch, lambda code: float("nan") if code == 16 else true_ring(code))
+    with pytest.raises(ValueError):
+        ringchar.bracketed_pick(counter)

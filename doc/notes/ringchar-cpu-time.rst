@@ -380,9 +380,191 @@ The runs of both trees shared three pinned cores, three ngspice runs at a time, 
 
 The B sources take about a tenth of the time points and Newton iterations out of a deck with the reference running and no more devices than the clock path. The survey, with the reference still, gains nothing from KLU, and the dividers' deck, whose retiming and demultiplexers outweigh the reference's corners, gains nothing that shows, with its delays within 0.29 ps of the old. The ring benches' 923 s less are 15.4 CPU minutes a sign-off, 13.3 of them ring_free's, whose pick now simulates one or two counts where it simulated six. In the characterisation the table and the three counts take about 35 to 50 s less a run, about 5 minutes over the seven characterisations of a sign-off, so the clock path saves about 20 CPU minutes in all.
 
+Bracketed picks
+---------------
+
+ring_lock and ring_pick pick with ``bracketed_pick``. Every count is still a run of its own from the operating point, as ``Counter`` simulates it, but a trial of the binary search is counted only where a decision can turn on it. A trial that no simulated count brackets on both sides has the nearest anchor code on either side counted first, the anchors being 0, 16, 32, 48 and 63, so the first trial (32) and the second (16 or 48) are always simulated and no interpolation spans more than 16 codes. Every other trial takes the count interpolated between the nearest simulated codes on either side, linear in period against the code (``interpolated``), since each code switches one more bank unit. The picked code is then counted, and so is every trial whose interpolated count could turn its decision within ``PICK_MARGIN`` (0.5 % of 512, as in ring_free), and both codes of the last comparison where their distances from 512 can swap within it (``turning_codes``). The pick is made again on the new counts until no decision rests on an interpolated count. Where the simulated counts do not rise with the code, every trial is counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Meaning
+   * - ``fNN_mhz``
+     - ring_pick
+     - a simulated count at code NN, anchors included
+   * - ``fNN_predicted_mhz``
+     - ring_pick
+     - a trial's count interpolated from the simulated ones
+   * - ``pick_counts_simulated``
+     - ring_pick, ring_lock
+     - the number of the pick's trials that were simulated
+
+The margin holds while a 16-code interpolation stays well inside 0.5 %. In the runs of the comparison below, the six counts that ring_pick interpolated came within 0.15 % of the counts that commit 07a2582 simulated at the same codes (code 56 at ss_1v14_125c, 0.145 % low), and ring_lock takes the same counts. The survey frequencies of ring_free in the same runs, read with the reference still, lie within 0.28 % of a line in period between codes 48 and 63 (code 59 at ff_1v26_m40c and -40 C) and within 0.18 % between codes 32 and 48 (code 47), at all six corners.
+
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+Each ngspice run of the three benches at 07a2582 was timed by a wrapper on PATH that recorded its user and system CPU, and single decks of those runs were run again as scratch decks with ``rusage all``. Every deck runs at its largest step of 20 ps almost throughout, 4658 time points in the 93 ns of ring_free's first survey run at ss_1v14_125c and 125 C and 808 in a 16 ns count, with about 3.9 Newton iterations a time point, so a deck's CPU follows its simulated time, 0.5 to 0.7 CPU s a ns. The operating point of a count takes about 1.6 s and the first 8 ns from it about 3.2 s more. A count took 8.5 to 11.7 CPU s, and the picks of ring_lock and ring_pick counted six codes each.
+
+ring_free's two survey runs took 87 of its 130 CPU s at ss_1v14_125c and 125 C. Their 13 reading windows of 7 ns and 11 settles of 6 ns are 157 of their 173 ns, and their two start-ups 16 ns. Joining the two runs would save an operating point and 2 ns, about 3 s, and would move the readings of codes 48 and 47 out of the start-up. The first two codes of each survey run are read while the ring still drifts from its start, its period shortening by 100 to 550 ppm across a window over the first 28 ns, so a reading moved in time there moves by more than 0.005 %. The rest of ring_free is four counts of 16 ns (the pull at the picked code, with the reference running and held still, and the two further reference phases), each from its own operating point because its figure is defined so.
+
+Comparison with bracketed picks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Base is a worktree of commit 3e630d9, old one of commit 07a2582 and new the working tree with bracketed picks and ``turning_codes``. Each bench at each corner ran in all three trees at the same time with ``signoff sim`` (ring_free with ``--at temp=-40`` and ``--at temp=125``, ring_pick from ``signoff/ring_core.toml``), on schematic blocks with the ring core extracted from its layout (``make extract``). The three trees shared two pinned cores, up to six ngspice runs at a time, while other work loaded the machine, and every ngspice run was timed by the wrapper on PATH. Every figure that old and new both print is the same to its last digit, at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures the same in old and new
+     - Figures that changed
+   * - ring_free, 6 runs
+     - every figure but the two on the right, among them freq_code, pick_residual_pct, every stepNN_pct, largest_step_pct, span_ratio, pull_signed_pct, pull_phase_pct and every fNN_still_mhz
+     - code 24 at ff_1v26_m40c and -40 C and code 62 at ss_1v14_125c and 125 C are simulated (497.607 and 497.272 MHz) where old printed predictions (497.284 and 496.996 MHz), as the note on ring_free's last comparison describes
+   * - ring_lock, 3 runs
+     - every figure, freq_code, pick_residual_signed_pct, every phase, spacing, period and drift, locked, step_shift_ps, step_settle_ns and the levels among them
+     - pick_counts_simulated is new (4 at every corner)
+   * - ring_pick, 3 runs
+     - freq_code, pick_residual_signed_pct, pick_residual_pct and every simulated count
+     - two trials a corner are interpolated (fNN_predicted_mhz) where old simulated them, and pick_counts_simulated is new (4 at every corner)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Base (CPU s)
+     - Old (CPU s)
+     - New (CPU s)
+     - ngspice runs, base / old / new
+   * - ring_free tt -40 C
+     - 219
+     - 148
+     - 149
+     - 11 / 6 / 6
+   * - ring_free ss -40 C
+     - 231
+     - 165
+     - 164
+     - 11 / 7 / 7
+   * - ring_free ff -40 C
+     - 261
+     - 170
+     - 181
+     - 11 / 6 / 7
+   * - ring_free tt 125 C
+     - 213
+     - 146
+     - 150
+     - 11 / 6 / 6
+   * - ring_free ss 125 C
+     - 213
+     - 145
+     - 159
+     - 11 / 6 / 7
+   * - ring_free ff 125 C
+     - 215
+     - 156
+     - 159
+     - 11 / 7 / 7
+   * - ring_lock tt
+     - 112
+     - 98
+     - 79
+     - 8 / 8 / 6
+   * - ring_lock ss
+     - 114
+     - 100
+     - 83
+     - 8 / 8 / 6
+   * - ring_lock ff
+     - 122
+     - 106
+     - 84
+     - 8 / 8 / 6
+   * - ring_pick tt
+     - 68
+     - 61
+     - 45
+     - 6 / 6 / 4
+   * - ring_pick ss
+     - 65
+     - 58
+     - 38
+     - 6 / 6 / 4
+   * - ring_pick ff
+     - 77
+     - 72
+     - 49
+     - 6 / 6 / 4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Base (CPU s)
+     - Old (CPU s)
+     - New (CPU s)
+     - New / base
+     - New / old
+   * - ring_free
+     - 1352
+     - 931
+     - 963
+     - 0.712
+     - 1.034
+   * - ring_lock
+     - 348
+     - 304
+     - 247
+     - 0.709
+     - 0.812
+   * - ring_pick
+     - 209
+     - 190
+     - 133
+     - 0.633
+     - 0.698
+   * - all three
+     - 1909
+     - 1425
+     - 1342
+     - 0.703
+     - 0.942
+
+The picks of ring_lock and ring_pick simulate four counts where they simulated six, about 19 CPU s less a run. ring_free simulates one count more at two of its six runs, about 10 s each, since its last comparison is now checked on the right pair. Old came to 0.746 of base here, where the CPU table above gives 0.67 (1884 against 2807 CPU s) for the benches against commit 128ddb0.
+
+Other attempts
+~~~~~~~~~~~~~~
+
+Each was measured side by side with its own reference deck or bench and dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Result
+   * - largest step 40 ps in place of 20 ps
+     - ring_free's first survey deck at ss_1v14_125c and 125 C from the old bench, run as a scratch deck beside the same deck at 20 ps
+     - 28.5 CPU s against 44.9, 2408 time points against 4658, but every frequency 0.09 to 0.11 % lower and the steps up to 0.007 of a percent apart
+   * - ``reltol`` 2e-3 and 5e-3
+     - the same deck, the two run side by side with each other
+     - every frequency the same to 1 ppm, in 42.9 and 41.6 CPU s, against 44.9 for the unchanged deck beside the 40 ps one
+   * - ``vntol`` 1e-5 and ``abstol`` 1e-10
+     - the count at code 63 from the same run, with ``rusage all``, the vntol deck beside the unchanged one and the abstol deck after them
+     - 3085 and 3175 Newton iterations against 3183 at the same 808 time points, 8.0 and 8.8 CPU s against 8.8
+   * - survey steps of the fine bits after a run's first step settled 4 ns, the first step and steps of the band bits 6 ns as before
+     - ring_free at tt_1v20_27c and -40 C and at ss_1v14_125c and 125 C, against old runs of those corners
+     - 14 of the survey's 173 ns less, but f31_still_mhz at ss and 125 C, read 2 ns earlier after the shorter settle of code 32 with its own settle unchanged, moved by 0.006 % and step31_pct by 0.007, and step60_pct at tt and -40 C by 0.005
+
 Open
 ----
 
-The sign-off saves about 20 CPU minutes on the clock path, short of the 25 aimed at. The table stays at three cycles, and its run is still about 440 CPU s of each characterisation. ring_lock still counts six or seven codes from the operating point for its own pick, about 100 CPU s of its 140 to 150, since it has no survey to predict them from. ring_pick keeps its counts for the same reason.
+The sign-off saves about 20 CPU minutes on the clock path, short of the 25 aimed at. The table stays at three cycles, and its run is still about 440 CPU s of each characterisation. The picks of ring_lock and ring_pick simulate four counts each, the two anchors, the picked code and the other code of the last comparison.
 
 The lock runs' phases at ff moved by up to 1.05 ps and the spacing by 0.51 ps with the change of sources, more than the 0.5 ps aimed at, while the clocks still drift by about 1 ps over the readings that the lock check takes. The dividers' deck was compared at tt only, and ring_mismatch, which builds its decks with the same routines, was not run.
+
+The three ring benches come to 0.703 of commit 3e630d9's ngspice CPU side by side (1342 against 1909 CPU s), short of the 0.45 aimed at (859 s in those runs). ring_free is 963 s of the 1342, and about two thirds of each run is its survey, whose 13 windows of 7 ns and 11 settles of 6 ns run at the fixed 20 ps step. Meeting 0.45 would take about 80 CPU s out of every ring_free run, nearly the whole survey, and no reading of the survey can be shortened or moved without moving the still frequencies and steps by more than 0.005 % (the attempt above). A survey with fewer or shorter readings, with row tolerances to match its noise, is the lever left, and it is not built. The coming counts of the picked code's two neighbours at three reference phases (about six more 16 ns runs a ring_free run) and the lock check over about 20 reference cycles will add to these benches.
