@@ -565,3 +565,302 @@ Open
 The runs outside the table still cost 0.86 of the old CPU with the build at tt, against the half aimed at, and the rest is held by the methods that the model takes. The front end needs its 10 ps step, since 12 ps already moves the responses by 0.36 % of the cursor. The slicer search needs its 10 ps step at ff. The counts and the pull need their three runs from the operating point, so that the bias's drift after the start cancels between them. A further cut needs a method agreed with the model, such as a count that does not rest on that cancellation or a front-end fit on a shorter run.
 
 The printed characterisation_and_build_cpu_s of single benches, one after the other on the shared machine, moved by more than the change: 508.5 / 448.3 at tt, 479.0 / 498.6 at ss (451.4 in ``new_ss``) and 508.8 / 470.4 at ff. The figures above of decks side by side are the ones to compare.
+
+Phase table from one staircase fit (measured, not taken)
+--------------------------------------------------------
+
+After the changes above the phase table was still the largest deck of the characterisation: 253 CPU s of ngspice for 472 simulated ns at tt_1v20_27c, run side by side with the deck below, where the model bench alone printed characterisation_and_build_cpu_s = 508.1. The clock path costs about 0.5 CPU s a simulated nanosecond whatever the step limit, so only a shorter run saves CPU.
+
+Cause
+~~~~~
+
+Each code was held three cycles so that its own two readings, the rising crossings after the first two reference edges, lay 1.9 to 5.9 ns after its step. Each code was fitted from those two readings alone, and the falling crossings, which come half a period later, were not read. A lead-in of three codes (18 ns) let the clocks' start-up drift die away before code 0.
+
+Method tried
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Method now
+   * - table run
+     - acquisition at code 63, then every code from 0 to 63 held 2.5 cycles (codes 0, 4 and 63 held eight, code 3 three, so that code 4 starts just after a reference edge) and the frequency-code step at code 63, 394 ns in all; the steps fall alternately just after a reference edge and just after the middle of a cycle
+   * - readings
+     - the rising and the falling crossings of every clock from 1.5 ns after each step to the frequency step, a falling crossing taken as the phase plus an edge offset of the clock's own
+   * - fit
+     - for each clock one linear least-squares fit in which every code's settled phase is an unknown, with the edge offset, the acquisition's own settled phase and its leftover approach; each step is followed after a dead time as a first-order approach, with one time constant and six dead times for all clocks, found by a pattern search around the linear fit
+   * - dead times
+     - by the clock's place against the node that takes the step's injector unit (four places, a clock and its complement alike), plus one shift for the steps into a multiple of 8 and one for the clocks of the node that gives the unit in the step after it, the two steps that switch every count bit of one node
+   * - table
+     - the reading at the third edge of the four-cycle staircase, computed from the fitted phases, time constant and dead times, so its definition and what the model takes are as before
+   * - lock checks, settling, frequency-step shift
+     - unchanged, on codes 0, 4 and 63 held eight cycles
+
+Crossings within 1.5 ns of a step are left out, because the first 1.5 ns of a step's response differ from a dead time and first order by up to 3 ps, most at the two steps around each multiple of 8. At tt the fit gave a time constant of 3.54 ns, place dead times of 1.03, 0.85, 1.04 and 1.28 ns, -1.12 ns for the steps into a multiple of 8 and +0.20 ns for the step after it, and a residual of 0.33 ps rms.
+
+Attempts
+~~~~~~~~
+
+Every run below is a table deck at tt_1v20_27c and frequency code 45 on the netlists of the model bench run of 07a2582 (schematic blocks with the ring core extracted from its layout), read by the new fit unless said otherwise. The reference for the definition is a run that holds every code four cycles, as the model's staircase does, and reads the third edge after each step directly. CPU is ngspice's user and system time, two runs at a time on the shared machine, the pairs marked side by side being the figures to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table run
+     - Simulated
+     - CPU
+     - Against today's table, worst / rms
+     - Against the four-cycle staircase, worst / rms
+   * - today's (three cycles, lead-in of three codes), read as today
+     - 472 ns
+     - 253.0 s, side by side with the new run
+     - 0 / 0
+     - 1.19 / 0.50 ps
+   * - today's, read by the new fit
+     - 472 ns
+     - (same run)
+     - 1.31 / 0.47 ps
+     - 1.05 / 0.42 ps
+   * - four-cycle staircase, read directly
+     - 570 ns
+     - 272.7 s
+     - 1.19 / 0.50 ps
+     - 0 / 0
+   * - one cycle, lead-in of three codes
+     - 216 ns
+     - 109.5 s
+     - 12.7 / 3.2 ps (every crossing fitted, eight place dead times)
+     - 12.3 / 3.3 ps
+   * - 1.5 cycles, lead-in of three codes
+     - 280 ns
+     - 147.1 s
+     - 9.0 / 2.5 ps
+     - 8.7 / 2.4 ps
+   * - two cycles, lead-in of three codes
+     - 344 ns
+     - 177.8 s
+     - 2.51 / 0.89 ps
+     - 2.46 / 0.93 ps
+   * - 2.5 cycles, no lead-in
+     - 393 ns
+     - 196.3 s
+     - 1.73 / 0.62 ps
+     - 1.40 / 0.63 ps
+   * - 2.5 cycles, multiples of 8 held three, no lead-in
+     - 400 ns
+     - 205.0 s, side by side with today's at 241.6 s
+     - 1.85 / 0.60 ps
+     - 1.47 / 0.62 ps
+   * - three cycles, no lead-in
+     - 454 ns
+     - 225.2 s
+     - 1.31 / 0.47 ps
+     - 1.08 / 0.44 ps
+   * - 2.5 cycles as committed
+     - 394 ns
+     - 197.0 s, side by side with today's
+     - 1.97 / 0.61 ps
+     - 1.44 / 0.62 ps
+
+The shorter dwells fail on the model of the step, not on the count of readings. A fit of all crossings of the one-cycle run left 0.55 ps rms, as on today's run, but a code held 2 ns is seen only through the start of its approach, and a final phase from it carries about three times the error of the readings, as a least-squares covariance of the same schedule gives (1.7 times for 1.5 cycles, 1.1 for two and 0.7 for three). The table of the shorter runs also sits later than the staircase's on average, by 1.2 ps at 1.5 cycles and 0.2 ps at two.
+
+These fits were also tried and dropped, on today's run and on the one- and two-cycle runs:
+
+- one dead time for every step, or dead times by code modulo 8 alone: 4 to 20 ps off, most at the codes next to each multiple of 8;
+- a dead time and a time constant of each clock's own, a second, faster time constant for the clocks' spacing, and a correction of the first 1.5 ns of every step tabled by place and carry: no better than the dead times by place on the two-cycle run (2.7 to 3.3 ps worst against the staircase);
+- dead times by place and by code modulo 8 together: 1.80 ps at tt and 2.21 ps at ss against today's table, as without them;
+- readings from 0, 1.0, 1.25 and 2.0 ns after each step instead of 1.5 ns: 6.4, 4.2, 3.4 and 2.9 ps worst against today's table on the two-cycle run, where 1.5 ns gave 2.8 ps, and 2.11, 2.26 and 1.99 ps (1.25, 1.75 and 2.0 ns) against 2.19 ps on the committed run at ss;
+- rising crossings only: 8.0 ps worst on the two-cycle run;
+- a start-up drift term with a time constant of 13 ns: the fit's squared error changed by 2 % for constants from 4 to 26 ns, and code 0 moved by up to 2 ps with it, so the acquisition's leftover approach alone is fitted. Without a lead-in, code 0 stays within 0.7 ps of today's table at tt.
+
+The first 60 ns of the one-cycle deck took 29.9 CPU s with the simulator's defaults, 30.9 s with trtol = 14, 32.0 s with reltol = 2e-3 and 40.7 s with gear integration, so the simulator's options are as they were.
+
+Comparison
+~~~~~~~~~~
+
+Old is 07a2582, new the working tree with this change. At each corner the table decks of both ran side by side, one ngspice thread each, on the netlists of the old model bench run at that corner (schematic blocks with the ring core extracted from its layout), and the model bench ran once with each, one characterisation at a time. The model bench's own tables were the same as those of the side-by-side runs to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, old / new
+     - Bound
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - frequency code of the table
+     - same
+     - 45 / 45
+     - 63 / 63
+     - 25 / 25
+   * - table, worst difference
+     - 2 ps
+     - 1.97 ps (code 17, ck2)
+     - 2.19 ps (code 31, ck4)
+     - 1.88 ps (code 24, ck4)
+   * - table, differences over 2 ps
+     - none
+     - 0 of 512
+     - 7 of 512
+     - 0 of 512
+   * - table, rms and mean difference
+     -
+     - 0.61, +0.32 ps
+     - 0.85, +0.53 ps
+     - 0.66, +0.17 ps
+   * - table against the four-cycle staircase, worst and rms
+     -
+     - 1.19, 0.50 / 1.44, 0.62 ps
+     - 1.78, 0.36 / 2.24, 0.90 ps
+     - not run
+   * - table INL
+     - 0.1 LSB
+     - 0.936 / 0.934
+     - 0.774 / 0.802
+     - 0.988 / 0.973
+   * - worst spacing error
+     - 1 ps
+     - 16.06 / 15.69 ps
+     - 15.43 / 15.42 ps
+     - 15.08 / 15.49 ps
+   * - ring_settle_ps
+     - 10 %
+     - 2887 / 2877
+     - 2972 / 2959
+     - 2881 / 2821
+   * - step_shift_ps
+     - 10 %
+     - -36.50 / -36.60
+     - -43.82 / -43.75
+     - -27.60 / -27.75
+   * - ring_shift_ps_per_pct
+     - 10 %
+     - 39.78 / 39.89
+     - 41.19 / 41.12
+     - 39.20 / 39.41
+   * - locked at n = 0 and 4, ring_settle_ns
+     - same
+     - 1, 7.9 / 1, 7.9
+     - 1, 7.9 / 1, 7.9
+     - 1, 7.9 / 1, 7.9
+   * - inl_lsb and inl_extracted_lsb
+     - seed noise
+     - 0.936 / 0.934
+     - 0.774 / 0.802
+     - 0.988 / 0.973
+   * - train_us
+     - seed noise
+     - 58.928 / 58.928
+     - 58.928 / 58.928
+     - 58.928 / 58.928
+   * - heye_ui, CDR dither (LSB peak to peak)
+     - seed noise
+     - 0.3526, 3 / 0.2963, 4
+     - 0.3429, 3 / 0.3414, 3
+     - 0.3233, 3 / 0.3228, 3
+   * - jtol_1mhz_uipp, jtol_10mhz_uipp
+     - seed noise
+     - 0.90, 0.35 / 0.90, 0.35
+     - 0.90, 0.35 / 0.90, 0.35
+     - 0.90, 0.30 / 0.90, 0.30
+   * - veye_model_mv
+     - seed noise
+     - 264.83 / 264.89
+     - 296.73 / 296.81
+     - 225.12 / 225.16
+
+The new table sits later than the old by 0.2 to 0.5 ps on average, most at codes 5 to 7 of each group of eight at ss (0.8 to 1.0 ps). At ss seven entries lie 2.01 to 2.19 ps from the old table, over the bound: one clock each at codes 15, 23, 31, 39 and 47 and two at code 62, all later than the old. The four-cycle staircase at ss puts the old table nearer the definition (0.36 ps rms) than the new (0.90 ps rms), so at ss the 2.5-cycle run loses accuracy against the old method. At tt both lie within 1.5 ps of it.
+
+The model's figures were run at seeds 2 to 5 as well, each on the old and the new parameter file of the same corner, with the binaries of the old model bench. Horizontal eye (UI) and dither (LSB peak to peak):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Parameters
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - Seed 5
+   * - tt
+     - old
+     - 0.3526, 3
+     - 0.3540, 3
+     - 0.3531, 3
+     - 0.3524, 3
+     - 0.1762, 6
+   * - tt
+     - new
+     - 0.2963, 4
+     - 0.3531, 3
+     - 0.3536, 3
+     - 0.2963, 4
+     - 0.1757, 6
+   * - ss
+     - old
+     - 0.3429, 3
+     - 0.3424, 3
+     - 0.3423, 3
+     - 0.3425, 3
+     - 0.3424, 3
+   * - ss
+     - new
+     - 0.3414, 3
+     - 0.3415, 3
+     - 0.3417, 3
+     - 0.3411, 3
+     - 0.3416, 3
+   * - ff
+     - old
+     - 0.3233, 3
+     - 0.3230, 3
+     - 0.3226, 3
+     - 0.2643, 4
+     - 0.3232, 3
+   * - ff
+     - new
+     - 0.3228, 3
+     - 0.3230, 3
+     - 0.3229, 3
+     - 0.3231, 3
+     - 0.3226, 3
+
+At equal dither the eyes agree within 0.002 UI. The dither took 4 LSB in two tt seeds of the new file and in one ff seed of the old, as the eye's seed-to-seed steps of the earlier comparison did. Training took 58.928 us in every run, and jitter tolerance 0.9 UIpp at 1 MHz in every run and 0.30 to 0.40 UIpp at 10 MHz in both files.
+
+CPU
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table deck, side by side
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - simulated, old / new
+     - 472 / 394 ns
+     - 472 / 394 ns
+     - 472 / 394 ns
+   * - ngspice CPU, old / new
+     - 253.0 / 197.0 s
+     - 238.6 / 196.6 s
+     - 248.5 / 214.7 s
+   * - ratio
+     - 0.78
+     - 0.82
+     - 0.86
+   * - the fit's own Python CPU, new
+     - 4.5 s
+     - 3.4 s
+     - 4.4 s
+
+The model bench printed characterisation_and_build_cpu_s = 508.1, 514.7 and 538.8 for the old and 441.2, 439.6 and 441.5 for the new at tt, ss and ff, each bench alone on a shared machine, one after the other, so those figures are not a side-by-side ratio.
+
+Open
+~~~~
+
+The table deck takes 0.78 to 0.86 of the old CPU side by side, short of half. A dwell below 2.5 cycles was not within 2 ps of the old table at tt with any fit tried here, because the response of the first 1.5 ns after a step is not captured well enough for a code held 2 ns to be read from the start of its approach. At ss the 2.5-cycle run misses the 2 ps bound at seven entries by up to 0.19 ps and sits farther from the four-cycle staircase than the old method. The same fit on a run that holds every code three cycles without the lead-in (DWELL_CYCLES = 3, 454 ns) was within 1.31 ps of the old table at tt and 1.50 ps at ss (1.57 ps worst and 0.59 ps rms against the four-cycle staircase at ss), and its ss run took 218.6 CPU s, alone and not side by side; it was not run at ff or through the model bench. A ring core with a faster approach, or a table defined on a shorter staircase agreed with the model, would allow a shorter run.
+
+The method was not taken into the characterisation, because at ss seven entries lay beyond 2 ps of the old table and the run sat farther from the four-cycle staircase than the old method, for a saving of 14 to 22 % of one deck. The phase table is measured as the sections above describe.
