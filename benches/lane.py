@@ -22,16 +22,26 @@ BIT_RATE = 1 / UI
 TX_START = 1e-9
 REF_START = 0.4e-9
 
+# The ring starts from its operating point on the reference's first rising crossing, about half a period from
+# the phase that it locks to, and took 28 ns to pull in at tt. The lane deck's reference therefore makes its first
+# rising crossing off its grid, REF_KICK after REF_START, and joins the grid at the next falling crossing, so the
+# ring is within about 40 ps of its lock phase from its third edge on. REF_KICK is a period more than that needs,
+# so the dividers count as many ring cycles before the data as from an on-grid start and frame the same words.
+REF_KICK = 3.2e-9
+
 # the simulator's largest step; 5 ps gave the same ring frequency within 0.01 % at four times the cost
 TRAN_STEP = "20p"
 
-# lane run, in segments simulated side by side; segment s sends the PRBS from bit s x COMPARED_BITS,
-# a multiple of 8, so every segment samples each bit on the slicer and word lane of the whole stream
-# at every corner the words are right from 28 bits in, and a word leaves 14 to 15 bits after its slicer decisions
+# lane run, in segments simulated side by side; segment s compares the PRBS from bit COMPARED_FROM + s x
+# COMPARED_BITS, as the model's eye run does, and sends it from SETTLE_BITS earlier, a multiple of 8, so every
+# segment samples each bit on the slicer and word lane of the whole stream
+# a word leaves the lane 18 bits after its bit arrives at tt, so a 24-bit tail holds every compared word
 SEGMENTS = 2
-SETTLE_BITS = 40
+COMPARED_FROM = 40
+SETTLE_BITS = 24
 COMPARED_BITS = 256
-TAIL_BITS = 32
+TAIL_BITS = 24
+MODEL_TAIL_BITS = 32
 MAX_LATENCY = 100
 
 # the StrongARM samples slightly after its clock crosses mid-rail
@@ -98,8 +108,31 @@ def supply_sources(env):
     ]
 
 
-def reference_source(env, stop, running=True):
-    if running:
+def kicked_clock(stop, kick=REF_KICK):
+    """p and n B-source texts of the reference whose first rising crossing is at REF_START + kick, after which it
+    falls at the grid's first falling crossing a quarter period or more later and follows the grid (rising at
+    REF_START + k REF_PERIOD) past stop."""
+    if not kick > 0:
+        raise LaneError(f"the reference's first crossing must come after its start, not {kick:.4g} s from it")
+    half = sources.CLOCK_SWING / 2
+    ramp = sources.CLOCK_EDGE * sources.RAMP_PER_EDGE
+    first = REF_START + kick
+    falling = REF_START + (np.ceil((kick + REF_PERIOD / 4) / REF_PERIOD - 0.5) + 0.5) * REF_PERIOD
+    count = 2 * int(np.ceil((stop - falling) / REF_PERIOD)) + 2
+    crossings = [first] + list(falling + np.arange(count) * REF_PERIOD / 2)
+    times, values = [0.0], [-half]
+    for index, crossing in enumerate(crossings):
+        times += [crossing - ramp / 2, crossing + ramp / 2]
+        values += [values[-1], half if index % 2 == 0 else -half]
+    times, values = np.array(times), np.array(values)
+    return (sources.behavioural_text(times, sources.COMMON_MODE + values),
+            sources.behavioural_text(times, sources.COMMON_MODE - values))
+
+
+def reference_source(env, stop, running=True, kicked=False):
+    if kicked:
+        positive, negative = kicked_clock(stop)
+    elif running:
         positive, negative = sources.clock_behavioural(int(np.ceil(stop / REF_PERIOD)) + 1, delay=REF_START)
     else:
         positive = negative = f"v = {sources.COMMON_MODE}"
@@ -117,7 +150,7 @@ def lane_deck(env, frequency, code, trims, compared, offset):
     patterns, lines = sources.channel_sources(bit_count, TX_START, offset, behavioural=True)
     victim = patterns["victim"]
     outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
-    netlist = supply_sources(env) + reference_source(env, stop) + lines
+    netlist = supply_sources(env) + reference_source(env, stop, kicked=True) + lines
     netlist += control_sources(env, frequency, code, trims, 0)
     netlist += [
         "xlane rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3 "
@@ -137,9 +170,29 @@ def read_words(times, data, prefix, start, vdd):
     return words.T.reshape(-1)
 
 
+def segment_start(segment):
+    """Bit of the PRBS that segment's transmitters send first, SETTLE_BITS before its first compared bit."""
+    start = COMPARED_FROM - SETTLE_BITS + segment * COMPARED_BITS
+    if start < 0 or start % 8:
+        raise LaneError(f"segment {segment} would send from bit {start}, not a multiple of 8 from bit 0")
+    return start
+
+
+def clock_drift(edges, start, period):
+    """Largest distance, wrapped to half a period, of the rising edges after start from the phase of the last one."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise LaneError("clock edges must be finite and rising in time")
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise LaneError(f"{edges.size} clock edges after {start:.4g} s, where the drift needs two or more")
+    offsets = (edges - edges[-1] + period / 2) % period - period / 2
+    return float(np.max(np.abs(offsets)))
+
+
 def lane_segment(env, frequency, code, trims, segment):
     """Received and sent bits, and the slicer input at the data clocks' sampling instants, of one segment."""
-    victim, deck = lane_deck(env, frequency, code, trims, COMPARED_BITS, segment * COMPARED_BITS)
+    victim, deck = lane_deck(env, frequency, code, trims, COMPARED_BITS, segment_start(segment))
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
     vectors.update({f"edge{i}": f"v(edge{i})" for i in range(8)})
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
@@ -163,6 +216,8 @@ def lane_segment(env, frequency, code, trims, segment):
     samples = np.interp(instants, times, data["slicer"])
     sample_latency, _, sample_count = measure.align_and_count(sent, (samples > 0).astype(int), MAX_LATENCY)
 
+    drift = clock_drift(measure.clock_edges(times, data["ck0"], vdd / 2), start, REF_PERIOD)
+
     stop = instants[sample_latency + sample_count - 1]
     energy = measure.energy_pj_per_bit(times, data["supply"], vdd, start, stop, BIT_RATE)
     return {
@@ -173,6 +228,7 @@ def lane_segment(env, frequency, code, trims, segment):
         "samples": samples[sample_latency:sample_latency + sample_count],
         "bits": np.asarray(sent)[:sample_count],
         "energy": energy,
+        "drift": drift,
         "duration": stop - start,
         "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
         "simulated_ns": times[-1] * 1e9,
@@ -207,14 +263,14 @@ def block_figures(found):
 
 def model_eye_on_lane_bits(run, segments):
     """The model's vertical eye over the bits that the transistor lane compares, at the lane's codes."""
-    length = SETTLE_BITS + segments * COMPARED_BITS + TAIL_BITS
+    length = COMPARED_FROM + segments * COMPARED_BITS + MODEL_TAIL_BITS
     trained = run["trained"]
     folder = run["folder"] / "agreement"
     folder.mkdir(parents=True, exist_ok=True)
     eye = lanemodel.eye(run["binaries"], run["params"], folder, int(trained["freq_code"]), trained["settled_code"],
-                        trained["trims"], length_ui=length, settle_ui=SETTLE_BITS)
+                        trained["trims"], length_ui=length, settle_ui=COMPARED_FROM)
     samples = stateye.data_samples(stateye.read_record(eye["record"]))
-    keep = (samples["bit"] >= SETTLE_BITS) & (samples["bit"] < SETTLE_BITS + segments * COMPARED_BITS)
+    keep = (samples["bit"] >= COMPARED_FROM) & (samples["bit"] < COMPARED_FROM + segments * COMPARED_BITS)
     if np.count_nonzero(keep) < segments * COMPARED_BITS * 0.9:
         raise LaneError(f"the model's eye run holds {np.count_nonzero(keep)} samples of the lane's compared bits")
     inner, _ = measure.eye_at_samples(samples["input_mv"][keep] / 1e3, samples["sent"][keep].astype(int))
@@ -276,6 +332,8 @@ def lane_run(env, run):
     if not eye > 0:
         raise LaneError(f"the transistor eye is closed ({eye * 1e3:.2f} mV), so the model's error against it is undefined")
     print(f"veye_error_pct = {abs(model - eye) / eye * 100:.2f}")
+
+    print(f"lane_clock_drift_ps = {max(segment['drift'] for segment in segments) * 1e12:.2f}")
 
     durations = np.array([segment["duration"] for segment in segments])
     energies = np.array([segment["energy"] for segment in segments])

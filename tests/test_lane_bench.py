@@ -103,3 +103,78 @@ def test_lane_deck_sets_no_source_breakpoints():
     _, deck = lane.lane_deck(ENV, 45, 59, [0] * 8, 16, 0)
     assert not any(line.split()[0].startswith("v") and "pwl(" in line for line in deck["netlist"])
     assert sum(line.startswith("b") for line in deck["netlist"]) == 8
+
+
+def crossings(text, rising):
+    """Times where the differential B-source waveform of (p, n) texts crosses zero, rising or falling."""
+    waves = [np.array([float(field) for field in part.split("pwl(time, ")[1].rstrip(")").split(", ")]) for part in text]
+    times, difference = waves[0][0::2], waves[0][1::2] - waves[1][1::2]
+    sign = 1 if rising else -1
+    found = np.flatnonzero((sign * difference[:-1] < 0) & (sign * difference[1:] >= 0))
+    return (times[found] + times[found + 1]) / 2
+
+
+def test_kicked_reference_rises_off_its_grid_then_joins_it():
+    text = lane.kicked_clock(12e-9, kick=1.2e-9)
+    rising, falling = crossings(text, True), crossings(text, False)
+    assert rising[:4] == pytest.approx([1.6e-9, 4.4e-9, 6.4e-9, 8.4e-9], abs=0.01e-12)
+    assert falling[:3] == pytest.approx([3.4e-9, 5.4e-9, 7.4e-9], abs=0.01e-12)
+    assert rising[-1] > 12e-9
+
+
+@pytest.mark.parametrize("kick, first_falling", [(0.3e-9, 1.4e-9), (3.145e-9, 5.4e-9)])
+def test_kicked_reference_falls_a_quarter_period_or_more_after_its_kick(kick, first_falling):
+    text = lane.kicked_clock(10e-9, kick=kick)
+    assert crossings(text, True)[0] == pytest.approx(lane.REF_START + kick, abs=0.01e-12)
+    assert crossings(text, False)[0] == pytest.approx(first_falling, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("kick", [0.0, -0.5e-9])
+def test_kicked_reference_before_its_start_fails(kick):
+    with pytest.raises(lane.LaneError):
+        lane.kicked_clock(10e-9, kick=kick)
+
+
+def test_lane_deck_drives_the_kicked_reference():
+    _, deck = lane.lane_deck(ENV, 45, 59, [0] * 8, 16, 0)
+    text = [line.split(" 0 ", 1)[1] for line in deck["netlist"] if line.split()[0] in ("brefp", "brefn")]
+    assert crossings(text, True)[0] == pytest.approx(lane.REF_START + lane.REF_KICK, abs=0.01e-12)
+
+
+def test_segments_compare_the_model_bits():
+    assert [lane.segment_start(segment) for segment in (0, 1)] == [16, 272]
+    for segment in (0, 1):
+        victim, _ = lane.lane_deck(ENV, 45, 59, [0] * 8, lane.COMPARED_BITS, lane.segment_start(segment))
+        stream = lane.sources.prbs7(lane.COMPARED_FROM + (segment + 1) * lane.COMPARED_BITS)
+        compared = victim[lane.SETTLE_BITS:lane.SETTLE_BITS + lane.COMPARED_BITS]
+        assert list(compared) == list(stream[lane.COMPARED_FROM + segment * lane.COMPARED_BITS:])
+
+
+def test_segment_off_the_word_lanes_fails(monkeypatch):
+    monkeypatch.setattr(lane, "SETTLE_BITS", 20)
+    with pytest.raises(lane.LaneError):
+        lane.segment_start(0)
+
+
+def test_clock_drift_of_a_ring_pulling_in():
+    period = lane.REF_PERIOD
+    cycles = np.arange(20)
+    early = cycles * period + 300e-12 - 12e-12 * np.exp(-cycles / 3.0)
+    late = cycles * period + 300e-12 + 7e-12 * np.exp(-cycles / 3.0)
+    assert lane.clock_drift(early, -1.0, period) == pytest.approx(12e-12 * (1 - np.exp(-19 / 3.0)), rel=1e-6)
+    assert lane.clock_drift(late, -1.0, period) == pytest.approx(7e-12 * (1 - np.exp(-19 / 3.0)), rel=1e-6)
+    settled = 12e-12 * (np.exp(-5 / 3.0) - np.exp(-19 / 3.0))
+    assert lane.clock_drift(early, 4.5 * period, period) == pytest.approx(settled, rel=1e-6)
+
+
+def test_clock_drift_wraps_a_whole_period():
+    period = lane.REF_PERIOD
+    edges = np.arange(10) * period + 50e-12
+    edges[4] += period - 3e-12
+    assert lane.clock_drift(edges, -1.0, period) == pytest.approx(3e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [1e-9, np.nan, 5e-9], [3e-9, 1e-9], []])
+def test_clock_drift_of_too_few_or_garbled_edges_fails(edges):
+    with pytest.raises(lane.LaneError):
+        lane.clock_drift(edges, 0.0, lane.REF_PERIOD)

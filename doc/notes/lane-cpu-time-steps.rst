@@ -54,3 +54,79 @@ CPU seconds a simulated bit      2.101      2.453     2.56       2.214     3.06 
 ===============================  =========  ========  =========  ========  =========  ========
 
 The vertical eye moved by at most 0.10 % and the main cursor by at most 0.84 % (ff). The CPU figures of these runs measure the machine's load more than the change. The two tt runs were made 90 minutes apart on a machine shared with other jobs, and the second spent 19.4 ms a Newton iteration where the side-by-side segments spent 18.1 ms and the first about 13.7 ms (taking twice the first segment's 50386 iterations). The side-by-side ratio of 0.82 is the change's. The lane stays above its plan of 1.2 CPU seconds a bit, since what is left is the 20 ps limit's 50 points a nanosecond at 4.8 iterations each.
+
+Ring pull-in during the settling bits
+-------------------------------------
+
+With B sources, the lane bench at tt of commit 07a2582 (``signoff sim signoff/lane.toml lane --corner tt_1v20_27c``, ring core extracted, every other block schematic) printed 1.251 CPU seconds a simulated bit over 656 simulated bits, 52.50 time points a nanosecond and 4.766 Newton iterations a point. Its data clock ck0 was still 16.2 ps from its final phase at the first compared bit (21 ns) and came within 2 ps of it only at 27 ns.
+
+Where the Newton iterations go was measured on cuts of the first segment at tt (codes 45 and 59, every trim 0, 20 settling and 20 compared bits, 21 ns), one thread each.
+
+=====================================  ===========  =================  ==================
+Cut of the lane deck                   time points  Newton iterations  iterations a point
+=====================================  ===========  =================  ==================
+as the bench runs it                   1113         5227               4.70
+transmitters held at a static one      1058         4905               4.64
+reference held at its common mode      1111         4389               3.95
+=====================================  ===========  =================  ==================
+
+The data add almost nothing, and the reference's edges, through the clock path's input and the injectors, add 0.75 iterations to every point. The PSP devices are OSDI models, which start each time point's iteration from the last point's solution. ``version -f`` of the ngspice 45 on this machine lists its predictor, but in ngspice's source the predicted solution is overwritten when the matrix is loaded, and only the simulator's built-in models extrapolate their own terminal voltages. The kit's PSP 103.6 Verilog-A source holds no ``$limit`` either, so no device asks for an iteration by limiting. No option of the simulator therefore moves the start of a time point's iteration, and none was taken.
+
+Cause
+~~~~~
+
+The ring does not oscillate until the reference's first rising crossing, which starts it about half a period from the phase that it locks to, and injection then pulls it in with a time constant of about 2.9 ns (``ring_settle_ps`` of the tt parameter file is 2887). Shifting the reference and the transmitters together by 1.058 ns shifted every ck0 edge of a 30 ns cut by exactly 1.058 ns, so the start follows the reference's first edge and not the operating point. Cuts with the ss and ff corners' model sections, at the codes of the clean-clone CI run at commit 643ce5e, were still 45 ps from lock at 19.4 ns (ss) and 21 ps at 21.0 ns (ff).
+
+Fix
+~~~
+
+The lane deck's reference makes its first rising crossing off its grid, 3.2 ns after its start at 0.4 ns, and joins the grid at the next falling crossing (5.4 ns). From there on it is the old deck's reference, with the same 100 ps edges behind the same 50 ohm. The ring is then within about 40 ps of its lock phase from its third rising edge on. A kick one period earlier (1.2 ns) starts the ring as close, but the dividers then count one ring cycle fewer before the data and frame every word 4 bits earlier (latency 14 bits against 18 at tt, every bit still right), so the kick is a period later and frames the same words as before.
+
+Each segment settles for 24 bits in place of 40 and sends the PRBS from 16 bits before its first compared bit, so the compared bits stay the stream's bits 40 to 551, which the model's eye run compares with its own 40 settling and 32 tail bits as before. The tail is 24 bits in place of 32, since a word leaves the lane 18 bits after its bit arrives. The bench prints ``lane_clock_drift_ps``, the largest distance of ck0's rising edges over the compared bits from the phase of its last edge, wrapped to half a period.
+
+The kick was tried on cuts of 30 to 40 bits. The error is ck0's phase against the reference grid minus its lock phase, which the longest run at the same codes gives.
+
+=================  =========  =====================================  ===================
+Corner, codes      kick (ns)  error at ck0's third rising edge (ps)  error at 13 ns (ps)
+=================  =========  =====================================  ===================
+tt, 45 and 59      none       +844                                   +188
+tt, 45 and 59      1.058      -92                                    -15
+tt, 45 and 59      3.145      -37                                    -13
+tt, 45 and 59      3.2        -5 (bench run)                         -7 (bench run)
+tt, 45 and 6       none       +881                                   +416
+tt, 45 and 6       1.0        -144                                   -20
+tt, 45 and 6       3.145      -34                                    -11
+ss, 62 and 2       none       -895                                   -225
+ss, 62 and 2       1.2        +26                                    0
+ss, 62 and 2       3.2        +25 (bench run)                        -2 (bench run)
+ff, 25 and 6       none       +787                                   +160
+ff, 25 and 6       1.2        -27                                    -6
+ff, 25 and 6       3.2        -28 (bench run)                        -8 (bench run)
+=================  =========  =====================================  ===================
+
+The kicked cuts also took 2 to 5 % fewer Newton iterations over the same settling time.
+
+The first segment at tt, commit 07a2582's deck and the new one, was run side by side on one thread each (the decks that the tt bench runs wrote, with ``/usr/bin/time``). The old deck took 407.6 CPU seconds over 328 bits with 8652 time points and 41232 Newton iterations, the new one 385.7 over 304 bits with 8019 and 37859, which is 0.946 of the CPU and 0.918 of the iterations. A simulated bit cost 1.243 and 1.269 CPU seconds, since the netlist parsing and the operating point (about 10 s a segment) are spread over fewer bits.
+
+The lane bench was run with the change at each corner (``signoff sim signoff/lane.toml lane --corner CORNER``, ring core extracted, every other block schematic) and trained to the same codes as before (45 and 59 at tt, 62 and 2 at ss, 25 and 6 at ff, every trim 0). The tt columns before are the same command on the tree of commit 07a2582. The ss and ff columns before are that tree's two lane segments (its ``lane_segment``), run outside the bench at the codes of the corner's bench run and read as the bench reads them, with the model's eye of that run, which is the same for both decks. The CPU figures are the bench's own and were not taken side by side.
+
+==================================  =========  ========  =========  ========  =========  ========
+Figure                              tt before  tt after  ss before  ss after  ff before  ff after
+==================================  =========  ========  =========  ========  =========  ========
+bit errors (512 compared)           0          0         0          0         0          0
+edge word errors (253 compared)     0          0         0          0         0          0
+vertical eye (mV)                   263.46     263.42    309.60     310.10    220.33     221.22
+main cursor (mV)                    221.77     221.78    232.26     232.31    199.47     199.56
+model against transistors (%)       1.99       2.00      1.72       1.87      6.89       6.46
+energy (pJ/bit)                     7.526      7.526     6.486      6.486     8.974      8.974
+word latency (bits)                 18         18        14         18        11         11
+ck0 drift, compared bits (ps)       16.2       7.6       32.0       6.3       10.6       7.6
+bits simulated                      656        608       656        608       656        608
+time points a nanosecond            52.50      52.44     52.36      52.39     53.20      53.08
+Newton iterations a point           4.766      4.720     4.506      4.472     5.171      5.109
+CPU seconds a simulated bit         1.251      1.195     1.157      1.230     1.271      1.391
+==================================  =========  ========  =========  ========  =========  ========
+
+Every data bit and every compared edge bit was decided the same. The slicer samples moved by up to 7.6 mV in the first 32 compared bits and by 0.8 to 1.2 mV rms over all. At tt and ss the difference fades over the first 64 bits as the old deck's ring finishes its pull-in. At ff about 1.5 mV stays, since the ring's phase wanders by 1 to 2 ps in both decks and the new deck samples each bit 8 ns earlier in its run. Edge decisions between two unequal bits, which are not compared, flipped once at tt, once at ss and four times at ff. At tt and ff the words are framed as before. At ss the old deck's ring slipped half a cycle the other way while it pulled in, so the new deck's dividers frame every word 4 bits later than the old (latency 18 bits against 14), with the same bits in the same order.
+
+The vertical eye moved by at most 0.40 % (ff), the main cursor by at most 0.04 % and the energy by at most 0.002 %, and the clock's drift over the compared bits is a fifth to three quarters of what it was. The CPU figures of single runs follow the machine's load, which put one Newton iteration of the lane at 9.2 to 10.4 ms in these runs. The side-by-side ratio of 0.946 is the change's, and it leaves the lane at about 1.2 CPU seconds a simulated bit, since the time points (the 20 ps limit) and the Newton iterations a point are unchanged.
