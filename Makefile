@@ -23,7 +23,7 @@ $(VENV)/installed:
 build/verilator_runtime/version:
 	python3 -c 'from surotor import lanemodel; lanemodel.build_runtime()'
 
-channel:
+channel: deps
 	$(PYTHON) channel/rlgc.py --out build/channel/channel.sp
 
 lane: deps all extract
