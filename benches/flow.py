@@ -131,6 +131,12 @@ def flow_home():
     return Path(home)
 
 
+def flow_environment(environment):
+    """The environment for the flow's make, without the make flags of any make that called this bench."""
+    return {name: value for name, value in environment.items()
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
+
 def run_flow(home, work):
     # below the lane's priority, as the other command benches are
     os.nice(6)
@@ -142,7 +148,8 @@ def run_flow(home, work):
     for target, cores in STAGES:
         command = ["make", "-C", str(home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={orfs}",
                    f"NUM_CORES={cores}", target]
-        run(command, work / f"flow_{target}.log", FLOW_SECONDS)
+        # a jobserver or -j handed down from a calling make breaks the flow's stage order
+        run(command, work / f"flow_{target}.log", FLOW_SECONDS, flow_environment(os.environ))
     return folders(orfs)
 
 

@@ -114,3 +114,10 @@ def test_missing_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert flow.main([]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+def test_flow_make_gets_no_calling_make_flags():
+    calling = {"PATH": "/usr/bin", "FLOW_HOME": "/opt/flow", "MAKEFLAGS": " -j3 --jobserver-auth=3,4",
+               "MFLAGS": "-j3", "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}"}
+    assert flow.flow_environment(calling) == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/flow"}
+    assert calling["MAKEFLAGS"].startswith(" -j3")
