@@ -130,3 +130,50 @@ CPU seconds a simulated bit         1.251      1.195     1.157      1.230     1.
 Every data bit and every compared edge bit was decided the same. The slicer samples moved by up to 7.6 mV in the first 32 compared bits and by 0.8 to 1.2 mV rms over all. At tt and ss the difference fades over the first 64 bits as the old deck's ring finishes its pull-in. At ff about 1.5 mV stays, since the ring's phase wanders by 1 to 2 ps in both decks and the new deck samples each bit 8 ns earlier in its run. Edge decisions between two unequal bits, which are not compared, flipped once at tt, once at ss and four times at ff. At tt and ff the words are framed as before. At ss the old deck's ring slipped half a cycle the other way while it pulled in, so the new deck's dividers frame every word 4 bits later than the old (latency 18 bits against 14), with the same bits in the same order.
 
 The vertical eye moved by at most 0.40 % (ff), the main cursor by at most 0.04 % and the energy by at most 0.002 %, and the clock's drift over the compared bits is a fifth to three quarters of what it was. The CPU figures of single runs follow the machine's load, which put one Newton iteration of the lane at 9.2 to 10.4 ms in these runs. The side-by-side ratio of 0.946 is the change's, and it leaves the lane at about 1.2 CPU seconds a simulated bit, since the time points (the 20 ps limit) and the Newton iterations a point are unchanged.
+
+Third attempt
+-------------
+
+The reference held at its common mode had cut the Newton iterations of a 21 ns cut from 4.70 to 3.95 a point, which was read as the cost of the reference's edges. Counted point by point, the reference's edges cost no measurable iterations, and no change was taken.
+
+Iterations at each time point were counted on cuts of the first segment at tt (codes 45 and 59, every trim 0, 20 settling and 20 compared bits, 21 ns, one thread each) by a control loop that stops the transient after every accepted point (``stop when time > 1e-12``, then ``resume`` and ``rusage traniter``). The stops moved the whole cut's counts by under 1 % (1105 points and 4853 iterations against 1098 and 4876 without them). The bench's cut takes 4.44 iterations a point over its 21 ns, fewer than the 4.70 above, because its ring now idles until the reference's kick at 3.6 ns.
+
+=================================  =====================  ======  ======  =======  ========  ========
+Cut of the lane deck               ck0's first edge (ns)  0-3 ns  3-8 ns  8-12 ns  12-16 ns  16-21 ns
+=================================  =====================  ======  ======  =======  ========  ========
+as the bench runs it               4.12                   2.74    4.64    4.98     4.88      4.92
+reference held at its common mode  10.88                  2.74    3.34    3.95     4.99      4.91
+reference held from 8.4 ns on      4.12                   2.74    4.64    4.97     4.91      4.86
+=================================  =====================  ======  ======  =======  ========  ========
+
+The columns after the first give Newton iterations a point. With the reference held, the ring did not oscillate until 10.88 ns, where it started by itself, so the held cut had run without its clocks for half its length. Once the ring runs, it takes the same 4.9 iterations a point with or without the reference. The third cut holds the reference at its common mode from its rising crossing at 8.4 ns, so that the ring free-runs (at a 2041 ps period) with the same start as the bench's deck, and it takes as many iterations as the bench's deck over the same times. Sorted by their phase within the reference period, the points of the bench's cut after 6 ns took 4.62 to 5.47 iterations in every 100 ps bin, and the bins holding the reference's edges took 4.67 and 4.62. The iterations a point therefore come from the ring, its buffers and the clocked slicers and logic, which no form of the reference source changes.
+
+A smooth reference was tried nonetheless. Each edge of the kicked reference was made a tanh step, ``tanh(a (time - crossing))`` with a = 2 atanh(0.8) / 100 ps, summed over the crossings in one B-source expression, so the crossings and the 10 to 90 % time (99.9 ps of the open-circuit waveform) are the linear edge's and no derivative has a corner. The two cuts were run side by side, one thread each.
+
+=====================  ===========  ========  =================  =====
+Reference edges        time points  rejected  Newton iterations  CPU s
+=====================  ===========  ========  =================  =====
+linear (the bench's)   1098         26        4876               55.9
+tanh                   1096         23        4860               57.7
+=====================  ===========  ========  =================  =====
+
+The tanh edges saved 0.3 % of the iterations and no CPU, and they moved ck0's first edges by -17 ps, since the tanh's tails start the ring earlier, which faded to +1.4 ps at 20 ns. They were not taken.
+
+Settling bits
+~~~~~~~~~~~~~
+
+With 16 settling bits in place of 24, every segment would simulate 296 bits in place of 304. Cuts of 16 settling and 64 compared bits (41 ns) were run at each corner with that corner's model sections and supply, at the codes of the note's bench runs (45 and 59 at tt, 62 and 2 at ss, 25 and 6 at ff, every trim 0). The error is the phase of ck0's first rising edge after the first compared bit against the phase of its last edge (about 40.9 ns), wrapped to half a period.
+
+=============================  ==============  ===============  ===============  ===============
+Corner, reference start        16 bits (9 ns)  24 bits (13 ns)  edge near 23 ns  edge near 37 ns
+=============================  ==============  ===============  ===============  ===============
+tt, the bench's                -7.3            -6.9             -3.0             -0.5
+ss, the bench's                +5.9            -3.6             -3.0             -0.6
+ff, the bench's                -13.5           -6.9             -2.8             -0.6
+tt, held at common mode first  +10.7           -1.7             -2.3             -0.5
+ss, held at common mode first  +59.8           +14.9            -1.6             -0.5
+=============================  ==============  ===============  ===============  ===============
+
+Errors are in ps, and the ff columns' edges fall at 10.94 and 14.94 ns. Neither 16 nor 24 settling bits hold ck0 within 2 ps of its lock phase at any corner. After the fast pull-in, the ring's phase creeps by 3 to 7 ps over the next 20 ns and still moved by about 0.5 ps between the cuts' last two edges, so the lock phase from the last edge understates the errors a little. The replica's high-pass input was a candidate, since the operating point charges its capacitors with the reference at its low level. A reference held at its common mode until half a period before its first rising crossing, where it falls to its low level (the last two rows), left the creep in place and slowed the pull-in at ss, so the creep does not come from the reference's start either. The settling stays at 24 bits, since 16 would save under 3 % of the bits at about twice the phase error at the first compared bit (ff).
+
+The lane bench was not run with any of these changes, because none of them saved CPU on the cuts. The lane's CPU is set by its 52 time points a nanosecond (the 20 ps limit) at 4.9 Newton iterations a point while the ring runs, and the reference source holds no part of it.
