@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: channel
 
-deps: $(VENV)/installed build/verilator_runtime/version
+deps: $(VENV)/installed build/verilator_runtime/version build/verilator_model/lane_closed.sha256
 
 $(VENV)/installed:
 	python3 -m venv --system-site-packages $(VENV)
@@ -22,6 +22,11 @@ $(VENV)/installed:
 # Verilator's runtime, compiled once for every model build to link
 build/verilator_runtime/version:
 	python3 -c 'from surotor import lanemodel; lanemodel.build_runtime()'
+
+# both model benches, built once for every characterisation at every corner; a bench whose
+# sources differ from the stamped ones is built in its own run folder instead
+build/verilator_model/lane_closed.sha256: build/verilator_runtime/version $(wildcard model/* rtl/*)
+	python3 -c 'from surotor import lanemodel; lanemodel.build_models()'
 
 channel: deps
 	$(PYTHON) channel/rlgc.py --out build/channel/channel.sp

@@ -362,6 +362,8 @@ Runs
 
 ``surotor/lanemodel.py`` verilates both benches once (``build``) and runs them. Each build compiles the benches' own C++ and links Verilator's runtime, which ``make deps`` compiles once into ``build/verilator_runtime`` (``build_runtime``) with the flags that the benches' makefiles give it.
 
+``make deps`` also builds both benches once into ``build/verilator_model`` (``build_models``), each stamped with a SHA-256 digest of the Verilator version, its options and every file in ``model/`` and ``rtl/``. ``build`` takes a bench from there when the digest of the present sources matches its stamp, and otherwise builds it in the run folder. The benches read the corner from the parameter file, so one build serves every corner.
+
 ``train`` runs the logic from reset at a transmitter offset. It returns the state and cause, the model time from reset to LOCKED (``train_us``, from the sequencer's own count of ref125 cycles), the frequency code, the trims, the fastest clk125 seen (design review DR12), and for the loop (DR5) the settled rotator code, the dither and the latency. These are taken from the rotator codes recorded from 4000 UI after LOCKED over the next 16000 UI: the settled code is their time-weighted mean, the dither their peak-to-peak span. The update period is one clk125 cycle, or two at the slower rate. For the latency the data's phase then steps 4 LSB later and back every 2000 UI, 16 times. The code's answers, each taken from its level before the jump, are averaged, and the loop latency is the time from the jump's arrival at the slicers until the mean has moved a quarter of an LSB, plus the ring's settling, in updates. A second reading comes from the dither itself: a bang-bang loop whose answer comes L updates late runs L steps past every turn, so its dither repeats every 4 L updates, and the first minimum of the code's autocorrelation is half that period (``limit_cycle_updates``). Where the loop wanders more than the jumps move it, the first reading is reported as not measured.
 
 ``eye`` runs the model at fixed codes without noise or jitter for 8000 UI and records the last 4000, with a scan of the victim over plus and minus 500 ps about each data decision. It returns the slicer input at the data clocks' sampling instants with the bits sent, for ``surotor/measure.eye_at_samples``, in mV. ``jtol`` trains at 200 ppm and then raises sinusoidal jitter in a staircase, each step a whole number of periods long. ``horizontal_eye`` gives the horizontal eye from an eye run and a training.

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import resource
 import shutil
@@ -19,6 +20,7 @@ MODEL_FILES = ["lane_model_pkg.sv", "ring.sv", "channel.sv", "ctle.sv", "slicer.
 OPEN_TOP = "lane_open"
 CLOSED_TOP = "lane_closed"
 RUNTIME = ROOT / "build" / "verilator_runtime"
+MODELS = ROOT / "build" / "verilator_model"
 
 UI_PS = 500.0
 TX_START_PS = 1000.0
@@ -121,6 +123,11 @@ def _sources(top):
     return sources + [ROOT / "model" / f"{top}.sv"]
 
 
+def verilator_options(top):
+    return ["--cc", "--exe", "--main", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+            f"-I{ROOT / 'model'}", "--top-module", top, "-o", top]
+
+
 def verilate(top, work, jobs=2):
     """Verilate a bench into work, a fresh folder, so that a stale object of an edited source can never be linked.
 
@@ -128,10 +135,43 @@ def verilate(top, work, jobs=2):
     slow code of lane_open is fifteen files, each compiled on its own.
     """
     shutil.rmtree(work, ignore_errors=True)
-    command = ["verilator", "--cc", "--exe", "--main", "--timing", "-O2", "--output-groups", str(jobs), "-Wno-fatal",
-               "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}", "--top-module", top, "-Mdir", str(work), "-o", top,
+    command = ["verilator", *verilator_options(top), "--output-groups", str(jobs), "-Mdir", str(work),
                *[str(path) for path in _sources(top)]]
     return subprocess.run(command, capture_output=True, text=True)
+
+
+def source_digest(top, version, folders=(ROOT / "model", ROOT / "rtl")):
+    """SHA-256 of what a bench's binary is built from: the Verilator version, its options and every file in folders.
+
+    Every file counts, not only those listed, because the sources include headers (apb_tasks.svh).
+    """
+    digest = hashlib.sha256()
+    for part in (version, *verilator_options(top)):
+        digest.update(part.encode() + b"\0")
+    for folder in folders:
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise ModelError(f"no source folder {folder}")
+        for path in sorted(item for item in folder.rglob("*") if item.is_file()):
+            digest.update(str(path.relative_to(folder.parent)).encode() + b"\0")
+            digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def prebuilt(top, version, built=MODELS, folders=(ROOT / "model", ROOT / "rtl")):
+    """Binary of a bench that build_models left in built, or None where there is none or its sources have changed."""
+    stamp = Path(built) / f"{top}.sha256"
+    if not stamp.exists():
+        return None
+    text = stamp.read_text().strip()
+    if len(text) != 64 or any(character not in "0123456789abcdef" for character in text):
+        raise ModelError(f"{stamp} does not hold a SHA-256 digest")
+    if text != source_digest(top, version, folders):
+        return None
+    binary = Path(built) / top / top
+    if not binary.is_file():
+        raise ModelError(f"{stamp} is stamped but {binary} is missing")
+    return binary
 
 
 def runtime_objects(classes):
@@ -183,19 +223,26 @@ def build_runtime(folder=RUNTIME, jobs=2):
     return [folder / name for name in objects]
 
 
-def build(folder, jobs=2, runtime=RUNTIME):
+def build(folder, jobs=2, runtime=RUNTIME, built=MODELS):
     """Verilate the open-loop bench and the bench around lane_ctrl once; returns {top: binary}.
 
-    Each bench's own C++ is compiled here and linked with the runtime objects that build_runtime
+    A bench that build_models left in built from the same sources is taken from there (prebuilt).
+    Otherwise its own C++ is compiled here and linked with the runtime objects that build_runtime
     left in runtime (make deps).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    version = verilator_version()
     stamp = Path(runtime) / "version"
-    if not stamp.is_file() or stamp.read_text().strip() != verilator_version():
+    if not stamp.is_file() or stamp.read_text().strip() != version:
         raise ModelError(f"the Verilator runtime in {runtime} is missing or from another Verilator (make deps)")
     binaries = {}
     for top in (OPEN_TOP, CLOSED_TOP):
+        binary = None if built is None else prebuilt(top, version, built)
+        if binary is not None:
+            (folder / f"{top}.build.log").write_text(f"prebuilt {binary}\n")
+            binaries[top] = binary
+            continue
         work = folder / top
         log = folder / f"{top}.build.log"
         done = verilate(top, work, jobs)
@@ -215,6 +262,25 @@ def build(folder, jobs=2, runtime=RUNTIME):
         if done.returncode != 0 or not binary.is_file():
             raise ModelError(f"the C++ of {top} did not build; see {log}")
         binaries[top] = binary
+    return binaries
+
+
+def build_models(folder=MODELS, jobs=2, runtime=RUNTIME):
+    """Build both benches once into folder, each stamped with its source_digest, for every model run to take.
+
+    The benches do not depend on the corner, and building them in each of the seven characterisations
+    of a sign-off took about 40 CPU seconds each time.
+    """
+    folder = Path(folder)
+    version = verilator_version()
+    for top in (OPEN_TOP, CLOSED_TOP):
+        (folder / f"{top}.sha256").unlink(missing_ok=True)
+    digests = {top: source_digest(top, version) for top in (OPEN_TOP, CLOSED_TOP)}
+    binaries = build(folder, jobs, runtime, built=None)
+    for top, digest in digests.items():
+        if source_digest(top, version) != digest:
+            raise ModelError(f"the sources of {top} changed while it was built")
+        (folder / f"{top}.sha256").write_text(digest + "\n")
     return binaries
 
 

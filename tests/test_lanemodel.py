@@ -227,3 +227,77 @@ def test_build_refuses_a_missing_or_stale_runtime(tmp_path):
     (tmp_path / "runtime" / "version").write_text("Verilator 0.000\n")
     with pytest.raises(lanemodel.ModelError, match="runtime"):
         lanemodel.build(tmp_path / "model", runtime=tmp_path / "runtime")
+
+
+def source_folders(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "model" / "ring.sv").write_text("module ring; endmodule\n")
+    (tmp_path / "model" / "apb_tasks.svh").write_text("task automatic poke; endtask\n")
+    (tmp_path / "rtl" / "files.f").write_text("lane_ctrl.sv\n")
+    return (tmp_path / "model", tmp_path / "rtl")
+
+
+def test_source_digest_follows_every_byte_name_version_and_top(tmp_path):
+    folders = source_folders(tmp_path)
+    first = lanemodel.source_digest("lane_open", "Verilator 5.046", folders)
+    assert first == lanemodel.source_digest("lane_open", "Verilator 5.046", folders)
+    assert len(first) == 64
+    assert first != lanemodel.source_digest("lane_closed", "Verilator 5.046", folders)
+    assert first != lanemodel.source_digest("lane_open", "Verilator 5.048", folders)
+
+    header = folders[0] / "apb_tasks.svh"
+    header.write_text("task automatic poke; endtask \n")
+    changed = lanemodel.source_digest("lane_open", "Verilator 5.046", folders)
+    assert changed != first
+    header.rename(folders[0] / "apb_task.svh")
+    assert lanemodel.source_digest("lane_open", "Verilator 5.046", folders) not in (first, changed)
+
+
+def test_source_digest_refuses_a_missing_folder(tmp_path):
+    with pytest.raises(lanemodel.ModelError, match="source folder"):
+        lanemodel.source_digest("lane_open", "Verilator 5.046", (tmp_path / "model",))
+
+
+def stamped(tmp_path, top, version, folders, binary=True):
+    built = tmp_path / "built"
+    (built / top).mkdir(parents=True, exist_ok=True)
+    if binary:
+        (built / top / top).write_text("binary\n")
+    (built / f"{top}.sha256").write_text(lanemodel.source_digest(top, version, folders) + "\n")
+    return built
+
+
+def test_prebuilt_only_from_the_same_sources(tmp_path):
+    folders = source_folders(tmp_path)
+    assert lanemodel.prebuilt("lane_open", "Verilator 5.046", tmp_path / "built", folders) is None
+    built = stamped(tmp_path, "lane_open", "Verilator 5.046", folders)
+    assert lanemodel.prebuilt("lane_open", "Verilator 5.046", built, folders) == built / "lane_open" / "lane_open"
+    assert lanemodel.prebuilt("lane_open", "Verilator 5.048", built, folders) is None
+    assert lanemodel.prebuilt("lane_closed", "Verilator 5.046", built, folders) is None
+    (folders[1] / "files.f").write_text("lane_ctrl.sv\ngearbox.sv\n")
+    assert lanemodel.prebuilt("lane_open", "Verilator 5.046", built, folders) is None
+
+
+def test_prebuilt_refuses_a_garbled_stamp_or_a_missing_binary(tmp_path):
+    folders = source_folders(tmp_path)
+    built = stamped(tmp_path, "lane_open", "Verilator 5.046", folders, binary=False)
+    with pytest.raises(lanemodel.ModelError, match="missing"):
+        lanemodel.prebuilt("lane_open", "Verilator 5.046", built, folders)
+    (built / "lane_open.sha256").write_text("8875ed06a451 lane_open\n")
+    with pytest.raises(lanemodel.ModelError, match="SHA-256"):
+        lanemodel.prebuilt("lane_open", "Verilator 5.046", built, folders)
+
+
+def test_build_takes_both_prebuilt_benches_without_verilating(tmp_path):
+    version = lanemodel.verilator_version()
+    runtime = tmp_path / "runtime"
+    runtime.mkdir()
+    (runtime / "version").write_text(version + "\n")
+    folders = (lanemodel.ROOT / "model", lanemodel.ROOT / "rtl")
+    for top in (lanemodel.OPEN_TOP, lanemodel.CLOSED_TOP):
+        built = stamped(tmp_path, top, version, folders)
+    binaries = lanemodel.build(tmp_path / "model", runtime=runtime, built=built)
+    assert binaries == {top: built / top / top for top in (lanemodel.OPEN_TOP, lanemodel.CLOSED_TOP)}
+    assert not (tmp_path / "model" / lanemodel.OPEN_TOP).exists()
+    assert (tmp_path / "model" / f"{lanemodel.CLOSED_TOP}.build.log").read_text().startswith("prebuilt ")

@@ -864,3 +864,123 @@ Open
 The table deck takes 0.78 to 0.86 of the old CPU side by side, short of half. A dwell below 2.5 cycles was not within 2 ps of the old table at tt with any fit tried here, because the response of the first 1.5 ns after a step is not captured well enough for a code held 2 ns to be read from the start of its approach. At ss the 2.5-cycle run misses the 2 ps bound at seven entries by up to 0.19 ps and sits farther from the four-cycle staircase than the old method. The same fit on a run that holds every code three cycles without the lead-in (DWELL_CYCLES = 3, 454 ns) was within 1.31 ps of the old table at tt and 1.50 ps at ss (1.57 ps worst and 0.59 ps rms against the four-cycle staircase at ss), and its ss run took 218.6 CPU s, alone and not side by side; it was not run at ff or through the model bench. A ring core with a faster approach, or a table defined on a shorter staircase agreed with the model, would allow a shorter run.
 
 The method was not taken into the characterisation, because at ss seven entries lay beyond 2 ps of the old table and the run sat farther from the four-cycle staircase than the old method, for a saving of 14 to 22 % of one deck. The phase table is measured as the sections above describe.
+
+Third attempt
+-------------
+
+Every characterisation of the model and lane benches verilated the model's two benches, lane_open and lane_closed, side by side with the block runs. The benches read the corner from the parameter file, so the seven characterisations of a sign-off built the same two binaries seven times, and the pytest of ``tests/test_lanemodel.py`` built them once more. ``make deps`` now builds them once into ``build/verilator_model`` (``lanemodel.build_models``), and each characterisation takes them from there.
+
+Method
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Method now
+   * - stamp
+     - ``lanemodel.source_digest``, a SHA-256 digest of the Verilator version, its options and the name and bytes of every file in ``model/`` and ``rtl/``, written next to each binary as ``TOP.sha256``
+   * - model build
+     - ``lanemodel.build`` takes a bench from ``build/verilator_model`` when the present sources give its stamp (``lanemodel.prebuilt``), and otherwise verilates and compiles it in the run folder as before, so an edited or patched source is never run on an old binary. A stamp that is not a digest, or a stamp without its binary, fails the build.
+   * - ``make deps``
+     - ``build/verilator_model/lane_closed.sha256`` depends on the runtime and on the files in ``model/`` and ``rtl/``, so make builds the benches again after an edit
+
+Every file counts in the digest, not only the listed sources, because the benches include headers (``model/apb_tasks.svh``) that no list names.
+
+Attempts
+~~~~~~~~
+
+Both attempts below were run in ``/tmp/char3`` on the shared machine, old beside new, one ngspice thread or one make job each, and timed with ``/usr/bin/time`` (user and system CPU seconds of the whole process).
+
+The staircase fit of the section on the phase table from one staircase fit (its code applied to HEAD) on a run that holds every code three cycles without the lead-in (``DWELL_CYCLES = 3``, 454 ns) was run at ff_1v26_m40c, frequency code 25, on the netlists of that section's old model bench run at ff (schematic blocks with the ring core extracted from its layout), beside today's table deck on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, today's / staircase fit at three cycles
+     - Bound
+     - ff_1v26_m40c
+   * - table, worst difference
+     - 2 ps
+     - 1.64 ps (code 24, ck4)
+   * - table, rms and mean difference
+     -
+     - 0.49, +0.14 ps
+   * - table INL
+     - 0.1 LSB
+     - 0.988 / 0.973
+   * - worst spacing error
+     - 1 ps
+     - 15.08 / 15.14 ps
+   * - ring_settle_ps
+     - 10 %
+     - 2881 / 2869
+   * - step_shift_ps
+     - 10 %
+     - -27.60 / -27.67
+   * - locked at n = 0 and 4, ring_settle_ns
+     - same
+     - 1, 7.9 / 1, 7.9
+   * - ngspice CPU
+     -
+     - 258.0 / 244.9 s
+   * - the fit's Python CPU
+     -
+     - 0.2 / 26.7 s
+   * - whole process CPU
+     -
+     - 258.7 / 272.1 s
+
+The fit found a time constant of 3.49 ns, place dead times of 1.01, 0.89, 1.05 and 1.29 ns, -1.07 ns for the steps into a multiple of 8 and +0.36 ns for the step after it, and a residual of 0.33 ps rms. The same fit had been within 1.31 ps of today's table at tt and 1.50 ps at ss, so it is within every table bound at all three corners. It saves 18 of 472 simulated ns, and ngspice took 0.95 of today's CPU. The fit itself took 26.7 CPU s in the run, because NumPy's OpenBLAS ran each small least-squares solve on threads of its own, which spin on a loaded machine. Fitted again from the saved waveform it took 18.4 CPU s in 6.4 s with OpenBLAS's default threads and 4.8 CPU s with ``OPENBLAS_NUM_THREADS=1``. Even with one thread the fit takes back about a third of what the shorter run saves, so the run would cost 0.97 of today's, within the spread of a single pair. The staircase fit was not taken, and the table is measured as before. It was not run through the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Verilator build of both benches
+     - CPU
+   * - in every characterisation, as before (``lanemodel.build`` of HEAD into a fresh folder)
+     - 40.5 s
+   * - once in ``make deps`` (``lanemodel.build_models``), beside the above
+     - 41.0 s
+   * - in every characterisation, taken from ``build/verilator_model``
+     - 0.65 s
+
+The model of HEAD's typical-corner parameter file (``tests/cases/model_tt.params``, seed 1, extracted ring) printed the same figures to the last digit on the binaries of both builds, and took 15.6 and 15.8 CPU s. The binaries differ in their bytes, because the build paths are compiled into them.
+
+Comparison
+~~~~~~~~~~
+
+The model bench at tt_1v20_27c (``signoff sim signoff/lane.toml model``, ``/tmp/char3/model_tt_new``, schematic blocks with the ring core extracted from its layout) took both benches from ``build/verilator_model`` and wrote a parameter file that is the same bytes as ``tests/cases/model_tt.params``. Its figures at model seed 1 are those of that file's model run: train_us 58.928, heye_ui 0.3529, jtol_1mhz_uipp 0.900, jtol_10mhz_uipp 0.350, veye_model_mv 264.81, inl_lsb 0.936 and a dither of 3 LSB. No ngspice deck changed, so every block figure is as before.
+
+CPU
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Builds of both benches in a sign-off
+     - Before
+     - Now
+   * - model and lane benches at three corners, the CTLE fault at tt
+     - 7 x 40.5 s
+     - 7 x 0.65 s
+   * - ``tests/test_lanemodel.py`` (its ``binaries`` fixture)
+     - 40.5 s
+     - 0.65 s
+   * - ``make deps``
+     -
+     - 41.0 s
+   * - all
+     - 324 s
+     - 46 s
+
+A characterisation saves about 40 CPU s of its 465 to 515, and a sign-off about 280 CPU s. The model bench above printed characterisation_and_build_cpu_s = 393.6, alone on the shared machine, against 441 to 448 in the single runs at tt of the sections above, which is not a side-by-side ratio. ``tests/test_lanemodel.py`` passed in 3.3 CPU s with the binaries taken from ``build/verilator_model``.
+
+Open
+~~~~
+
+The characterisation's ngspice runs are as the sections above leave them, 393 CPU s at tt in the model bench above, and the phase table is still about half of that. With the build gone from each characterisation the CI still sits well above 60 % of commit 3e630d9. The cuts of the table that keep its definition are now spent: the three-cycle staircase fit saves 4 % of one deck and its fit takes a third of that back. A shorter table run needs a table defined on fewer readings, agreed with the model.
+
+NumPy's OpenBLAS threads spent three to four times the fit's own CPU on its small solves on the shared machine. Any fit of that kind in the characterisation should run with one BLAS thread.
+
+In a sign-off run on this machine (``/tmp/ci/run2/build/signoff/lane/spec``, read after it was written), the model and the lane bench at tt_1v20_27c ran on cell netlists that differ only in their first comment line and on the same header, and wrote the same parameter file byte for byte. Each corner's characterisation therefore runs twice in a sign-off, about 400 CPU s each time at tt. Sharing it between the two benches is not done here, because the benches and their order are set in ``signoff/lane.toml`` and ``benches/lane.py``.
