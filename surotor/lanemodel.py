@@ -144,6 +144,7 @@ def source_digest(top, version, folders=(ROOT / "model", ROOT / "rtl")):
     """SHA-256 of what a bench's binary is built from: the Verilator version, its options and every file in folders.
 
     Every file counts, not only those listed, because the sources include headers (apb_tasks.svh).
+    Python's bytecode caches are left out: importing model/stateye.py after make deps writes one.
     """
     digest = hashlib.sha256()
     for part in (version, *verilator_options(top)):
@@ -152,7 +153,7 @@ def source_digest(top, version, folders=(ROOT / "model", ROOT / "rtl")):
         folder = Path(folder)
         if not folder.is_dir():
             raise ModelError(f"no source folder {folder}")
-        for path in sorted(item for item in folder.rglob("*") if item.is_file()):
+        for path in sorted(item for item in folder.rglob("*") if item.is_file() and "__pycache__" not in item.parts):
             digest.update(str(path.relative_to(folder.parent)).encode() + b"\0")
             digest.update(path.read_bytes() + b"\0")
     return digest.hexdigest()

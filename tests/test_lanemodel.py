@@ -254,6 +254,16 @@ def test_source_digest_follows_every_byte_name_version_and_top(tmp_path):
     assert lanemodel.source_digest("lane_open", "Verilator 5.046", folders) not in (first, changed)
 
 
+def test_source_digest_leaves_out_bytecode_caches(tmp_path):
+    folders = source_folders(tmp_path)
+    first = lanemodel.source_digest("lane_open", "Verilator 5.046", folders)
+    (folders[0] / "__pycache__").mkdir()
+    (folders[0] / "__pycache__" / "stateye.cpython-311.pyc").write_bytes(b"\x00\x01")
+    assert lanemodel.source_digest("lane_open", "Verilator 5.046", folders) == first
+    (folders[0] / "stateye.py").write_text("import numpy\n")
+    assert lanemodel.source_digest("lane_open", "Verilator 5.046", folders) != first
+
+
 def test_source_digest_refuses_a_missing_folder(tmp_path):
     with pytest.raises(lanemodel.ModelError, match="source folder"):
         lanemodel.source_digest("lane_open", "Verilator 5.046", (tmp_path / "model",))
