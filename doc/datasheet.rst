@@ -103,7 +103,7 @@ Within a field, bit 5 is the sign and bits 4 to 0 the magnitude M. The signed va
 Ring core layout
 ----------------
 
-The ring core (``layout/ring_core.py``, ``make layout``) is drawn with the kit's PCells and checked with the kit's KLayout DRC deck and an LVS match by Magic and netgen (``signoff/ring_core.toml``). Its four stages are alike and in the same orientation, placed in the order 0, 3, 1, 2 so that every ring node's track spans three stage pitches. Each pair is interdigitated about its stage's centre with dummies at both ends, each ring node has its own TopMetal1 sheet over its fixed capacitor and its 63 bank units, and injp and injn run the full width and are tapped alike by every stage. Every track has a vss line on either side.
+The ring core (``layout/ring_core.py``, ``make layout``) is drawn with the kit's PCells and checked with the kit's KLayout DRC deck and an LVS match by Magic and netgen (``signoff/ring_core.toml``). Its four stages are alike and in the same orientation, placed in the order 0, 3, 1, 2 so that every ring node's track spans three stage pitches. Each pair is interdigitated about its stage's centre, with a dummy finger on the same diffusion at either end whose terminals are all on the pair's tail, and each ring node has its own TopMetal1 sheet over its fixed capacitor and its 63 bank units. Every track has a vss line on either side. The injector lines run the full width, and every stage takes both of them up on either side, the two spines changing places between the two injector rows, so that each ring node couples to injp and to injn alike (ring_core-layout-injector-balance).
 
 .. list-table:: Ring core layout (make extract, Magic, capacitance only)
    :header-rows: 1
@@ -111,19 +111,23 @@ The ring core (``layout/ring_core.py``, ``make layout``) is drawn with the kit's
    * - Figure
      - Value
    * - size
-     - 136.5 um x 116.9 um
+     - 136.5 um x 119.1 um
    * - devices drawn, dummies included
      - 1236
    * - wiring on each ring node, besides its devices
-     - 57.8 to 58.9 fF
+     - 58.0 to 58.9 fF
    * - of which to its own bank's bottom plates
      - 10.0 fF
    * - of which to the other ring nodes, alike for every node
-     - 7.3 to 7.6 fF
+     - 7.2 to 7.4 fF
+   * - of which to each injector line
+     - 0.58 to 0.71 fF
+   * - largest difference of one node's coupling to injp and to injn
+     - 0.015 fF
    * - wiring on injp and injn
-     - 39.4 and 38.0 fF
+     - 49.6 and 50.2 fF
 
-The benches simulate Magic's netlist with the parallel fingers of each device joined into one instance (``python3 -m surotor.netlist``, ``make extract``), which leaves 167 instances of the 1236 and keeps every wiring capacitor.
+The benches simulate Magic's netlist with the parallel fingers of each device joined into one instance (``python3 -m surotor.netlist``, ``make extract``), which leaves 184 instances of the 1236 and keeps every wiring capacitor.
 
 The table below sets the ring's figures on the extracted ring beside those of the last clean-clone CI run on the schematic ring, at commit 07ee02d. That ring had N1 = 2 and the 148 fF fixed capacitor; the drawn ring has N1 = 14 (phase-spacing note of the ring core), the fixed capacitor less the wiring and larger units on the bank's two low bits, so the two columns differ by those changes as well as by the extraction.
 

@@ -44,6 +44,14 @@ PAIR_GAP = 4.92
 SHIELD_WIDTH = 1.64
 STAGE_WIDTH = 2 * SHEET_WIDTH + PAIR_GAP + 2 * SHEET_GAP + SHIELD_WIDTH
 CHAIN_GAP = 1.6
+# the two injector rows 0.4 um further apart, for the crossing of their spines between them
+INJECTOR_GAP = 0.4
+INJECTOR_PITCH = 0.8
+TIE_GAP = 1.4
+# a tie row between the + injector row and the internal pair, 1.7 um from either, because the internal
+# pair's lower gate line couples to the + injector row's outer gate line, which is injn alone
+ROW_GAPS = {"na": CHAIN_GAP + INJECTOR_GAP, "pa": 2 * TIE_GAP + 0.6, "i": CHAIN_GAP, "nc": CHAIN_GAP}
+INJECTORS = ("injp", "injn")
 SPINE_PITCH = 1.6
 TRACK_PITCH = 1.5
 TRACK_ORDER = ["o0p", "o1p", "o2p", "o3p", "o0n", "o1n", "o2n", "o3n"]
@@ -116,33 +124,26 @@ def chain_width(fingers):
     return 2 * fingers * (PAIR_LENGTH + CONTACT_PITCH) + PAIR_LENGTH
 
 
-def draw_chain(d, x0, y0, width, fingers, nets, spines, vss_x):
+def draw_chain(d, x0, y0, width, fingers, nets, spines, flipped=False):
     pitch = PAIR_LENGTH + CONTACT_PITCH
     columns, groups = [], []
 
-    # devices: one finger a side mirrored about the shared tail, else two-finger units in ABBA order
-    if fingers == 1:
-        d.device("nmos", nmos(width, PAIR_LENGTH, 1), x0 + pitch + PAIR_LENGTH, y0, mirror=True)
-        d.device("nmos", nmos(width, PAIR_LENGTH, 1), x0 + pitch, y0)
-        columns = [(x0 + 0.15, "dA"), (x0 + 0.15 + pitch, "tail"), (x0 + 0.15 + 2 * pitch, "dB")]
-        groups = [("A", x0 + 0.34, x0 + 0.34 + PAIR_LENGTH), ("B", x0 + 0.34 + pitch, x0 + 0.34 + pitch + PAIR_LENGTH)]
-        count = 2
-    else:
-        order = (["A", "B", "B", "A"] * fingers)[:fingers]
-        for k, side in enumerate(order):
-            x = x0 + 2 * k * pitch
-            d.device("nmos", nmos(width, PAIR_LENGTH, 2), x, y0)
-            columns += [(x + 0.15, "tail"), (x + 0.15 + pitch, "d" + side)]
-            groups.append((side, x + 0.34, x + 0.34 + pitch + PAIR_LENGTH))
-        columns.append((x0 + 0.15 + 2 * len(order) * pitch, "tail"))
-        count = 2 * len(order)
-    x_end = x0 + count * pitch + PAIR_LENGTH
+    # devices: two-finger units in ABBA order, a tail column at either end
+    order = (["A", "B", "B", "A"] * fingers)[:fingers]
+    for k, side in enumerate(order):
+        x = x0 + 2 * k * pitch
+        d.device("nmos", nmos(width, PAIR_LENGTH, 2), x, y0)
+        columns += [(x + 0.15, "tail"), (x + 0.15 + pitch, "d" + side)]
+        groups.append((side, x + 0.34, x + 0.34 + pitch + PAIR_LENGTH))
+    columns.append((x0 + 0.15 + 2 * len(order) * pitch, "tail"))
+    x_end = x0 + 2 * len(order) * pitch + PAIR_LENGTH
 
-    # gate bars, A above the row and B below
+    # gate bars, A above the row and B below, or the other way round in a flipped row
+    upper = "B" if flipped else "A"
     contacts = {"A": [], "B": []}
     for side, left, right in groups:
-        edge, bar = (y0 + width, y0 + width + 0.25) if side == "A" else (y0, y0 - 0.25)
-        outer = bar + (0.3 if side == "A" else -0.3)
+        edge, bar = (y0 + width, y0 + width + 0.25) if side == upper else (y0, y0 - 0.25)
+        outer = bar + (0.3 if side == upper else -0.3)
         for finger in range(round((right - left + CONTACT_PITCH) / pitch)):
             fx = left + finger * pitch
             d.rect("poly", fx, edge, fx + PAIR_LENGTH, bar)
@@ -163,7 +164,7 @@ def draw_chain(d, x0, y0, width, fingers, nets, spines, vss_x):
 
     # source and drain lines
     span = min(1.0, width / 2 - 0.5)
-    rows = {"tail": y0 + width / 2, "dA": y0 + width / 2 + span, "dB": y0 + width / 2 - span}
+    rows = {"tail": y0 + width / 2, "d" + upper: y0 + width / 2 + span, "d" + ("A" if flipped else "B"): y0 + width / 2 - span}
     for x, net in columns:
         d.rect("m1", x - 0.145, rows[net] - 0.145, x + 0.145, rows[net] + 0.145)
         d.via(1, x, rows[net], pads=False)
@@ -175,19 +176,17 @@ def draw_chain(d, x0, y0, width, fingers, nets, spines, vss_x):
         d.hline("m2", min(xs) - 0.145, max(xs) + 0.145, rows[net])
         d.via(2, spines[nets[net]], rows[net], pads=False)
 
-    # dummies at both ends, every terminal on vss
-    for xd, x_vss in ((x0 - 0.3 - 0.98, vss_x[0]), (x_end + 0.3, vss_x[1])):
+    # a dummy finger on the same diffusion at each end, every terminal on the tail, so that no working
+    # finger sits at a diffusion edge and the dummies load the tail rather than a ring node. Its gate
+    # contact is on the side of the B gates, which leave the ends of the row free.
+    sign, edge = (1, y0 + width) if flipped else (-1, y0)
+    for xd in (x0 - pitch, x_end - PAIR_LENGTH):
         d.device("nmos", nmos(width, PAIR_LENGTH, 1), xd, y0)
-        d.rect("poly", xd + 0.34, y0 + width, xd + 0.64, y0 + width + 0.55)
-        d.square("cont", xd + 0.49, y0 + width + 0.4, 0.16)
-        d.rect("m1", xd + 0.07, y0 + width + 0.255, xd + 0.91, y0 + width + 0.545)
-        d.rect("m1", xd + 0.07, y0 + width - 0.1, xd + 0.23, y0 + width + 0.3)
-        d.rect("m1", xd + 0.75, y0 + width - 0.1, xd + 0.91, y0 + width + 0.3)
-        for x in (xd + 0.15, xd + 0.83):
-            d.rect("m1", x - 0.145, rows["tail"] - 0.145, x + 0.145, rows["tail"] + 0.145)
-            d.via(1, x, rows["tail"], pads=False)
-        d.hline("m2", min(xd + 0.005, x_vss - 0.145), max(xd + 0.975, x_vss + 0.145), rows["tail"])
-        d.via(2, x_vss, rows["tail"], pads=False)
+        d.rect("poly", xd + 0.34, edge, xd + 0.64, edge + sign * 0.55)
+        d.square("cont", xd + 0.49, edge + sign * 0.4, 0.16)
+        d.rect("m1", xd + 0.07, edge + sign * 0.255, xd + 0.91, edge + sign * 0.545)
+        d.rect("m1", xd + 0.07, edge - sign * 0.1, xd + 0.23, edge + sign * 0.3)
+        d.rect("m1", xd + 0.75, edge - sign * 0.1, xd + 0.91, edge + sign * 0.3)
 
     return {"tail": rows["tail"], "dA": rows["dA"], "dB": rows["dB"], "gA": contacts["A"][0][1], "gB": contacts["B"][0][1]}
 
@@ -204,13 +203,22 @@ def draw_stage(d, k, x_stage, plan):
     vss_x = (center - widest / 2 - 0.79, center + widest / 2 + 0.79)
     out_p, out_n, in_p, in_n = ("o%dp" % k, "o%dn" % k) + (("o3n", "o3p") if k == 0 else ("o%dp" % (k - 1), "o%dn" % (k - 1)))
     spines = {
-        "injn": vss_x[0] - 1.2, in_n: vss_x[0] - 1.2 - SPINE_PITCH, out_p: vss_x[0] - 1.2 - 3 * SPINE_PITCH,
-        "injp": vss_x[1] + 1.2, in_p: vss_x[1] + 1.2 + SPINE_PITCH, out_n: vss_x[1] + 1.2 + 3 * SPINE_PITCH,
+        in_n: vss_x[0] - 1.2 - SPINE_PITCH, out_p: vss_x[0] - 1.2 - 3 * SPINE_PITCH,
+        in_p: vss_x[1] + 1.2 + SPINE_PITCH, out_n: vss_x[1] + 1.2 + 3 * SPINE_PITCH,
     }
     # a vss line between each output spine and the input spine beside it
     screens = (vss_x[0] - 1.2 - 2 * SPINE_PITCH, vss_x[1] + 1.2 + 2 * SPINE_PITCH)
 
-    # pairs from the injector lines up: each row's A devices drive o_n, B devices o_p
+    # injp and injn come up as a pair on either side, inner and outer, and change places between the
+    # two injector rows, so every drain line of a ring node crosses each line once in each place and
+    # every injector gate line takes the inner spine beside it
+    inner = (vss_x[0] - 1.2, vss_x[1] + 1.2)
+    outer = (vss_x[0] - 1.2 - INJECTOR_PITCH, vss_x[1] + 1.2 + INJECTOR_PITCH)
+    below = {"injp": (inner[0], outer[1]), "injn": (outer[0], inner[1])}
+    injector_spines = {"na": {"injp": inner[0], "injn": inner[1]}, "pa": {"injp": inner[1], "injn": inner[0]}}
+
+    # pairs from the injector lines up: each row's A devices drive o_n, B devices o_p; the + injector
+    # row is flipped, so the two injector rows mirror each other about the gap between them
     pairs = [
         ("na", INJECTOR_WIDTH, INJECTOR_FINGERS, "injn", "injp"),
         ("pa", INJECTOR_WIDTH, INJECTOR_FINGERS, "injp", "injn"),
@@ -225,15 +233,21 @@ def draw_stage(d, k, x_stage, plan):
         # every pair centred on the stage, its halves interdigitated about the centre
         x0 = center - chain_width(fingers) / 2
         rows[name] = draw_chain(d, x0, y, width, fingers,
-                                {"tail": name, "dA": out_n, "dB": out_p, "gA": gate_a, "gB": gate_b}, spines, vss_x)
+                                {"tail": name, "dA": out_n, "dB": out_p, "gA": gate_a, "gB": gate_b},
+                                dict(spines, **injector_spines.get(name, {})), flipped=name == "pa")
         tail_x = center + tail_offsets[name]
         d.via(2, tail_x, rows[name]["tail"], pads=False)
         d.vline("m3", tail_x, 0.0, rows[name]["tail"] + 0.15)
         d.label("m3", "t%d%s" % (k, name), tail_x, 0.3)
-        y += width + CHAIN_GAP
+        y += width + ROW_GAPS.get(name, 0.0)
 
-    # ties below and above the pairs
-    ptap_row(d, spines[out_p] - 0.6, spines[out_n] + 0.6, plan["chains"] - 1.4, vss_x)
+    # ties below and above the pairs, and between the injector rows and the internal pair, so that both
+    # injector rows have ties beyond their outer gate lines. The middle row carries a vss line on Metal2,
+    # without which the internal pair's lower gate line coupled 0.1 fF to injn.
+    tie_y = (rows["pa"]["gB"] + rows["i"]["gB"]) / 2
+    ptap_row(d, spines[out_p] - 0.6, spines[out_n] + 0.6, plan["chains"] - TIE_GAP, vss_x)
+    ptap_row(d, spines[out_p] + 0.6, spines[out_n] - 0.6, tie_y, vss_x)
+    d.hline("m2", outer[0] - 0.3, outer[1] + 0.3, tie_y)
     ptap_row(d, spines[out_p] - 0.6, spines[out_n] + 0.6, plan["chains_top"] + 0.6, vss_x)
     for x in vss_x:
         d.vline("m3", x, plan["vss_rail"] - 0.5, plan["chains_top"] + 0.6)
@@ -257,10 +271,26 @@ def draw_stage(d, k, x_stage, plan):
         d.via(3, cx, top)
         d.vline("m4", cx, top, plan["vdd_rail"], width=0.38)
 
-    # injector gates, both spines reaching the same height in every stage
-    for net in ("injn", "injp"):
-        d.vline("m3", spines[net], plan[net] - 0.15, max(rows["pa"]["gA"], rows["pa"]["gB"]) + 0.15)
-        d.via(3, spines[net], plan[net], pads=False)
+    # injector spines from their rails up, crossed between the rows, each side's pair ending together
+    twist = (rows["na"]["gA"] + rows["pa"]["gA"]) / 2
+    reach = twist - rows["na"]["gA"]
+    for side, drain, gate in ((0, "dB", "gB"), (1, "dA", "gA")):
+        top = max(rows["pa"][drain] + 0.6, rows["pa"][gate] + 0.15)
+        for net in INJECTORS:
+            low = below[net][side]
+            high = outer[side] if low == inner[side] else inner[side]
+            d.vline("m3", low, plan[net] - 0.15, twist + (0.15 if low == inner[side] else -reach))
+            d.via(3, low, plan[net], pads=False)
+            if low == inner[side]:
+                d.hline("m3", min(low, high) - 0.15, max(low, high) + 0.15, twist)
+                d.vline("m3", high, twist - 0.15, top)
+            else:
+                d.via(3, low, twist - reach)
+                d.vline("m4", low, twist - reach, twist, width=0.38)
+                d.hline("m4", min(low, high) - 0.19, max(low, high) + 0.19, twist, width=0.38)
+                d.vline("m4", high, twist, twist + reach, width=0.38)
+                d.via(3, high, twist + reach)
+                d.vline("m3", high, twist + reach, top)
 
     # internal and complement gates, each spine crossing the whole bundle whichever track it takes
     for net in (in_p, in_n):
@@ -384,7 +414,7 @@ def build(layout):
     # vertical plan, bottom up
     plan = {"vss_rail": 0.8, "injn": 2.25, "injp": 3.25, "inj_shield": 4.7, "chains": 6.8}
     heights = [INJECTOR_WIDTH, INJECTOR_WIDTH, INTERNAL_WIDTH, COMPLEMENT_WIDTH, COMPLEMENT_WIDTH]
-    plan["chains_top"] = plan["chains"] + sum(h + CHAIN_GAP for h in heights) - CHAIN_GAP + 0.55
+    plan["chains_top"] = plan["chains"] + sum(heights) + sum(ROW_GAPS.values()) + 0.55
     plan["vdd_rail"] = plan["chains_top"] + 2.2
     first_track = plan["vdd_rail"] + 1.5 + TRACK_PITCH
     # a vss shield on either side of every track

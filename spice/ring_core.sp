@@ -42,6 +42,13 @@ xna0n o0p injp t0na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xnc0p o0n o3n t0nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 xnc0n o0p o3p t0nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 
+* dummies, one finger at either end of each pair on its diffusion, every terminal on the tail
+xdna0 t0na t0na t0na vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdpa0 t0pa t0pa t0pa vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdi0 t0i t0i t0i vss sg13_lv_nmos w=4.72u l=0.3u m=2
+xdnc0 t0nc t0nc t0nc vss sg13_lv_nmos w=5.06u l=0.3u m=2
+xdpc0 t0pc t0pc t0pc vss sg13_lv_nmos w=5.06u l=0.3u m=2
+
 * fixed load
 * 104 fF: the 148 fF that put code 63 near 505 MHz at ss and 125 C with 5 fF of wiring a node,
 * less the 44 fF by which the drawn ring's extracted wiring on each node exceeds those 5 fF
@@ -92,6 +99,11 @@ xna1p o1n injn t1na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xna1n o1p injp t1na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xnc1p o1n o0p t1nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 xnc1n o1p o0n t1nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xdna1 t1na t1na t1na vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdpa1 t1pa t1pa t1pa vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdi1 t1i t1i t1i vss sg13_lv_nmos w=4.72u l=0.3u m=2
+xdnc1 t1nc t1nc t1nc vss sg13_lv_nmos w=5.06u l=0.3u m=2
+xdpc1 t1pc t1pc t1pc vss sg13_lv_nmos w=5.06u l=0.3u m=2
 xfix1p o1p vss cap_cmim w=8.29u l=8.29u
 xfix1n o1n vss cap_cmim w=8.29u l=8.29u
 xcap0o1p o1p sw0o1p cap_cmim w=1.765u l=1.765u m=1
@@ -132,6 +144,11 @@ xna2p o2n injn t2na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xna2n o2p injp t2na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xnc2p o2n o1p t2nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 xnc2n o2p o1n t2nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xdna2 t2na t2na t2na vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdpa2 t2pa t2pa t2pa vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdi2 t2i t2i t2i vss sg13_lv_nmos w=4.72u l=0.3u m=2
+xdnc2 t2nc t2nc t2nc vss sg13_lv_nmos w=5.06u l=0.3u m=2
+xdpc2 t2pc t2pc t2pc vss sg13_lv_nmos w=5.06u l=0.3u m=2
 xfix2p o2p vss cap_cmim w=8.29u l=8.29u
 xfix2n o2n vss cap_cmim w=8.29u l=8.29u
 xcap0o2p o2p sw0o2p cap_cmim w=1.765u l=1.765u m=1
@@ -172,6 +189,11 @@ xna3p o3n injn t3na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xna3n o3p injp t3na vss sg13_lv_nmos w=10.8u l=0.3u ng=4
 xnc3p o3n o2p t3nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
 xnc3n o3p o2n t3nc vss sg13_lv_nmos w=20.24u l=0.3u ng=4
+xdna3 t3na t3na t3na vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdpa3 t3pa t3pa t3pa vss sg13_lv_nmos w=2.7u l=0.3u m=2
+xdi3 t3i t3i t3i vss sg13_lv_nmos w=4.72u l=0.3u m=2
+xdnc3 t3nc t3nc t3nc vss sg13_lv_nmos w=5.06u l=0.3u m=2
+xdpc3 t3pc t3pc t3pc vss sg13_lv_nmos w=5.06u l=0.3u m=2
 xfix3p o3p vss cap_cmim w=8.29u l=8.29u
 xfix3n o3n vss cap_cmim w=8.29u l=8.29u
 xcap0o3p o3p sw0o3p cap_cmim w=1.765u l=1.765u m=1

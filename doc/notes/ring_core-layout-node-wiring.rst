@@ -11,7 +11,7 @@ Magic's capacitance to the substrate follows the perimeter of each conductor, 30
 Fix
 ---
 
-Every node now has the same surroundings, so that the coupling cannot bend the phase spacing. The stages are placed in the order 0, 3, 1, 2, so that every ring track spans three stage pitches, all of one length. Each track has a vss shield on either side. A vss line separates each output spine from the input spine beside it. A vss TopMetal1 shield stands at every stage boundary, and the two sheets of a stage are 4.92 um apart. The extracted ring couples each node to the others by 7.0 to 7.2 fF in the same pattern for every node (11.6 to 12.0 fF with each coupling weighted by one minus the cosine of the phase difference), and puts 48.6 to 49.5 fF of fixed wiring on each node besides the 10 fF to its own bank's bottom plates.
+Every node now has the same surroundings, so that the coupling cannot bend the phase spacing. The stages are placed in the order 0, 3, 1, 2, so that every ring track spans three stage pitches, all of one length. Each track has a vss shield on either side. A vss line separates each output spine from the input spine beside it. A vss TopMetal1 shield stands at every stage boundary, and the two sheets of a stage are 4.92 um apart. Both injector lines come up on either side of every stage and change places between the injector rows, so every node couples to injp and to injn alike (ring_core-layout-injector-balance). The extracted ring of that drawing couples each node to the others by 7.25 to 7.42 fF in the same pattern for every node (12.04 to 12.35 fF with each coupling weighted by one minus the cosine of the phase difference), and puts 48.1 to 48.9 fF of fixed wiring on each node besides the 10.0 fF to its own bank's bottom plates.
 
 The fixed capacitor is 44 fF smaller in the schematic and the layout, 8.29 um square (104 fF), so that the wiring takes the place of the capacitance it removed. The clock path's estimated wire load on each ring node went from 15 to 10 fF, because the 5 fF of bank wiring in it is now extracted.
 
