@@ -38,6 +38,8 @@ def main():
     print(f"step_shift_ps = {result['step_shift_ps']:.2f}")
     print(f"shift_ps_per_pct = {result['shift_ps_per_pct']:.2f}")
     for code, check in result["lock_checks"].items():
+        print(f"period_code{code}_ps = {check['period_s'] * 1e12:.2f}")
+        print(f"drift_code{code}_ps = {check['drift_ps']:.2f}")
         print(f"spacing_code{code}_ps = {check['spacing_error_ps']:.2f}")
         print(f"locked_code{code} = {int(check['locked'])}")
     print(f"locked = {int(result['locked'])}")

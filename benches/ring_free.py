@@ -27,12 +27,22 @@ def main():
     code, counts, predicted = ringchar.predicted_pick(counter, [frequency * scale for frequency in fitted], margin)
     if code != first:
         pulled = ringchar.pull(env, counter, code)
-    swing = ringchar.pull_swing(env, counter, code)
+
+    # the picked code and its neighbours counted at three reference start phases
+    def count(other):
+        return counter(other) if other in counter.frequencies else freqpick.count_of(fitted[other] * scale)
+
+    picks, phases = ringchar.phase_picks(counter, count, code)
+    swing = ringchar.half_spread([frequencies_at[code] for frequencies_at in phases])
+    worst, _ = ringchar.worst_residual(picks)
 
     for measured, frequency in sorted(frequencies.items()):
         print(f"f{measured}_still_mhz = {frequency / 1e6:.3f}")
     for measured, frequency in sorted(counter.frequencies.items()):
         print(f"f{measured}_mhz = {frequency / 1e6:.3f}")
+    for index, frequencies_at in enumerate(phases[1:], start=1):
+        for measured, frequency in sorted(frequencies_at.items()):
+            print(f"f{measured}_phase{index}_mhz = {frequency / 1e6:.3f}")
     for measured in predicted:
         print(f"f{measured}_predicted_mhz = {fitted[measured] * scale / 1e6:.3f}")
     print(f"survey_fit_error_pct = {100 * fit_error:.3f}")
@@ -42,7 +52,11 @@ def main():
         print(f"step{lower}_pct = {100 * step:.3f}")
 
     print(f"freq_code = {code}")
-    print(f"pick_residual_pct = {abs(freqpick.residual_pct(counts[code])):.3f}")
+    for index, (picked, taken) in enumerate(picks):
+        print(f"freq_code_phase{index} = {picked}")
+        print(f"pick_residual_phase{index}_pct = {abs(freqpick.residual_pct(taken)):.3f}")
+    print(f"pick_phases_differ = {sum(picked != code for picked, _ in picks)}")
+    print(f"pick_residual_pct = {worst:.3f}")
     print(f"largest_step_pct = {100 * max(abs(step) for step in steps.values()):.3f}")
     print(f"reversed_steps = {sum(step <= 0 for step in steps.values())}")
     print(f"span_ratio = {frequencies[63] / frequencies[0]:.4f}")

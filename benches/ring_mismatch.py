@@ -24,7 +24,7 @@ def node_crossings(data):
 
 def lock_at(env, code, rotation):
     """Lock check and final phases of the clocks and the ring nodes, locked from the operating point at one code."""
-    run = ringchar.locked_run(env, f"lock{rotation}", [(code, rotation, ringchar.ACQUIRE_CYCLES)], STAGE_VECTORS)
+    run = ringchar.locked_run(env, f"lock{rotation}", [(code, rotation, ringchar.LOCK_CYCLES)], STAGE_VECTORS)
     phases = ringchar.segment(run, 0)[0]
     nodes = ringchar.phases_at(node_crossings(run["data"]), run["readings"][0])[0]
     return ringchar.lock_check(phases), [float(value) for value in phases[-1]], [float(value) for value in nodes[-1]]

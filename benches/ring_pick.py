@@ -34,14 +34,29 @@ def main():
 
     counter = ringchar.Counter(with_neighbours(env), klu=True)
     code, counts, predicted = ringchar.bracketed_pick(counter)
-    for counted, frequency in sorted(counter.frequencies.items()):
-        print(f"f{counted}_mhz = {frequency / 1e6:.3f}")
     for other in predicted:
         print(f"f{other}_predicted_mhz = {ringchar.interpolated(counter.frequencies, other) / 1e6:.3f}")
     print(f"pick_counts_simulated = {len(counts) - len(predicted)}")
+
+    # the picked code and its neighbours counted at three reference start phases, the other codes
+    # interpolated from the counts at the first
+    def count(other):
+        return freqpick.count_of(ringchar.interpolated(counter.frequencies, other))
+
+    picks, phases = ringchar.phase_picks(counter, count, code)
+    worst, _ = ringchar.worst_residual(picks)
+    for counted, frequency in sorted(counter.frequencies.items()):
+        print(f"f{counted}_mhz = {frequency / 1e6:.3f}")
+    for index, frequencies in enumerate(phases[1:], start=1):
+        for counted, frequency in sorted(frequencies.items()):
+            print(f"f{counted}_phase{index}_mhz = {frequency / 1e6:.3f}")
     print(f"freq_code = {code}")
     print(f"pick_residual_signed_pct = {freqpick.residual_pct(counts[code]):.3f}")
-    print(f"pick_residual_pct = {abs(freqpick.residual_pct(counts[code])):.3f}")
+    for index, (picked, taken) in enumerate(picks):
+        print(f"freq_code_phase{index} = {picked}")
+        print(f"pick_residual_phase{index}_pct = {abs(freqpick.residual_pct(taken)):.3f}")
+    print(f"pick_phases_differ = {sum(picked != code for picked, _ in picks)}")
+    print(f"pick_residual_pct = {worst:.3f}")
     print(f"cpu_s = {spice.children_cpu() - started:.0f}")
 
 

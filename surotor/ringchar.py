@@ -61,6 +61,16 @@ SPACING_LIMIT_PS = 18.0
 PERIOD_TOLERANCE = 1e-3
 LOCK_CODES = (0, 4)
 
+# lock window, judged after settling
+# From the operating point the clocks approach their lock phase with a tail of about 12 ns at ss, so
+# ring_lock settles LOCK_SETTLE cycles before its window. A code held in the table run keeps its
+# first LONG_CYCLES for the approach fit and four more to settle from its one-code step.
+LOCK_WINDOW = 20
+DRIFT_LIMIT_PS = 1.0
+LOCK_SETTLE = 26
+LOCK_CYCLES = LOCK_SETTLE + LOCK_WINDOW
+LOCK_HELD = LONG_CYCLES + 4 + LOCK_WINDOW
+
 
 class RingError(Exception):
     pass
@@ -258,16 +268,99 @@ def pull(env, counter, code, workers=2):
     return counter.frequency(code) / results[0][code] - 1
 
 
-def pull_swing(env, counter, code, workers=2):
-    """Half the spread of the running free-running frequency over three reference phases a third of a period apart.
+# reference start phases of the counts near the pick, in reference periods
+START_SHARES = (0.0, 1 / 3, 2 / 3)
 
-    This is the part of the pull that depends on the ring's phase against the reference, the part
-    that can draw a count towards 512.
+
+def around(code):
+    """The code and its neighbours inside the range."""
+    code = freqpick.check_code(code)
+    return [other for other in (code - 1, code, code + 1) if 0 <= other < CODES]
+
+
+def phase_frequencies(counter, codes, workers=2, shares=START_SHARES, found=None):
+    """Free-running frequencies (Hz) of codes with the reference started at each of shares, as [share][code].
+
+    Every count runs alone from the operating point, so the settling of the bias and buffers is the
+    same at every phase. The first share must be 0, whose counts are the counter's own. found holds
+    counts already made, in the same form, which are kept.
     """
-    delays = [REF_START + share * REF_PERIOD for share in (1 / 3, 2 / 3)]
-    runs = spice.side_by_side([(free_frequencies, (env, f"phase{index}_{code}", [code], True, COUNT_WINDOW, delay, True))
-                               for index, delay in enumerate(delays, start=1)], workers)
-    return half_spread([counter.frequency(code)] + [run[code] for run in runs])
+    if not shares or shares[0] != 0:
+        raise ValueError(f"start phases {shares} must begin at 0")
+    codes = sorted({freqpick.check_code(code) for code in codes})
+    found = [dict(known) for known in (found or [{} for _ in shares])]
+    if len(found) != len(shares):
+        raise ValueError(f"{len(found)} sets of counts for {len(shares)} start phases")
+    calls, wanted = [], []
+    for index, share in enumerate(shares[1:], start=1):
+        for code in codes:
+            if code not in found[index]:
+                delay = REF_START + share * REF_PERIOD
+                calls.append((free_frequencies, (counter.env, f"phase{index}_{code}", [code], True, COUNT_WINDOW, delay, counter.klu)))
+                wanted.append((index, code))
+    calls += [(counter.frequency, (code,)) for code in codes]
+    results = spice.side_by_side(calls, workers)
+    for (index, code), run in zip(wanted, results):
+        found[index][code] = run[code]
+    found[0].update({code: counter.frequencies[code] for code in codes})
+    return found
+
+
+class Uncounted(Exception):
+    def __init__(self, phase, codes):
+        super().__init__(f"the pick at start phase {phase} rests on codes {sorted(codes)}, not counted there")
+        self.phase = phase
+        self.codes = set(codes)
+
+
+def picks_at_phases(count, frequencies, code, margin=PICK_MARGIN):
+    """Code that freqpick.pick finds at each start phase and the count it took there, as [(code, count)].
+
+    frequencies[k] holds the frequencies (Hz) counted at start phase k, code among them at every
+    phase. Another code takes count(code), the count of the pick at phase 0, scaled by the change
+    at code from phase 0 to phase k. Where a decision at some phase could turn on such a count
+    within margin, or the pick lands on a code not counted there, Uncounted is raised with the
+    codes to count.
+    """
+    picks = []
+    for index, known in enumerate(frequencies):
+        scale = known[code] / frequencies[0][code]
+
+        def at_phase(other):
+            return freqpick.count_of(known[other]) if other in known else count(other) * scale
+
+        picked, counts = freqpick.pick(at_phase)
+        wanted = turning_codes(counts, set(known), margin) | ({picked} - set(known))
+        if wanted:
+            raise Uncounted(index, wanted)
+        picks.append((picked, counts[picked]))
+    return picks
+
+
+def phase_picks(counter, count, code, workers=2, shares=START_SHARES):
+    """The pick at every start phase, from counts of the picked code and its neighbours at each phase.
+
+    count(code) is the count that the pick at phase 0 took. Where the pick at some phase rests on
+    a code not counted there (picks_at_phases), that code is counted at every phase and the picks
+    are made again. Returns [(code, count)] by phase and the frequencies, as [share][code].
+    """
+    codes = set(around(code))
+    frequencies = phase_frequencies(counter, codes, workers, shares)
+    while True:
+        try:
+            return picks_at_phases(count, frequencies, code), frequencies
+        except Uncounted as missing:
+            codes |= missing.codes
+            frequencies = phase_frequencies(counter, codes, workers, shares, frequencies)
+
+
+def worst_residual(picks):
+    """Largest residual magnitude (percent) over the picks at every start phase, with its phase."""
+    if not picks:
+        raise ValueError("no picks")
+    residuals = [abs(freqpick.residual_pct(count)) for _, count in picks]
+    worst = int(np.argmax(residuals))
+    return residuals[worst], worst
 
 
 def half_spread(values):
@@ -319,12 +412,13 @@ def locked_run(env, name, segments, extra=None, period=REF_PERIOD, klu=False):
 
     The first segment starts at the operating point, every later one STEP_DELAY after a reference
     edge. For each segment the run keeps its start and the reference edges whose whole following
-    cycle lies inside it, at most the last LONG_CYCLES - 1 of them.
+    cycle lies inside it, for the first segment at most the last LOCK_WINDOW + 1 of them.
     """
     starts, readings = [0.0], []
     total = 0
-    for _, _, cycles in segments:
-        readings.append(list(range(max(total + 1, total + cycles - LONG_CYCLES + 1), total + cycles)))
+    for index, (_, _, cycles) in enumerate(segments):
+        first = max(total + 1, total + cycles - LOCK_WINDOW - 1) if index == 0 else total + 1
+        readings.append(list(range(first, total + cycles)))
         total += cycles
         starts.append(reference_edge(total, period) + STEP_DELAY)
     schedule = [(start, frequency, rotation) for start, (frequency, rotation, _) in zip(starts, segments)]
@@ -369,19 +463,23 @@ def spacing_error(phases, period=REF_PERIOD):
 
 
 def lock_check(phases, reference=REF_PERIOD):
-    """Lock judged over the readings of one segment at consecutive reference edges, the last one final.
+    """Lock judged over the last LOCK_WINDOW cycles of one segment's readings at consecutive reference edges.
 
-    Locked means that ck0 runs at the reference period within PERIOD_TOLERANCE over the last two
-    cycles, that every clock stays within STABLE_PS of its final phase over the last three readings,
-    and that the final spacing error is within SPACING_LIMIT_PS.
+    Locked means that no clock moves by more than DRIFT_LIMIT_PS over the window, that ck0's mean
+    period over the window is the reference's within PERIOD_TOLERANCE, and that the final spacing
+    error is within SPACING_LIMIT_PS. A ring that slips by 1 ps a cycle moves 20 ps over the window.
     """
-    if len(phases) < 3:
-        raise RingError("a lock check needs three readings")
-    last = phases[-3:]
-    drift = float(np.max(np.abs(wrapped(last - last[-1]))))
-    period = reference + float(wrapped(last[-1, 0] - last[0, 0])) * 1e-12 / 2
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 2 or phases.shape[1] != PHASES or phases.shape[0] < LOCK_WINDOW + 1:
+        raise RingError(f"a lock check needs {LOCK_WINDOW + 1} readings of {PHASES} clocks, got shape {phases.shape}")
+    if not np.all(np.isfinite(phases)):
+        raise RingError("a lock check reading is not finite")
+    window = phases[-(LOCK_WINDOW + 1):]
+    moved = wrapped(window - window[-1])
+    drift = float(np.max(np.ptp(moved, axis=0)))
+    period = reference - float(moved[0, 0]) * 1e-12 / LOCK_WINDOW
     spacing = spacing_error(phases[-1], reference)
-    locked = (abs(period / reference - 1) <= PERIOD_TOLERANCE and drift <= STABLE_PS
+    locked = (abs(period / reference - 1) <= PERIOD_TOLERANCE and drift <= DRIFT_LIMIT_PS
               and spacing <= SPACING_LIMIT_PS)
     return {"locked": bool(locked), "period_s": period, "drift_ps": drift, "spacing_error_ps": spacing}
 
@@ -435,12 +533,13 @@ def neighbour(frequency):
 def table_run(frequency):
     """Segments of the table run: every rotator code entered by a one-code step and held DWELL_CYCLES.
 
-    The run acquires LEAD_IN codes below 63 and steps up through 63 to code 0, held long (lock at
-    n = 0, settling from 63), and on to code 63 again. Code 4 is held long too (lock at n = 4,
-    settling from 3), and so is the last code 63, after which the frequency code steps to its
-    neighbour while locked.
+    The run acquires LEAD_IN codes below 63 and steps up through 63 to code 0, held LOCK_HELD (lock
+    at n = 0, settling from 63), and on to code 63 again. Code 4 is held LOCK_HELD too (lock at
+    n = 4, settling from 3), and the last code 63 LONG_CYCLES, after which the frequency code steps
+    to its neighbour while locked. The approach and settling are read from the first LONG_CYCLES
+    of every such hold.
     """
-    held = {LOCK_CODES[0]: LONG_CYCLES, LOCK_CODES[1]: LONG_CYCLES, CODES - 1: LONG_CYCLES}
+    held = {LOCK_CODES[0]: LOCK_HELD, LOCK_CODES[1]: LOCK_HELD, CODES - 1: LONG_CYCLES}
     segments = [(frequency, CODES - 1 - LEAD_IN, ACQUIRE_CYCLES)]
     segments += [(frequency, code, DWELL_CYCLES) for code in range(CODES - LEAD_IN, CODES)]
     segments += [(frequency, code, held.get(code, DWELL_CYCLES)) for code in range(CODES)]
@@ -607,7 +706,7 @@ def phase_table(env, frequency):
 
 def table_from_run(run, segments, frequency):
     """phase_table's figures from the crossings of its run (locked_run) through the segments of table_run."""
-    readings, starts, held, lead = {}, {}, {}, None
+    readings, starts, held, windows, lead = {}, {}, {}, {}, None
     for index in range(1, len(segments) - 1):
         phases, times, indices, start = segment(run, index)
         code, cycles = segments[index][1], segments[index][2]
@@ -616,15 +715,17 @@ def table_from_run(run, segments, frequency):
             continue
         readings[code] = (phases[:2], (times - start)[:2])
         starts[code] = start
-        if cycles == LONG_CYCLES:
-            held[code] = (phases, times, indices, start)
+        if cycles >= LONG_CYCLES:
+            kept = LONG_CYCLES - 1
+            held[code] = (phases[:kept], times[:kept], indices[:kept], start)
+            windows[code] = phases
     constant = approach_constant([(phases, times - start) for phases, times, _, start in held.values()])
     table, gain = staircase_table(readings, starts, constant, lead)
 
     checks, settle, constants = {}, [], []
     for code in LOCK_CODES:
         phases, _, indices, start = held[code]
-        checks[code] = lock_check(phases)
+        checks[code] = lock_check(windows[code])
         settle.append(settling(phases, indices, start))
         constants.append(settle_constant(phases))
 
@@ -667,8 +768,8 @@ def lock_runs(env, frequency, workers=2, offset=0.0):
     """
     period = REF_PERIOD / (1 + offset / 100)
     other = neighbour(frequency)
-    first = [(frequency, LOCK_CODES[0], ACQUIRE_CYCLES), (other, LOCK_CODES[0], LONG_CYCLES)]
-    second = [(frequency, LOCK_CODES[1], ACQUIRE_CYCLES)]
+    first = [(frequency, LOCK_CODES[0], LOCK_CYCLES), (other, LOCK_CODES[0], LONG_CYCLES)]
+    second = [(frequency, LOCK_CODES[1], LOCK_CYCLES)]
     levels = {"o0p": "v(xclock.o0p)", "injp": "v(xclock.injp)"}
     runs = spice.side_by_side([(locked_run, (env, "lock0", first, levels, period, True)),
                                (locked_run, (env, "lock4", second, levels, period, True))], workers)

@@ -156,36 +156,66 @@ def lock_rows(drifts, spacing=0.0):
     return np.array(rows)
 
 
+def window_rows(drift):
+    """Readings over the lock window, drift(k) ps added to every clock at reading k."""
+    return lock_rows([drift(k) for k in range(ringchar.LOCK_WINDOW + 1)])
+
+
 def test_lock_check_passes_a_locked_ring():
-    rows = lock_rows([3.0, 1.0, 0.0, 0.0])
-    check = ringchar.lock_check(rows)
+    check = ringchar.lock_check(window_rows(lambda k: 0.0))
     assert check["locked"]
     assert check["period_s"] == pytest.approx(REF_PERIOD)
-    assert check["drift_ps"] == pytest.approx(1.0)
+    assert check["drift_ps"] == pytest.approx(0.0, abs=1e-9)
+
+    # a settling tail of 0.8 ps over the window, in both directions
+    for sign in (1.0, -1.0):
+        check = ringchar.lock_check(window_rows(lambda k: sign * 0.8 * np.exp(-k / 6)))
+        assert check["locked"]
+        assert check["drift_ps"] == pytest.approx(0.8 * (1 - np.exp(-20 / 6)), rel=1e-6)
 
 
-def test_lock_check_fails_drift_period_and_spacing():
-    drifting = lock_rows([0.0, 8.0, 16.0, 24.0])
-    check = ringchar.lock_check(drifting)
+def test_lock_check_fails_a_slipping_ring():
+    # 1 ps a cycle passed the old check of three readings and 5 ps
+    slipping = window_rows(lambda k: 1.0 * k)
+    check = ringchar.lock_check(slipping)
     assert not check["locked"]
-    assert check["drift_ps"] == pytest.approx(16.0)
-    assert check["period_s"] == pytest.approx(REF_PERIOD + 8e-12)
+    assert check["drift_ps"] == pytest.approx(20.0)
+    assert check["period_s"] == pytest.approx(REF_PERIOD + 1e-12)
+    check = ringchar.lock_check(window_rows(lambda k: -1.0 * k))
+    assert not check["locked"] and check["period_s"] == pytest.approx(REF_PERIOD - 1e-12)
 
-    spread = lock_rows([0.0, 0.0, 0.0], spacing=20.0)
+    # 0.06 ps a cycle, 1.2 ps over the window, fails and half of it passes
+    assert not ringchar.lock_check(window_rows(lambda k: 0.06 * k))["locked"]
+    assert ringchar.lock_check(window_rows(lambda k: 0.03 * k))["locked"]
+
+    # only the last LOCK_WINDOW cycles count
+    rows = np.concatenate([lock_rows([-30.0, -10.0]), window_rows(lambda k: 0.0)])
+    assert ringchar.lock_check(rows)["locked"]
+
+
+def test_lock_check_fails_spacing_and_wraps():
+    spread = lock_rows([0.0] * (ringchar.LOCK_WINDOW + 1), spacing=20.0)
     check = ringchar.lock_check(spread)
     assert not check["locked"] and check["spacing_error_ps"] == pytest.approx(20.0)
-
-    within = lock_rows([0.0, 0.0, 0.0], spacing=17.0)
+    within = lock_rows([0.0] * (ringchar.LOCK_WINDOW + 1), spacing=17.0)
     assert ringchar.lock_check(within)["locked"]
 
-    wrapping = lock_rows([0.0, 0.0, 0.0])
-    wrapping[:, 0] = [1999.6, 0.2, 0.4]
+    wrapping = window_rows(lambda k: 0.0)
+    wrapping[:, 0] = (1999.6 + 0.02 * np.arange(ringchar.LOCK_WINDOW + 1)) % PERIOD_PS
     check = ringchar.lock_check(wrapping)
-    assert check["period_s"] == pytest.approx(REF_PERIOD + 0.4e-12)
-    assert check["drift_ps"] == pytest.approx(0.8)
+    assert check["period_s"] == pytest.approx(REF_PERIOD + 0.02e-12)
+    assert check["drift_ps"] == pytest.approx(0.4)
 
+
+def test_lock_check_refuses_garbled_readings():
+    rows = window_rows(lambda k: 0.0)
     with pytest.raises(RingError):
-        ringchar.lock_check(within[:2])
+        ringchar.lock_check(rows[:-1])
+    with pytest.raises(RingError):
+        ringchar.lock_check(rows[:, :-1])
+    rows[5, 3] = np.nan
+    with pytest.raises(RingError):
+        ringchar.lock_check(rows)
 
 
 def test_settling_from_a_step():
@@ -251,9 +281,9 @@ def test_table_run_visits_every_code_by_one_code_steps():
     codes = [code for _, code, _ in segments[:-1]]
     assert codes == list(range(CODES - 1 - lead, CODES)) + list(range(CODES))
     main = segments[lead + 1:-1]
-    held = {code for _, code, cycles in main if cycles == ringchar.LONG_CYCLES}
-    assert held == {0, 4, CODES - 1}
-    assert all(cycles == ringchar.DWELL_CYCLES for _, code, cycles in segments[1:-1] if cycles != ringchar.LONG_CYCLES)
+    held = {code: cycles for _, code, cycles in main if cycles != ringchar.DWELL_CYCLES}
+    assert held == {0: ringchar.LOCK_HELD, 4: ringchar.LOCK_HELD, CODES - 1: ringchar.LONG_CYCLES}
+    assert ringchar.LOCK_HELD >= ringchar.LONG_CYCLES + ringchar.LOCK_WINDOW
     assert ringchar.table_run(63)[-1][0] == 62
 
 
@@ -303,8 +333,9 @@ def synthetic_run(segments, finals, constant=TAU, gain=GAIN):
     A step's amplitude is gain times the distance that each clock has to go at the step.
     """
     starts, readings, total = [0.0], [], 0
-    for _, _, cycles in segments:
-        readings.append(list(range(max(total + 1, total + cycles - ringchar.LONG_CYCLES + 1), total + cycles)))
+    for index, (_, _, cycles) in enumerate(segments):
+        first = max(total + 1, total + cycles - ringchar.LOCK_WINDOW - 1) if index == 0 else total + 1
+        readings.append(list(range(first, total + cycles)))
         total += cycles
         starts.append(ringchar.reference_edge(total) + ringchar.STEP_DELAY)
     models = []
@@ -684,3 +715,78 @@ def test_bracketed_pick_refuses_a_garbled_count(monkeypatch):
     counter, _ = counted_ring(monkeypatch, lambda code: float("nan") if code == 16 else true_ring(code))
     with pytest.raises(ValueError):
         ringchar.bracketed_pick(counter)
+
+
+def phased_ring(monkeypatch, pulls, table=true_ring):
+    """Counter of a ring whose count at start phase k is table(code) times 1 + pulls[k], with the runs it made."""
+    simulated = []
+
+    def counting(env, name, codes, reference=True, window=ringchar.COUNT_WINDOW, delay=ringchar.REF_START, klu=False):
+        assert reference and len(codes) == 1
+        phase = round((delay - ringchar.REF_START) / REF_PERIOD * 3)
+        simulated.append((phase, codes[0]))
+        return {codes[0]: table(codes[0]) * (1 + pulls[phase])}
+
+    monkeypatch.setattr(ringchar, "free_frequencies", counting)
+    return ringchar.Counter(ENV, klu=True), simulated
+
+
+def test_around_stays_inside_the_range():
+    assert ringchar.around(14) == [13, 14, 15]
+    assert ringchar.around(0) == [0, 1]
+    assert ringchar.around(CODES - 1) == [CODES - 2, CODES - 1]
+    with pytest.raises(ValueError):
+        ringchar.around(CODES)
+
+
+def slower_ring(code):
+    return true_ring(code) * 0.9975
+
+
+@pytest.mark.parametrize("pulls, worst", [((0.0, 0.0008, -0.0005), 1), ((0.0, -0.0005, 0.0008), 2)])
+def test_phase_picks_take_the_worst_phase(monkeypatch, pulls, worst):
+    # codes 13 and 14 count 508.2 and 513.0 at phase 0
+    counter, simulated = phased_ring(monkeypatch, pulls, slower_ring)
+    code, _ = freqpick.pick(counter)
+    assert code == 14
+    picks, frequencies = ringchar.phase_picks(counter, counter, code)
+    assert [picked for picked, _ in picks] == [14] * 3
+    # only the picked code and its neighbours are counted at the later phases
+    assert sorted(other for phase, other in simulated if phase) == [13, 13, 14, 14, 15, 15]
+    expected = [abs(freqpick.residual_pct(freqpick.count_of(slower_ring(14) * (1 + pull)))) for pull in pulls]
+    for (_, count), residual in zip(picks, expected):
+        assert abs(freqpick.residual_pct(count)) == pytest.approx(residual)
+    value, phase = ringchar.worst_residual(picks)
+    assert phase == worst and value == pytest.approx(max(expected))
+    assert frequencies[worst][14] == pytest.approx(slower_ring(14) * (1 + pulls[worst]))
+
+
+def test_phase_picks_find_a_pick_that_differs(monkeypatch):
+    # codes 13 and 14 count 509.5 and 514.3 at phase 0, and 0.1 % faster at phase 2 takes 13
+    counter, _ = phased_ring(monkeypatch, (0.0, 0.0, 0.001))
+    code, _ = freqpick.pick(counter)
+    picks, _ = ringchar.phase_picks(counter, counter, code)
+    assert [picked for picked, _ in picks] == [14, 14, 13]
+    assert picks[2][1] == pytest.approx(freqpick.count_of(true_ring(13) * 1.001))
+
+
+def test_phase_picks_count_a_code_beside_the_counted_ones(monkeypatch):
+    # a ring 2.5 % slower at phase 1 picks two codes up, beyond the neighbours counted there
+    counter, simulated = phased_ring(monkeypatch, (0.0, -0.025, 0.0))
+    code, _ = freqpick.pick(counter)
+    picks, frequencies = ringchar.phase_picks(counter, counter, code)
+    truth, _ = freqpick.pick(lambda other: freqpick.count_of(true_ring(other) * 0.975))
+    assert truth >= code + 2
+    assert picks[1][0] == truth and truth in frequencies[1]
+    assert sorted(set(simulated)) == sorted(simulated)
+
+
+def test_phase_picks_refuse_garbled_counts(monkeypatch):
+    counter, _ = phased_ring(monkeypatch, (0.0, float("nan"), 0.0))
+    with pytest.raises(ValueError):
+        ringchar.phase_picks(counter, counter, 14)
+    counter, _ = phased_ring(monkeypatch, (0.0, 0.0, 0.0))
+    with pytest.raises(ValueError):
+        ringchar.phase_frequencies(counter, [14], shares=(1 / 3, 2 / 3))
+    with pytest.raises(ValueError):
+        ringchar.worst_residual([])

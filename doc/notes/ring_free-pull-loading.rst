@@ -12,3 +12,5 @@ Fix
 ---
 
 None in the circuit so far. The running case is the one that the pick counts, and the part that depends on the reference's phase is printed beside the row as pull_phase_pct.
+
+Three attempts on the injector tails at ff_1v26_m40c and 125 C are recorded in the design note "Pull row at ff and 125 C after three circuit attempts", and none was kept.

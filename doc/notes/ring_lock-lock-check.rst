@@ -12,3 +12,5 @@ Fix
 ---
 
 Lock is judged from the phase, which needs no count: the o0p phase at each of the last ``lockcycles`` reference edges must lie within 5 ps of the final one. The printed ring frequency counts only half as many of the ring's own cycles, which a ring down to half the reference's frequency still makes.
+
+The check by three readings and 5 ps was later replaced by a window of 20 reference cycles, because it passed a ring slipping by 1 ps a cycle (design note "Lock judged over a few nanoseconds").
