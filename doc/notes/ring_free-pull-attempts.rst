@@ -78,4 +78,6 @@ At -40 C, where the floating tails load the ring little (0.02 to 0.05 % before),
 Fix
 ---
 
-None in the circuit. ring_pull stays on the pending list. If the bleed's shift scales with its current, a bleed of about 0.4 of this one would leave about +0.07 % at ff and 125 C and -0.07 % at ff and -40 C, which was not run. The part that depends on the phase remains either way until the drawing couples every node alike.
+None in the circuit. ring_pull stays on the pending list. If the bleed's shift scales with its current, a bleed of about 0.4 of this one would leave about +0.07 % at ff and 125 C and -0.07 % at ff and -40 C, which was not run. The part that depends on the phase was left to the drawing.
+
+The drawing has since been balanced (design note "Ring nodes coupled to one injector line twice as much as to the other"). On it ring_free at ff_1v26_m40c run at 125 C reads pull_pct 0.139 % and pull_phase_pct 0.003 % (``signoff sim``, extracted ring core), so the whole remaining pull is the floating tails' and the row still fails.
