@@ -327,8 +327,8 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - serious
      - Each o_n node of the drawn ring couples 0.80 fF to injp and 0.39 fF to injn, a path from the reference with every injector off, so the pull and the pick depend on the reference's phase.
      - Every node couples to both injector lines alike, and the ring benches count at three reference phases.
-     - Extraction's coupling per node; ring_pick and ring_free at three phases.
-     - open; pending ``ring_balance``
+     - Bench ``ring_coupling`` on the extraction (row inj_imbalance, at most 0.05 fF): 0.0145 fF on the balanced drawing, 0.410 fF on the drawing before. ring_pick and ring_free count the picked code and its neighbours at three reference start phases and print the worst residual; at ff_1v26_m40c and 125 C pull_phase_pct reads 0.003 % on the balanced drawing against 0.087 % before (``signoff sim``, extracted ring core).
+     - covered
    * - DR31
      - serious
      - Both aggressors share the victim's bit times, so crosstalk is sampled at one phase.
@@ -369,8 +369,8 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - serious
      - The ring benches judged lock over a few nanoseconds, so a ring slipping 1 ps a cycle passed.
      - Lock is judged over about 20 reference cycles after settling.
-     - Rows ring_locked and ring_lock_spacing under the longer window.
-     - open; pending ``ring_lock_window``
+     - ``lock_check`` in ``surotor/ringchar.py`` judges the last 21 readings after 26 settling cycles, at most 1 ps of drift, for ring_lock, ring_char and the characterisation that the lane's pick takes; a ring slipping 1 ps or 0.06 ps a cycle fails its test. ring_lock at ss_1v14_125c read 0.69 and 0.70 ps of drift at codes 0 and 4 and stays locked (2.84 ps under the old check), rows ring_locked and ring_lock_spacing met at every corner (``signoff sim``).
+     - covered
    * - DR38
      - serious
      - The lock check (1024 +- 2) passed a free ring within 0.2 % of the reference, so injection stuck off went unseen.
