@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import shutil
@@ -35,6 +36,19 @@ STUCK_OFF_OFFSET = 0.001
 # the free ring at the picked code this fraction fast, outside the static window, for the ring deaf at code 4
 DEAF_OFFSET = 0.003
 DEAF_CODE = 4
+
+# tracker settings written before training: the limit at half the table's largest step in counts of a
+# window, rounded up, the least that cannot cycle, which leaves the estimate's own counting error room
+# under 0.75 of a step; and the rotator's move for one code up, from the shift per percent and the step
+# at the pick
+TRACK_WINDOW = 1024
+TRACK_FRACTION = 0.5
+LSB_PS = 31.25
+PHASE_FRACTION = 1024
+
+# the tracking ring this far fast of the main ring for the short tracking cases, so that the difference
+# kept at training is not zero
+TRACK_TEST_OFFSET_PCT = 2.0
 
 
 class BenchError(Exception):
@@ -79,6 +93,18 @@ def pick_of(frequencies):
 def pick_args(frequencies):
     code, windows = pick_of(frequencies)
     return [f"+pick_code={code}", f"+pick_windows={windows}"]
+
+
+def track_args(values):
+    frequencies = values["ring_free_mhz"]
+    steps = [higher / lower - 1 for lower, higher in zip(frequencies, frequencies[1:])]
+    if min(steps) <= 0:
+        raise BenchError("ring_free_mhz does not rise with the code")
+    code, _ = pick_of(frequencies)
+    step_pct = 100 * steps[min(code, len(steps) - 1)]
+    shift = -single(values, "ring_shift_ps_per_pct") * step_pct / LSB_PS * PHASE_FRACTION
+    limit = math.ceil(TRACK_FRACTION * max(steps) * TRACK_WINDOW)
+    return [f"+track_limit={limit}", f"+track_shift={round(shift)}"]
 
 
 def stuck_off_table(frequencies, offset=STUCK_OFF_OFFSET):
@@ -136,6 +162,11 @@ def cases(params_path, work):
     deaf_path = work / "four_fail.params"
     write_params(deaf_ring, deaf_path)
 
+    offset_ring = dict(values)
+    offset_ring["track_offset_pct"] = [TRACK_TEST_OFFSET_PCT]
+    offset_path = work / "track_offset.params"
+    write_params(offset_ring, offset_path)
+
     pick = pick_args(values["ring_free_mhz"])
     normal = ["+tx_ppm=200", "+prbs=7"] + pick
     return [
@@ -157,6 +188,9 @@ def cases(params_path, work):
         ("cal_timeout", params_path, normal),
         ("tx_slow", params_path, ["+tx_ppm=-200", "+prbs=7"] + pick),
         ("rx_words", params_path, ["+tx_ppm=200", "+prbs=31"] + pick),
+        ("track_ramp", params_path, normal + track_args(values)),
+        ("track_step", offset_path, normal + track_args(values)),
+        ("track_restart", offset_path, normal + track_args(values)),
     ]
 
 
@@ -313,6 +347,11 @@ def main(argv=None):
             fastest = figure(result.stdout, "clk125_max_mhz")
             if fastest is not None:
                 print(f"clk125_max_mhz = {fastest:.3f}")
+        if name == "track_ramp":
+            for key in ("track_steps", "track_estimate_max_pct", "track_residual_max_pct", "track_ramp_us"):
+                value = figure(result.stdout, key)
+                if value is not None:
+                    print(f"{key} = {value:g}")
 
     if selected:
         print(f"failures = {failures}")

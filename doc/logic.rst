@@ -16,6 +16,8 @@ Lane control logic
      - 8:16 for data and edges, clk250 to clk125
    * - freq_pick
      - clk125 counter and count window, binary search of the frequency code, lock-check counts
+   * - freq_track
+     - tracking ring counter and its window, the main ring's residual in traffic, frequency steps with their rotator correction, the rings' code register on clk125
    * - train_seq
      - training sequence, time-outs, injection enable, code override and the injection gates, registered status
    * - offset_cal
@@ -50,9 +52,12 @@ Ports
    * - ref125
      - in
      - reference divided by four
+   * - clktrack
+     - in
+     - tracking ring divided by four, about 125 MHz
    * - band[1:0], fine[3:0]
      - out
-     - frequency code, ``band`` the top two bits
+     - frequency code of both rings, ``band`` the top two bits
    * - inj[31:0]
      - out
      - injector bits, node m in ``inj[4m+3:4m]``
@@ -79,13 +84,16 @@ Clock domains
      - Logic
      - Reset released
    * - ref125
-     - train_seq, freq_pick's window and search, override decoder, status source
+     - train_seq, freq_pick's window and search, freq_track's windows and decisions, override decoder, status source
      - with ``rst_n``, through a synchroniser
    * - clk125
      - freq_pick's counter
      - with ``rst_n``
+   * - clktrack
+     - freq_track's counter
+     - with ``rst_n``
    * - clk125
-     - gearbox output, offset_cal, cdr_filter, prbs_gen, prbs_check, core outputs
+     - gearbox output, offset_cal, cdr_filter, freq_track's code register, prbs_gen, prbs_check, core outputs
      - once the lock check has passed (``data_run``)
    * - clk125
      - rotator_decode of the CDR path
@@ -97,7 +105,7 @@ Clock domains
      - apb_regs
      - with ``presetn``, through a synchroniser
 
-Every reset is asserted asynchronously and released through a two-flop synchroniser in its own domain. Only the clk125 counter runs while the ring is free, so it is the one path that must close at 5 ns, because a trial code can set the free-running ring up to 1.6 times fast. The rest of the clk125 logic is in reset until the ring has passed its lock check.
+Every reset is asserted asynchronously and released through a two-flop synchroniser in its own domain. Only the clk125 counter runs while the ring is free, so it is the one clk125 path that must close at 5 ns, because a trial code can set the free-running ring up to 1.6 times fast. The tracking ring runs on the same code, so its counter is timed at 5 ns as well. The rest of the clk125 logic is in reset until the ring has passed its lock check.
 
 Every single-bit level that enters logic of another domain passes two flops of the receiving clock, words cross by handshake, and every level that leaves a domain is a register output of that domain. The crossings are these.
 
@@ -120,6 +128,22 @@ Every single-bit level that enters logic of another domain passes two flops of t
      - ref125
      - clk125 counter
      - ``sync_bit`` in freq_pick
+   * - tracker's count window
+     - ref125
+     - clktrack counter
+     - ``sync_bit`` in freq_track
+   * - pick code
+     - ref125 (freq_pick)
+     - clk125 (freq_track's code register)
+     - ``sync_bundle``, reset with the data side
+   * - ``tracking``, step request
+     - ref125 (freq_track registers; the request is a toggle with its direction beside it)
+     - clk125 (freq_track)
+     - ``sync_bit``; the direction is read once the toggle has passed its two flops
+   * - step acknowledge
+     - clk125 (freq_track)
+     - ref125 (freq_track)
+     - ``sync_bit``
    * - ``offset_done``, ``cal_fail_any``, ``cdr_locked``, ``prbs_lock``
      - clk125 registers (``cal_fail_any`` is the OR of the eight ``cal_fail`` bits, registered)
      - ref125 (train_seq)
@@ -140,6 +164,14 @@ Every single-bit level that enters logic of another domain passes two flops of t
      - pclk
      - clk125
      - ``sync_bundle``
+   * - TRACK enable and limit
+     - pclk
+     - ref125
+     - ``sync_bundle``
+   * - TRACK shift
+     - pclk
+     - clk125
+     - ``sync_bundle``
    * - status words
      - ref125 and clk125
      - pclk
@@ -149,7 +181,7 @@ Every single-bit level that enters logic of another domain passes two flops of t
      - clk125 and clk250 resets
      - asserted asynchronously, released through ``reset_sync``
 
-``sync_bundle`` reloads its source register only after the destination has taken the last word. A state change of several bits can pass through other codes for a moment, so ``locked`` and ``failed`` are registered from the state one ref125 cycle after it before they leave train_seq, and ``cal_fail_any`` is registered on clk125 before its synchroniser. The clk125 counter is read by ref125 only before and after a count window, while it stands still. The gearbox's clk250 to clk125 transfer is not a crossing of this kind, because both clocks come from the ring, and it is described below.
+``sync_bundle`` reloads its source register only after the destination has taken the last word. A state change of several bits can pass through other codes for a moment, so ``locked`` and ``failed`` are registered from the state one ref125 cycle after it before they leave train_seq, and ``cal_fail_any`` is registered on clk125 before its synchroniser. The clk125 and clktrack counters are read by ref125 only before and after a count window, while they stand still. The gearbox's clk250 to clk125 transfer is not a crossing of this kind, because both clocks come from the ring, and it is described below.
 
 The gearbox loads a 16-bit pair on the clk250 edges that fall between clk125's rising edges. A toggle on clk125, sampled on clk250, tells it which edges those are, so the pair reaches the clk125 register with a whole clk250 cycle of setup. The CDR filter's phase detector and the PRBS checker's tap checks take the pair on the same path, ahead of the clk125 register.
 
@@ -213,13 +245,25 @@ Register map
      - TURN_COUNT
      - ro
      - [11:0] count of the lock check with the rotator code turning
+   * - 0x30
+     - TRACK
+     - rw
+     - [0] enable, [13:8] limit (counts of a 1024-cycle window), [29:16] shift (rotator move for one frequency code up, in 1/1024 LSB, two's complement). Written before training. The reset value is 0x600.
+   * - 0x34
+     - TRACK_STATUS
+     - ro
+     - [5:0] frequency code while tracking, [7] tracking, [17:8] steps taken (saturating at 1023), [31:20] last estimate (counts, two's complement)
+   * - 0x38
+     - TRACK_TRAIN
+     - ro
+     - [11:0] main ring's count and [27:16] tracking ring's count over the window of TRACK_COUNT
 
-The control fields reach their domains a few cycles after the write, and the three fields of CDR_GAIN reach the filter together. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped. A restart clears FREQ, LOCK_COUNT, TURN_COUNT, TRAIN_TIME and the cause at once and the data-side fields (CDR, TRIM_DATA, TRIM_EDGE, ERRORS, the status bits from clk125) with the data side's reset.
+The control fields reach their domains a few cycles after the write, and the three fields of CDR_GAIN reach the filter together. Status lags its source by a few pclk and source cycles, and a field from clk125 keeps its last value while clk125 is stopped. A restart clears FREQ, LOCK_COUNT, TURN_COUNT, TRAIN_TIME, TRACK_STATUS, TRACK_TRAIN and the cause at once and the data-side fields (CDR, TRIM_DATA, TRIM_EDGE, ERRORS, the status bits from clk125) with the data side's reset.
 
 Training sequence
 -----------------
 
-Training starts by itself when ``rst_n`` is released and again on a write of CTRL.restart. The sequencer runs on ref125 (8 ns). Each state has its own limit, counted from its entry, and the state's limit is either a fixed wait or a time-out that ends training in FAIL with the cause shown. CHECK_TURN was added after the first version and took code 13, so the codes of the other states read as before.
+Training starts by itself when ``rst_n`` is released and again on a write of CTRL.restart. The sequencer runs on ref125 (8 ns). Each state has its own limit, counted from its entry, and the state's limit is either a fixed wait or a time-out that ends training in FAIL with the cause shown. CHECK_TURN and TRACK_COUNT were added after the first version and took codes 13 and 14, so the codes of the other states read as before.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +285,12 @@ Training starts by itself when ``rst_n`` is released and again on a write of CTR
      - frequency pick with ``inj`` 0
      - pick done
      - 5000 cycles (40 us)
+     - band
+   * - TRACK_COUNT
+     - 14
+     - both rings counted on the picked code with ``inj`` 0
+     - count done
+     - 1500 cycles (12 us)
      - band
    * - INJECT
      - 2
@@ -317,9 +367,9 @@ Training starts by itself when ``rst_n`` is released and again on a write of CTR
 
 A static count passes when it lies within 1024 +- 2. The turning count passes when it exceeds the count at code 0 by 3 to 5. A count outside its window ends training with cause lock, which is how a ring that no code can bring near the reference, or one that does not follow the injection, is reported. The pick ends with cause band if clk125 made no edge at the chosen code. Cause offset follows a time-out of the calibration or any ``cal_fail`` bit.
 
-The cause field reads 0 (none), 1 (band), 2 (lock), 3 (offset), 4 (cdr) or 5 (prbs). With every state at its limit, training ends within 169 us, so a training that reaches LOCKED at all does so within the 200 us of the specification.
+The cause field reads 0 (none), 1 (band), 2 (lock), 3 (offset), 4 (cdr) or 5 (prbs). With every state at its limit, training ends within 181 us, so a training that reaches LOCKED at all does so within the 200 us of the specification.
 
-A restart, in any state, returns the sequencer to IDLE and clears the frequency pick (its window, search, code and counts), the lock counts, the cause and the training time on the same ref125 edge. The data side goes into reset with ``data_run``, which clears the trims, ``cal_fail``, the CDR, the PRBS checker and ERRORS. The next training therefore starts a new pick from its first count at code 32 with ``inj`` 0, and no count in flight can be taken for one of the new training. The clk125 counter is read as a difference and is not cleared, and the closed window stops it within three clk125 cycles, long before the first reading of the next count 16 cycles after it starts.
+A restart, in any state, returns the sequencer to IDLE and clears the frequency pick (its window, search, code and counts), the tracker (its window, code, steps, estimate and training counts, and the select that gives the rings its code), the lock counts, the cause and the training time on the same ref125 edge. The data side goes into reset with ``data_run``, which clears the trims, ``cal_fail``, the CDR, the PRBS checker and ERRORS. The next training therefore starts a new pick from its first count at code 32 with ``inj`` 0, and no count in flight can be taken for one of the new training. The clk125 counter is read as a difference and is not cleared, and the closed window stops it within three clk125 cycles, long before the first reading of the next count 16 cycles after it starts.
 
 Frequency pick and lock check
 -----------------------------
@@ -329,6 +379,41 @@ A count is the number of clk125 rising edges while the window, 512 ref125 cycles
 The search is the algorithm of ``surotor/freqpick.py``, which the transistor benches use. From code 0 each bit from the top is set while the count stays at or below 512. The code above is then taken if its count is strictly nearer 512. The code above is always the last trial that was rejected, so its count is kept from that trial, and the only extra count is of code 0 when no bit was accepted. Every code is counted once, and the pick takes six windows, or seven when no bit was accepted (27.1 or 31.5 us). Reset and restart put the code back to 0, the slowest ring.
 
 The lock check counts three times with injection on. The static counts at rotator codes 0 and 4 show that the ring runs at the reference, but a free-running ring that the pick left within 0.2 % of the reference passes them as well (a ring 0.1 % fast counts 1025). The third count tells the two apart. During CHECK_TURN the sequencer steps the override's code by +1 every ref125 cycle, from the state's entry, 18 cycles before the window opens, until the count is read. A higher code moves every phase earlier, so a ring that follows the injection gains 1024 LSB over the window, 16 ring periods and 4 clk125 periods, and counts exactly 4 more than at code 0. A free ring ignores the code and counts the same as at code 0 within one count. The ramp is 0.39 % of frequency, well inside the ring's 6 % lock range. Only the gain of 3 to 5 passes, so a ring that lost 4 counts, which would mean the code moves the phase the wrong way, fails as well.
+
+Frequency tracking
+------------------
+
+On a fixed code the free ring slows by about 0.08 % per degree (0.0813 % at tt, counted at code 40 at 27 and 125 C by ``surotor/ringdrift.py``), about 13 % over -40 to 125 C, which is more than the lock range. The tracking ring is a free-running copy of the ring on the same code, and ``clktrack`` is that ring divided by four. freq_track counts it while the lane carries data, estimates the main ring's residual from it, and steps the code of both rings by one when the estimate leaves the limit, moving the rotator in the same update.
+
+At training, TRACK_COUNT follows PICK with ``inj`` still 0. freq_pick counts clk125 over its 1024-cycle window, and freq_track counts clktrack over a window that opens and closes on the same ref125 edges. freq_track keeps the difference as its reference, the tracking ring's count less the main ring's residual (tracking count - main count + 1024). TRACK_TRAIN holds both counts.
+
+Once training reaches LOCKED with TRACK.enable set, freq_track counts clktrack in windows of 1024 ref125 cycles, each opened 16 cycles after the last one ended and read 32 cycles after it closes, as freq_pick times its own. The estimate is the count less the reference: the tracking ring's change since training plus the main ring's residual at training, in counts of the window (one count is 0.098 %). Both rings drift alike, so a constant offset between them cancels. A higher code runs the ring faster, so an estimate above the limit steps the code down and one below minus the limit steps it up, never past 0 or 63. One window gives at most one step, and the next window opens only once the step has landed. The enable is read as each window starts, and TRACK_STATUS gives the code, the steps taken and the last estimate.
+
+.. list-table:: Tracker settings
+   :header-rows: 1
+
+   * - Setting
+     - Value at tt
+     - Source
+   * - window
+     - 1024 ref125 cycles (8.2 us), 8.6 us with settling and reading
+     - fixed, the lock check's window, so that the training counts and the traffic counts are alike
+   * - limit
+     - 6 counts (0.59 %)
+     - TRACK.limit, half the largest step of the corner's table in counts, rounded up
+   * - shift
+     - -1197 (1.17 LSB down for a step up)
+     - TRACK.shift, ``ring_shift_ps_per_pct`` times the step at the picked code, over 31.25 ps
+
+The limit is a register and not the step measured at training, because a step's size depends on the code (0.67 to 1.07 % at tt, up to 1.25 % by the specification), and the step that a decision takes is known only once it has been taken. A limit of at least half the largest step never cycles, because the residual after a step then lies inside the limit on the other side. The estimate itself is off by up to three counts, one from each of the two training counts and one from the window's own, and lags the ring by up to a window (0.06 % at 165 C in 2 ms). The limit therefore sits at half the largest step, rounded up, the least that cannot cycle, so that the true residual stays within 0.75 of a step (0.94 % at 1.25 % steps, the architecture's bound). At 0.75 of the largest step (8 counts) the temperature ramp reached 1.033 %; the attempts are in ``doc/notes/freq_track-residual-limit.rst``.
+
+A step moves the lock phase of every node by ``ring_shift_ps_per_pct`` for each percent (39.8 ps at tt), earlier for a faster ring, and the CDR alone would take tens of nanoseconds to follow. TRACK.shift holds the rotator's move for one code up in 1/1024 LSB, and a step down moves it by the negative. The CDR's phase keeps ten fraction bits, so the fraction of every correction stays in the phase and rounding does not build up over many steps. What remains is the difference between the step taken and the step the register was written for (under 0.06 % over the codes of -40 to 125 C at tt, 2.3 ps).
+
+The frequency step and the rotator correction land on one clk125 edge. The decision, made on ref125, crosses to clk125 as one request toggle with its direction beside it. On the first clk125 edge that sees the toggle through its two flops, freq_track acknowledges it and cdr_filter takes the shift into the integral term that its next update adds to the phase. On the next edge the phase takes the shift and freq_track's code register takes the step, so ``inj`` (from the decoder's register) and ``band``/``fine`` change on that edge together. In a cycle without an update (``cdr_slow``), the phase takes the shift alone. A correction sent through a synchroniser of its own would land two or three cycles after the step and leave about 1.5 LSB of error for 16 to 24 ns (design review DR36).
+
+Until tracking starts, the rings take their code from freq_pick. From the release of ``data_run`` freq_track's clk125 register follows the pick's code through a ``sync_bundle``, and the select, a ref125 register, moves to it at LOCKED, when both hold the same code. ``locked`` falls one cycle after a restart, so tracking starts only on two cycles of it.
+
+In cdr_filter the shift enters beside the vote. The integral term that the phase adders take is now a register of its own, the integral plus the shift, and its three next values (integral up, down and held, each plus the shift) are added from registers ahead of the vote, which only selects. The phase adders keep their operands, so the update path gains no adder.
 
 Offset calibration
 ------------------
@@ -450,7 +535,7 @@ An RTL simulation cannot show metastability or a glitch. The crossing checks hol
    * - Case
      - What it holds
    * - prbs7
-     - LOCKED through every state in order within 200 us with cause none, TRAIN_TIME equal to the cycles on the state bus, the pick equal to ``surotor/freqpick.py`` (code and number of counts), ``inj`` 0 in every pick count and nonzero in all three lock-check counts, LOCK_COUNT and TURN_COUNT equal to the edges counted by the bench in windows of 1024 cycles, static counts within 1024 +- 2, the turning count 3 to 5 above the count at code 0, no ``cal_fail`` and no trim at the limit, CDR_GAIN at its reset value, no PRBS error for 20 us after lock, the rotator following the transmitter at 6.4 LSB/us within 10 % and the integral within 30 % of 52.4
+     - LOCKED through every state in order within 200 us with cause none, TRAIN_TIME equal to the cycles on the state bus, the pick equal to ``surotor/freqpick.py`` (code and number of counts), ``inj`` 0 in every pick count and nonzero in all three lock-check counts, LOCK_COUNT and TURN_COUNT equal to the edges counted by the bench in windows of 1024 cycles, TRACK_TRAIN equal to the clk125 and clktrack edges counted by the bench in the window of TRACK_COUNT, which opens and closes on the same ref125 edges for both rings, ``inj`` 0 during that count, static counts within 1024 +- 2, the turning count 3 to 5 above the count at code 0, no ``cal_fail`` and no trim at the limit, CDR_GAIN at its reset value, no PRBS error for 20 us after lock, the rotator following the transmitter at 6.4 LSB/us within 10 % and the integral within 30 % of 52.4
    * - prbs31
      - as prbs7 with PRBS31 sent and checked
    * - cal_fail
@@ -464,7 +549,7 @@ An RTL simulation cannot show metastability or a glitch. The crossing checks hol
    * - silent
      - the far end's transmitter at 0 from its first bit and both aggressors off, so every word after calibration is zero (checked) and only the checker's rule for silent words keeps it from locking: never LOCKED, PRBS never locked and ERRORS 0, FAIL from CDR with cause cdr after its 7500-cycle time-out
    * - restart
-     - one training to LOCKED, then a restart in LOCKED, in PICK one cycle after a count opened and in the middle of the last count, in INJECT, in the middle of the counts of CHECK_ZERO, CHECK_FOUR and CHECK_TURN, in SETTLE_FOUR, CAL_SETTLE, CAL, CAL_RESULT, CDR and PRBS (one cycle long), and in FAIL after a training with ``+injection_stuck_off`` set. Each restart must land on the planned ref125 edge in the planned state. 1.5 us after it every status read is cleared (STATUS in PICK with cause none, FREQ at code 32 with no pick count, LOCK_COUNT, TURN_COUNT, ERRORS and CDR 0, TRAIN_TIME under 2 us), the next pick counts the same codes as the first training from code 32 with ``inj`` 0 (all of them and the same answer when the pick ran to its end), and the last training reaches LOCKED
+     - one training to LOCKED, then a restart in LOCKED, in PICK one cycle after a count opened and in the middle of the last count, in the middle of the count of TRACK_COUNT, in INJECT, in the middle of the counts of CHECK_ZERO, CHECK_FOUR and CHECK_TURN, in SETTLE_FOUR, CAL_SETTLE, CAL, CAL_RESULT, CDR and PRBS (one cycle long), and in FAIL after a training with ``+injection_stuck_off`` set. Each restart must land on the planned ref125 edge in the planned state. 1.5 us after it every status read is cleared (STATUS in PICK with cause none, FREQ at code 32 with no pick count, LOCK_COUNT, TURN_COUNT, TRACK_TRAIN, ERRORS and CDR 0, TRAIN_TIME under 2 us), the next pick counts the same codes as the first training from code 32 with ``inj`` 0 (all of them and the same answer when the pick ran to its end), and the last training reaches LOCKED
    * - dead_input
      - the far end's transmitter stuck at 0 from 1 us after LOCKED: every data word zero, ERRORS up by at least half the bits received in 4 us, ``prbs_lock`` dropped
    * - stuck_off
@@ -481,6 +566,12 @@ An RTL simulation cannot show metastability or a glitch. The crossing checks hol
      - as prbs7 with the transmitter 200 ppm slow, the rotator turning down at 6.4 LSB/us and the integral near -52.4
    * - rx_words
      - PRBS31 sent and checked, and after LOCKED, 256 words of ``rx_data`` equal to the sent bits (``rx_data[0]`` the earliest), then CTRL.pattern set and CTRL.prbs31 cleared, so that the generator restarts from the PRBS7 seed, and 257 words equal to PRBS7 from that seed, and over both ``rx_edge`` equal to the sent bits wherever the two bits around it are equal and late at 25 to 75 % of the crossings, ``rx_valid`` held. The far end sends PRBS31 because the generator's PRBS7 matches a received PRBS7 stream at some alignment
+   * - track_ramp
+     - trained at -40 C with the tracker enabled, then -40 to 125 C in 2 ms and back in 2 ms, in steps of 1 us, and 20 us held: no PRBS error, ``prbs_lock`` and ``rx_valid`` held, the model's ring and the sequencer locked at every clk125 edge, every step of one code with the rotator correction on the same clk125 edge (below), steps at least a window apart, every estimate equal to the bench's own (clktrack edges counted in the window less the bench's reference from its training counts) and every decision equal to the bench's rule, TRACK_STATUS equal to the ring's code and the steps seen, the code at the end within one of the code nearest the reference at -40 C, and the largest true residual, from the table, the drift and the code and temperature that the bench drove, within 0.94 %
+   * - track_step
+     - trained at the table's temperature, then 40 C up in 40 us and back in 40 us, which asks for a step in most windows: at least 4 steps, each of one code with the CDR's phase moved on that clk125 edge by exactly its own update plus TRACK.shift (negated for a step down) and on every other edge by its own update alone, the model's rotator code equal to the phase's code at every edge, steps at least a window (1072 ref125 cycles) apart, estimates and decisions as in track_ramp, TRACK_STATUS, no PRBS error
+   * - track_restart
+     - a ramp of 20 C in 20 us with the tracker enabled, then a restart: 1.5 us after it TRACK_STATUS and TRACK_TRAIN 0, the tracker not tracking and the rings on the pick's code 32, then LOCKED again with TRACK_TRAIN equal to the bench's counts and the tracker tracking the ring's code with at most one step 20 us after LOCKED
 
 Each check that compares a field with the bench's own record, and each check of the cases band_fail, cdr_fail, four_fail, cal_timeout, tx_slow and rx_words, was made to fail at least once on a deliberate test bug in ``tests/faults`` (``logic_*.patch``, each beginning with lines that say so), applied to a copy of the project and run by ``benches/logic.py`` with the cases named. Patches that fail different checks shared a copy: the zero rule, the pick wrap and the integral in one, TRAIN_TIME and the long window in one, and band_count_unchecked, count_four_unchecked and the two cause patches in one. The other patches ran on copies of their own. Each failed check below belongs to the patch of its row. The runs were made on the logic of 2898d95 with the bench of this section, at seed 1.
 
@@ -547,13 +638,43 @@ Each check that compares a field with the bench's own record, and each check of 
      - a CDR time-out gives cause prbs
      - cdr_fail, silent
      - cdr_fail: cause_cdr. silent: cause_cdr
+   * - logic_track_shift_late
+     - the rotator correction crosses on a synchroniser of its own and lands two clk125 cycles after the step (design review DR36)
+     - track_step
+     - step_and_shift_one_edge alone (12 phase updates wrong in 6 steps, the first moving 339 where 339 - 1197 was wanted)
+   * - logic_track_window_twice
+     - once a step has landed, the tracker decides again on the same window's count
+     - track_step
+     - one_step_a_window (steps 0.040 us apart), error_free, prbs_lock_held
+   * - logic_track_steps_uncounted
+     - TRACK_STATUS never counts a step
+     - track_step
+     - track_status alone (0 steps against 6 seen)
+   * - logic_track_train_window_early
+     - the tracking ring's training window opens a ref125 cycle before the main ring's
+     - prbs7
+     - track_train_counts alone (2 cycles misaligned, both counts 1027)
+   * - logic_track_restart_ignored
+     - a restart does not clear the tracker
+     - restart, track_restart
+     - restart: cleared_after for all 15 restarts (TRACK_TRAIN 0x04030403). track_restart: tracker_cleared (ring at code 0 under the pick), tracks_again, and the second training's locked, cause_none, within_limit, time_register, lock_counts and lock_turn (FAIL from CHECK_ZERO)
+   * - logic_track_count_injected
+     - injection turns on at rotator code 0 as TRACK_COUNT begins
+     - prbs7
+     - pick_inj_zero alone (1026 clk125 cycles injected during the training count)
+   * - logic_track_estimate_sign
+     - the estimate's sign swapped, so the code steps the wrong way
+     - track_step, track_ramp
+     - track_step: estimates_counted, error_free, prbs_lock_held. track_ramp: estimates_counted (465 of 467 apart), error_free (2800291 errors), never_unlocked (335099 edges), code_follows (code 0 at the end), residual_bound (34.8 %)
 
 The checks that passed on these patches where nothing was expected to fail (prbs7 on the integral patch, stuck_off on the long window, whose free ring counts 1026 in 1025 cycles) are listed to show what each patch leaves alone.
+
+The seven ``logic_track_*`` patches each ran on a copy of their own with the cases named, at seed 1, with the tracker's limit at 6 counts and the tracking ring 2 % fast in track_step and track_restart. Six ran on the logic with frequency tracking before cdr_filter's three integral sums were moved onto ``add_three`` for timing (note cdr_filter-shift-sums), which changes no cycle of the filter, and logic_track_count_injected ran after it. Every check that the tracker added fails on at least one of them.
 
 Results
 -------
 
-Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from a run of ``make logic`` on the logic of 2898d95 with the bench's sixteen cases, at seed 1, and ``signoff sim signoff/lane.toml logic --corner tt_1v20_27c`` on the same tree printed the same figures (failures 0, cases 16, ``train_us`` 58.942).
+Every figure below is from the model with the real logic, with ``tests/cases/model_tt.params`` (tt_1v20_27c) and the model's noise and jitter on. No transistor or gate-level run is involved. The logic bench's figures come from a run of ``python3 benches/logic.py`` on the logic with frequency tracking with the bench's nineteen cases, at seed 1 (failures 0, cases 19, ``train_us`` 67.558). It was not run through ``signoff sim``.
 
 .. list-table:: Logic bench
    :header-rows: 1
@@ -563,19 +684,19 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
      - Failed
      - Ends in
    * - prbs7
-     - 18
+     - 19
      - 0
-     - LOCKED at 58.9 us (7366 cycles from PICK), turning count 4 above the count at code 0, rotator at 6.40 LSB/us, integral 53
+     - LOCKED at 67.6 us (8443 cycles from PICK), turning count 4 above the count at code 0, rotator at 6.45 LSB/us, integral 50, TRACK_TRAIN 1027 and 1027
    * - prbs31
-     - 18
+     - 19
      - 0
-     - LOCKED at 58.9 us, integral 52
+     - LOCKED at 67.6 us, integral 52
    * - cal_fail
      - 11
      - 0
-     - FAIL from CAL_RESULT, cause offset, ``cal_fail`` 0x40, at 56.9 us
+     - FAIL from CAL_RESULT, cause offset, ``cal_fail`` 0x40, at 65.5 us
    * - cal_sending
-     - 20
+     - 21
      - 0
      - LOCKED, every trim within 0.7 steps of its target
    * - ring_out
@@ -585,15 +706,15 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
    * - override_sweep
      - 17
      - 0
-     - override from CDR code 19 to 37 and back with no other value of ``inj``, 65 codes each way as mapped, restart in LOCKED and LOCKED again 58.9 us after it
+     - override from CDR code 19 to 37 and back with no other value of ``inj``, 65 codes each way as mapped, restart in LOCKED and LOCKED again 67.5 us after it
    * - silent
      - 13
      - 0
-     - FAIL from CDR, cause cdr, 7501 cycles after CDR began, at 116.9 us, no PRBS lock
+     - FAIL from CDR, cause cdr, 7501 cycles after CDR began, at 125.5 us, no PRBS lock
    * - restart
-     - 58
+     - 61
      - 0
-     - 14 restarts, each on its planned edge, every status cleared after each, every next pick counting codes 32, 48, 40, 44, 46 and 45 and settling on 45 as from reset, LOCKED 58.9 us after the last
+     - 15 restarts, each on its planned edge, every status cleared after each, every next pick counting codes 32, 48, 40, 44, 46 and 45 and settling on 45 as from reset, LOCKED 67.5 us after the last
    * - dead_input
      - 13
      - 0
@@ -601,7 +722,7 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
    * - stuck_off
      - 11
      - 0
-     - FAIL from CHECK_TURN, cause lock, at 55.5 us, static counts 1025 and 1025, turning count 1025
+     - FAIL from CHECK_TURN, cause lock, at 64.1 us, static counts 1025 and 1025, turning count 1025
    * - band_fail
      - 10
      - 0
@@ -613,21 +734,33 @@ Every figure below is from the model with the real logic, with ``tests/cases/mod
    * - four_fail
      - 10
      - 0
-     - counts 1024 at code 0 and 1027 at code 4, FAIL from CHECK_FOUR, cause lock, at 46.8 us
+     - counts 1024 at code 0 and 1027 at code 4, FAIL from CHECK_FOUR, cause lock, at 55.5 us
    * - cal_timeout
      - 11
      - 0
-     - FAIL from CAL, cause offset, 1251 cycles after CAL began, at 66.0 us
+     - FAIL from CAL, cause offset, 1251 cycles after CAL began, at 74.6 us
    * - tx_slow
-     - 18
+     - 19
      - 0
-     - LOCKED at 58.9 us, rotator at -6.35 LSB/us, integral -52
+     - LOCKED at 67.6 us, rotator at -6.40 LSB/us, integral -51
    * - rx_words
      - 14
      - 0
      - 256 words as sent, 78 bits behind the transmitter, 257 words of the generator's PRBS7, 4344 edges between equal bits as sent, 2111 of 4232 at crossings late
+   * - track_ramp
+     - 19
+     - 0
+     - trained at -40 C (LOCKED at 67.6 us), 28 steps over -40 to 125 C and back in 4 ms, steps at least 120.4 us apart, 467 windows, largest estimate 8 counts (0.781 %), largest true residual 0.861 %, no PRBS error, code 39 at the end
+   * - track_step
+     - 18
+     - 0
+     - tracking ring 2 % fast (TRACK_TRAIN 1027 and 1047), 6 steps in 80 us, the closest 8.638 us apart, each with the rotator's correction on its own clk125 edge, 11 windows
+   * - track_restart
+     - 20
+     - 0
+     - one step before the restart, TRACK_STATUS and TRACK_TRAIN 0 and the rings on code 32 after it, LOCKED again at 47 C on code 46
 
-The reset test reads ``unknown_outputs = 0``. ``make logic``, with the lint, synthesis and reset test, the Verilator build and the sixteen cases, took 112 CPU seconds with every process pinned to one core. Verilator's own figures give 42.8 CPU seconds for the sixteen cases (the restart case 15.3 s, 674 us of model time), against 31.7 s for the ten cases of 2898d95 run on the same machine before the change, and the compiler most of the rest.
+The reset test reads ``unknown_outputs = 0``. The bench with the tracking cases and that of ed750fd ran side by side on one machine, each pinned to a core of its own. The new bench took 244.2 CPU seconds (Verilator's own figures: 172.6 s for the nineteen cases, of which track_ramp 113.9 s for 4.1 ms of model time, and 49.1 s for the sixteen cases of before, whose training is 8.6 us longer), against 108.4 CPU seconds for the bench of ed750fd (41.8 s for its sixteen cases), a ratio of 2.25, and the compiler most of the rest.
 
 The steps below are the times between the entries of the states on the state bus in the prbs7 case of the same run.
 
@@ -638,6 +771,8 @@ The steps below are the times between the entries of the states on the state bus
      - Model time (us)
    * - frequency pick, six counts
      - 27.1
+   * - both rings counted for the tracker
+     - 8.6
    * - injection on, settle
      - 2.0
    * - lock check, static at codes 0 and 4
@@ -651,7 +786,7 @@ The steps below are the times between the entries of the states on the state bus
    * - PRBS lock
      - 0.01
    * - total, reset released to LOCKED
-     - 58.9
+     - 67.6
 
 The PRBS checker runs from the end of the lock check, so it is locked by the time the CDR is. The shortest clk125 period seen in the prbs7 case was 7.75 ns (129.0 MHz), with the turning count's 0.39 % in it.
 
@@ -838,7 +973,12 @@ The constraints are in ``flow/constraint.sdc``. clk125 rises after every second 
      - ref125
      - 6.4
      - 0
-     - sequencer, frequency pick, override decoder
+     - sequencer, frequency pick, tracker, override decoder
+   * - clktrack
+     - clktrack
+     - 5.0
+     - 0
+     - tracking ring counter, which runs on every trial code of the pick as the clk125 counter does
    * - pclk
      - pclk
      - 10.0
@@ -873,7 +1013,7 @@ The registers that run while the ring is free are those that no sequencer-gated 
    * - band, fine, inj, trim, cal
      - clk125 and ref125
      - 0 to 1.0 out
-     - static controls of the ring, the injectors and the slicers, wired to the analog blocks
+     - static controls of the rings, the injectors and the slicers, wired to the analog blocks
    * - rst_n, presetn
      - none
      -
@@ -887,7 +1027,7 @@ Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The inpu
    * - Paths
      - Exception
      - Reason
-   * - between the groups {ref125}, {pclk} and {clk125, clk125_free, clk250}
+   * - between the groups {ref125}, {pclk}, {clktrack} and {clk125, clk125_free, clk250}
      - ``set_max_delay -ignore_clock_latency`` of the capturing clock's period, ``set_false_path -hold``
      - asynchronous groups that keep a bound; ``set_clock_groups`` would drop every bound between them (note flow-clock-groups)
    * - into a ``sync_bundle``'s registers from another group
@@ -911,21 +1051,21 @@ Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The inpu
 
 ``flow/timing.tcl`` times the routed design one Liberty corner a session, so that no clock latency mixes two corners. It loads ``6_final.odb``, reads the constraints and the flow's extracted parasitics (``6_final.spef``, OpenRCX with the platform's rules), propagates the clocks and reports the worst setup and hold slack over every check, recovery and removal included. ``setup_slack`` and ``hold_slack`` are the worse of the two corners. ``period_ns`` is clk125's period plus the magnitude of clk125's worst negative setup slack at the worse corner, the period at which the word clock's worst path would just meet, and it equals 6.4 ns when that path meets. ``violations`` is the detailed router's count after its last iteration in its last run (the flow routes again after repairing antennas). The script's parsing is tested in ``tests/test_flow_bench.py`` on the excerpts in ``tests/cases/flow``.
 
-.. list-table:: Routed logic, from ``python3 benches/flow.py`` with ``SIGNOFF_DIR`` set to a folder of its own (gate level, routed, extracted parasitics, the RTL restructured for timing on top of a01f1af)
+.. list-table:: Routed logic, from ``python3 benches/flow.py`` with ``SIGNOFF_DIR`` set to a folder of its own (gate level, routed, extracted parasitics, the RTL with frequency tracking)
    :header-rows: 1
 
    * - Quantity
      - Value
    * - standard cells, fillers left out
-     - 7564, of which 1255 registers
+     - 10155 (7564 before the tracker)
    * - cell area
-     - 135111 um2
+     - 181707 um2 (135111 um2 before the tracker)
    * - utilisation of the core
      - 50 %
    * - detailed-route violations
      - 0
    * - CPU time of the bench
-     - 14.5 minutes
+     - 17.0 minutes (14.5 minutes before the tracker, in a run that was not side by side)
 
 .. list-table:: Slack of the routed logic (ns), 5 % derate
    :header-rows: 1
@@ -934,25 +1074,28 @@ Every input is driven by ``sg13g2_buf_4`` and every output loads 10 fF. The inpu
      - Slow corner (1.08 V, 125 C)
      - Fast corner (1.32 V, -40 C)
    * - worst setup, every clock
-     - 0.676
-     - 2.136
+     - 0.586
+     - 2.100
    * - worst setup, clk125 at 6.4 ns
-     - 0.676
-     - 2.807
-   * - worst setup, clk125_free at 5 ns (155 registers)
-     - 1.857
-     - 3.668
+     - 0.684
+     - 2.911
+   * - worst setup, clk125_free at 5 ns (172 registers)
+     - 1.864
+     - 3.659
    * - worst setup, clk250 at 3.2 ns
-     - 1.38
-     - 2.14
+     - 1.31
+     - 2.10
    * - worst setup, ref125 at 6.4 ns
-     - 1.66
-     - 4.23
+     - 1.43
+     - 4.25
+   * - worst setup, clktrack at 5 ns
+     - 2.26
+     - 3.84
    * - worst setup, pclk at 10 ns
-     - 0.99
-     - 2.76
+     - 0.59
+     - 2.60
    * - worst hold, every clock
-     - 0.065
-     - 0.063
+     - 0.064
+     - 0.054
 
-The bench prints ``period_ns = 6.4000``, ``setup_slack_ns = 0.6764``, ``hold_slack_ns = 0.0626`` and ``violations = 0``, so the rows logic_period, setup_slack, hold_slack and route_violations are met in this run. The worst clk125 path runs from the integral register through an outcome's adder and decode to ``decoder.inj``. The logic of eed7a3b, in the run ``signoff sim signoff/lane.toml flow --corner tt_1v20_27c``, missed clk125 by 3.749 ns at the slow corner on its CDR stage of about 55 cells (9.8 ns), which the flow's repairs moved by under 1 ns (note flow-clk125-period). The stage was restructured without a further register (note cdr_filter-timing). The eed7a3b run cost 25.2 CPU minutes, more than a run in every sign-off should (note flow-cpu-time).
+The bench prints ``period_ns = 6.4000``, ``setup_slack_ns = 0.5857``, ``hold_slack_ns = 0.0535`` and ``violations = 0``, so the rows logic_period, setup_slack, hold_slack and route_violations are met in this run. The worst path of all is on pclk, from ``paddr`` through the read multiplexer, which now selects among three more registers, to ``prdata[23]``, and the worst ref125 path ends at the tracker's step count. The worst clk125 path runs through an outcome's adder to ``loop_filter.phase`` and, 0.01 ns behind it, through its decode to ``decoder.inj``. The tracker's direction, read by clk125 once its request has passed two flops, reaches ``loop_filter.integral_term`` with 1.22 ns to spare at the slow corner under the bound of one period between groups. The per-clock slacks come from the two corners' reports in the bench's folder. The run was made with TRACK's reset limit at 8 counts, since changed to 6, which changes the reset values of three registers and no path. The logic of eed7a3b, in the run ``signoff sim signoff/lane.toml flow --corner tt_1v20_27c``, missed clk125 by 3.749 ns at the slow corner on its CDR stage of about 55 cells (9.8 ns), which the flow's repairs moved by under 1 ns (note flow-clk125-period). The stage was restructured without a further register (note cdr_filter-timing). The eed7a3b run cost 25.2 CPU minutes, more than a run in every sign-off should (note flow-cpu-time).

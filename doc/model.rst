@@ -49,12 +49,18 @@ Ports
    * - cal
      - in
      - data removed from the slicer inputs as calsteer does
+   * - temperature_c
+     - in (real)
+     - die temperature in degrees C, which moves both rings' free-running frequencies
    * - data_word[7:0], edge_word[7:0]
      - out
      - words on clk250, data_word[0] the earliest bit, edge_word[i] between data bits i and i + 1
    * - clk250, clk125, ref125
      - out
      - ck5 divided by two, clk250 divided by two, the reference divided by four
+   * - clktrack
+     - out
+     - the tracking ring divided by four
 
 Blocks
 ------
@@ -131,6 +137,19 @@ where T_m(c) is the measured phase table, f_T the frequency code at which it was
    e(t) = e_0\, e^{-t / \tau}
 
 with tau = ``ring_settle_ps``. The spacing between clocks settles with the same tau. Injection outside the lock range leaves the ring free. The edges of a whole cycle are placed at each ck0 edge and solved against the reference grid, and each edge then gets its own gaussian jitter of ``ring_jitter_ps_rms``.
+
+Temperature and the tracking ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both rings' free-running frequencies follow the temperature input as
+
+.. math::
+
+   f_{free}(f, T) = f_{table}(f)\,\bigl(1 + D\,(T - T_0)\bigr)
+
+with f_table from ``ring_free_mhz``, D = ``ring_drift_pct_per_c`` and T_0 = ``ring_table_c``, the temperature at which the table was made. The ring uses f_free(f, T) wherever it used the table, in the free-running period, in the lock range and in the lock phase above, so a locked ring's phase moves with its residual by ``ring_shift_ps_per_pct`` and the ring falls free once the residual leaves the lock range. Each change of the input is taken like a change of the code. The benches start the input at T_0 and a case may ramp it.
+
+``track_ring`` is the tracking ring, a free-running copy on the same code at ``track_offset_pct`` from the main ring, ``clktrack`` being its frequency divided by four. It has no jitter and no injection, and a new code or temperature takes effect at its next edge.
 
 Demultiplexer and dividers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,6 +259,18 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
      - 1
      - random jitter of every clock edge
      - stated, 1.5 ps
+   * - ring_table_c
+     - 1
+     - temperature of the runs that made the ring's tables
+     - the corner's temperature in the simulation header
+   * - ring_drift_pct_per_c
+     - 1
+     - change of every free-running frequency per degree, percent
+     - ``surotor/ringdrift.py``: code 40 counted free, with the reference held still, at the corner's temperature and at the far end of -40 to 125 C, the two runs side by side
+   * - track_offset_pct
+     - 1
+     - tracking ring's free-running frequency above the main ring's on the same code, percent
+     - stated, 0, until the tracking ring has a transistor level to count
    * - ring_spacing_mismatch_ps
      - 1
      - static phase error of each data clock from mismatch, of either sign, used by the horizontal eye only

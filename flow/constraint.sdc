@@ -10,6 +10,8 @@ create_clock -name clk125 -period 6.4 -waveform {0.325 3.525} [get_ports clk125]
 create_clock -name clk250 -period 3.2 [get_ports clk250]
 create_clock -name ref125 -period 6.4 [get_ports ref125]
 create_clock -name pclk -period 10.0 [get_ports pclk]
+# the tracking ring divided by four, on the ring's code, so a trial code may set it 1.6 times fast too
+create_clock -name clktrack -period 5.0 [get_ports clktrack]
 
 # the tree builder stops on a second clock at one port (CTS-0114), so clk125_free comes once the tree is built
 set free_running [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
@@ -18,15 +20,15 @@ if {$free_running} {
     create_clock -name clk125_free -period 5.0 -waveform {0.325 2.825} -add [get_ports clk125]
     lappend ring_clocks clk125_free
 }
-set clock_groups [list {ref125} {pclk} $ring_clocks]
+set clock_groups [list {ref125} {pclk} {clktrack} $ring_clocks]
 
 set divider_spread 0.125
 
 # a rotator step shortens one ring cycle by up to 31 ps
 set_clock_uncertainty -setup 0.05 [get_clocks $ring_clocks]
 set_clock_uncertainty -hold 0.02 [get_clocks $ring_clocks]
-set_clock_uncertainty -setup 0.03 [get_clocks {ref125 pclk}]
-set_clock_uncertainty -hold 0.02 [get_clocks {ref125 pclk}]
+set_clock_uncertainty -setup 0.03 [get_clocks {ref125 pclk clktrack}]
+set_clock_uncertainty -hold 0.02 [get_clocks {ref125 pclk clktrack}]
 foreach {launch capture} {clk250 clk125 clk125 clk250} {
     set_clock_uncertainty -setup [expr {0.05 + $divider_spread}] -from [get_clocks $launch] -to [get_clocks $capture]
     set_clock_uncertainty -hold [expr {0.02 + $divider_spread}] -from [get_clocks $launch] -to [get_clocks $capture]

@@ -29,6 +29,8 @@ module lane_closed;
     logic        clk250;
     logic        clk125;
     logic        ref125;
+    logic        clktrack;
+    real         temperature_c;
 
     logic        rst_n;
     logic        pclk;
@@ -46,6 +48,9 @@ module lane_closed;
     logic        rx_valid;
 
     lane_model lane (.*);
+
+    // the ring's own table temperature unless a case moves it
+    initial temperature_c = number_of("ring_table_c");
 
     lane_ctrl control (.*);
 

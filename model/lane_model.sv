@@ -8,11 +8,13 @@ module lane_model
     input  logic [31:0] inj,
     input  logic [47:0] trim,
     input  logic        cal,
+    input  real         temperature_c,
     output logic [7:0]  data_word,
     output logic [7:0]  edge_word,
     output logic        clk250,
     output logic        clk125,
-    output logic        ref125
+    output logic        ref125,
+    output logic        clktrack
 );
 
     logic [7:0] ck;
@@ -59,7 +61,9 @@ module lane_model
         end
     end
 
-    ring clocks (.band(band), .fine(fine), .inj(inj), .ck(ck), .ideal_ps(ideal_ps));
+    ring clocks (.band(band), .fine(fine), .inj(inj), .temperature_c(temperature_c), .ck(ck), .ideal_ps(ideal_ps));
+
+    track_ring tracking (.band(band), .fine(fine), .temperature_c(temperature_c), .clktrack(clktrack));
 
     channel line (.ck(ck), .ideal_ps(ideal_ps), .line_mv(line_mv), .line_strobe(line_strobe));
 

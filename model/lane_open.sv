@@ -13,8 +13,13 @@ module lane_open;
     logic        clk250;
     logic        clk125;
     logic        ref125;
+    logic        clktrack;
+    real         temperature_c;
 
     lane_model lane (.*);
+
+    // the ring's own table temperature unless a case moves it
+    initial temperature_c = number_of("ring_table_c");
 
     function automatic logic [31:0] injection(int code);
         logic [31:0] bits = '0;

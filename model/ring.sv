@@ -6,6 +6,7 @@ module ring
     input  logic [1:0]  band,
     input  logic [3:0]  fine,
     input  logic [31:0] inj,
+    input  real         temperature_c,
     output logic [7:0]  ck,
     output real         ideal_ps [CLOCKS]
 );
@@ -16,6 +17,8 @@ module ring
     real settle_ps;
     real shift_ps_per_pct;
     real table_free_mhz;
+    real drift;
+    real table_c;
     real jitter_ps;
 
     // state of the common phase (ck0 against the reference grid) and of each clock's spacing from ck0
@@ -43,8 +46,13 @@ module ring
         return folded;
     endfunction
 
+    // the table's frequency moved by the temperature's drift from the table's own temperature
+    function automatic real free_at(int code);
+        return free_mhz[code] * (1.0 + drift * (temperature_c - table_c));
+    endfunction
+
     function automatic real free_period(int code);
-        return 1.0e6 / free_mhz[code];
+        return 1.0e6 / free_at(code);
     endfunction
 
     // node counts to a rotator code; -1 for no injection
@@ -78,7 +86,7 @@ module ring
         real elapsed = t - state_time;
         real decay;
         if (!(injecting && in_range)) begin
-            phase = phase_ps + (1.0 - free_mhz[frequency_code] / 500.0) * elapsed;
+            phase = phase_ps + (1.0 - free_at(frequency_code) / 500.0) * elapsed;
             spacing = spacing_ps;
             return;
         end
@@ -109,7 +117,7 @@ module ring
     endfunction
 
     function automatic void set_targets(int code);
-        real shift = shift_ps_per_pct * 100.0 * (free_mhz[frequency_code] - table_free_mhz) / 500.0;
+        real shift = shift_ps_per_pct * 100.0 * (free_at(frequency_code) - table_free_mhz) / 500.0;
         target_phase = phase_table[code][0] - shift;
         target_spacing[0] = 0.0;
         for (int m = 1; m < CLOCKS; m++)
@@ -177,6 +185,10 @@ module ring
         settle_ps = number_of("ring_settle_ps");
         shift_ps_per_pct = number_of("ring_shift_ps_per_pct");
         table_free_mhz = free_mhz[int'(number_of("ring_phase_code"))];
+        drift = number_of("ring_drift_pct_per_c") / 100.0;
+        table_c = number_of("ring_table_c");
+        assert (drift > -0.01 && drift < 0.01)
+        else $fatal(1, "ring: a drift of %f %% per degree is no ring's", 100.0 * drift);
         jitter_ps = real_plusarg("jitter", 1.0) != 0.0 ? number_of("ring_jitter_ps_rms") : 0.0;
         if (int_plusarg("injection_stuck_off", 0) != 0) injection_stuck_off = 1'b1;
         injection_deaf_code = int'(int_plusarg("injection_deaf_code", injection_deaf_code));
@@ -243,8 +255,8 @@ module ring
         // so a code set together with the injection cannot leave a spacing of the old, slower ring
         for (int m = 0; m < CLOCKS; m++)
             spacing_ps[m] *= free_period(frequency_code) / free_period(previous);
-        in_range = free_mhz[frequency_code] >= 500.0 * (1.0 - lock_range)
-                   && free_mhz[frequency_code] <= 500.0 * (1.0 + lock_range);
+        in_range = free_at(frequency_code) >= 500.0 * (1.0 - lock_range)
+                   && free_at(frequency_code) <= 500.0 * (1.0 + lock_range);
         injecting = code >= 0;
         if (injecting) set_targets(code);
         if (!(injecting && in_range))
@@ -261,7 +273,7 @@ module ring
         #1;
         forever begin
             control(band, fine, inj);
-            @(band or fine or inj);
+            @(band or fine or inj or temperature_c);
         end
     endtask
 

@@ -8,6 +8,7 @@ module cdr_filter (
     input  logic [3:0]        slew_run,
     input  logic [15:0]       next_data,
     input  logic [15:0]       next_edges,
+    input  logic [15:0]       shift,
     output logic [5:0]        code_hold,
     output logic [5:0]        code_up,
     output logic [5:0]        code_down,
@@ -60,6 +61,12 @@ module cdr_filter (
     logic signed [9:0] integral_up;
     logic signed [9:0] integral_down;
     logic signed [9:0] integral_next;
+    logic [15:0]       integral_term;
+    logic [15:0]       term_up;
+    logic [15:0]       term_down;
+    logic [15:0]       term_hold;
+    logic [15:0]       term_next;
+    logic [15:0]       shift_term;
     logic [7:0]        window;
     logic [8:0]        ups;
     logic [8:0]        downs;
@@ -124,13 +131,13 @@ module cdr_filter (
         // both step sizes are added, and the streak picks one after the adders
         proportional_step = 16'(proportional) << STEP_SHIFT;
         slew = 16'(slew_step) << STEP_SHIFT;
-        proportional_up = add_three(phase, 16'(integral), proportional_step, 1'b0);
-        proportional_down = add_three(phase, 16'(integral), ~proportional_step, 1'b1);
-        slew_up = add_three(phase, 16'(integral), slew, 1'b0);
-        slew_down = add_three(phase, 16'(integral), ~slew, 1'b1);
+        proportional_up = add_three(phase, integral_term, proportional_step, 1'b0);
+        proportional_down = add_three(phase, integral_term, ~proportional_step, 1'b1);
+        slew_up = add_three(phase, integral_term, slew, 1'b0);
+        slew_down = add_three(phase, integral_term, ~slew, 1'b1);
         phase_up = slewing_up ? slew_up : proportional_up;
         phase_down = slewing_down ? slew_down : proportional_down;
-        phase_hold = update ? phase + 16'(integral) : phase;
+        phase_hold = phase + (update ? integral_term : shift_term);
 
         code_hold = phase_hold[FRACTION+5:FRACTION];
         code_up = phase_up[FRACTION+5:FRACTION];
@@ -138,6 +145,12 @@ module cdr_filter (
 
         integral_up = integral == INTEGRAL_LIMIT ? integral : integral + 10'sd1;
         integral_down = integral == -INTEGRAL_LIMIT ? integral : integral - 10'sd1;
+
+        // the next update's integral with a frequency step's shift added once, each sum ahead of the vote and
+        // from registers alone, the step of the integral as a third operand
+        term_up = add_three(16'(integral), shift, integral == INTEGRAL_LIMIT ? 16'd0 : 16'd1, 1'b0);
+        term_down = add_three(16'(integral), shift, integral == -INTEGRAL_LIMIT ? 16'd0 : 16'hFFFF, 1'b0);
+        term_hold = add_three(16'(integral), shift, 16'd0, 1'b0);
     end
 
     always_comb begin
@@ -145,14 +158,17 @@ module cdr_filter (
             streak_next = streak_up;
             phase_next = phase_up;
             integral_next = integral_up;
+            term_next = term_up;
         end else if (vote_down) begin
             streak_next = streak_down;
             phase_next = phase_down;
             integral_next = integral_down;
+            term_next = term_down;
         end else begin
             streak_next = '0;
             phase_next = phase_hold;
             integral_next = integral;
+            term_next = term_hold;
         end
     end
 
@@ -169,6 +185,8 @@ module cdr_filter (
             streak <= '0;
             phase <= '0;
             integral <= '0;
+            integral_term <= '0;
+            shift_term <= '0;
         end else begin
             data_last <= next_data[15];
             edge_last <= next_edges[15];
@@ -183,6 +201,8 @@ module cdr_filter (
             end
             phase <= phase_next;
             integral <= integral_next;
+            integral_term <= term_next;
+            shift_term <= shift;
         end
     end
 

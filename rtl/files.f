@@ -6,6 +6,7 @@ gearbox.sv
 prbs_gen.sv
 prbs_check.sv
 freq_pick.sv
+freq_track.sv
 offset_cal.sv
 cdr_filter.sv
 rotator_decode.sv

@@ -3,6 +3,7 @@ module lane_ctrl (
     input  logic        clk250,
     input  logic        clk125,
     input  logic        ref125,
+    input  logic        clktrack,
     input  logic [7:0]  data_word,
     input  logic [7:0]  edge_word,
 
@@ -33,6 +34,7 @@ module lane_ctrl (
     logic              clk125_rst_n;
     logic              data_rst_n;
     logic              gear_rst_n;
+    logic              track_rst_n;
     logic              decode_rst_n;
 
     logic              restart;
@@ -51,6 +53,20 @@ module lane_ctrl (
     logic [5:0]        freq_code;
     logic [11:0]       count;
     logic [11:0]       pick_count;
+
+    logic              track_start;
+    logic              track_done;
+    logic              track_enable;
+    logic [5:0]        track_limit;
+    logic              tracking;
+    logic [5:0]        track_code;
+    logic [9:0]        track_steps;
+    logic [11:0]       track_estimate;
+    logic [11:0]       train_main;
+    logic [11:0]       train_track;
+    logic [13:0]       shift_step;
+    logic [15:0]       shift;
+    logic [5:0]        ring_code;
 
     logic              offset_start;
     logic              offset_start_seen;
@@ -94,6 +110,7 @@ module lane_ctrl (
     reset_sync ref_reset (.clk(ref125), .arst_n(rst_n), .rst_n(ref_rst_n));
     reset_sync pclk_reset (.clk(pclk), .arst_n(presetn), .rst_n(pclk_rst_n));
     reset_sync clk125_reset (.clk(clk125), .arst_n(rst_n), .rst_n(clk125_rst_n));
+    reset_sync track_reset (.clk(clktrack), .arst_n(rst_n), .rst_n(track_rst_n));
     reset_sync data_reset (.clk(clk125), .arst_n(rst_n && data_run), .rst_n(data_rst_n));
     reset_sync gear_reset (.clk(clk250), .arst_n(rst_n && data_run), .rst_n(gear_rst_n));
     reset_sync decode_reset (.clk(clk125), .arst_n(rst_n && inj_enable), .rst_n(decode_rst_n));
@@ -104,16 +121,20 @@ module lane_ctrl (
         .ref125(ref125), .ref_rst_n(ref_rst_n), .restart(restart),
         .override_enable(override_enable), .override_code(override_code),
         .ref_status({count_turn, train_time, count_four, count_zero, pick_count, freq_code, failed, locked, cause, state}),
+        .track_enable(track_enable), .track_limit(track_limit),
+        .track_status({train_track, train_main, track_estimate, track_steps, tracking, track_code}),
         .clk125(clk125), .clk125_rst_n(clk125_rst_n),
         .prbs31(prbs31), .cdr_slow(cdr_slow), .pattern(pattern),
         .cdr_proportional(cdr_proportional), .cdr_slew_step(cdr_slew_step), .cdr_slew_run(cdr_slew_run),
+        .shift_step(shift_step),
         .data_status({errors, trim, integral, rotator_code, cal_fail, cdr_locked, prbs_lock})
     );
 
     // ref125 side
     train_seq sequencer (
         .clk(ref125), .rst_n(ref_rst_n), .restart(restart),
-        .pick_start(pick_start), .check_start(check_start), .pick_done(pick_done),
+        .pick_start(pick_start), .check_start(check_start), .track_start(track_start), .track_done(track_done),
+        .pick_done(pick_done),
         .count(count), .pick_count(pick_count),
         .apb_override(override_enable), .apb_code(override_code),
         .offset_done(offset_done), .cal_fail_any(cal_fail_any), .cdr_locked(cdr_locked), .prbs_lock(prbs_lock),
@@ -129,8 +150,18 @@ module lane_ctrl (
         .code(freq_code), .count(count), .pick_count(pick_count)
     );
 
-    assign band = freq_code[5:4];
-    assign fine = freq_code[3:0];
+    // the rings take the pick's code until the tracker starts, then the tracker's clk125 register, which
+    // holds the same code by then
+    freq_track tracker (
+        .ref125(ref125), .ref_rst_n(ref_rst_n), .clear(restart), .enable(track_enable), .locked(locked),
+        .limit(track_limit), .pick_code(freq_code), .train_start(track_start), .train_done(track_done),
+        .main_count(count), .tracking(tracking), .code(track_code), .steps(track_steps), .estimate(track_estimate),
+        .train_main(train_main), .train_track(train_track),
+        .clktrack(clktrack), .track_rst_n(track_rst_n),
+        .clk125(clk125), .data_rst_n(data_rst_n), .shift_step(shift_step), .shift(shift), .ring_code(ring_code)
+    );
+
+    assign {band, fine} = tracking ? ring_code : freq_code;
 
     // data side, with the sequencer's levels taken through two clk125 flops
     sync_bit offset_start_sync (.clk(clk125), .rst_n(data_rst_n), .d(offset_start), .q(offset_start_seen));
@@ -149,7 +180,7 @@ module lane_ctrl (
     cdr_filter loop_filter (
         .clk(clk125), .rst_n(data_rst_n), .run(cdr_run_seen), .slow(cdr_slow),
         .proportional(cdr_proportional), .slew_step(cdr_slew_step), .slew_run(cdr_slew_run),
-        .next_data(data_pair), .next_edges(edge_pair),
+        .next_data(data_pair), .next_edges(edge_pair), .shift(shift),
         .code_hold(code_hold), .code_up(code_up), .code_down(code_down), .vote_up(vote_up), .vote_down(vote_down),
         .code(rotator_code), .integral(integral), .locked(cdr_locked)
     );

@@ -5,6 +5,8 @@ module train_seq (
 
     output logic        pick_start,
     output logic        check_start,
+    output logic        track_start,
+    output logic        track_done,
     input  logic        pick_done,
     input  logic [11:0] count,
     input  logic [11:0] pick_count,
@@ -50,6 +52,7 @@ module train_seq (
     localparam logic [3:0] FAIL = 4'd12;
     // added after the first version, so the codes that software reads before it keep their meaning
     localparam logic [3:0] CHECK_TURN = 4'd13;
+    localparam logic [3:0] TRACK_COUNT = 4'd14;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0;
     localparam logic [2:0] CAUSE_BAND = 3'd1;
@@ -60,6 +63,7 @@ module train_seq (
 
     // time-outs and waits in ref125 cycles (8 ns)
     localparam logic [12:0] PICK_TIMEOUT = 13'd5000;
+    localparam logic [12:0] TRACK_TIMEOUT = 13'd1500;
     localparam logic [12:0] INJECT_WAIT = 13'd250;
     localparam logic [12:0] CHECK_TIMEOUT = 13'd1500;
     localparam logic [12:0] CODE_WAIT = 13'd64;
@@ -108,6 +112,8 @@ module train_seq (
             timer <= '0;
             pick_start <= 1'b0;
             check_start <= 1'b0;
+            track_start <= 1'b0;
+            track_done <= 1'b0;
             cal <= 1'b0;
             offset_start <= 1'b0;
             cdr_run <= 1'b0;
@@ -125,6 +131,8 @@ module train_seq (
             timer <= '0;
             pick_start <= 1'b0;
             check_start <= 1'b0;
+            track_start <= 1'b0;
+            track_done <= 1'b0;
             cal <= 1'b0;
             offset_start <= 1'b0;
             cdr_run <= 1'b0;
@@ -140,6 +148,8 @@ module train_seq (
             timer <= timer + 13'd1;
             pick_start <= 1'b0;
             check_start <= 1'b0;
+            track_start <= 1'b0;
+            track_done <= 1'b0;
             if (state != LOCKED && state != FAIL && train_time != 16'hFFFF)
                 train_time <= train_time + 16'd1;
 
@@ -158,12 +168,26 @@ module train_seq (
                             state <= FAIL;
                             cause <= CAUSE_BAND;
                         end else begin
-                            state <= INJECT;
-                            seq_inj_enable <= 1'b1;
-                            seq_override <= 1'b1;
-                            seq_code <= 6'd0;
+                            state <= TRACK_COUNT;
+                            check_start <= 1'b1;
+                            track_start <= 1'b1;
                         end
                     end else if (timer == PICK_TIMEOUT) begin
+                        state <= FAIL;
+                        cause <= CAUSE_BAND;
+                    end
+                end
+
+                // both rings on the picked code, counted free over one window for the tracker
+                TRACK_COUNT: begin
+                    if (pick_done) begin
+                        timer <= '0;
+                        track_done <= 1'b1;
+                        state <= INJECT;
+                        seq_inj_enable <= 1'b1;
+                        seq_override <= 1'b1;
+                        seq_code <= 6'd0;
+                    end else if (timer == TRACK_TIMEOUT) begin
                         state <= FAIL;
                         cause <= CAUSE_BAND;
                     end

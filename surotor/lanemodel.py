@@ -15,8 +15,8 @@ if str(ROOT) not in sys.path:
 
 from surotor import bench, measure  # noqa: E402
 
-MODEL_FILES = ["lane_model_pkg.sv", "ring.sv", "channel.sv", "ctle.sv", "slicer.sv", "demux.sv", "dividers.sv",
-               "lane_model.sv"]
+MODEL_FILES = ["lane_model_pkg.sv", "ring.sv", "track_ring.sv", "channel.sv", "ctle.sv", "slicer.sv", "demux.sv",
+               "dividers.sv", "lane_model.sv"]
 OPEN_TOP = "lane_open"
 CLOSED_TOP = "lane_closed"
 RUNTIME = ROOT / "build" / "verilator_runtime"
@@ -50,6 +50,9 @@ KEYS = {
     "ring_shift_ps_per_pct": 1,
     "ring_jitter_ps_rms": 1,
     "ring_spacing_mismatch_ps": 1,
+    "ring_table_c": 1,
+    "ring_drift_pct_per_c": 1,
+    "track_offset_pct": 1,
     "clk250_delay_ps": 1,
     "clk125_delay_ps": 1,
     "ref125_delay_ps": 1,

@@ -31,6 +31,7 @@ def characterised():
         "slicer": {"offset_mv": 0.03, "trim_step_mv": 2.45},
         "dividers": {"clk250_delay_ps": 380.0, "clk250_after_ck0_ps": 1633.0, "clk125_delay_ps": 291.0,
                      "ref125_delay_ps": 766.0},
+        "drift": {"base_c": 27.0, "drift_pct_per_c": -0.08},
     }
 
 
@@ -43,11 +44,18 @@ def test_parameters_fill_every_key_from_the_runs():
     assert checked["ring_phase_code"][0] == 44
     assert checked["slicer_trim_step_mv"][0] == pytest.approx(2.45)
     assert checked["frontend_limit_mv"][0] == pytest.approx(300.0)
+    assert checked["ring_table_c"][0] == 27.0
+    assert checked["ring_drift_pct_per_c"][0] == pytest.approx(-0.08)
+    assert checked["track_offset_pct"][0] == laneparams.TRACK_OFFSET_PCT
 
 
 def test_parameters_need_every_run():
     found = characterised()
     del found["dividers"]
+    with pytest.raises(KeyError):
+        laneparams.parameters(found)
+    found = characterised()
+    del found["drift"]
     with pytest.raises(KeyError):
         laneparams.parameters(found)
 

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -50,7 +51,7 @@ def test_figure_takes_the_last_value():
 def params_text(step=2.5, frontend=-3.0, top=620.0):
     frequencies = " ".join(f"{380 + (top - 380) * code / 63:.3f}" for code in range(64))
     return (f"# test parameters\nslicer_trim_step_mv = {step}\nfrontend_offset_mv = {frontend}  # at the slicers\n"
-            f"ring_free_mhz = {frequencies}\nring_lock_range_pct = 3\n")
+            f"ring_free_mhz = {frequencies}\nring_lock_range_pct = 3\nring_shift_ps_per_pct = 40\n")
 
 
 def test_cases_derive_offsets_and_a_slow_ring(tmp_path):
@@ -172,3 +173,39 @@ def test_stopped_ring_picks_the_top_code_with_no_edges():
     # a ring fast at every code picks 0, which stops it from the start
     assert logic.stopped_pick_args([600.0 + code for code in range(64)]) == [
         "+pick_code=63", "+pick_windows=6", "+ring_stop_code=0"]
+
+
+def test_tracker_arguments_from_the_table_and_shift():
+    # steps of 1 % below code 25 and 2 % from it: the limit follows the largest step, the shift the step at the pick
+    table = [400.0 * 1.01 ** code if code <= 25 else 400.0 * 1.01 ** 25 * 1.02 ** (code - 25) for code in range(64)]
+    values = {"ring_free_mhz": table, "ring_shift_ps_per_pct": [31.25]}
+    code, _ = logic.pick_of(table)
+    step_pct = 100 * (table[code + 1] / table[code] - 1)
+    assert logic.track_args(values) == [f"+track_limit={math.ceil(0.5 * 0.02 * 1024)}",
+                                        f"+track_shift={round(-step_pct * 1024)}"]
+    # a code up is a faster ring whose phase comes earlier, so the rotator moves down
+    assert int(logic.track_args(values)[1].split("=")[1]) < 0
+
+
+@pytest.mark.parametrize("values", [
+    {"ring_free_mhz": [500.0 - code for code in range(64)], "ring_shift_ps_per_pct": [40.0]},
+    {"ring_free_mhz": [400.0 + 4.0 * code for code in range(64)]},
+    {"ring_free_mhz": [400.0 + 4.0 * code for code in range(64)], "ring_shift_ps_per_pct": [40.0, 41.0]},
+])
+def test_tracker_arguments_need_a_rising_table_and_one_shift(values):
+    with pytest.raises(logic.BenchError):
+        logic.track_args(values)
+
+
+def test_cases_include_the_tracking_cases(tmp_path):
+    params = tmp_path / "lane.params"
+    params.write_text(params_text())
+    table = {name: (path, plusargs) for name, path, plusargs in logic.cases(params, tmp_path)}
+    assert {"track_ramp", "track_step", "track_restart"} <= set(table)
+    for name in ("track_ramp", "track_step", "track_restart"):
+        assert any(arg.startswith("+track_limit=") for arg in table[name][1])
+        assert any(arg.startswith("+track_shift=-") for arg in table[name][1])
+    assert table["track_ramp"][0] == params
+    offset = logic.read_params(table["track_step"][0])
+    assert offset["track_offset_pct"] == [logic.TRACK_TEST_OFFSET_PCT]
+    assert offset["ring_free_mhz"] == logic.read_params(params)["ring_free_mhz"]

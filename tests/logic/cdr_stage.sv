@@ -24,7 +24,7 @@ module cdr_stage (
     cdr_filter filter (
         .clk(clk), .rst_n(rst_n), .run(run), .slow(slow),
         .proportional(proportional), .slew_step(slew_step), .slew_run(slew_run),
-        .next_data(next_data), .next_edges(next_edges),
+        .next_data(next_data), .next_edges(next_edges), .shift(16'd0),
         .code_hold(code_hold), .code_up(code_up), .code_down(code_down), .vote_up(vote_up), .vote_down(vote_down),
         .code(code), .integral(integral), .locked(locked)
     );

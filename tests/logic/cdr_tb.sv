@@ -46,7 +46,7 @@ module cdr_tb;
     cdr_filter dut (
         .clk(clk), .rst_n(rst_n), .run(run_seen), .slow(slow_seen),
         .proportional(proportional_seen), .slew_step(slew_step_seen), .slew_run(slew_run_seen),
-        .next_data(data), .next_edges(edges),
+        .next_data(data), .next_edges(edges), .shift(16'd0),
         .code_hold(code_hold), .code_up(code_up), .code_down(code_down), .vote_up(vote_up), .vote_down(vote_down),
         .code(code_register), .integral(integral_register), .locked(locked_register)
     );

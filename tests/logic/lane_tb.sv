@@ -32,6 +32,7 @@ module lane_tb;
     localparam logic [3:0] LOCKED = 4'd11;
     localparam logic [3:0] FAIL = 4'd12;
     localparam logic [3:0] CHECK_TURN = 4'd13;
+    localparam logic [3:0] TRACK_COUNT = 4'd14;
 
     localparam logic [2:0] CAUSE_NONE = 3'd0;
     localparam logic [2:0] CAUSE_BAND = 3'd1;
@@ -50,7 +51,7 @@ module lane_tb;
     localparam real DEAD_US = 4.0;
 
     // training states in order, IDLE left out, and limits in ref125 cycles
-    localparam string TRAINING_ORDER = " 1 2 3 4 5 13 6 7 8 9 10 11";
+    localparam string TRAINING_ORDER = " 1 14 2 3 4 5 13 6 7 8 9 10 11";
     localparam int CHECK_TIMEOUT = 1500;
     localparam int CAL_TIMEOUT = 1250;
     localparam int CDR_TIMEOUT = 7500;
@@ -83,14 +84,20 @@ module lane_tb;
     logic        clk250;
     logic        clk125;
     logic        ref125;
+    logic        clktrack;
+    real         temperature_c;
     logic [15:0] rx_data;
     logic [15:0] rx_edge;
     logic        rx_valid;
 
     lane_model lane (
         .band(band), .fine(fine), .inj(inj), .trim(trim), .cal(cal),
-        .data_word(data_word), .edge_word(edge_word), .clk250(clk250), .clk125(clk125), .ref125(ref125)
+        .temperature_c(temperature_c), .data_word(data_word), .edge_word(edge_word), .clk250(clk250),
+        .clk125(clk125), .ref125(ref125), .clktrack(clktrack)
     );
+
+    // the ring's own table temperature unless a case moves it
+    initial temperature_c = number_of("ring_table_c");
 
     lane_ctrl dut (.*);
 
@@ -221,6 +228,173 @@ module lane_tb;
         end
     end
 
+    // tracker: the tracking ring's edges as two clktrack flops behind the tracker's window give them
+    localparam int TRACK_WINDOW = 1024;
+    // a window, its settling and flush, in ref125 cycles
+    localparam int TRACK_SPAN = 16 + TRACK_WINDOW + 32;
+    localparam logic [7:0] TRACK = 8'h30;
+    localparam logic [7:0] TRACK_STATUS = 8'h34;
+    localparam logic [7:0] TRACK_TRAIN = 8'h38;
+    // freq_track's window states
+    localparam int TRACK_READ = 4;
+    localparam int TRACK_DECIDE = 5;
+    // the architecture's bound on the residual, 0.75 of a 1.25 % step
+    localparam real RESIDUAL_BOUND_PCT = 0.94;
+
+    bit    track_first = 1'b0;
+    bit    track_second = 1'b0;
+    int    track_counted = 0;
+    int    track_base = 0;
+    bit    track_window_last = 1'b0;
+    int    track_train_counted [64];
+    int    track_windows_misaligned = 0;
+
+    // windows in traffic: the bench's own estimate of each, and what the tracker made of it
+    int    track_limit = 8;
+    int    track_shift = 0;
+    bit    track_due = 1'b0;
+    int    track_expected = 0;
+    int    track_decided = 0;
+    int    estimates_wrong = 0;
+    string estimate_first_wrong = "";
+    int    decisions_wrong = 0;
+    string decision_first_wrong = "";
+    int    estimate_largest = 0;
+    int    step_wanted = 0;
+    logic [5:0] code_at_decision;
+
+    always @(posedge clktrack) begin
+        if (track_second) track_counted++;
+        track_second = track_first;
+        track_first = dut.tracker.window;
+    end
+
+    function automatic int track_reference();
+        return track_train_counted[training] - counted[training][TRACK_COUNT] + TRACK_WINDOW;
+    endfunction
+
+    // values read at the edge are those before it
+    always @(posedge ref125) begin
+        if (dut.sequencer.state == TRACK_COUNT && dut.tracker.window != dut.pick.window)
+            track_windows_misaligned++;
+        if (dut.tracker.window && !track_window_last) track_base = track_counted;
+        track_window_last = dut.tracker.window;
+        if (track_due) begin
+            track_due = 1'b0;
+            track_decided++;
+            if (int'(dut.tracker.estimate) != track_expected) begin
+                if (estimates_wrong == 0)
+                    estimate_first_wrong = $sformatf("%0d against %0d at %.3f us", dut.tracker.estimate,
+                                                     track_expected, now_us());
+                estimates_wrong++;
+            end
+            if (magnitude(track_expected) > magnitude(estimate_largest)) estimate_largest = track_expected;
+            if (int'(dut.tracker.code) - int'(code_at_decision) != step_wanted) begin
+                if (decisions_wrong == 0)
+                    decision_first_wrong = $sformatf("code %0d to %0d with %0d counts at %.3f us", code_at_decision,
+                                                     dut.tracker.code, track_expected, now_us());
+                decisions_wrong++;
+            end
+        end
+        if (int'(dut.tracker.state) == TRACK_READ && dut.tracker.training)
+            track_train_counted[training] = track_counted - track_base;
+        if (int'(dut.tracker.state) == TRACK_READ && !dut.tracker.training)
+            track_expected = track_counted - track_base - track_reference();
+        if (int'(dut.tracker.state) == TRACK_DECIDE) begin
+            track_due = 1'b1;
+            code_at_decision = dut.tracker.code;
+            step_wanted = track_expected > track_limit && dut.tracker.code != 6'd0 ? -1
+                        : track_expected < -track_limit && dut.tracker.code != 6'd63 ? 1 : 0;
+        end
+    end
+
+    // every clk125 edge in tracking: the ring's code and the rotator, as the model takes them, against the
+    // cdr's phase update that the bench works out from the filter's registers before the edge
+    bit    track_watch = 1'b0;
+    int    watched_edges = 0;
+    int    frequency_steps = 0;
+    int    steps_wrong = 0;
+    int    phase_wrong = 0;
+    string phase_first_wrong = "";
+    int    rotator_wrong = 0;
+    int    unlocked_edges = 0;
+    real   step_last_ps = -1.0;
+    real   step_spacing_ps = 1.0e12;
+    real   residual_largest_pct = 0.0;
+    logic [5:0]  code_last;
+    logic [15:0] phase_last;
+    logic [15:0] normal_next;
+    bit          update_last;
+
+    real table_mhz [64];
+    real drift_per_c;
+    real table_c;
+
+    initial begin
+        real_list list;
+        list = list_of("ring_free_mhz", 64);
+        for (int code = 0; code < 64; code++) table_mhz[code] = list[code];
+        drift_per_c = number_of("ring_drift_pct_per_c") / 100.0;
+        table_c = number_of("ring_table_c");
+    end
+
+    function automatic real residual_pct(int code, real celsius);
+        return 100.0 * (table_mhz[code] * (1.0 + drift_per_c * (celsius - table_c)) / 500.0 - 1.0);
+    endfunction
+
+    // the code whose ring runs nearest the reference at a temperature
+    function automatic int nearest_code(real celsius);
+        int best = 0;
+        for (int code = 1; code < 64; code++)
+            if (magnitude(residual_pct(code, celsius)) < magnitude(residual_pct(best, celsius))) best = code;
+        return best;
+    endfunction
+
+    function automatic logic [15:0] update_of(bit update, bit up, bit down, logic signed [9:0] integral,
+                                              logic [5:0] proportional);
+        logic [15:0] step = 16'(proportional) << 5;
+        if (!update) return '0;
+        return 16'(integral) + (up ? step : down ? -step : 16'd0);
+    endfunction
+
+    always @(posedge clk125) begin
+        #1;
+        if (track_watch) begin
+            logic [5:0] code_now;
+            logic [15:0] phase_now;
+            logic [15:0] wanted;
+            int moved;
+            code_now = {band, fine};
+            phase_now = dut.loop_filter.phase;
+            wanted = normal_next;
+            moved = int'(code_now) - int'(code_last);
+            watched_edges++;
+            if (code_now != code_last) begin
+                frequency_steps++;
+                if (moved != 1 && moved != -1) steps_wrong++;
+                wanted = wanted + (moved > 0 ? 16'(track_shift) : -16'(track_shift));
+                if (step_last_ps >= 0.0 && $realtime - step_last_ps < step_spacing_ps)
+                    step_spacing_ps = $realtime - step_last_ps;
+                step_last_ps = $realtime;
+            end
+            if (phase_now - phase_last != wanted) begin
+                if (phase_wrong == 0)
+                    phase_first_wrong = $sformatf("phase moved %0d, %0d wanted, at %.3f us%s",
+                                                  $signed(phase_now - phase_last), $signed(wanted), now_us(),
+                                                  code_now != code_last ? " on a step" : "");
+                phase_wrong++;
+            end
+            if (lane.clocks.rotator_code != int'(phase_now[15:10])) rotator_wrong++;
+            if (!lane.clocks.locked || !dut.locked) unlocked_edges++;
+            if (magnitude(residual_pct(int'(code_now), temperature_c)) > residual_largest_pct)
+                residual_largest_pct = magnitude(residual_pct(int'(code_now), temperature_c));
+        end
+        code_last = {band, fine};
+        phase_last = dut.loop_filter.phase;
+        normal_next = update_of(dut.loop_filter.update, dut.loop_filter.vote_up, dut.loop_filter.vote_down,
+                                dut.loop_filter.integral, dut.loop_filter.proportional);
+    end
+
     // data words that the data side took from the ninth word after cal fell, and those that were not zero
     int data_words_seen = 0;
     int data_words_live = 0;
@@ -237,7 +411,7 @@ module lane_tb;
     // the clk125 side of the count is the one that must see no injection
     always @(posedge clk125) begin
         if (dut.pick.window_seen || dut.pick.window) begin
-            if (dut.sequencer.state == PICK && inj != '0) pick_injected++;
+            if ((dut.sequencer.state == PICK || dut.sequencer.state == TRACK_COUNT) && inj != '0) pick_injected++;
             if ((dut.sequencer.state == CHECK_ZERO || dut.sequencer.state == CHECK_FOUR
                  || dut.sequencer.state == CHECK_TURN) && inj == '0)
                 check_quiet++;
@@ -397,9 +571,9 @@ module lane_tb;
     function automatic string trail_to(logic [3:0] last);
         string trail = "";
         int position = 0;
-        string states [12] = '{" 1", " 2", " 3", " 4", " 5", " 13", " 6", " 7", " 8", " 9", " 10", " 11"};
+        string states [13] = '{" 1", " 14", " 2", " 3", " 4", " 5", " 13", " 6", " 7", " 8", " 9", " 10", " 11"};
         string wanted = $sformatf(" %0d", last);
-        while (position < 12) begin
+        while (position < 13) begin
             trail = {trail, states[position]};
             if (states[position] == wanted) break;
             position++;
@@ -410,7 +584,7 @@ module lane_tb;
     // the cause that the state left for FAIL stands for
     function automatic logic [2:0] cause_after(logic [3:0] left);
         case (left)
-            PICK: return CAUSE_BAND;
+            PICK, TRACK_COUNT: return CAUSE_BAND;
             CHECK_ZERO, CHECK_FOUR, CHECK_TURN: return CAUSE_LOCK;
             CAL, CAL_RESULT: return CAUSE_OFFSET;
             CDR_RUN: return CAUSE_CDR;
@@ -614,6 +788,7 @@ module lane_tb;
         check("cdr_gain", gain == 32'(setting), $sformatf("%h", gain));
         expect_pick(0);
         expect_counts_clean(3);
+        expect_training_counts();
         expect_error_free(20.0, 1'b1);
     endtask
 
@@ -1096,7 +1271,7 @@ module lane_tb;
         bit in_time = 1'b0;
         int earlier = restarts_seen;
         int cut = training;
-        logic [31:0] status, frequency, counts, turn, time_register, errors, rotation;
+        logic [31:0] status, frequency, counts, turn, time_register, errors, rotation, track_train;
         real until_us;
 
         // the training about to be cut picked afresh, in full if it got past PICK
@@ -1125,11 +1300,12 @@ module lane_tb;
         apb_read(ERRORS, errors);
         apb_read(CDR, rotation);
         apb_read(TURN_COUNT, turn);
+        apb_read(TRACK_TRAIN, track_train);
         check($sformatf("cleared_after_%s", name), status[3:0] == PICK && status[6:4] == CAUSE_NONE && status[11:8] == '0
               && status[23:16] == '0 && frequency == 32'd32 && counts == '0 && turn == '0 && time_register < 32'd250
-              && errors == '0 && rotation == '0,
-              $sformatf("STATUS %h FREQ %h LOCK_COUNT %h TURN_COUNT %h TRAIN_TIME %0d ERRORS %0d CDR %h", status,
-                        frequency, counts, turn, time_register, errors, rotation));
+              && errors == '0 && rotation == '0 && track_train == '0,
+              $sformatf("STATUS %h FREQ %h LOCK_COUNT %h TURN_COUNT %h TRAIN_TIME %0d ERRORS %0d CDR %h TRACK_TRAIN %h",
+                        status, frequency, counts, turn, time_register, errors, rotation, track_train));
     endtask
 
     task automatic restart_case();
@@ -1148,6 +1324,9 @@ module lane_tb;
 
         wait_window(PICK, 6, edge_ps, found);
         restart_in("pick_mid_count", PICK, edge_ps + (16.0 + 256.0) * REF125_PS, found, 250, 260);
+
+        wait_window(TRACK_COUNT, 0, edge_ps, found);
+        restart_in("track_count_mid_window", TRACK_COUNT, edge_ps + (16.0 + 512.0) * REF125_PS, found, 500, 520);
 
         wait_entry(INJECT, edge_ps, found);
         restart_in("inject", INJECT, edge_ps + 125.0 * REF125_PS, found, -1, -1);
@@ -1194,6 +1373,174 @@ module lane_tb;
         $display("restarts = %0d", restarts_seen);
     endtask
 
+    // tracker cases: the tracker enabled before training with the bench's limit and shift per step
+    task automatic enable_tracker();
+        if (!$value$plusargs("track_limit=%d", track_limit)) $fatal(1, "no +track_limit");
+        if (!$value$plusargs("track_shift=%d", track_shift)) $fatal(1, "no +track_shift");
+        apb_write(TRACK, {2'd0, 14'(track_shift), 2'd0, 6'(track_limit), 7'd0, 1'b1});
+    endtask
+
+    task automatic train_tracking(real celsius);
+        temperature_c = celsius;
+        rst_n = 1'b0;
+        presetn = 1'b0;
+        training = -1;
+        new_training();
+        #100000;
+        presetn = 1'b1;
+        repeat (4) @(posedge pclk);
+        apb_write(CTRL, CTRL_RESET);
+        enable_tracker();
+        repeat (4) @(posedge pclk);
+        rst_n = 1'b1;
+        start_us = now_us();
+        wait_end(250.0);
+    endtask
+
+    // temperature from one value to another in steps of a microsecond
+    task automatic ramp(real from_c, real to_c, real span_us);
+        int steps = int'(span_us);
+        for (int k = 1; k <= steps; k++) begin
+            #1000000;
+            temperature_c = from_c + (to_c - from_c) * real'(k) / real'(steps);
+        end
+    endtask
+
+    task automatic expect_training_counts();
+        logic [31:0] counts;
+        apb_read(TRACK_TRAIN, counts);
+        check("track_train_counts", int'(counts[11:0]) == counted[training][TRACK_COUNT]
+              && int'(counts[27:16]) == track_train_counted[training]
+              && window_cycles[training][TRACK_COUNT] == CHECK_CYCLES && track_windows_misaligned == 0,
+              $sformatf("main %0d tracking %0d, edges counted %0d and %0d in %0d cycles, %0d cycles misaligned",
+                        counts[11:0], counts[27:16], counted[training][TRACK_COUNT], track_train_counted[training],
+                        window_cycles[training][TRACK_COUNT], track_windows_misaligned));
+    endtask
+
+    task automatic start_watch();
+        track_watch = 1'b1;
+        watched_edges = 0;
+        frequency_steps = 0;
+        phase_wrong = 0;
+        rotator_wrong = 0;
+        unlocked_edges = 0;
+        steps_wrong = 0;
+        estimates_wrong = 0;
+        decisions_wrong = 0;
+        track_decided = 0;
+        estimate_largest = 0;
+        residual_largest_pct = 0.0;
+        step_last_ps = -1.0;
+        step_spacing_ps = 1.0e12;
+    endtask
+
+    task automatic expect_steps_land_together(int least_steps);
+        check("step_and_shift_one_edge", frequency_steps >= least_steps && steps_wrong == 0 && phase_wrong == 0
+              && rotator_wrong == 0,
+              $sformatf("%0d steps over %0d clk125 edges, %0d not of one code, %0d phase updates wrong%s, %0d rotator codes apart",
+                        frequency_steps, watched_edges, steps_wrong, phase_wrong,
+                        phase_wrong == 0 ? "" : {" (the first ", phase_first_wrong, ")"}, rotator_wrong));
+        check("one_step_a_window", frequency_steps < 2 || step_spacing_ps >= TRACK_SPAN * REF125_PS,
+              $sformatf("steps %.3f us apart at the closest, a window %.3f us", step_spacing_ps / 1.0e6,
+                        TRACK_SPAN * REF125_PS / 1.0e6));
+        check("estimates_counted", track_decided > 0 && estimates_wrong == 0 && decisions_wrong == 0,
+              $sformatf("%0d windows, %0d estimates apart from the bench's%s, %0d decisions apart%s", track_decided,
+                        estimates_wrong, estimates_wrong == 0 ? "" : {" (the first ", estimate_first_wrong, ")"},
+                        decisions_wrong, decisions_wrong == 0 ? "" : {" (the first ", decision_first_wrong, ")"}));
+    endtask
+
+    task automatic expect_tracker_status();
+        logic [31:0] status;
+        apb_read(TRACK_STATUS, status);
+        check("track_status", status[5:0] == {band, fine} && status[7] && int'(status[17:8]) == frequency_steps
+              && signed'(status[31:20]) == 12'(dut.tracker.estimate),
+              $sformatf("code %0d (ring %0d), tracking %b, %0d steps (%0d seen), estimate %0d", status[5:0], {band, fine},
+                        status[7], status[17:8], frequency_steps, signed'(status[31:20])));
+    endtask
+
+    // the whole temperature range both ways while the checker counts
+    task automatic track_ramp_case();
+        real span_us = real_plusarg("ramp_us", 2000.0);
+        logic [31:0] errors;
+        logic [31:0] status;
+        int end_code;
+        train_tracking(-40.0);
+        expect_locked(TRAINING_LIMIT_US);
+        expect_training_counts();
+        start_watch();
+        ramp(-40.0, 125.0, span_us);
+        ramp(125.0, -40.0, span_us);
+        #20000000;
+        track_watch = 1'b0;
+        apb_read(ERRORS, errors);
+        apb_read(STATUS, status);
+        end_code = nearest_code(-40.0);
+        check("error_free", errors == 0 && status[11] && dut.prbs_lock && rx_valid,
+              $sformatf("%0d errors, prbs_lock %b, rx_valid %b", errors, status[11], rx_valid));
+        check("never_unlocked", unlocked_edges == 0 && status[3:0] == LOCKED,
+              $sformatf("%0d clk125 edges unlocked, state %0d", unlocked_edges, status[3:0]));
+        expect_steps_land_together(2);
+        expect_tracker_status();
+        check("code_follows", {band, fine} >= 6'(end_code - 1) && {band, fine} <= 6'(end_code + 1),
+              $sformatf("code %0d at the end, %0d nearest the reference at -40 C", {band, fine}, end_code));
+        check("residual_bound", residual_largest_pct <= RESIDUAL_BOUND_PCT,
+              $sformatf("%.3f %% at the largest", residual_largest_pct));
+        $display("track_steps = %0d", frequency_steps);
+        $display("track_estimate_max = %0d", magnitude(estimate_largest));
+        $display("track_estimate_max_pct = %.3f", 100.0 * magnitude(estimate_largest) / TRACK_WINDOW);
+        $display("track_residual_max_pct = %.3f", residual_largest_pct);
+        $display("track_ramp_us = %.1f", span_us);
+    endtask
+
+    // a fast swing of 40 C, which asks for a step in most windows
+    task automatic track_step_case();
+        train_tracking(table_c);
+        expect_locked(TRAINING_LIMIT_US);
+        expect_training_counts();
+        start_watch();
+        ramp(table_c, table_c + 40.0, 40.0);
+        ramp(table_c + 40.0, table_c, 40.0);
+        #20000000;
+        track_watch = 1'b0;
+        expect_steps_land_together(4);
+        expect_tracker_status();
+        expect_error_free(2.0, 1'b0);
+        $display("track_steps = %0d", frequency_steps);
+    endtask
+
+    // a restart while tracking, after a step, clears the tracker, and the next training tracks afresh
+    task automatic track_restart_case();
+        logic [31:0] status;
+        logic [31:0] counts;
+        logic [31:0] frequency;
+        int steps_before;
+        train_tracking(table_c);
+        expect_locked(TRAINING_LIMIT_US);
+        start_watch();
+        ramp(table_c, table_c + 20.0, 20.0);
+        #20000000;
+        track_watch = 1'b0;
+        steps_before = frequency_steps;
+        apb_write(CTRL, CTRL_RESET | 32'h1);
+        start_us = now_us();
+        #1500000;
+        apb_read(TRACK_STATUS, status);
+        apb_read(TRACK_TRAIN, counts);
+        apb_read(FREQ, frequency);
+        check("tracker_cleared", steps_before > 0 && status == '0 && counts == '0 && !dut.tracking
+              && {band, fine} == frequency[5:0] && frequency[5:0] == 6'd32,
+              $sformatf("%0d steps before; TRACK_STATUS %h TRACK_TRAIN %h, ring code %0d, pick at %0d", steps_before,
+                        status, counts, {band, fine}, frequency[5:0]));
+        wait_end(250.0);
+        expect_locked(TRAINING_LIMIT_US);
+        expect_training_counts();
+        #20000000;
+        apb_read(TRACK_STATUS, status);
+        check("tracks_again", status[7] && status[5:0] == {band, fine} && int'(status[17:8]) <= 1,
+              $sformatf("tracking %b, code %0d (ring %0d), %0d steps", status[7], status[5:0], {band, fine},
+                        status[17:8]));
+    endtask
+
     initial begin
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
         case (case_name)
@@ -1213,6 +1560,9 @@ module lane_tb;
             "cal_timeout": cal_timeout_case();
             "tx_slow": normal_case(CTRL_RESET);
             "rx_words": rx_words_case();
+            "track_ramp": track_ramp_case();
+            "track_step": track_step_case();
+            "track_restart": track_restart_case();
             default: $fatal(1, "no case %s", case_name);
         endcase
         expect_crossings();

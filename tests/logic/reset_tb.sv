@@ -6,6 +6,7 @@ module reset_tb;
     logic        clk250 = 1'b0;
     logic        clk125 = 1'b0;
     logic        ref125 = 1'b0;
+    logic        clktrack = 1'b0;
     logic        pclk = 1'b0;
     logic        presetn = 1'b0;
     logic [7:0]  data_word = 8'h00;
@@ -34,6 +35,7 @@ module reset_tb;
     always #2.0 clk250 = ~clk250;
     always #4.0 clk125 = ~clk125;
     always #4.1 ref125 = ~ref125;
+    always #3.9 clktrack = ~clktrack;
     always #5.3 pclk = ~pclk;
 
     function automatic int unknown_bits();
