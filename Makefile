@@ -50,10 +50,10 @@ flow:
 ring_sweep: deps
 	$(PYTHON) scripts/ring_sweep.py
 
-# 30 mismatch samples of the clock path at tt, about an hour of CPU, so not part of CI
+# 30 mismatch samples of the clock path at tt, about 130 CPU minutes, of which CI runs two; the result is committed
 ring_mismatch: deps extract
 	signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
-	$(PYTHON) scripts/ring_mismatch.py build/ring_mismatch/samples
+	$(PYTHON) scripts/ring_mismatch.py build/ring_mismatch/samples --write doc/ring_mismatch.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 Rotator lock-phase budget
 =========================
 
-The rotator sets the sampling phase by moving eight units of injection from ring node s to node (s + 1) mod 8, one unit a code, while every stage carries N1 + 30 units. The budget in ``model/budget.py`` predicts the phase of each of the 64 codes from the time-domain lock-phase model of B. Zhou and B. Nikolić, "Design Techniques for a Multi-Phase Injection-Based Eight-Phase 17-GHz Clock Generator for Multi-Phase Wireline Receivers", IEEE TCAS-I, 2025, Section II. It chooses N1, and so Kmax = 8 / (N1 + 30), against the INL that the model predicts and the lock range that the injection gives. Every figure on this page comes from the model, and no circuit was simulated for it, except in the section on phase spacing under mismatch, whose figures come from the schematic.
+The rotator sets the sampling phase by moving eight units of injection from ring node s to node (s + 1) mod 8, one unit a code, while every stage carries N1 + 30 units. The budget in ``model/budget.py`` predicts the phase of each of the 64 codes from the time-domain lock-phase model of B. Zhou and B. Nikolić, "Design Techniques for a Multi-Phase Injection-Based Eight-Phase 17-GHz Clock Generator for Multi-Phase Wireline Receivers", IEEE TCAS-I, 2025, Section II. It chooses N1, and so Kmax = 8 / (N1 + 30), against the INL that the model predicts and the lock range that the injection gives. Every figure on this page comes from the model, and no circuit was simulated for it, except in the section on phase spacing under mismatch, whose figures come from transistor runs of the clock path with the ring core extracted from its layout and the other blocks schematic, and from the model's estimates.
 
 Lock phase
 ----------
@@ -111,61 +111,89 @@ The model leaves out stage mismatch, layout and rise times. The specification's 
 Phase spacing under mismatch
 ----------------------------
 
-The phase-spacing line of the horizontal eye budget (architecture, section Budgets) allows 18 ps either way for equation (16), the frequency residual and mismatch together. Mismatch is measured by bench ``ring_mismatch`` on the schematic clock path: bias, replica, ring_core, ring_dac and the eight cml2cmos buffers as the clock path netlist instantiates them, each clock loaded by 50 fF (the lane's 30 fF of clock wire and an estimate of the slicer and retime gates). A sample is one draw of the kit's mismatch models at tt_1v20_27c under signoff's fixed seed, and every deck of a sample sees the same draw. In each sample the frequency code is picked as ``freq_pick`` does, with every injector off, and the ring then locks from the operating point for 12 reference cycles at rotator code 0 and at code 4. The lock check of the clock-path characterisation judges the last readings: period within 0.1 %, every clock within 5 ps over three readings, and spacing error within 18 ps.
+The phase-spacing line of the horizontal eye budget (architecture, section Budgets) allows 18 ps either way for equation (16), the frequency residual and mismatch together. Mismatch is measured by bench ``ring_mismatch`` on the clock path as the clock path netlist instantiates it: bias, replica, ring_core extracted from its layout (``make extract``), ring_dac and the eight cml2cmos buffers, each clock loaded by 50 fF (the lane's 30 fF of clock wire and an estimate of the slicer and retime gates). A sample is one draw of the kit's mismatch models at tt_1v20_27c under signoff's fixed seed (seed n for sample n), and every deck of a sample sees the same draw.
 
-The 30 samples are run by ``make ring_mismatch``, which calls::
+The kit draws a threshold, a mobility, a width and a length offset for every MOS instance, the first two with sigmas of 3.9 mV and 0.5 % (NMOS) or 2.2 mV and 0.33 % (PMOS) over the square root of the instance's area in square microns, and an area offset for every cmim and rppd instance. The extracted ring core is Magic's netlist with the parallel fingers of each device joined into one instance with ``m`` fingers, so each joined device takes one draw whose sigma follows its whole area m w l, as the schematic's device with ``ng`` fingers does. Its wiring capacitors carry no mismatch.
+
+In each sample the frequency code is picked as the ring benches pick it (``surotor.ringchar.bracketed_pick``, four counts with every injector off). The phase table of the clock-path characterisation (``surotor.ringchar.phase_table``) then steps the rotator through all 64 codes in one transient of 472 ns and gives each clock's phase at every code, and its lock check at codes 0 and 4 judges period, drift and spacing as ring_lock does. In the 30-sample run a sample cost 264 CPU s, of which the table run took about 250 (about 4 s a code) and the four counts about 45. The bench prints every phase, the worst spacing error over the 64 codes, and each clock's deviation from its even eighth (rms and worst over the codes). A clock's deviation is its phase less its place in an even set of eight clocks that shares their mean, so the common phase, which the CDR takes up, drops out.
+
+Row ``ring_mismatch_spacing`` holds the worst spacing over the 64 codes to 18 ps in every one of two samples in CI. The worst of n samples lies below the q quantile of the parts with probability q^n, so two samples pass a design of which one part in ten misses the line with probability 0.81, and one of which half miss with probability 0.25. Thirty samples lie below the 0.9 quantile with probability 0.042, so the worst of the 30-sample run is a fair estimate of the 0.9 quantile and lies above it with probability 0.96. ``make ring_mismatch`` runs 30 samples with the same bench and writes the summary into ``doc/ring_mismatch.txt``::
 
    signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
-   python3 scripts/ring_mismatch.py build/ring_mismatch/samples
+   python3 scripts/ring_mismatch.py build/ring_mismatch/samples --write doc/ring_mismatch.txt
 
-The run takes about 52 CPU minutes and is not part of CI. Before it, seeds 1 and 2 gave different figures, and a second run of both repeated every printed figure.
+The mean deviation over the samples is the design's own pattern (equation (16) and the pick's residual), which the model's phase table already holds. The mismatch sigma is taken about that mean for each clock at each code, and the 512 variances are averaged. It is split into a static part, the mean over the 64 codes of each clock's deviation, which the ring stages and buffers set, and the part that changes with the code, which the injector units set. The buffer delay is a clock's phase less that of the ring node that drives it, at codes 0 and 4.
 
-A clock's deviation is its phase less its place in an even set of eight clocks that shares their mean, so the common phase, which the CDR takes up, drops out. The mean deviation over the samples is the design's own pattern (equation (16) and the pick's residual), which the model's phase table already holds. Its sigma is taken about that mean for each clock at each of the two codes, and the sixteen variances are averaged. The buffer delay is a clock's phase less that of the ring node that drives it.
-
-The first cml2cmos biased its input inverters from a separate replica, so the mismatch between replica and inverter moved each buffer's switching point. The present buffer switches on the ring's own differential crossing through a two-stage PMOS preamplifier, and its back end's replica mismatch is divided by the preamplifier's gain. The table holds one 30-sample run of each.
-
-.. list-table:: Clock path at tt_1v20_27c, schematic, bench ring_mismatch, 30 samples
+.. list-table:: Clock path at tt_1v20_27c under mismatch, bench ring_mismatch, 30 samples each
    :header-rows: 1
 
    * - Figure
-     - Replica-biased buffer
-     - Preamplifier buffer
-   * - worst spacing error of ck0..ck7 at codes 0 and 4 (ps)
-     - mean 64.3, worst 92.3
-     - mean 26.75, worst 39.05
-   * - samples that failed the lock check
-     - 30
-     - 27
+     - Drawn ring, N1 = 14, 64 codes
+     - Earlier ring, N1 = 2, schematic, codes 0 and 4
+   * - worst spacing error of ck0..ck7 (ps)
+     - over 64 codes: mean 30.16, sigma 4.96, worst 39.68
+     - at codes 0 and 4: mean 26.75, worst 39.05
+   * - worst spacing error at codes 0 and 4 (ps)
+     - 35.66
+     - 39.05
+   * - samples over 18 ps
+     - 30 of 30 over the 64 codes, 23 of 30 at codes 0 and 4
+     - 27 of 30 at codes 0 and 4
+   * - samples with period or phase unsteady at codes 0 and 4
+     - 0
+     - 0
    * - sigma of a clock's deviation (ps)
-     - 23.8
+     - 5.80
      - 5.20
-   * - sigma of a ring node's deviation (ps)
-     - 3.1
+   * - its part common to every code, and the rest (ps)
+     - 5.78, 0.58
+     - not measured
+   * - sigma of a ring node's deviation at codes 0 and 4 (ps)
+     - 3.07
      - 3.12
-   * - sigma of a buffer's delay (ps)
-     - 25.6
+   * - sigma of a buffer's delay at codes 0 and 4 (ps)
+     - 7.00
      - 6.58
    * - 3 sigma of a clock's deviation (ps)
-     - 71.5
+     - 17.41
      - 15.61
+   * - widest deviation of a clock from the samples' mean (ps)
+     - 24.06
+     - not printed
+   * - design pattern, worst mean deviation of a clock (ps)
+     - 11.68
+     - not printed
+   * - picked frequency codes
+     - 45 to 46
+     - not printed
    * - CPU a sample (s)
-     - mean 104
+     - mean 264, highest 297
      - about 110
 
-Without mismatch the clocks of the preamplifier buffer are 16.83 ps from an even spacing at code 4 (bench ring_lock, tt), most of it from the ring nodes themselves. With mismatch most samples still fail the lock check on spacing alone, with the period and every phase steady, so the spacing line of the budget is not met under mismatch.
+The table's figures come from one run of the drawn ring (commit ed750fd with the 64-code bench, ring core extracted, the 30 samples of ``doc/ring_mismatch.txt``) and, for the earlier ring with N1 = 2, from the schematic run of 30 samples at codes 0 and 4 only. Without mismatch the drawn ring's worst spacing over the 64 codes is 16.06 ps at tt (model bench, last clean-clone CI run), so mismatch has 1.94 ps of the 18 ps line left. Every one of the 30 samples misses the line, by 3.6 to 21.7 ps, and the 23 that fail the lock check at codes 0 and 4 fail on spacing alone, with the period and every phase steady, so the spacing line of the budget is not met under mismatch. With none of 30 samples inside the line, the share of parts that meet it is below 9.5 % at 95 % confidence. The buffers' delay deviates by 6.3 ps sigma about their common delay and the ring nodes by 3.0 ps, and the two are partly opposed (correlation -0.44 at codes 0 and 4). Runs of seed 4's header with the kit's mismatch kept in some blocks alone (every other MOS, cmim and rppd instance given ``mm_ok=0``, note ring_mismatch-spacing-drawn-ring) put most of it in the buffers. The clocks' deviation common to every code was 4.69 ps rms over the eight clocks with mismatch in the eight cml2cmos alone, 1.53 ps with it in their input pairs (xp1p, xp1n) alone, and 0.99 ps with it in ring_core, ring_dac, bias and replica, against 0.83 ps without mismatch and 5.46 ps on average over the 30 samples. A change of the kept set changes the kit's draws too, so each of these runs is a sample of its own and not a part of sample 4. Two samples in CI cost about 530 CPU s, over the plan's share of about 300 s on this machine.
 
-The model takes the 3 sigma deviation as ``ring_spacing_mismatch_ps``, 15.6 ps, a static error of each data clock in the worse direction (lane model manual, section Estimates). The model's bathtub on the CI run's tt parameter file of the replica-biased buffer gives:
+The model takes the 3 sigma deviation of a clock, ``clock_3sigma_ps`` of ``doc/ring_mismatch.txt``, as ``ring_spacing_mismatch_ps`` (``surotor/laneparams.py`` reads it from that file), a static error of each data clock in the worse direction, in the horizontal eye and in the jitter-tolerance estimate (lane model manual, section Estimates). A clock's deviation is the right measure because the model's phase table already holds the design's pattern, so the spacing error, which holds that pattern too, would count it twice. The model's estimates on the tt parameter file that ``make model_params`` keeps in ``tests/cases/model_tt.params``, with the term changed alone, are:
 
-.. list-table:: Horizontal eye at 1e-12, model estimate, tt
+.. list-table:: Model estimates at 1e-12, tt, ``python3 -m surotor.lanemodel`` on tests/cases/model_tt.params with ring_spacing_mismatch_ps changed
    :header-rows: 1
 
    * - ring_spacing_mismatch_ps
      - Horizontal eye (UI)
+     - Jitter tolerance at 1 MHz (UIpp)
+     - Jitter tolerance at 10 MHz (UIpp)
    * - 0
      - 0.415
-   * - 15.6
-     - 0.354
-   * - 71.5
-     - 0.131
+     - 0.9
+     - 0.35
+   * - 15.6, the earlier ring's figure
+     - 0.353
+     - 0.9
+     - 0.25
+   * - 17.41, the drawn ring's figure
+     - 0.347
+     - 0.9
+     - 0.25
 
-The term costs about twice its value in eye width. The slicer and retime gates on each clock are a capacitor here, so their own mismatch is left out, and the jitter-tolerance estimate does not use the term.
+The jitter-tolerance estimate left the term out before, and so read the first row's 0.35 UIpp at 10 MHz (0.35 at tt in the last clean-clone CI run, with 15.6 ps stated). The 10 MHz row is a stretch at 0.3 UIpp, which the term now misses.
+
+The term costs about twice its value in eye width. The slicer and retime gates on each clock are a capacitor here, so their own mismatch is left out.

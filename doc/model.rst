@@ -273,8 +273,8 @@ The file holds one ``key = values`` line a key, with ``#`` comments. ``surotor/l
      - stated, 0, until the tracking ring has a transistor level to count
    * - ring_spacing_mismatch_ps
      - 1
-     - static phase error of each data clock from mismatch, of either sign, used by the horizontal eye only
-     - stated, 15.6 ps, the 3 sigma deviation of a clock in the 30-sample run of bench ring_mismatch at tt (rotator lock-phase budget, section Phase spacing under mismatch)
+     - static phase error of each data clock from mismatch, of either sign, used by the horizontal eye and the jitter-tolerance estimate
+     - ``clock_3sigma_ps`` of ``doc/ring_mismatch.txt``, the 3 sigma deviation of a clock in the 30-sample run of bench ring_mismatch at tt on the drawn ring (rotator lock-phase budget, section Phase spacing under mismatch)
    * - clk250_delay_ps, clk125_delay_ps, ref125_delay_ps
      - 1 each
      - divider delays
@@ -410,7 +410,7 @@ Estimates
 
    P = \sum_c p(c)\, Q\!\left(\frac{m + c}{\sigma}\right), \qquad \sigma^2 = \sigma_n^2 + (v'\,\sigma_j)^2
 
-where p(c) is the distribution of the crosstalk c at the decision's phase, v' the slope of the victim's voltage and sigma_j the ring's random jitter. The horizontal eye is taken from the eye run's scan of every data decision over plus and minus one UI: the mean P of all four data slicers at each common offset, averaged over the dither's distribution, gives the bathtub, and the width where it stays at or below 1e-12 is the eye. Before the dither is applied, each data clock's mean P at every offset is replaced by the larger of its values at that offset plus and minus ``ring_spacing_mismatch_ps``, interpolated in its logarithm. This treats mismatch as a static error of either sign on each clock, so the eye loses up to twice that value. Jitter tolerance is the largest step of the staircase below the first step whose mean P exceeds 1e-12, where each decision keeps the phase at which the closed loop placed it. A step in which a data clock slips by a bit counts as failed.
+where p(c) is the distribution of the crosstalk c at the decision's phase, v' the slope of the victim's voltage and sigma_j the ring's random jitter. The horizontal eye is taken from the eye run's scan of every data decision over plus and minus one UI: the mean P of all four data slicers at each common offset, averaged over the dither's distribution, gives the bathtub, and the width where it stays at or below 1e-12 is the eye. Before the dither is applied, each data clock's mean P at every offset is replaced by the larger of its values at that offset plus and minus ``ring_spacing_mismatch_ps``, interpolated in its logarithm. This treats mismatch as a static error of either sign on each clock, so the eye loses up to twice that value. Jitter tolerance is the largest step of the staircase below the first step whose mean P exceeds 1e-12, where each decision keeps the phase at which the closed loop placed it. There each decision is moved by plus and minus ``ring_spacing_mismatch_ps`` along the victim's slope at that decision, and each data clock's mean P over the step is taken at the worse of the two. A step in which a data clock slips by a bit counts as failed.
 
 Every estimate assumes:
 
@@ -420,7 +420,7 @@ Every estimate assumes:
 - the victim's ISI as the PRBS7 pattern gives it in the run;
 - the CDR's dither as measured in the training at 0 ppm, 4000 UI after lock, over 16000 UI;
 - the eight clocks' spacing from the measured phase table;
-- for the horizontal eye, a static mismatch error of ``ring_spacing_mismatch_ps`` on each data clock in the worse direction;
+- a static mismatch error of ``ring_spacing_mismatch_ps`` on each data clock in the worse direction;
 - the front end as linear, with the rms fit error of its characterisation (2 to 3 mV at tt) left out;
 - for jitter tolerance, the CDR's phase error as observed over the staircase step (4 periods at 1 MHz, 20 at 10 MHz).
 
@@ -432,4 +432,4 @@ The model bench and the lane bench print every model figure at tt, ss and ff in 
 Limits of what was run
 ----------------------
 
-Each corner's parameter file comes from block runs of the schematic at that corner, with no mismatch. The slicer's noise and the ring's jitter are stated, not simulated, and only ``ring_spacing_mismatch_ps`` carries mismatch, stated from a separate 30-sample run of the clock path at tt. Temperature and supply between the corners are not modelled, so the tracking case waits for the tracking ring.
+Each corner's parameter file comes from block runs of the schematic at that corner, with no mismatch. The slicer's noise and the ring's jitter are stated, not simulated, and only ``ring_spacing_mismatch_ps`` carries mismatch, read from the committed result of a separate 30-sample run of the clock path at tt. Temperature and supply between the corners are not modelled, so the tracking case waits for the tracking ring.

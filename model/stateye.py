@@ -199,12 +199,20 @@ def moved(offsets, rates, shift_ps):
     return np.exp(np.interp(offsets + shift_ps, offsets, log, left=math.log(0.5), right=math.log(0.5)))
 
 
+def clock_mismatch(params):
+    """The static phase error of each data clock from mismatch, ps, as the parameter file states it."""
+    if "ring_spacing_mismatch_ps" not in params:
+        raise EyeError("the parameters state no ring_spacing_mismatch_ps")
+    mismatch = float(params["ring_spacing_mismatch_ps"][0])
+    if not mismatch >= 0:
+        raise EyeError(f"ring_spacing_mismatch_ps is {mismatch:g}, a magnitude cannot be negative")
+    return mismatch
+
+
 def bathtub(record, params, dither, table=None):
     """Error rate against a common offset of every data clock (ps), from the model's scan."""
     table = table or ErrorTable(params)
-    mismatch = float(params["ring_spacing_mismatch_ps"][0])
-    if mismatch < 0:
-        raise EyeError(f"ring_spacing_mismatch_ps is {mismatch:g}, a magnitude cannot be negative")
+    mismatch = clock_mismatch(params)
     samples = data_samples(record)
     if record["scan"] is None or samples["scan_mv"].shape[1] < 3:
         raise EyeError("the record holds no scan of the victim around each sample")
@@ -273,6 +281,7 @@ def eye_width(offsets, rates, target=TARGET):
 def segment_rate(samples, params, table=None):
     """Estimated error rate of a stretch of closed-loop samples, each at its own phase."""
     table = table or ErrorTable(params)
+    mismatch = clock_mismatch(params)
     if samples["bit"].size == 0:
         raise EyeError("no sample in the stretch")
     order = np.argsort(samples["ideal_ps"])
@@ -281,8 +290,17 @@ def segment_rate(samples, params, table=None):
     # a data clock that slips by a bit drops or repeats one, which the checker sees as a burst
     if np.any(np.diff(bits) != 1):
         return 0.5
-    margin = signs(samples["sent"]) * (samples["victim_mv"] - samples["threshold_mv"])
-    return float(np.mean(table.probability(margin, samples["phase_ps"], samples["slope"])))
+    # as in the bathtub, each data clock keeps a static error of the worse sign, here moved along the
+    # victim's slope at each decision
+    clocks, which = np.unique(samples["clock"], return_inverse=True)
+    counts = np.bincount(which, minlength=clocks.size)
+    worst = np.zeros(clocks.size)
+    for shift in (mismatch, -mismatch):
+        victim = samples["victim_mv"] + samples["slope"] * shift
+        margin = signs(samples["sent"]) * (victim - samples["threshold_mv"])
+        chances = table.probability(margin, samples["phase_ps"] + shift, samples["slope"])
+        worst = np.maximum(worst, np.bincount(which, chances, minlength=clocks.size) / counts)
+    return float(counts @ worst / counts.sum())
 
 
 def tolerance(amplitudes, rates, target=TARGET):

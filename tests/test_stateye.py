@@ -115,6 +115,7 @@ def flat_params(noise=1.0, cursor=200.0):
         "frontend_noise_mv_rms": np.array([noise]),
         "slicer_noise_mv_rms": np.array([0.0]),
         "ring_jitter_ps_rms": np.array([0.0]),
+        "ring_spacing_mismatch_ps": np.array([0.0]),
     }
 
 
@@ -129,6 +130,7 @@ def test_error_probability_is_the_gaussian_tail_of_the_margin():
 def test_segment_rate_sees_a_slip():
     params = flat_params()
     samples = {
+        "clock": np.zeros(6),
         "ideal_ps": np.arange(6) * 500.0,
         "bit": np.array([1, 2, 3, 4, 6, 7]),
         "sent": np.ones(6),
