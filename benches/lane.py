@@ -58,8 +58,8 @@ class LaneError(Exception):
     pass
 
 
-LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", ROOT / "spice" / "lane.sp",
-              ROOT / "channel" / "channel.sp"]
+LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", ROOT / "spice" / "trackring.sp",
+              ROOT / "spice" / "lane.sp", ROOT / "channel" / "channel.sp"]
 
 
 def run_ngspice(env, name, body, vectors):
@@ -149,7 +149,7 @@ def lane_deck(env, frequency, code, trims, compared, offset):
     stop = TX_START + bit_count * UI
     patterns, lines = sources.channel_sources(bit_count, TX_START, offset, behavioural=True)
     victim = patterns["victim"]
-    outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
+    outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125", "clktrack"]
     netlist = supply_sources(env) + reference_source(env, stop, kicked=True) + lines
     netlist += control_sources(env, frequency, code, trims, 0)
     netlist += [
@@ -159,6 +159,9 @@ def lane_deck(env, frequency, code, trims, compared, offset):
         + " ".join(outputs) + " lane",
     ]
     netlist += [f"cout_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs]
+
+    # the tracking ring is symmetric and has no injection to start it, so it starts from ringchar's snapshot
+    netlist.append(ringchar.start_condition(env).replace("xclock.", "xlane.xtrack."))
     return victim, {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
 
 
@@ -196,7 +199,7 @@ def lane_segment(env, frequency, code, trims, segment):
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
     vectors.update({f"edge{i}": f"v(edge{i})" for i in range(8)})
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
-    vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
+    vectors.update({"clk250": "v(clk250)", "clktrack": "v(clktrack)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
     data = run_ngspice(env, f"lane{segment}", deck, vectors)
     usage = transient_usage((env["dir"] / f"lane{segment}.log").read_text(errors="replace"))
     times = data["time"]
@@ -220,6 +223,10 @@ def lane_segment(env, frequency, code, trims, segment):
 
     stop = instants[sample_latency + sample_count - 1]
     energy = measure.energy_pj_per_bit(times, data["supply"], vdd, start, stop, BIT_RATE)
+    tracking = measure.clock_edges(times, data["clktrack"], vdd / 2)
+    tracking = tracking[tracking > start]
+    if tracking.size < 2:
+        raise LaneError(f"{tracking.size} clktrack edges after {start * 1e9:.1f} ns, where its frequency needs two")
     return {
         "errors": errors,
         "compared": compared,
@@ -228,6 +235,7 @@ def lane_segment(env, frequency, code, trims, segment):
         "samples": samples[sample_latency:sample_latency + sample_count],
         "bits": np.asarray(sent)[:sample_count],
         "energy": energy,
+        "clktrack_hz": (tracking.size - 1) / (tracking[-1] - tracking[0]),
         "drift": drift,
         "duration": stop - start,
         "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
@@ -334,6 +342,7 @@ def lane_run(env, run):
     print(f"veye_error_pct = {abs(model - eye) / eye * 100:.2f}")
 
     print(f"lane_clock_drift_ps = {max(segment['drift'] for segment in segments) * 1e12:.2f}")
+    print(f"clktrack_mhz = {np.mean([segment['clktrack_hz'] for segment in segments]) / 1e6:.3f}")
 
     durations = np.array([segment["duration"] for segment in segments])
     energies = np.array([segment["energy"] for segment in segments])

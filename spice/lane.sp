@@ -3,7 +3,7 @@
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
-+ clk250 clk125 ref125
++ clk250 clk125 ref125 clktrack
 
 xbias iref ictle1 ictle2 irep idac vdd vss bias
 
@@ -56,6 +56,9 @@ xdiv250 clkdiv clk250 vdd vss div2
 xdiv125 clk250 clk125 vdd vss div2
 xrefdiv ckref ref125 vdd vss refdiv
 
+* free-running copy of the ring on the same frequency code, for the tracker
+xtrack refp refn idac band0 band1 fine0 fine1 fine2 fine3 clktrack vdd vss trackring
+
 * retimed words to both demultiplexers
 cwirerd0 rd0 vss 10f
 cwirerd1 rd1 vss 10f
@@ -99,5 +102,6 @@ cwireedge7 edge7 vss 35f
 clogicclk250 clk250 vss 45f
 clogicclk125 clk125 vss 45f
 clogicref125 ref125 vss 45f
+clogicclktrack clktrack vss 45f
 
 .ends lane
