@@ -50,6 +50,9 @@ Ports
    * - ref125
      - out
      - reference divided by four
+   * - clktrack
+     - out
+     - tracking ring divided by four, on the same frequency code as the ring, for freq_track
    * - vdd, vss
      - supply
      - 1.2 V and ground
@@ -58,6 +61,8 @@ Frequency code
 --------------
 
 The frequency code f = 16 band + fine selects a binary-weighted bank of switched cap_cmim on every ring node. A low bit switches its capacitors in, so code 0 is the slowest ring and code 63 the fastest. The code is monotonic at every corner with steps of at most 1.25 %, and spans at least 1.6 to 1 (bench ``ring_free``). Every code is picked with every injector off: the logic counts clk125 over 512 cycles of ref125 and searches the code from the most significant bit, keeping the code whose count lies nearest 512.
+
+The free-running ring slows by about 0.08 % per degree on a fixed code, about 13 % over -40 to 125 °C, which is more than the lock range. A tracking ring, a second ring core and DAC with every injector off and its own replica on the same reference, runs on the same frequency code, and ``clktrack`` is that ring divided by four. At training the logic counts both rings on the picked code and keeps the difference. In traffic it counts the tracking ring, estimates the main ring's residual from the change since training, and steps the code of both rings by one when the estimate leaves the limit in TRACK, moving the rotator code by TRACK.shift on the same clk125 edge (``doc/logic.rst``, freq_track).
 
 Rotator code
 ------------
