@@ -252,8 +252,8 @@ between them, and the change to the clocking that followed was read again by ari
      - A frequency step while locked moves every phase by tens of picoseconds faster than the CDR
        follows.
      - Steps of at most 1.25 %, and the tracker moves the rotator code by the measured shift.
-     - ``ring_lock`` and the characterisation print the shift per step (-26.3 ps at tt in the clean-clone CI run, schematic).
-     - measured; tracker pending (``tracking_ring``)
+     - ``ring_lock`` and the characterisation print the shift per step. freq_track moves the CDR's phase by TRACK.shift (the shift per step in 1/1024 LSB) on the clk125 edge of the frequency step: logic bench case ``track_step`` (at least 4 steps, each with the phase moved on that edge by exactly its own update plus TRACK.shift) and ``track_ramp`` (-40 to 125 C and back in 4 ms of model time, 28 steps, no PRBS error, model with the logic at tt).
+     - covered
    * - DR22
      - serious
      - A tracker window of 1.5 steps lets the residual reach two steps.
@@ -363,8 +363,8 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - minor
      - The front end was fitted on the same PRBS7 patterns that it was compared on, and a tracker correction crossing a synchroniser would land late.
      - Fit on PRBS15 or PRBS31 and compare on PRBS7; frequency and rotator steps on one clk125 edge.
-     - model_agreement; the band_drift bench.
-     - open; pending ``frontend_fit_pattern``, ``band_drift``
+     - model_agreement for the fit. The frequency and rotator steps on one clk125 edge: logic bench case ``track_step``, which failed on the deliberate test bug ``logic_track_shift_late`` (correction a cycle late).
+     - tracker covered; the fit open, pending ``frontend_fit_pattern``
    * - DR37
      - serious
      - The ring benches judged lock over a few nanoseconds, so a ring slipping 1 ps a cycle passed.
