@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import sources  # noqa: E402
-from surotor import bench, lanemodel, laneparams, measure, netlist, ringchar, rotator, spice  # noqa: E402
+from surotor import bench, lanemodel, laneparams, measure, netlist, ringchar, rotator, spice, trackchar, trackcurrent  # noqa: E402
 from surotor.spice import children_cpu, side_by_side  # noqa: E402
 from model import stateye  # noqa: E402
 
@@ -60,6 +60,9 @@ class LaneError(Exception):
 
 LANE_FILES = [ROOT / "spice" / "frontend.sp", ROOT / "spice" / "clockpath.sp", ROOT / "spice" / "trackring.sp",
               ROOT / "spice" / "lane.sp", ROOT / "channel" / "channel.sp"]
+
+# the lane without its tracking ring, whose current comes from a short run of its own
+LANE_CELL = "lane_core"
 
 
 def run_ngspice(env, name, body, vectors):
@@ -149,19 +152,16 @@ def lane_deck(env, frequency, code, trims, compared, offset):
     stop = TX_START + bit_count * UI
     patterns, lines = sources.channel_sources(bit_count, TX_START, offset, behavioural=True)
     victim = patterns["victim"]
-    outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125", "clktrack"]
+    outputs = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk250", "clk125", "ref125"]
     netlist = supply_sources(env) + reference_source(env, stop, kicked=True) + lines
     netlist += control_sources(env, frequency, code, trims, 0)
     netlist += [
         "xlane rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3 "
         + " ".join(f"inj{i}" for i in range(32)) + " "
         + " ".join(f"trim{i}" for i in range(48)) + " "
-        + " ".join(outputs) + " lane",
+        + " ".join(outputs) + f" idac {LANE_CELL}",
     ]
     netlist += [f"cout_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs]
-
-    # the tracking ring is symmetric and has no injection to start it, so it starts from ringchar's snapshot
-    netlist.append(ringchar.start_condition(env).replace("xclock.", "xlane.xtrack."))
     return victim, {"netlist": netlist, "analysis": f"tran {TRAN_STEP} {stop}"}
 
 
@@ -199,7 +199,7 @@ def lane_segment(env, frequency, code, trims, segment):
     vectors = {f"data{i}": f"v(data{i})" for i in range(8)}
     vectors.update({f"edge{i}": f"v(edge{i})" for i in range(8)})
     vectors.update({f"ck{i}": f"v(xlane.ck{i})" for i in (0, 2, 4, 6)})
-    vectors.update({"clk250": "v(clk250)", "clktrack": "v(clktrack)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
+    vectors.update({"clk250": "v(clk250)", "slicer": "v(xlane.sinp)-v(xlane.sinn)", "supply": "-i(vdd)"})
     data = run_ngspice(env, f"lane{segment}", deck, vectors)
     usage = transient_usage((env["dir"] / f"lane{segment}.log").read_text(errors="replace"))
     times = data["time"]
@@ -223,10 +223,6 @@ def lane_segment(env, frequency, code, trims, segment):
 
     stop = instants[sample_latency + sample_count - 1]
     energy = measure.energy_pj_per_bit(times, data["supply"], vdd, start, stop, BIT_RATE)
-    tracking = measure.clock_edges(times, data["clktrack"], vdd / 2)
-    tracking = tracking[tracking > start]
-    if tracking.size < 2:
-        raise LaneError(f"{tracking.size} clktrack edges after {start * 1e9:.1f} ns, where its frequency needs two")
     return {
         "errors": errors,
         "compared": compared,
@@ -235,7 +231,6 @@ def lane_segment(env, frequency, code, trims, segment):
         "samples": samples[sample_latency:sample_latency + sample_count],
         "bits": np.asarray(sent)[:sample_count],
         "energy": energy,
-        "clktrack_hz": (tracking.size - 1) / (tracking[-1] - tracking[0]),
         "drift": drift,
         "duration": stop - start,
         "simulated": SETTLE_BITS + COMPARED_BITS + TAIL_BITS,
@@ -256,6 +251,7 @@ def block_figures(found):
         "ring_spacing_error_ps": ring["spacing_error_ps"],
         "ring_settle_ns": ring["settle_ns"],
         "step_shift_ps": ring["step_shift_ps"],
+        "track_offset_pct": found["drift"]["track_offset_pct"],
         "front_cursor_mv": front["main_cursor_mv"],
         "front_fit_rms_mv": front["fit_rms_mv"],
         "front_common_v": front["common_v"],
@@ -342,12 +338,22 @@ def lane_run(env, run):
     print(f"veye_error_pct = {abs(model - eye) / eye * 100:.2f}")
 
     print(f"lane_clock_drift_ps = {max(segment['drift'] for segment in segments) * 1e12:.2f}")
-    print(f"clktrack_mhz = {np.mean([segment['clktrack_hz'] for segment in segments]) / 1e6:.3f}")
+
+    # the tracking ring after the lane, so that the lane's cpu figure holds the lane alone
+    started = children_cpu()
+    track = trackcurrent.supply(env, frequency, BIT_RATE, OUTPUT_LOAD)
+    track_cpu = children_cpu() - started
+    print(f"clktrack_mhz = {track['clktrack_hz'] / 1e6:.3f}")
 
     durations = np.array([segment["duration"] for segment in segments])
     energies = np.array([segment["energy"] for segment in segments])
-    print(f"energy_pj_per_bit = {np.sum(energies * durations) / np.sum(durations):.3f}")
+    core = np.sum(energies * durations) / np.sum(durations)
+    print(f"energy_lane_core_pj_per_bit = {core:.3f}")
+    print(f"track_supply_ma = {track['supply_a'] * 1e3:.3f}")
+    print(f"energy_track_pj_per_bit = {track['energy_pj_per_bit']:.3f}")
+    print(f"energy_pj_per_bit = {core + track['energy_pj_per_bit']:.3f}")
     print(f"cpu_s_per_bit = {cpu / simulated:.3f}")
+    print(f"track_current_cpu_s = {track_cpu:.1f}")
     points = sum(segment["points"] for segment in segments)
     print(f"lane_time_points_per_ns = {points / sum(segment['simulated_ns'] for segment in segments):.2f}")
     print(f"lane_iterations_per_point = {sum(segment['iterations'] for segment in segments) / points:.3f}")
@@ -370,6 +376,6 @@ if __name__ == "__main__":
     try:
         main()
     except (LaneError, laneparams.ParamsError, lanemodel.ModelError, netlist.NetlistError, ringchar.RingError,
-            spice.SpiceError, ValueError, OSError) as error:
+            trackchar.TrackError, spice.SpiceError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -100,7 +100,7 @@ def reduced_lane(lane_text, clockpath_text):
     Returns the kept statements, the lane nets of ck0..ck7, each slicer's clock net and q net,
     and the lines that load or bias the nets that the removed blocks took.
     """
-    _, body = subckt(lane_text, "lane")
+    _, body = subckt(lane_text, "lane_core")
     clock_ports, _ = subckt(clockpath_text, "clockpath")
     clocks = {}
     kept, removed = [], []

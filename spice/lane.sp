@@ -5,6 +5,30 @@
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + clk250 clk125 ref125 clktrack
 
+* everything but the tracking ring, which is all that the lane bench simulates
+xcore rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3
++ inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inj8 inj9 inj10 inj11 inj12 inj13 inj14 inj15 inj16 inj17 inj18 inj19 inj20 inj21 inj22 inj23 inj24 inj25 inj26 inj27 inj28 inj29 inj30 inj31
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ clk250 clk125 ref125 idac lane_core
+
+* free-running copy of the ring on the same frequency code, for the tracker
+* the lane bench measures its supply current in a short run of its own and adds it to the lane's energy
+xtrack refp refn idac band0 band1 fine0 fine1 fine2 fine3 clktrack vdd vss trackring
+
+* the tracker's clock tree, as the logic's other clocks in lane_core
+clogicclktrack clktrack vss 45f
+
+.ends lane
+
+.subckt lane_core rxp rxn refp refn iref vdd vss cal band0 band1 fine0 fine1 fine2 fine3
++ inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inj8 inj9 inj10 inj11 inj12 inj13 inj14 inj15 inj16 inj17 inj18 inj19 inj20 inj21 inj22 inj23 inj24 inj25 inj26 inj27 inj28 inj29 inj30 inj31
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ clk250 clk125 ref125 idac
+
 xbias iref ictle1 ictle2 irep idac vdd vss bias
 
 xfront rxp rxn sinp sinn cal ictle1 ictle2 vdd vss frontend
@@ -56,9 +80,6 @@ xdiv250 clkdiv clk250 vdd vss div2
 xdiv125 clk250 clk125 vdd vss div2
 xrefdiv ckref ref125 vdd vss refdiv
 
-* free-running copy of the ring on the same frequency code, for the tracker
-xtrack refp refn idac band0 band1 fine0 fine1 fine2 fine3 clktrack vdd vss trackring
-
 * retimed words to both demultiplexers
 cwirerd0 rd0 vss 10f
 cwirerd1 rd1 vss 10f
@@ -102,6 +123,5 @@ cwireedge7 edge7 vss 35f
 clogicclk250 clk250 vss 45f
 clogicclk125 clk125 vss 45f
 clogicref125 ref125 vss 45f
-clogicclktrack clktrack vss 45f
 
-.ends lane
+.ends lane_core

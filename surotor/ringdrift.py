@@ -1,6 +1,7 @@
+import math
 import re
 
-from surotor import ringchar, spice
+from surotor import ringchar, spice, trackchar
 
 # one code, counted free with the reference held still at the corner's temperature and at the far end of
 # the range; the ratio of the two is the drift, which the model applies to every code alike
@@ -44,8 +45,20 @@ def drift_pct_per_c(base_hz, other_hz, base_c, other_c):
     return 100 * (other_hz / base_hz - 1) / (other_c - base_c)
 
 
+def track_offset_pct(main_hz, track_hz):
+    """The tracking ring's frequency above the main ring's on the same code, percent of the main ring's."""
+    for name, value in (("main", main_hz), ("tracking", track_hz)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise DriftError(f"the {name} ring's frequency {value!r} is not a positive number")
+    return 100 * (track_hz / main_hz - 1)
+
+
 def characterise(env, code=DRIFT_CODE):
-    """Free-running frequency of one code at env's temperature and at the other end of the range."""
+    """Free-running frequency of one code at env's temperature and at the other end of the range, and the
+    tracking ring's offset from the main ring on that code at env's temperature.
+
+    The offset is read as freq_pick counts both rings, every injector off and the reference running.
+    """
     text = env["header"].read_text()
     base_c = header_temperature(text)
     other_c = other_temperature(base_c)
@@ -56,7 +69,11 @@ def characterise(env, code=DRIFT_CODE):
     def count(run_env, name):
         return ringchar.free_frequencies(run_env, name, [code], False, ringchar.SURVEY_WINDOW, klu=True)[code]
 
-    base_hz, other_hz = spice.side_by_side([(count, (env, "drift_base")), (count, (other_env, "drift_other"))])
+    base_hz, other_hz, rings = spice.side_by_side([
+        (count, (env, "drift_base")),
+        (count, (other_env, "drift_other")),
+        (trackchar.both_rings, (env, code, base_c, "drift_track")),
+    ])
     return {
         "code": code,
         "base_c": base_c,
@@ -64,4 +81,7 @@ def characterise(env, code=DRIFT_CODE):
         "base_hz": base_hz,
         "other_hz": other_hz,
         "drift_pct_per_c": drift_pct_per_c(base_hz, other_hz, base_c, other_c),
+        "main_hz": rings["main_hz"],
+        "track_hz": rings["track_hz"],
+        "track_offset_pct": track_offset_pct(rings["main_hz"], rings["track_hz"]),
     }

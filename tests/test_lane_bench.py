@@ -178,3 +178,13 @@ def test_clock_drift_wraps_a_whole_period():
 def test_clock_drift_of_too_few_or_garbled_edges_fails(edges):
     with pytest.raises(lane.LaneError):
         lane.clock_drift(edges, 0.0, lane.REF_PERIOD)
+
+
+def test_lane_deck_simulates_the_lane_without_its_tracking_ring():
+    _, deck = lane.lane_deck(ENV, 45, 0, [0] * 8, 16, 16)
+    instances = [line for line in deck["netlist"] if line.startswith("xlane ")]
+    assert len(instances) == 1
+    nets = instances[0].split()
+    assert nets[-1] == "lane_core" and nets[-2] == "idac" and nets[-3] == "ref125"
+    assert "clktrack" not in " ".join(deck["netlist"])
+    assert not any(line.startswith(".ic ") for line in deck["netlist"])

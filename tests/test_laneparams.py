@@ -31,7 +31,7 @@ def characterised():
         "slicer": {"offset_mv": 0.03, "trim_step_mv": 2.45},
         "dividers": {"clk250_delay_ps": 380.0, "clk250_after_ck0_ps": 1633.0, "clk125_delay_ps": 291.0,
                      "ref125_delay_ps": 766.0},
-        "drift": {"base_c": 27.0, "drift_pct_per_c": -0.08},
+        "drift": {"base_c": 27.0, "drift_pct_per_c": -0.08, "track_offset_pct": -0.114},
     }
 
 
@@ -46,7 +46,7 @@ def test_parameters_fill_every_key_from_the_runs():
     assert checked["frontend_limit_mv"][0] == pytest.approx(300.0)
     assert checked["ring_table_c"][0] == 27.0
     assert checked["ring_drift_pct_per_c"][0] == pytest.approx(-0.08)
-    assert checked["track_offset_pct"][0] == laneparams.TRACK_OFFSET_PCT
+    assert checked["track_offset_pct"][0] == pytest.approx(-0.114)
 
 
 def test_parameters_need_every_run():

@@ -50,3 +50,34 @@ def test_drift_is_percent_per_degree_with_its_sign():
 def test_drift_of_a_missing_ring_or_one_temperature_is_an_error(arguments):
     with pytest.raises(ringdrift.DriftError):
         ringdrift.drift_pct_per_c(*arguments)
+
+
+def test_track_offset_is_percent_of_the_main_ring_with_its_sign():
+    assert ringdrift.track_offset_pct(500e6, 499.43e6) == pytest.approx(-0.114)
+    assert ringdrift.track_offset_pct(499.43e6, 500e6) == pytest.approx(100 * (500 / 499.43 - 1))
+    # taken over the tracking ring instead, it would read 0.990 %
+    assert ringdrift.track_offset_pct(400e6, 404e6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 500e6), (500e6, -1.0), (float("nan"), 500e6), (500e6, None), ("500e6", 500e6)])
+def test_track_offset_of_a_missing_ring_is_an_error(arguments):
+    with pytest.raises(ringdrift.DriftError):
+        ringdrift.track_offset_pct(*arguments)
+
+
+def test_characterise_takes_the_offset_from_both_rings_at_the_corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    calls = []
+
+    def side_by_side(pairs):
+        calls.extend(pairs)
+        return [500e6, 460e6, {"main_hz": 481.713e6, "track_hz": 481.015e6, "divide": 4, "supply_a": 3.77e-3}]
+
+    monkeypatch.setattr(ringdrift.spice, "side_by_side", side_by_side)
+    found = ringdrift.characterise({"header": header, "dir": tmp_path})
+    assert found["track_offset_pct"] == pytest.approx(100 * (481.015 / 481.713 - 1))
+    assert found["drift_pct_per_c"] == pytest.approx(-8.0 / 98.0)
+    function, arguments = calls[2]
+    assert function is ringdrift.trackchar.both_rings
+    assert arguments[1:3] == (ringdrift.DRIFT_CODE, 27.0)

@@ -18,7 +18,7 @@ CLOCKPATH = """.subckt clockpath refp refn irep idac band0 band1
 def lane(order=range(8)):
     """A small lane: bias, front end, eight slicers on the given fields, retime, one word stage."""
     lines = [
-        ".subckt lane rxp rxn iref vdd vss cal " + " ".join(f"trim{i}" for i in range(48)),
+        ".subckt lane_core rxp rxn iref vdd vss cal " + " ".join(f"trim{i}" for i in range(48)),
         "xbias iref ictle1 ictle2 irep idac vdd vss bias",
         "xfront rxp rxn sinp sinn cal ictle1 ictle2 vdd vss frontend",
         "xclock refp refn irep idac band0 band1",
@@ -34,7 +34,7 @@ def lane(order=range(8)):
         "+ rd0 rd1 rd2 rd3 re0 re1 re2 re3 clk500 clkdiv vdd vss retime",
         "xdemux rd0 rd1 rd2 rd3 clk500 clk250 data0 data1 data2 data3 data4 data5 data6 data7 vdd vss demux4to8",
         "cwireclk250 clk250 vss 20f",
-        ".ends lane",
+        ".ends lane_core",
     ]
     return "\n".join(lines) + "\n"
 
@@ -59,9 +59,9 @@ def test_reduced_lane_without_eight_slicers_or_clocks_fails():
     short = "\n".join(line for line in lane().splitlines() if not line.startswith("xs7"))
     with pytest.raises(trim_order.BenchError, match="7 slicers"):
         trim_order.reduced_lane(short, CLOCKPATH)
-    with pytest.raises(trim_order.BenchError, match="one .subckt lane"):
+    with pytest.raises(trim_order.BenchError, match="one .subckt lane_core"):
         trim_order.reduced_lane("* nothing here\n", CLOCKPATH)
-    unended = lane().replace(".ends lane\n", "")
+    unended = lane().replace(".ends lane_core\n", "")
     with pytest.raises(trim_order.BenchError, match="no .ends"):
         trim_order.reduced_lane(unended, CLOCKPATH)
 
