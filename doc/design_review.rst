@@ -164,8 +164,8 @@ that answers it. Where the part is not built yet, the case stands in ``signoff/p
        part of the lock range, and its phase spacing error grows with the offset.
      - The residual that sizes Kmax and the bands includes fixed-band drift over temperature and
        supply.
-     - A bench that picks the band at one end of the range and checks lock and spacing at the other.
-     - not built; pending ``band_drift`` (with the tracking ring)
+     - Bench ``band_drift`` (R4 and DR15): trained at one end of the range, followed to the other with the tracker running.
+     - covered
    * - R5
      - Mismatch among ring stages, injector DACs and the eight CML-to-CMOS buffers moves the phases
        apart, and the CDR can't correct spacing. The horizontal eye budget leaves 25 ps of margin.
@@ -206,8 +206,8 @@ between them, and the change to the clocking that followed was read again by ari
      - serious
      - A part trained at one end of the temperature range loses lock or spacing at the other.
      - A tracking ring follows the drift and the logic steps the code in traffic.
-     - Bench ``band_drift`` and a model case with a temperature ramp.
-     - not built; pending ``band_drift``, ``tracking_ring``
+     - Bench ``band_drift`` at ss_1v14_125c, transistors with the ring core extracted, quasi-static: trained at -40 C and 1.26 V and at 125 C and 1.14 V, followed to the other end with rtl/freq_track.sv deciding in Icarus from the tracking ring's counts; locked at rotator codes 0 and 4 at every point, spacing at most 15.60 ps, codes 48 to 62 and back in 14 steps each way (rows band_drift_locked, band_drift_spacing, band_drift_residual). Bench ``tracking_ring`` at every corner: the main ring over the tracking ring moves by 0.071 to 0.119 % from -40 to 125 C (row tracking_ring_error, at most 0.31 %). Logic bench case ``track_ramp`` on the model: -40 to 125 C and back in 4 ms, 28 steps, no PRBS error, lock held.
+     - covered
    * - DR16
      - serious
      - The lock test passed a ring with 79 ps of spacing error.
@@ -258,8 +258,8 @@ between them, and the change to the clocking that followed was read again by ari
      - serious
      - A tracker window of 1.5 steps lets the residual reach two steps.
      - The tracker holds the residual within 0.75 of a step.
-     - Bench ``band_drift`` prints the largest residual.
-     - not built; pending ``band_drift``
+     - TRACK.limit is half the largest step in counts. Bench ``band_drift`` prints the largest true residual, 0.334 % at ss_1v14_125c (row band_drift_residual, at most 1.25 %); logic bench case ``track_ramp`` reads 0.861 % at most on the model at tt, against 1.033 % with a limit of 0.75 of the largest step (design note "Tracker limit at 0.75 of a step let the residual pass 0.94 %").
+     - covered
    * - DR23
      - serious
      - inj came from a decoder held in reset until lock, so injection never turned on.
