@@ -117,7 +117,7 @@ The kit draws a threshold, a mobility, a width and a length offset for every MOS
 
 In each sample the frequency code is picked as the ring benches pick it (``surotor.ringchar.bracketed_pick``, four counts with every injector off). The phase table of the clock-path characterisation (``surotor.ringchar.phase_table``) then steps the rotator through all 64 codes in one transient of 472 ns and gives each clock's phase at every code, and its lock check at codes 0 and 4 judges period, drift and spacing as ring_lock does. In the 30-sample run a sample cost 264 CPU s, of which the table run took about 250 (about 4 s a code) and the four counts about 45. The bench prints every phase, the worst spacing error over the 64 codes, and each clock's deviation from its even eighth (rms and worst over the codes). A clock's deviation is its phase less its place in an even set of eight clocks that shares their mean, so the common phase, which the CDR takes up, drops out.
 
-Row ``ring_mismatch_spacing`` holds the worst spacing over the 64 codes to 18 ps in one sample in CI, about 320 CPU s on the machine of the clean-clone CI runs, which is all that the CI budget's share for the phase-mismatch samples allows beside bench ``tracking_ring`` and bench ``band_drift``. The worst of n samples lies below the q quantile of the parts with probability q^n, so the one sample passes a design of which one part in ten misses the line with probability 0.9, and one of which half miss with probability 0.5: it catches a design whose typical part misses the line, as the drawn ring's does, and no more. Thirty samples lie below the 0.9 quantile with probability 0.042, so the worst of the 30-sample run is a fair estimate of the 0.9 quantile and lies above it with probability 0.96. ``make ring_mismatch`` runs 30 samples with the same bench and writes the summary into ``doc/ring_mismatch.txt``::
+Row ``ring_mismatch_spacing`` holds the worst spacing over the 64 codes to 18 ps in every one of two samples in CI, the fewest that the sign-off takes for a row with samples, about 320 CPU s each on the machine of the clean-clone CI runs. The worst of n samples lies below the q quantile of the parts with probability q^n, so two samples pass a design of which one part in ten misses the line with probability 0.81, and one of which half miss with probability 0.25: they catch a design whose typical part misses the line, as the drawn ring's does, and little more. Thirty samples lie below the 0.9 quantile with probability 0.042, so the worst of the 30-sample run is a fair estimate of the 0.9 quantile and lies above it with probability 0.96. ``make ring_mismatch`` runs 30 samples with the same bench and writes the summary into ``doc/ring_mismatch.txt``::
 
    signoff sim signoff/lane.toml ring_mismatch --corner tt_1v20_27c --samples 30 -j 2 --out build/ring_mismatch/samples
    python3 scripts/ring_mismatch.py build/ring_mismatch/samples --write doc/ring_mismatch.txt

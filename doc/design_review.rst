@@ -170,7 +170,7 @@ that answers it. Where the part is not built yet, the case stands in ``signoff/p
      - Mismatch among ring stages, injector DACs and the eight CML-to-CMOS buffers moves the phases
        apart, and the CDR can't correct spacing. The horizontal eye budget leaves 25 ps of margin.
      - Mismatch gets its own line in the horizontal eye budget, from a fixed-seed mismatch run.
-     - Bench ``ring_mismatch`` on the drawn ring over the 64 rotator codes, one sample in CI (row ring_mismatch_spacing) and 30 in ``make ring_mismatch``, whose summary ``doc/ring_mismatch.txt`` gives the model its term: 3 sigma of a clock's deviation, 17.41 ps, in horizontal_eye and jitter_tolerance. The spacing line fails under mismatch (R9).
+     - Bench ``ring_mismatch`` on the drawn ring over the 64 rotator codes, two samples in CI (row ring_mismatch_spacing) and 30 in ``make ring_mismatch``, whose summary ``doc/ring_mismatch.txt`` gives the model its term: 3 sigma of a clock's deviation, 17.41 ps, in horizontal_eye and jitter_tolerance. The spacing line fails under mismatch (R9).
      - mismatch line covered; spacing open (R9)
 
 Third review: the first lane and the change to the clocking
@@ -397,7 +397,7 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - serious
      - Under mismatch the drawn ring's clocks miss the 18 ps spacing line in every sample (30 samples at tt: 30.16 ps mean, 39.68 ps worst, 23 of 30 failing the lock check at codes 0 and 4). The design's own spacing takes 17.13 ps of the line, and a clock deviates by 5.80 ps sigma, mostly the cml2cmos buffers' delay, spread over their input inverters, output chain, second pair and back-end bias.
      - None yet. A resized buffer lowered its delay sigma by a quarter and was not taken (design note "cml2cmos delay mismatch beyond the input pair"). A per-clock delay trim set at training would remove the static part, 4.56 of 4.59 ps sigma.
-     - Bench ``ring_mismatch``, row ring_mismatch_spacing (one sample in CI) and ``make ring_mismatch``.
+     - Bench ``ring_mismatch``, row ring_mismatch_spacing (two samples in CI) and ``make ring_mismatch``.
      - open; pending ``ring_mismatch_spacing``
    * - R10
      - minor
