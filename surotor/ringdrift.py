@@ -1,3 +1,4 @@
+import functools
 import math
 import re
 
@@ -72,7 +73,7 @@ def characterise(env, code=DRIFT_CODE):
     base_hz, other_hz, rings = spice.side_by_side([
         (count, (env, "drift_base")),
         (count, (other_env, "drift_other")),
-        (trackchar.both_rings, (env, code, base_c, "drift_track")),
+        (functools.partial(trackchar.both_rings, divided=False), (env, code, base_c, "drift_track")),
     ])
     return {
         "code": code,

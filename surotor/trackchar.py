@@ -80,8 +80,12 @@ def ring_edges_per_period(ring_edges, divided_edges):
     return int(np.count_nonzero((ring_edges > first) & (ring_edges <= last)))
 
 
-def both_rings(env, code, temperature, name=None):
-    """Main and tracking ring frequencies (Hz), clktrack's frequency and the tracking ring's supply current (A)."""
+def both_rings(env, code, temperature, name=None, divided=True):
+    """Main and tracking ring frequencies (Hz), clktrack's division and the tracking ring's supply current (A).
+
+    A code far below the reference (a drift count at the slow corner) leaves fewer than two clktrack
+    edges in the window, so a caller that needs only the frequencies passes divided=False.
+    """
     name = name or f"both{code}_{temperature:+g}".replace("+", "p").replace("-", "m")
     stop = ringchar.START_SETTLE + ringchar.COUNT_WINDOW
     vectors = {
@@ -99,13 +103,14 @@ def both_rings(env, code, temperature, name=None):
     start = ringchar.START_SETTLE
     times = data["time"]
     edges = {ring: measure.clock_edges(times, data[ring], 0.0) for ring in ("main", "track")}
-    divided = measure.clock_edges(times, data["clktrack"], env["vdd"] / 2)
-    return {
+    result = {
         "main_hz": ringchar.frequency_between(edges["main"], start, stop),
         "track_hz": ringchar.frequency_between(edges["track"], start, stop),
-        "divide": ring_edges_per_period(edges["track"], divided),
         "supply_a": mean_current(times, data["supply"], start, stop),
     }
+    if divided:
+        result["divide"] = ring_edges_per_period(edges["track"], measure.clock_edges(times, data["clktrack"], env["vdd"] / 2))
+    return result
 
 
 def track_error(ends):

@@ -79,5 +79,5 @@ def test_characterise_takes_the_offset_from_both_rings_at_the_corner(tmp_path, m
     assert found["track_offset_pct"] == pytest.approx(100 * (481.015 / 481.713 - 1))
     assert found["drift_pct_per_c"] == pytest.approx(-8.0 / 98.0)
     function, arguments = calls[2]
-    assert function is ringdrift.trackchar.both_rings
+    assert function.func is ringdrift.trackchar.both_rings and function.keywords == {"divided": False}
     assert arguments[1:3] == (ringdrift.DRIFT_CODE, 27.0)

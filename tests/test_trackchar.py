@@ -129,3 +129,21 @@ def test_netlist_holds_the_code_on_both_rings():
     levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vfine") or line.startswith("vband")}
     # 45 = 0b101101: fine0, fine2, fine3 and band1 high
     assert levels == {"vfine0": "1.2", "vfine1": "0.0", "vfine2": "1.2", "vfine3": "1.2", "vband0": "0.0", "vband1": "1.2"}
+
+
+def test_both_rings_without_the_division_check_takes_a_slow_code(tmp_path, monkeypatch):
+    period = 1 / 420e6
+    times = np.arange(0.0, 16e-9, 2e-12)
+    ring = np.sin(2 * np.pi * times / period)
+    # the divider's first edge only, as at ss and 125 C on code 40
+    clktrack = np.where(times > 10e-9, 1.2, 0.0)
+    data = {"time": times, "main": ring, "track": ring, "clktrack": clktrack, "supply": np.full(times.size, 3.5e-3)}
+    monkeypatch.setattr(trackchar.spice, "run", lambda *arguments, **keywords: data)
+    monkeypatch.setattr(trackchar, "netlist", lambda *arguments: [])
+    env = {"dir": tmp_path, "vdd": 1.2}
+    (tmp_path / "slow.log").write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+    found = trackchar.both_rings(env, 40, 125.0, "slow", divided=False)
+    assert found["track_hz"] == pytest.approx(420e6, rel=1e-3)
+    assert "divide" not in found
+    with pytest.raises(trackchar.TrackError):
+        trackchar.both_rings(env, 40, 125.0, "slow")
