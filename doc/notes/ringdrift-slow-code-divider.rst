@@ -1,7 +1,7 @@
 Tracking offset count failed at the slow corner
 ===============================================
 
-In the clean-clone CI run of commit 8a9c3d3's parent tree, the model and lane benches at ss_1v14_125c stopped in the characterisation with "1 divided clock edges where a period needs two". The other corners ran.
+In the clean-clone CI run of commit 1fbfc08, the model and lane benches at ss_1v14_125c stopped in the characterisation with "1 divided clock edges where a period needs two". The other corners ran.
 
 Cause
 -----
