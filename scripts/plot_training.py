@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 # train_seq's states, by number
 STATES = ["IDLE", "PICK", "INJECT", "CHECK_ZERO", "SETTLE_FOUR", "CHECK_FOUR", "CAL_SETTLE", "CAL", "CAL_RESULT",
-          "CDR", "PRBS", "LOCKED", "FAIL", "CHECK_TURN"]
+          "CDR", "PRBS", "LOCKED", "FAIL", "CHECK_TURN", "TRACK_COUNT"]
 
 
 class TraceError(Exception):

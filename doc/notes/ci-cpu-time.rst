@@ -97,3 +97,35 @@ Fix
 Three attempts are recorded for the characterisation (design note on the block characterisation's CPU time: the one-run phase table and the pick on the predicted table; the front end on KLU, the shorter divider run and the runtime built once; the models built once, with the staircase fits measured and not taken) and for the lane transient (design note on the lane's time points: the B sources; the kicked reference with shorter settling and tail; the iterations and the settling measured, nothing taken). The ring benches have two (design note on the clock-path benches' CPU). Besides, the tests and the lint run beside the sign-off, and the flow was brought to 12.7 CPU minutes.
 
 CI now ends in 25 minutes on 8 cores, inside its 30, and at about 0.8 of 3e630d9's CPU, above the 0.6 aimed at. The ratio stays in ``signoff/pending`` (key ci_cpu). The next cut needs a phase table defined on fewer readings and agreed with the model, or fewer devices in the lane deck, which the plan keeps (the slicers' trim decode stays in the slicer). On a 2-core machine of the same speed the 149 CPU minutes would take about 75 minutes of wall time, inside the two hours.
+
+The clock path finished
+-----------------------
+
+The clean-clone ``.ci/run`` of commit 5e31195 (empty HOME, 8 cores, nothing else on the machine) was green, ``signoff/lane.toml`` SIGNOFF OPEN with only the pending rows ring_pull and ring_mismatch_spacing failing, ``signoff/ring_core.toml`` SIGNOFF PASS. It printed ``ci wall time: 2246 s`` (37.4 minutes) and ``ci cpu time: 218.2 min``, against 1491 s and 149.1 minutes for d8c224d. These two runs were made on one machine an issue apart, not side by side.
+
+.. list-table:: Added CPU in the run of 5e31195, the benches' own figures
+   :header-rows: 1
+
+   * - Item
+     - CPU
+     - Cause
+   * - tracking_ring (3 corners), band_drift (ss), ring_mismatch (2 samples)
+     - 265 s, 749 s and 696 s, 28.5 minutes
+     - new benches; the plan budgets 30 CPU minutes on its reference machine, about 15 on this one
+   * - ring_free (6 runs) and ring_lock (3)
+     - 1750 s, against about 1230 s
+     - the lock window of 20 reference cycles after 26 of settling (1.9 times ring_lock's CPU side by side) and the picked code's neighbours counted at three reference phases (1.3 times ring_free's)
+   * - ring_pick (3 corners)
+     - 420 s, about twice its earlier cost side by side
+     - counts at three reference phases
+   * - characterisation (7 runs)
+     - 561 to 594 s a run, against 406 to 502 s
+     - the drift and tracking-offset counts of the model's tracking ring (about 60 s), the longer lock holds of the phase table (1.17 times ring_char's side by side), the balanced drawing's dummies (1.09 times a count deck side by side), and the machine's load
+   * - logic bench
+     - 2.25 times its earlier CPU side by side
+     - the temperature ramp and the two other tracker cases
+   * - flow
+     - 18.3 minutes, against 12.7
+     - the tracker and the CDR's shift add about 2600 cells
+
+The lane transient itself costs what it did (1.21 to 1.41 CPU s a bit), because the tracking ring's current comes from a short run of 17 to 18 CPU s and the ring stays out of the transient (design note "Tracking ring's cost in the lane transient"). The whole run is now above its 30 minutes of wall time as well as above its CPU ratio, and both stay in ``signoff/pending`` (key ci_cpu). A 2-core machine was not tried; 218 CPU minutes would need about 110 minutes there.
