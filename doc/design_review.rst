@@ -337,8 +337,8 @@ The lane with its logic, model and drawn ring core was read part by part (logic,
      - serious
      - The CI budget left out several benches and would not end in two hours on 2 cores.
      - Every CI bench in the cost table; the characterisation and the lane cut in CPU; ``.ci/run`` prints its CPU minutes.
-     - ``.ci/run`` prints ``ci wall time`` and ``ci cpu time``: 24.9 minutes and 149.1 CPU minutes in the clean-clone run of d8c224d on 8 cores. The design note "CI cost above its budget" compares the lane bench at tt side by side with 3e630d9 (characterisation 0.60, lane transient 0.77) and puts the whole run at about 0.8 of 3e630d9's CPU.
-     - wall time covered; CPU open after three attempts, pending ``ci_cpu``
+     - ``.ci/run`` prints ``ci wall time`` and ``ci cpu time``: 24.9 minutes and 149.1 CPU minutes in the clean-clone run of d8c224d on 8 cores, and 37.4 minutes and 218.2 CPU minutes in that of 5e31195, with the clock path's benches added. The design note "CI cost above its budget" compares the lane bench at tt side by side with 3e630d9 (characterisation 0.60, lane transient 0.77) and puts the whole run at about 0.8 of 3e630d9's CPU.
+     - open: CPU after three attempts, and the wall time again since the clock path's benches; pending ``ci_cpu``
    * - DR33
      - serious
      - A transistor lane at one aggressor phase and a model averaged over phase can differ by more than the 20 % window.
