@@ -1,5 +1,3 @@
-import argparse
-import sys
 from pathlib import Path
 
 from surotor.netlist import NetlistError, spice_number, subckt_lines
@@ -66,20 +64,3 @@ def report(text, name="ring_core"):
     lines.append(f"inj_imbalance_ff = {imbalance * 1e15:.4f}")
     return lines
 
-
-def main():
-    parser = argparse.ArgumentParser(description="each ring node's wiring coupling to injp and injn in an extracted netlist")
-    parser.add_argument("netlist", type=Path)
-    args = parser.parse_args()
-    if not args.netlist.is_file():
-        raise NetlistError(f"{args.netlist} is missing")
-    for line in report(args.netlist.read_text(errors="replace")):
-        print(line)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (NetlistError, OSError) as error:
-        print(f"coupling: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -15,7 +15,7 @@ Each side of a stage now carries both injector spines, 0.8 um apart, and the two
 
 Every pair has a dummy finger at either end on its own diffusion, at the finger pitch, with gate, drain and source on the pair's tail, so the dummies load the tails and no ring node. The schematic carries them as ``xd*`` devices, which LVS drops as shorted on both sides.
 
-The attempts below were each extracted with ``make extract`` and read with ``python3 -m surotor.coupling``. The imbalance is the difference of one node's coupling to injp and to injn, and o0 to o2 read alike in every attempt.
+The attempts below were each extracted with ``make extract`` and read with ``surotor/coupling.py``, which bench ``ring_coupling`` now runs. The imbalance is the difference of one node's coupling to injp and to injn, and o0 to o2 read alike in every attempt.
 
 .. list-table:: Injector imbalance by attempt (fF), extracted
    :header-rows: 1
