@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from surotor.netlist import NetlistError, spice_number, subckt_lines
 
 RING_NODES = ["o0p", "o1p", "o2p", "o3p", "o0n", "o1n", "o2n", "o3n"]
